@@ -1,0 +1,55 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias array latch_driver vlow_buffer clock_buffer load decap
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+.PHONY: all setup netlists rtl stimuli sim check test clean
+
+all: netlists rtl stimuli
+
+# LEAF NETLISTS
+# xschem comments out the top .subckt; the sed takes that back so that decks can include the file.
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/netlist $(HOME)/.xschem
+	xschem -n -s -q --no_x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.spice > $@
+
+xschem/array.sch: xschem/array_gen.py
+	$(PYTHON) $< > $@
+
+# DECODER IMAGE FOR D_COSIM
+rtl: build/decoder.vvp
+
+build/decoder.vvp: rtl/decoder.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# STIMULI
+stimuli: build/stimuli/function.dsrc
+
+build/stimuli/function.dsrc: nansteer/stimulus.py nansteer/timing.py
+	$(PYTHON) -m nansteer.stimulus build/stimuli
+
+setup:
+	tools/setup.sh
+
+# MAIN JOB
+sim: setup all
+	signoff sim signoff/nansteer.toml sfdr --corner tt
+	$(PYTHON) -m nansteer.plot spectrum build/signoff/nansteer.sim.sfdr/spec/sfdr/tt build/spectrum.png
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: setup all
+	$(PYTHON) -m pytest -q tests
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/nansteer.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,18 @@
+* Nansteer sfdr: full-scale sine in bin 7 of a 128-point record after 8 lead-in samples
+
+.include clocked.sp
+a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
+.model stim d_source(input_file="$ROOT/build/stimuli/sfdr.dsrc")
+* The figure rests on period means, which the relaxed tolerance moves by under 0.1 mV.
+.options klu reltol=4e-3 vntol=1e-5
+
+.control
+tran 50p 692n
+let vdiff = v(outp) - v(outn)
+let clk = v(clk)
+set wr_singlescale
+set wr_vecnames
+wrdata sfdr.txt vdiff clk
+rusage time
+.endc
+.end

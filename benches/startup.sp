@@ -1,0 +1,29 @@
+* Nansteer startup: avdd ramped from 0 V with code 255 held, output current against time
+
+.include fixture.sp
+.include held_code.sp
+.param avdd_ramp=100n code=255
+.options klu
+
+* REFERENCE CURRENT
+* An nMOS mirror stands in for the iref sink here, because an ideal sink would drive iref far
+* below ground while avdd is low and so start the bias by force.
+isink_ref vddd sink_g 62.75u
+xsink_d sink_g sink_g agnd agnd sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_m iref sink_g agnd agnd sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cref iref agnd 1p
+
+* clock held high, so every latch passes the held code
+vclk clk_s 0 {vddd}
+xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
+
+.control
+tran 1n 1u
+let iout = (v(xdut.outp_a) - v(outp)) / 2
+let avdd = v(avdd)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt avdd iout
+rusage time
+.endc
+.end

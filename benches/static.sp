@@ -1,0 +1,20 @@
+* Nansteer static: 256 operating points with the latches transparent
+
+.include fixture.sp
+.include iref_sink.sp
+.include held_code.sp
+
+* clock held high, so every latch passes its input
+vclk clk_s 0 {vddd}
+xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
+
+.control
+dc vcode 0 255 1
+let code = v(code)
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata static.txt code vdiff
+rusage time
+.endc
+.end

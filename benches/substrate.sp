@@ -1,0 +1,46 @@
+* Nansteer substrate: 50 mV 100 MHz square on vsub and vssb, codes 128 and 255, clock running
+
+.include fixture.sp
+.include iref_sink.sp
+.include held_code.sp
+.options klu reltol=4e-3 vntol=1e-5
+
+* CLOCK
+vclk clk_s 0 pulse({vddd} 0 2.45n 100p 100p 2.4n 5n)
+xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
+
+* The code is held, so the decoder would not act; its buffers are driven from the code node.
+* Each code runs once quiet and once with the square, from the same start, and the figure is the
+* difference of the two.
+.control
+set wr_singlescale
+set wr_vecnames
+
+* CODE 128
+alter vcode dc = 128
+alter @vnoise[pulse] = [ 0 0 2n 1n 1n 4n 10n ]
+tran 20p 36n
+let vdiff = v(outp) - v(outn)
+let avdd_vbp = v(avdd) - v(iref)
+wrdata substrate_quiet_128.txt vdiff avdd_vbp
+alter @vnoise[pulse] = [ 0 0.05 2n 1n 1n 4n 10n ]
+tran 20p 36n
+let vdiff = v(outp) - v(outn)
+let avdd_vbp = v(avdd) - v(iref)
+wrdata substrate_noisy_128.txt vdiff avdd_vbp
+
+* CODE 255
+alter vcode dc = 255
+alter @vnoise[pulse] = [ 0 0 2n 1n 1n 4n 10n ]
+tran 20p 36n
+let vdiff = v(outp) - v(outn)
+let avdd_vbp = v(avdd) - v(iref)
+wrdata substrate_quiet_255.txt vdiff avdd_vbp
+alter @vnoise[pulse] = [ 0 0.05 2n 1n 1n 4n 10n ]
+tran 20p 36n
+let vdiff = v(outp) - v(outn)
+let avdd_vbp = v(avdd) - v(iref)
+wrdata substrate_noisy_255.txt vdiff avdd_vbp
+rusage time
+.endc
+.end

@@ -1,0 +1,46 @@
+Design failures
+===============
+
+Each entry is a failure met while the converter was brought up on the schematic, with its cause and the fix.
+
+Cascode bias near ground at slow
+--------------------------------
+
+With standard-threshold pfet_01v8 cascodes, the prototype bias put vbc at 0.09 V at ss, -40 C and 1.62 V, so the vbc sink ran in triode and the source devices were left 25 mV above Vdsat. The cause is the standard pMOS threshold of about 1.1 V at cold.
+We moved the cascodes (array, replica and vlow reference) to pfet_01v8_lvt, W/L 6/0.5 a unit, and set the vbc diode to a tenth of two cascode units. The same prototype then gave 53 mV of source margin and 158 mV of cascode margin at slow, with vbc at 0.56 V.
+
+A pMOS follower can't make vlow
+-------------------------------
+
+The switches are lvt pMOS whose bodies sit on avdd, and they need about 0.9 V of VSG at slow and cold. At 1.62 V that leaves the switch gates about 0.2 V above ground. A pMOS source follower would have needed its gate below ground.
+We built vlow_buffer as an nMOS follower in deep n-well, drain on vddl and source on vlow, with a 400 ohm sink to vssl. A replica diode at the follower's current density and a 6.4 kohm resistor set vlow = 31.4 uA x 6.4 kohm = 0.20 V at every corner.
+
+Latches metastable in the operating point
+-----------------------------------------
+
+With the bench clock low at time 0, the latches held in the operating point, and ngspice settled them at the metastable point with both switch gates at 1.57 V. Both switches of every cell were off, vlow rose to 0.46 V, and the first periods depended on the solver's tolerances.
+The bench clock now starts high, so that the latches are transparent in the operating point and take the decoder's code. Rising edge 0 stays at 5 ns.
+
+Spurious operating point of the ideal iref sink
+-----------------------------------------------
+
+In six of twelve static runs at typical, the DC sweep started on a second solution with iref at -5.2 kV, the replica cascode off and the array nearly dark, so INL read up to 113 LSB. The ideal current sink balances there through its 100 Mohm shunt, which no real sink can do.
+The fixture sets `.nodeset v(iref)=0.45`. The same seed then swept with no jump.
+
+The kit's res_high_po drops mult
+--------------------------------
+
+The loads were drawn as one res_high_po_5p73 with mult=2 a side and simulated as 400 ohm, so the full-scale output reached 0.8 V. The vlow sink, drawn as mult=16, was 6.4 kohm, so the follower ran at 57 uA and vlow sat at 0.36 V. The kit's subcircuit passes mult to a resistor that ignores it, while its MOSFETs honour it.
+Every resistor unit is now its own instance: two 400 ohm units a side in the load, and four 1.6 kohm units in series (replica) and in parallel (sink) in vlow_buffer.
+
+vddl droop behind the damping resistor
+--------------------------------------
+
+With the whole 300 pF vddl decap behind 0.7 ohm, the step bench showed 36 mV of vddl droop against the 10 mV budget. A full-scale step pulls about 3 pC of switch-gate charge from vddl within 100 ps, and the peak current flows through the damping resistor.
+The decap is now 200 pF direct and 400 pF behind 2.2 ohm, which keeps Q under 2 against the 1 nH supply.
+
+vlow step larger than its budget
+--------------------------------
+
+With 51 pF on vlow, a full-scale step moved vlow by 49 mV against the 20 mV budget. The 19 switch gates of W/L 16/0.35 dump about 3.3 pC into vlow when they turn on, more than the 0.6 pC of the first estimate, because every cell carries the unary switch size.
+The vlow decap is now 200 pF.

@@ -1,0 +1,86 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nansteer.timing import RESET_ASSERT, RESET_RELEASE, launch_time
+
+FUNCTION_SEED = 7
+CARRIES = (15, 31, 63, 127, 191)   # each is visited as c, c + 1, c
+SFDR_LEAD_IN = 8
+SFDR_RECORD = 128
+SFDR_BIN = 7
+
+
+# CODE SEQUENCES
+
+def function_codes():
+    """Codes 0 and 255 for the endpoint line, then spread codes with the major carries between them."""
+    spread = np.round(np.linspace(2, 253, 47)).astype(int)
+    shuffled = np.random.default_rng(FUNCTION_SEED).permutation(spread)
+    codes = [0, 255]
+    for chunk, carry in zip(np.array_split(shuffled, len(CARRIES)), CARRIES):
+        codes += [int(code) for code in chunk] + [carry, carry + 1, carry]
+    return codes
+
+
+def sfdr_codes():
+    n = np.arange(-SFDR_LEAD_IN, SFDR_RECORD)
+    sine = 127.5 + 127.5 * np.sin(2 * np.pi * SFDR_BIN * n / SFDR_RECORD)
+    return [int(code) for code in np.clip(np.rint(sine), 0, 255)]
+
+
+def bench_codes():
+    return {
+        "function": function_codes(),
+        "step": [0] * 4 + [255] * 4 + [0] * 4,
+        "glitch": [127] * 4 + [128] * 4 + [127] * 4,
+        "sfdr": sfdr_codes(),
+        "power": [0, 255] * 8,
+    }
+
+
+# D_SOURCE FILE
+
+def _state(bit):
+    return "1s" if bit else "0s"
+
+
+def _line(time, reset_released, code):
+    bits = [_state((code >> position) & 1) for position in range(7, -1, -1)]
+    return " ".join([f"{time:.6e}", _state(reset_released)] + bits)
+
+
+def dsource_lines(codes):
+    """Rows of time, rst_n and d7 to d0. The first code is on d from time 0; reset pulses low."""
+    lines = [_line(0.0, True, codes[0]), _line(RESET_ASSERT, False, codes[0]), _line(RESET_RELEASE, True, codes[0])]
+    lines += [_line(launch_time(index), True, code) for index, code in enumerate(codes) if index > 0]
+    return lines
+
+
+def write(directory):
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    for name, codes in bench_codes().items():
+        (directory / f"{name}.codes").write_text("".join(f"{code}\n" for code in codes))
+        (directory / f"{name}.dsrc").write_text("".join(f"{line}\n" for line in dsource_lines(codes)))
+
+
+def read_codes(path):
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    try:
+        codes = [int(line) for line in lines]
+    except ValueError:
+        raise ValueError(f"{path}: line that is not a single integer code") from None
+    if not codes:
+        raise ValueError(f"{path}: no codes")
+    if any(code < 0 or code > 255 for code in codes):
+        raise ValueError(f"{path}: code outside 0 to 255")
+    return codes
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 -m nansteer.stimulus OUTDIR")
+    write(sys.argv[1])

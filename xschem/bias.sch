@@ -1,0 +1,74 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {REPLICA OF 8 UNIT CELLS} -40 -340 0 0 0.3 0.3 {}
+T {8 unit sources, W 8 L 2 each} 40 -250 0 0 0.2 0.2 {}
+T {8 unit cascodes, lvt for headroom at slow} 40 -150 0 0 0.2 0.2 {}
+T {CASCODE BIAS} 360 -340 0 0 0.3 0.3 {}
+T {2 units, no cascode, so vbc can start from zero} 440 -250 0 0 0.2 0.2 {}
+T {1/10 of two cascode units: leaves about Vdsat + 60 mV on the sources at slow} 440 -150 0 0 0.2 0.2 {}
+T {long L mirror, only sets vbc} 440 50 0 0 0.2 0.2 {}
+T {VLOW REFERENCE CURRENT} 960 -340 0 0 0.3 0.3 {}
+T {4 units into the vlow buffer} 1040 -250 0 0 0.2 0.2 {}
+T {4 unit cascodes} 1040 -150 0 0 0.2 0.2 {}
+T {DECAPS TO AVDD} 1400 -340 0 0 0.3 0.3 {}
+T {12 pF gate cap, keeps avdd - vbp still under substrate bounce} 1480 -250 0 0 0.2 0.2 {}
+T {6 pF lvt gate cap, stays inverted at fast where vbc is near avdd - 0.8 V} 1480 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=Mrs L=2 W=64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0}
+C {lab_pin.sym} -20 -250 0 0 {name=l1 lab=vbp}
+C {lab_pin.sym} 20 -280 0 0 {name=l2 lab=avdd}
+C {lab_pin.sym} 20 -250 0 0 {name=l3 lab=avdd}
+C {lab_pin.sym} 20 -220 0 0 {name=l4 lab=ra}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=Mrc L=0.5 W=48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0}
+C {lab_pin.sym} -20 -150 0 0 {name=l5 lab=vbc}
+C {lab_pin.sym} 20 -180 0 0 {name=l6 lab=ra}
+C {lab_pin.sym} 20 -150 0 0 {name=l7 lab=avdd}
+C {lab_pin.sym} 20 -120 0 0 {name=l8 lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=Mcp L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 380 -250 0 0 {name=l9 lab=vbp}
+C {lab_pin.sym} 420 -280 0 0 {name=l10 lab=avdd}
+C {lab_pin.sym} 420 -250 0 0 {name=l11 lab=avdd}
+C {lab_pin.sym} 420 -220 0 0 {name=l12 lab=nd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=Mbc L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 380 -150 0 0 {name=l13 lab=vbc}
+C {lab_pin.sym} 420 -180 0 0 {name=l14 lab=avdd}
+C {lab_pin.sym} 420 -150 0 0 {name=l15 lab=avdd}
+C {lab_pin.sym} 420 -120 0 0 {name=l16 lab=vbc}
+C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=Mnd L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 380 50 0 0 {name=l17 lab=nd}
+C {lab_pin.sym} 420 20 0 0 {name=l18 lab=nd}
+C {lab_pin.sym} 420 50 0 0 {name=l19 lab=vssb}
+C {lab_pin.sym} 420 80 0 0 {name=l20 lab=vssb}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=Mns L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 380 150 0 0 {name=l21 lab=nd}
+C {lab_pin.sym} 420 120 0 0 {name=l22 lab=vbc}
+C {lab_pin.sym} 420 150 0 0 {name=l23 lab=vssb}
+C {lab_pin.sym} 420 180 0 0 {name=l24 lab=vssb}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -250 0 0 {name=Mvs L=2 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 980 -250 0 0 {name=l25 lab=vbp}
+C {lab_pin.sym} 1020 -280 0 0 {name=l26 lab=avdd}
+C {lab_pin.sym} 1020 -250 0 0 {name=l27 lab=avdd}
+C {lab_pin.sym} 1020 -220 0 0 {name=l28 lab=va}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -150 0 0 {name=Mvc L=0.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 980 -150 0 0 {name=l29 lab=vbc}
+C {lab_pin.sym} 1020 -180 0 0 {name=l30 lab=va}
+C {lab_pin.sym} 1020 -150 0 0 {name=l31 lab=avdd}
+C {lab_pin.sym} 1020 -120 0 0 {name=l32 lab=ivlow}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -250 0 0 {name=Cbp L=20 W=20 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 -250 0 0 {name=l33 lab=vbp}
+C {lab_pin.sym} 1460 -280 0 0 {name=l34 lab=avdd}
+C {lab_pin.sym} 1460 -250 0 0 {name=l35 lab=avdd}
+C {lab_pin.sym} 1460 -220 0 0 {name=l36 lab=avdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -150 0 0 {name=Cbc L=20 W=20 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 -150 0 0 {name=l37 lab=vbc}
+C {lab_pin.sym} 1460 -180 0 0 {name=l38 lab=avdd}
+C {lab_pin.sym} 1460 -150 0 0 {name=l39 lab=avdd}
+C {lab_pin.sym} 1460 -120 0 0 {name=l40 lab=avdd}
+C {iopin.sym} -300 -400 0 0 {name=p1 lab=vbp}
+C {opin.sym} -300 -370 0 0 {name=p2 lab=vbc}
+C {opin.sym} -300 -340 0 0 {name=p3 lab=ivlow}
+C {iopin.sym} -300 -310 0 0 {name=p4 lab=avdd}
+C {iopin.sym} -300 -280 0 0 {name=p5 lab=vssb}
