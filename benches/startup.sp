@@ -7,10 +7,11 @@
 
 * REFERENCE CURRENT
 * An nMOS mirror stands in for the iref sink here, because an ideal sink would drive iref far
-* below ground while avdd is low and so start the bias by force.
+* below ground while avdd is low and so start the bias by force. It is wide for a Vdsat near
+* 0.1 V, since vbp settles at 0.26 V at slow.
 isink_ref vddd sink_g 62.75u
-xsink_d sink_g sink_g agnd agnd sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink_m iref sink_g agnd agnd sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_d sink_g sink_g agnd agnd sky130_fd_pr__nfet_01v8 W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xsink_m iref sink_g agnd agnd sky130_fd_pr__nfet_01v8 W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 cref iref agnd 1p
 
 * clock held high, so every latch passes the held code
@@ -18,12 +19,15 @@ vclk clk_s 0 {vddd}
 xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 
 .control
-tran 1n 1u
+tran 2n 2u
 let iout = (v(xdut.outp_a) - v(outp)) / 2
 let avdd = v(avdd)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt avdd iout
+let vbc = v(xdut.xcore.vbc)
+let vbp = v(iref)
+let vlow = v(xdut.xcore.vlow)
+wrdata startup.txt avdd iout vbp vbc vlow
 rusage time
 .endc
 .end

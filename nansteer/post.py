@@ -16,6 +16,7 @@ LATCH_INPUTS = [f"t{bit}" for bit in range(15)] + [f"b{bit}" for bit in range(4)
 LOG_FAILURES = ("transient op", "no convergence", "singular matrix", "timestep too small", "source stepping failed")
 STARTUP_SETTLED = 50e-9       # the final current is the mean over the last 50 ns
 STARTUP_TOLERANCE = 0.01
+STARTUP_FLAT = (500e-9, 0.002)   # the last 500 ns must stay within 0.2 % of it
 SUBSTRATE_CODES = (128, 255)
 SUBSTRATE_WINDOW = (6e-9, 36e-9)    # three periods of the square, after its first edge
 
@@ -99,6 +100,12 @@ def startup(directory):
     final = window_mean(time, current, time[-1] - STARTUP_SETTLED, time[-1])
     if not final > 0:
         raise ValueError("startup: no output current at the end of the run")
+
+    # A current still moving at the end has no final value to settle to, so the delay is undecided.
+    span, flat = STARTUP_FLAT
+    tail = current[time >= time[-1] - span]
+    if np.max(np.abs(tail - final)) > flat * final:
+        raise ValueError(f"startup: output current still moving in the last {span * 1e9:.0f} ns of the run")
     outside = np.flatnonzero(np.abs(current - final) > STARTUP_TOLERANCE * final)
     ready = time[outside[-1] + 1] if outside.size else time[0]
     return {"delay_ns": max(ready - supplied, 0.0) * 1e9, "current_ma": final * 1e3}

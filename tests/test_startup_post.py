@@ -7,7 +7,7 @@ RAMP = 100e-9
 
 
 def write_startup(project, start, tau, final=2e-3):
-    time = grid(1e-6, 1e-9)
+    time = grid(2e-6, 1e-9)
     avdd = np.minimum(time / RAMP, 1.0) * 1.62
     current = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
     write(project / "run" / "startup.txt", {"time": time, "avdd": avdd, "iout": current})
@@ -30,9 +30,20 @@ def test_late_start_reads_later(project):
 
 
 def test_dead_bias_fails(project):
-    write_startup(project, start=2e-6, tau=20e-9)
+    write_startup(project, start=3e-6, tau=20e-9)
     result, figures = run(project, "startup")
     assert result.returncode != 0 and not figures
+
+
+def test_current_still_moving_fails(project):
+    # within 1 % of the mean of the last 50 ns, but drifting by 1 % over the last 500 ns
+    write_startup(project, start=200e-9, tau=20e-9)
+    table = np.loadtxt(project / "run" / "startup.txt", skiprows=1)
+    table[:, 2] *= 1 + 0.01 * np.clip((table[:, 0] - 1.5e-6) / 0.5e-6, 0, 1)
+    write(project / "run" / "startup.txt", {"time": table[:, 0], "avdd": table[:, 1], "iout": table[:, 2]})
+    result, figures = run(project, "startup")
+    assert result.returncode != 0 and not figures
+    assert "still moving" in result.stderr
 
 
 def test_missing_column_fails(project):

@@ -8,8 +8,8 @@ T {REPLICA OF 8 UNIT CELLS} -40 -340 0 0 0.3 0.3 {}
 T {8 unit sources, W 8 L 2 each} 40 -250 0 0 0.2 0.2 {}
 T {8 unit cascodes, lvt for headroom at slow} 40 -150 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 360 -340 0 0 0.3 0.3 {}
-T {2 units, no cascode, so vbc can start from zero} 440 -250 0 0 0.2 0.2 {}
-T {1/10 of two cascode units: leaves about Vdsat + 60 mV on the sources at slow} 440 -150 0 0 0.2 0.2 {}
+T {8 units, no cascode, so vbc can start from avdd. At 2 units vbc formed late and the start took 750 ns at slow} 440 -250 0 0 0.2 0.2 {}
+T {W = 3.6 sets vbc so that source and cascode share the slow headroom, 70 and 79 mV above Vdsat} 440 -150 0 0 0.2 0.2 {}
 T {long L mirror, only sets vbc} 440 50 0 0 0.2 0.2 {}
 T {VLOW REFERENCE CURRENT} 960 -340 0 0 0.3 0.3 {}
 T {4 units into the vlow buffer} 1040 -250 0 0 0.2 0.2 {}
@@ -27,22 +27,22 @@ C {lab_pin.sym} -20 -150 0 0 {name=l5 lab=vbc}
 C {lab_pin.sym} 20 -180 0 0 {name=l6 lab=ra}
 C {lab_pin.sym} 20 -150 0 0 {name=l7 lab=avdd}
 C {lab_pin.sym} 20 -120 0 0 {name=l8 lab=vbp}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=Mcp L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=Mcp L=2 W=64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 -250 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 420 -280 0 0 {name=l10 lab=avdd}
 C {lab_pin.sym} 420 -250 0 0 {name=l11 lab=avdd}
 C {lab_pin.sym} 420 -220 0 0 {name=l12 lab=nd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=Mbc L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=Mbc L=0.5 W=3.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 -150 0 0 {name=l13 lab=vbc}
 C {lab_pin.sym} 420 -180 0 0 {name=l14 lab=avdd}
 C {lab_pin.sym} 420 -150 0 0 {name=l15 lab=avdd}
 C {lab_pin.sym} 420 -120 0 0 {name=l16 lab=vbc}
-C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=Mnd L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=Mnd L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 50 0 0 {name=l17 lab=nd}
 C {lab_pin.sym} 420 20 0 0 {name=l18 lab=nd}
 C {lab_pin.sym} 420 50 0 0 {name=l19 lab=vssb}
 C {lab_pin.sym} 420 80 0 0 {name=l20 lab=vssb}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=Mns L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=Mns L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 150 0 0 {name=l21 lab=nd}
 C {lab_pin.sym} 420 120 0 0 {name=l22 lab=vbc}
 C {lab_pin.sym} 420 150 0 0 {name=l23 lab=vssb}

@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {REPLICA} -40 -260 0 0 0.3 0.3 {}
-T {diode at the follower's density, 1/32 of Mf} 40 -170 0 0 0.2 0.2 {}
-T {four 1.6 kOhm units in series: 31.4 uA sets vr = vlow = 0.20 V} 40 40 0 0 0.2 0.2 {}
+T {diode at the follower's density, 1/33 of Mf} 40 -170 0 0 0.2 0.2 {}
+T {three 1.6 kOhm units in series: 31.4 uA sets vr = vlow = 0.15 V, so the on switch leaves the cascode its 50 mV at slow} 40 40 0 0 0.2 0.2 {}
 T {FOLLOWER} 360 -260 0 0 0.3 0.3 {}
-T {nMOS follower, wide for gm near 20 mS: sinks the gate charge that the drivers dump, down to 0.2 V} 440 -170 0 0 0.2 0.2 {}
-T {eight of the same units in parallel, Rr / 32: 1 mA standing, 3 x the charge current of codes 0 and 255 alternating} 440 40 0 0 0.2 0.2 {}
-T {DECAPS} 960 -260 0 0 0.3 0.3 {}
-T {1.6 pF holds the follower gate against vddl through Cgd} 1040 -170 0 0 0.2 0.2 {}
-T {200 pF from vlow to avdd: a full-scale step dumps 1.7 pC of switch-gate charge, 8 mV} 1040 -20 0 0 0.2 0.2 {}
+T {nMOS follower, wide for gm near 20 mS: sinks the gate charge that the drivers dump, down to 0.15 V} 440 -170 0 0 0.2 0.2 {}
+T {eleven of the same units in parallel, Rr / 33: 1.04 mA standing, 3 x the charge current of codes 0 and 255 alternating} 440 40 0 0 0.2 0.2 {}
+T {DECAPS} 1200 -260 0 0 0.3 0.3 {}
+T {1.6 pF holds the follower gate against vddl through Cgd} 1280 -170 0 0 0.2 0.2 {}
+T {200 pF from vlow to avdd: a full-scale step dumps 1.7 pC of switch-gate charge, 8 mV} 1280 -20 0 0 0.2 0.2 {}
 T {resistor bodies over an n-well on vddl; units repeated, since the kit's res_high_po drops mult} 40 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -170 0 0 {name=Mr L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -20 -170 0 0 {name=l1 lab=ivlow}
@@ -29,13 +29,9 @@ C {lab_pin.sym} 60 10 0 0 {name=lr1b lab=vr2}
 C {lab_pin.sym} 40 -20 0 0 {name=lr1c lab=vddl}
 C {sky130_fd_pr/res_high_po_5p73.sym} 120 -20 0 0 {name=Rr3 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 -50 0 0 {name=lr2a lab=vr2}
-C {lab_pin.sym} 120 10 0 0 {name=lr2b lab=vr3}
+C {lab_pin.sym} 120 10 0 0 {name=lr2b lab=vssl}
 C {lab_pin.sym} 100 -20 0 0 {name=lr2c lab=vddl}
-C {sky130_fd_pr/res_high_po_5p73.sym} 180 -20 0 0 {name=Rr4 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 180 -50 0 0 {name=lr3a lab=vr3}
-C {lab_pin.sym} 180 10 0 0 {name=lr3b lab=vssl}
-C {lab_pin.sym} 160 -20 0 0 {name=lr3c lab=vddl}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -170 0 0 {name=Mf L=0.5 W=256 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=74.24 as=74.24 pd=512.58 ps=512.58 nrd=0.0011 nrs=0.0011 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -170 0 0 {name=Mf L=0.5 W=264 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=76.56 as=76.56 pd=528.58 ps=528.58 nrd=0.0011 nrs=0.0011 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 -170 0 0 {name=l8 lab=ivlow}
 C {lab_pin.sym} 420 -200 0 0 {name=l9 lab=vddl}
 C {lab_pin.sym} 420 -170 0 0 {name=l10 lab=vlow}
@@ -72,16 +68,28 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 820 -20 0 0 {name=Rs8 L=26.85 model=res_hi
 C {lab_pin.sym} 820 -50 0 0 {name=ls7a lab=vlow}
 C {lab_pin.sym} 820 10 0 0 {name=ls7b lab=vssl}
 C {lab_pin.sym} 800 -20 0 0 {name=ls7c lab=vddl}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -170 0 0 {name=Cg L=10 W=10 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 980 -170 0 0 {name=l15 lab=ivlow}
-C {lab_pin.sym} 1020 -200 0 0 {name=l16 lab=vssl}
-C {lab_pin.sym} 1020 -170 0 0 {name=l17 lab=vssl}
-C {lab_pin.sym} 1020 -140 0 0 {name=l18 lab=vssl}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -20 0 0 {name=Cl L=20 W=20 nf=1 mult=67 model=pfet_01v8 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 980 -20 0 0 {name=l19 lab=vlow}
-C {lab_pin.sym} 1020 -50 0 0 {name=l20 lab=avdd}
-C {lab_pin.sym} 1020 -20 0 0 {name=l21 lab=avdd}
-C {lab_pin.sym} 1020 10 0 0 {name=l22 lab=avdd}
+C {sky130_fd_pr/res_high_po_5p73.sym} 880 -20 0 0 {name=Rs9 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 -50 0 0 {name=ls8a lab=vlow}
+C {lab_pin.sym} 880 10 0 0 {name=ls8b lab=vssl}
+C {lab_pin.sym} 860 -20 0 0 {name=ls8c lab=vddl}
+C {sky130_fd_pr/res_high_po_5p73.sym} 940 -20 0 0 {name=Rs10 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 940 -50 0 0 {name=ls9a lab=vlow}
+C {lab_pin.sym} 940 10 0 0 {name=ls9b lab=vssl}
+C {lab_pin.sym} 920 -20 0 0 {name=ls9c lab=vddl}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1000 -20 0 0 {name=Rs11 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 -50 0 0 {name=ls10a lab=vlow}
+C {lab_pin.sym} 1000 10 0 0 {name=ls10b lab=vssl}
+C {lab_pin.sym} 980 -20 0 0 {name=ls10c lab=vddl}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -170 0 0 {name=Cg L=10 W=10 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 -170 0 0 {name=l15 lab=ivlow}
+C {lab_pin.sym} 1260 -200 0 0 {name=l16 lab=vssl}
+C {lab_pin.sym} 1260 -170 0 0 {name=l17 lab=vssl}
+C {lab_pin.sym} 1260 -140 0 0 {name=l18 lab=vssl}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -20 0 0 {name=Cl L=20 W=20 nf=1 mult=67 model=pfet_01v8 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 -20 0 0 {name=l19 lab=vlow}
+C {lab_pin.sym} 1260 -50 0 0 {name=l20 lab=avdd}
+C {lab_pin.sym} 1260 -20 0 0 {name=l21 lab=avdd}
+C {lab_pin.sym} 1260 10 0 0 {name=l22 lab=avdd}
 C {ipin.sym} -300 -320 0 0 {name=p1 lab=ivlow}
 C {iopin.sym} -300 -290 0 0 {name=p2 lab=vlow}
 C {iopin.sym} -300 -260 0 0 {name=p3 lab=vddl}
