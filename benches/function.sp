@@ -8,6 +8,7 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 .options klu reltol=4e-3 vntol=1e-5
 
 .control
+set num_threads=1
 tran 20p 332n 0 20p
 let vdiff = v(outp) - v(outn)
 let ip = (v(xdut.outp_a) - v(outp)) / 2

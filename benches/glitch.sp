@@ -6,12 +6,33 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 .options klu
 
 .control
+set num_threads=1
 tran 10p 71n 0 10p
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)
+let ck = v(xdut.xcore.ck_tree)
+let t0 = v(t0)
+let t1 = v(t1)
+let t2 = v(t2)
+let t3 = v(t3)
+let t4 = v(t4)
+let t5 = v(t5)
+let t6 = v(t6)
+let t7 = v(t7)
+let t8 = v(t8)
+let t9 = v(t9)
+let t10 = v(t10)
+let t11 = v(t11)
+let t12 = v(t12)
+let t13 = v(t13)
+let t14 = v(t14)
+let b0 = v(b0)
+let b1 = v(b1)
+let b2 = v(b2)
+let b3 = v(b3)
 set wr_singlescale
 set wr_vecnames
-wrdata glitch.txt vdiff clk
+wrdata glitch.txt vdiff clk ck t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
 rusage time
 .endc
 .end

@@ -11,6 +11,7 @@ xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 
 * t14 is a unary cell on outp at code 255, at the highest output voltage of the code range
 .control
+set num_threads=1
 op
 let source_margin_mv = (@m.xdut.xcore.xarray.xms_t14.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xarray.xms_t14.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 let cascode_margin_mv = (@m.xdut.xcore.xarray.xmc_t14.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xarray.xmc_t14.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000

@@ -6,6 +6,7 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 .options klu reltol=4e-3 vntol=1e-5
 
 .control
+set num_threads=1
 tran 50p 90n
 meas tran vlow_idle find v(xdut.xcore.vlow) at=0
 

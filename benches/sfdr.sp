@@ -7,6 +7,7 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 .options klu reltol=4e-3 vntol=1e-5
 
 .control
+set num_threads=1
 tran 50p 692n
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)

@@ -19,6 +19,7 @@ vclk clk_s 0 {vddd}
 xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 
 .control
+set num_threads=1
 tran 2n 2u
 let iout = (v(xdut.outp_a) - v(outp)) / 2
 let avdd = v(avdd)

@@ -9,6 +9,7 @@ vclk clk_s 0 {vddd}
 xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 
 .control
+set num_threads=1
 dc vcode 0 255 1
 let code = v(code)
 let vdiff = v(outp) - v(outn)

@@ -6,6 +6,7 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 .options klu
 
 .control
+set num_threads=1
 tran 10p 71n 0 10p
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)

@@ -13,6 +13,7 @@ xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 * Each code runs once quiet and once with the square, from the same start, and the figure is the
 * difference of the two.
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

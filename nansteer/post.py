@@ -8,7 +8,7 @@ import numpy as np
 from nansteer.linearity import code_error_lsb, endpoint_linearity, full_scale_ma, levels_by_code
 from nansteer.spectrum import sfdr_dbc
 from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, read_codes
-from nansteer.transient import glitch_area, hold_margin, settling_time
+from nansteer.transient import glitch_area, hold_margin, settling_time, setup_margin
 from nansteer.waveform import clock_edges, output_mean, read_table, settled, window_mean
 
 STIMULI = Path("build/stimuli")
@@ -37,11 +37,7 @@ def function(directory):
     codes = np.array(codes)
     bottom, top = codes == 0, codes == 255
     scale = full_scale_ma(ip[bottom].mean(), in_[bottom].mean(), ip[top].mean(), in_[top].mean())
-    # The reset pulse before edge 0 moves the latch inputs asynchronously, so the hold margin
-    # is judged from edge 0 on.
-    running = time >= edges[0]
-    margin = hold_margin(time[running], table["ck"][running], [table[name][running] for name in LATCH_INPUTS])
-    return {"full_scale_ma": scale, "code_error_lsb": error, "hold_margin_ps": margin * 1e12}
+    return {"full_scale_ma": scale, "code_error_lsb": error, **latch_margins(table, edges)}
 
 
 def static(directory):
@@ -59,8 +55,11 @@ def step(directory):
 
 def glitch(directory):
     codes = read_codes(STIMULI / "glitch.codes")
-    time, vdiff, edges = _output(directory / "glitch.txt")
-    return {"area_pvs": glitch_area(time, vdiff, edges, codes) * 1e12}
+    table = read_table(directory / "glitch.txt", ["time", "vdiff", "clk", "ck"] + LATCH_INPUTS)
+    time = table["time"]
+    edges = clock_edges(time, table["clk"])
+    area = glitch_area(time, table["vdiff"], edges, codes)
+    return {"area_pvs": area * 1e12, **latch_margins(table, edges)}
 
 
 def sfdr_record(directory):
@@ -116,6 +115,18 @@ POSTS = {"function": function, "static": static, "step": step, "glitch": glitch,
 
 
 # HELPERS
+
+def latch_margins(table, edges):
+    """Hold and setup margins of the latch inputs against the latch clock, from edge 0 on.
+
+    The reset pulse before edge 0 moves the latch inputs asynchronously, so it is left out.
+    """
+    running = table["time"] >= edges[0]
+    time, latch_clock = table["time"][running], table["ck"][running]
+    inputs = [table[name][running] for name in LATCH_INPUTS]
+    return {"hold_margin_ps": hold_margin(time, latch_clock, inputs) * 1e12,
+            "setup_margin_ps": setup_margin(time, latch_clock, inputs) * 1e12}
+
 
 def _output(path):
     table = read_table(path, ["time", "vdiff", "clk"])

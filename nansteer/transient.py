@@ -130,3 +130,31 @@ def hold_margin(time, latch_clock, inputs):
     if not margins:
         raise ValueError("no latch input changes within a latch clock period")
     return float(min(margins))
+
+
+def setup_margin(time, latch_clock, inputs):
+    """Least time from the last latch-input change to the latch clock rise that follows it.
+
+    Each input crossing is assigned to the closed phase that it follows (between two falling
+    edges), so data that arrives after the latch has opened comes out as a negative margin.
+    Crossings before the first fall belong to no closed phase and are left out.
+    """
+    threshold = midpoint(latch_clock)
+    falls = crossings(time, latch_clock, threshold, -1)
+    rises = crossings(time, latch_clock, threshold, +1)
+    if len(falls) == 0:
+        raise ValueError("latch clock never falls")
+    changes = np.sort(np.concatenate([crossings(time, column, threshold) for column in inputs]))
+    if len(changes) == 0:
+        raise ValueError("no latch input ever changes")
+
+    margins = []
+    for fall in falls:
+        closed_until = falls[falls > fall].min(initial=time[-1])
+        opening = rises[(rises > fall) & (rises <= closed_until)]
+        period = changes[(changes > fall) & (changes <= closed_until)]
+        if len(period) and len(opening):
+            margins.append(opening[0] - period[-1])
+    if not margins:
+        raise ValueError("no latch input changes between a latch clock fall and the next opening")
+    return float(min(margins))

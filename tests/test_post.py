@@ -96,9 +96,14 @@ def function_columns(hold=350e-12):
     columns["ip"] = staircase(time, FULL_SCALE * codes / 255)
     columns["in"] = staircase(time, FULL_SCALE * (255 - codes) / 255)
     columns["clk"] = clock(time, len(codes) + 3)
-    columns["ck"] = clock(time, len(codes) + 3, high=0.1e-9)
+    columns.update(latch_columns(time, codes, hold))
+    return columns
 
-    # latch inputs change after the latch clock fall that follows each launch
+
+def latch_columns(time, codes, hold):
+    """Latch clock, and latch inputs that change this long after the latch clock falls."""
+    codes = np.asarray(codes)
+    columns = {"ck": clock(time, len(codes) + 3, high=0.1e-9)}
     bits = {f"t{bit}": (codes >> 4) > bit for bit in range(15)}
     bits.update({f"b{bit}": (codes >> bit) & 1 for bit in range(4)})
     for name, values in bits.items():
@@ -114,6 +119,15 @@ def test_function(project):
     assert figures["full_scale_ma"] == pytest.approx(1.98, rel=1e-6)
     assert figures["code_error_lsb"] == pytest.approx(0.3, rel=1e-4)
     assert figures["hold_margin_ps"] == pytest.approx(350, abs=0.01)
+    assert figures["setup_margin_ps"] == pytest.approx(PERIOD / 2 * 1e12 - 350, abs=0.01)
+
+
+def test_function_late_data_gives_negative_setup(project):
+    # inputs change 200 ps after the latch has opened again
+    write(project / "run" / "function.txt", function_columns(hold=PERIOD / 2 + 200e-12))
+    result, figures = run(project, "function")
+    assert result.returncode == 0, result.stderr
+    assert figures["setup_margin_ps"] == pytest.approx(-200, abs=0.01)
 
 
 def test_function_needs_every_latch_input(project):
@@ -176,10 +190,25 @@ def test_glitch(project):
     for index, height in ((4, -30e-3), (8, 12e-3)):             # 127 to 128 first dips, then the other way
         centre = edge_time(index + 1) + 0.2e-9
         vdiff += np.interp(time, [centre - 0.1e-9, centre, centre + 0.1e-9], [0.0, height, 0.0])
-    write(project / "run" / "glitch.txt", {"time": time, "vdiff": vdiff, "clk": clock(time, len(codes) + 3)})
+    columns = {"time": time, "vdiff": vdiff, "clk": clock(time, len(codes) + 3)}
+    columns.update(latch_columns(time, codes, hold=400e-12))
+    write(project / "run" / "glitch.txt", columns)
     result, figures = run(project, "glitch")
     assert result.returncode == 0, result.stderr
     assert figures["area_pvs"] == pytest.approx((30e-3 * 0.1e-9 + LSB * RAMP / 4) * 1e12, rel=1e-5)
+    assert figures["hold_margin_ps"] == pytest.approx(400, abs=0.01)
+    assert figures["setup_margin_ps"] == pytest.approx(PERIOD / 2 * 1e12 - 400, abs=0.01)
+
+
+def test_glitch_needs_the_latch_clock(project):
+    codes = CODES["glitch"]
+    time = grid(edge_time(len(codes) + 2), 5e-12)
+    columns = {"time": time, "vdiff": staircase(time, level(codes), delay=0.5e-9), "clk": clock(time, len(codes) + 3)}
+    columns.update(latch_columns(time, codes, hold=400e-12))
+    del columns["ck"]
+    write(project / "run" / "glitch.txt", columns)
+    result, figures = run(project, "glitch")
+    assert result.returncode != 0 and not figures and "ck" in result.stderr
 
 
 # SFDR

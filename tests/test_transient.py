@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nansteer.timing import PERIOD, edge_time
-from nansteer.transient import glitch_area, hold_margin, holds, settling_time
+from nansteer.transient import glitch_area, hold_margin, holds, settling_time, setup_margin
 from nansteer.waveform import clock_edges
 
 STEP = 5e-12
@@ -184,3 +184,42 @@ def test_change_just_after_latch_opens_is_negative():
 def test_no_input_change_fails():
     with pytest.raises(ValueError, match="no latch input"):
         margin([])
+
+
+# SETUP MARGIN
+
+def setup(changes):
+    time = grid(60e-9)
+    latch_clock = clock(time, 11, high=0.1e-9)
+    return setup_margin(time, latch_clock, latch_inputs(time, changes))
+
+
+def opening(index):
+    return edge_time(index) + 0.1e-9
+
+
+@pytest.mark.parametrize("changes", [[(3, opening(3) - 400e-12), (17, opening(6) - 250e-12)],
+                                     [(3, opening(3) - 250e-12), (17, opening(6) - 400e-12)]])
+def test_setup_margin_is_the_least(changes):
+    assert setup(changes) == pytest.approx(250e-12, abs=0.1e-12)
+
+
+def test_only_last_change_before_an_opening_counts():
+    assert setup([(0, opening(4) - 900e-12), (9, opening(4) - 300e-12)]) == pytest.approx(300e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("changes", [[(7, opening(5) + 200e-12), (2, opening(8) - 300e-12)],
+                                     [(2, opening(3) - 300e-12), (7, opening(5) + 200e-12)]])
+def test_data_after_the_latch_opens_is_negative(changes):
+    assert setup(changes) == pytest.approx(-200e-12, abs=0.1e-12)
+
+
+def test_setup_without_input_change_fails():
+    with pytest.raises(ValueError, match="no latch input"):
+        setup([])
+
+
+def test_setup_without_latch_clock_fails():
+    time = grid(60e-9)
+    with pytest.raises(ValueError, match="never moves"):
+        setup_margin(time, np.zeros_like(time), latch_inputs(time, [(3, 20e-9)]))
