@@ -18,12 +18,25 @@ wrdata step.txt vdiff clk
 * Code 255 takes effect after edge 5 (30 ns), code 0 after edge 9 (50 ns).
 meas tran vddl_ref avg v(vddl) from=27n to=30n
 meas tran vddl_min min v(vddl) from=30n to=35n
+let rail = v(vddl) - v(vssl)
+meas tran rail_ref avg rail from=27n to=30n
+meas tran rail_min min rail from=30n to=35n
+* vddl is judged against ground, the reference of outn, into which it couples through the off
+* switches; vddl_rail_mv is the droop across the decap.
+* vlow is judged against avdd, since its decap ties it to avdd and the switch sources follow
+* avdd; against ground it also carries the avdd bounce of the bench supply.
+let vlow_drive = v(avdd) - v(xdut.xcore.vlow)
+meas tran drive_ref avg vlow_drive from=27n to=30n
+meas tran drive_max max vlow_drive from=30n to=35n
+meas tran drive_min min vlow_drive from=30n to=35n
 meas tran vlow_ref avg v(xdut.xcore.vlow) from=27n to=30n
 meas tran vlow_max max v(xdut.xcore.vlow) from=30n to=35n
 meas tran vlow_min min v(xdut.xcore.vlow) from=30n to=35n
 let vddl_droop_mv = (vddl_ref - vddl_min) * 1000
-let vlow_droop_mv = max(vlow_max - vlow_ref, vlow_ref - vlow_min) * 1000
-print vddl_droop_mv vlow_droop_mv
+let vlow_droop_mv = max(drive_max - drive_ref, drive_ref - drive_min) * 1000
+let vlow_ground_mv = max(vlow_max - vlow_ref, vlow_ref - vlow_min) * 1000
+let vddl_rail_mv = (rail_ref - rail_min) * 1000
+print vddl_droop_mv vddl_rail_mv vlow_droop_mv vlow_ground_mv
 rusage time
 .endc
 .end

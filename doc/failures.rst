@@ -37,10 +37,29 @@ vddl droop behind the damping resistor
 --------------------------------------
 
 With the whole 300 pF vddl decap behind 0.7 ohm, the step bench showed 36 mV of vddl droop against the 10 mV budget. A full-scale step pulls about 3 pC of switch-gate charge from vddl within 100 ps, and the peak current flows through the damping resistor.
-The decap is now 200 pF direct and 400 pF behind 2.2 ohm, which keeps Q under 2 against the 1 nH supply.
+The decap was first split into 200 pF direct and 400 pF behind 2.2 ohm, and is now 400 pF direct and 400 pF behind 1.6 ohm, which keeps Q under 2 against the 1 nH supply. The step bench at tt still reads 23 mV, so the row stays on the pending list.
 
 vlow step larger than its budget
 --------------------------------
 
 With 51 pF on vlow, a full-scale step moved vlow by 49 mV against the 20 mV budget. The 19 switch gates of W/L 16/0.35 dump about 3.3 pC into vlow when they turn on, more than the 0.6 pC of the first estimate, because every cell carries the unary switch size.
 The vlow decap is now 200 pF.
+The switches were later narrowed to W/L 8/0.35. The step bench at tt still reads 26 mV of vlow movement, so the row stays on the pending list.
+
+Cascode margin at slow with vlow at 0.20 V
+------------------------------------------
+
+The headroom bench at slow, code 255, left the unary source 51 mV and the cascode 49.9 mV above Vdsat, against the planned 50 mV each. The on switch needs 0.98 V of VSG at ss, -40 C, with its body on avdd, so with its gate at vlow = 0.23 V its source sat at 1.21 V. The first print of the bench had the sign reversed and read -51 mV, because ngspice gives the pMOS vds of BSIM4 as a magnitude.
+We lowered vlow to 0.15 V (three 1.6 kohm units in series in the replica, eleven in parallel in the sink, follower W = 264 um at the replica's density) and narrowed the vbc diode, so that source and cascode share the gain. The same bench now reads 70 mV and 79 mV at slow.
+
+Late start at power-up
+----------------------
+
+The startup bench ramps avdd from 0 V with code 255 held. At slow, the output stayed dark until 460 ns, overshot to 2.8 mA and was within 1 % of its final value only 750 ns after the supply. iref alone pulls vbp down from avdd, and the copy of two units that feeds the vbc sinks formed vbc so late that vbp ran far past its final value before the replica could conduct.
+The copy now carries eight units, with the vbc sinks and diode scaled to keep vbc. The same bench reads 564 ns at slow. Most of what is left is iref slewing vbp and its 12 pF decap, which only a start-up device could shorten.
+
+Start-up bench sink in triode at slow
+-------------------------------------
+
+The first startup bench sank iref through an nMOS mirror of W/L 8/4. vbp settles at 0.27 V at slow, where that mirror was close to triode, so the bench read 1.75 mA of output current. The mirror is now W/L 48/4, with its Vdsat near 0.1 V, and the bench reads 1.92 mA at slow.
+
