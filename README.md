@@ -1,0 +1,69 @@
+# Nansteer
+
+Nansteer is an 8-bit, 200 MS/s current-steering transmit DAC in SKY130 for a powerline and field-bus modem chip. It delivers 2 mA of differential full scale into on-chip 200 Ω loads. The DSP beside it bounces ground and substrate by tens of millivolts, so the signal path never touches the substrate. Only pMOS carry signal current, in n-wells on the clean `avdd`. Every nMOS sits in deep n-well with its p-well tied to its own source, the latches and drivers run on their own supply (`vddl`, `vssl`), the bias nMOS on `vssb`, and the two output branches are placed side by side.
+
+The converter is a first cut at transistor level. Every block is a schematic, the decoder is SystemVerilog run in the loop through ngspice's d_cosim, and the array layout, the real-number model, the decoder's flow and the datasheet are not built yet (see `signoff/pending`).
+
+## Block diagram
+
+```
+ d[7:0] ─► decoder (SV, d_cosim) ─► t[14:0], b[3:0] ─► latch_driver x19 ─► array: 19 cells ─► outp ─┬─ load ─ agnd
+            register on falling clkd  (kit buffers)     (vddl, vssl)        source, cascode,   outn ─┘
+ clk ─► clock_buffer ─► latch clocks ───────────────────┘      ▲            switch pair
+                    └─► clkd (register clock)            vlow_buffer ◄─ ivlow
+ iref ◄─ bias (avdd, vssb) ─► vbp, vbc, ivlow ────────────────────────────────────┘
+```
+
+The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 units, with I_LSB = 7.843 µA. The bias mirrors iref (62.75 µA, eight units) into vbp and a wide-swing cascode bias vbc. vlow_buffer is an nMOS follower in deep n-well that holds the low level of the switch gates at 0.15 V and sinks the charge that the drivers pull from them. The decoder register runs on the falling edge of clkd, which the clock buffer takes after the latch clock, so the register launches only after the latches have closed.
+
+## Results
+
+RESULTS_TABLE
+
+All figures come from the schematic (no layout exists yet). The spectrum below is from `make sim` (sfdr bench, tt, schematic).
+
+![Spectrum of the 128-point full-scale record at tt](doc/figures/spectrum_tt.png)
+
+## Ports
+
+| Port | Direction | Range | Use |
+|---|---|---|---|
+| outp, outn | output | 0 to 0.50 V | differential output across the on-chip loads; code 255 puts all current on outp |
+| iref | input | | 62.75 µA sunk by the chip's reference (8 I_LSB) |
+| clk | input | vddl logic | 200 MHz sample clock; latches are transparent while it is high |
+| clkd | output | vddl logic | decoder register clock, taken after the latch clock |
+| t[14:0], b[3:0] | input | vddd logic | thermometer and binary bits from the decoder register |
+| avdd | supply | 1.62 to 1.98 V | array, bias pMOS, every signal n-well, load shield well |
+| agnd | ground | 0 V | load returns and the avdd decap |
+| vddl | supply | 1.62 to 1.98 V | latches, drivers, clock buffer, vlow buffer and their deep n-wells |
+| vssl | ground | 0 V | sources and p-wells of latch, driver and clock nMOS; the vlow sink |
+| vssb | ground | 0 V | sources and p-wells of the bias nMOS |
+| vsub | substrate | | p-substrate, reached by the well junction diodes |
+
+The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, resets to midscale), `d[7:0]` (offset binary), `t[14:0]` and `b[3:0]`.
+
+## Use
+
+Two commands, each of which installs the Python packages that it needs:
+
+- `make sim` runs the whole circuit at tt on a full-scale sine (the sfdr bench), prints its figures and writes the spectrum to `build/spectrum.png`.
+- `make check` runs the Python tests, prints the pending list and then the whole `signoff run`.
+
+The project needs these tools on PATH: ngspice 45, xschem, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `signoff run` judges every row of the specification and of `signoff/nansteer.toml`; its last line is the verdict, and only SIGNOFF PASS is signed off. While parts are on `signoff/pending`, the run ends SIGNOFF OPEN.
+
+## Run time
+
+CPU_TABLE
+
+## Files
+
+| Folder | Content |
+|---|---|
+| `xschem/` | leaf schematics: bias, array (written by `array_gen.py`), latch_driver, vlow_buffer, clock_buffer, load, decap |
+| `spice/` | upper levels `core` and `nansteer`, with well diodes and wire-load estimates |
+| `rtl/` | decoder |
+| `benches/` | ngspice decks of the whole circuit; `benches/block/` holds block benches of latch_driver and clock_buffer, which CI doesn't run |
+| `nansteer/` | stimuli and measurement (INL, DNL, FFT, glitch, settling, start-up) |
+| `tests/` | tests of the measurement code, the decoder testbench and the planted faults |
+| `signoff/` | configuration, locked limits and the pending list |
+| `doc/` | design review and design failures |
