@@ -29,6 +29,6 @@ let vlow_droop_mv = (drive_idle - drive_min) * 1000
 let vlow_ground_mv = (vlow_max - vlow_idle) * 1000
 let vlow_shift_mv = (vlow_mean - vlow_idle) * 1000
 print total_mw avdd_mw vddl_mw vlow_droop_mv vlow_ground_mv vlow_shift_mv
-rusage time
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

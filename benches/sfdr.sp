@@ -14,6 +14,6 @@ let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr.txt vdiff clk
-rusage time
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -29,6 +29,6 @@ let vbc = v(xdut.xcore.vbc)
 let vbp = v(iref)
 let vlow = v(xdut.xcore.vlow)
 wrdata startup.txt avdd iout vbp vbc vlow
-rusage time
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

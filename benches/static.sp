@@ -16,6 +16,6 @@ let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata static.txt code vdiff
-rusage time
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

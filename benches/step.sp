@@ -37,6 +37,6 @@ let vlow_droop_mv = max(drive_max - drive_ref, drive_ref - drive_min) * 1000
 let vlow_ground_mv = max(vlow_max - vlow_ref, vlow_ref - vlow_min) * 1000
 let vddl_rail_mv = (rail_ref - rail_min) * 1000
 print vddl_droop_mv vddl_rail_mv vlow_droop_mv vlow_ground_mv
-rusage time
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

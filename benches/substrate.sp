@@ -42,6 +42,6 @@ tran 20p 36n
 let vdiff = v(outp) - v(outn)
 let avdd_vbp = v(avdd) - v(iref)
 wrdata substrate_noisy_255.txt vdiff avdd_vbp
-rusage time
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -1,0 +1,98 @@
+import csv
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ("tt", "slow", "fast")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def rows(config):
+    """Rows in the order of the configuration and its included limits."""
+    text = tomllib.loads(config.read_text())
+    limits = tomllib.loads(Path(text["include"]).read_text())
+    return limits.get("spec", []) + text.get("spec", [])
+
+
+def worst(row, values):
+    pick = min if "min" in row and "max" not in row else max
+    return pick(values)
+
+
+def limit(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    return f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
+
+
+def row_table(config, folder):
+    found = defaultdict(lambda: defaultdict(list))
+    with open(folder / "spec" / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            corner, _, rest = record["where"].partition(" ")
+            found[record["row"]][corner].append(float(record["value"]))
+
+    lines = ["| Row | Limit | Unit | tt | slow | fast | Bench |", "|---|---|---|---|---|---|---|"]
+    for row in rows(config):
+        if row.get("stretch"):
+            continue
+        cells = []
+        for corner in CORNERS:
+            values = found[row["name"]].get(corner)
+            cells.append(f"{worst(row, values):.4g}" if values else "")
+        if not any(cells):
+            cells = ["not built", "", ""]
+        bench = row["figure"].split(".")[0]
+        lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {bench} |")
+    return "\n".join(lines)
+
+
+def printed(folder):
+    """Every figure printed by every run: {bench: {run: {name: value}}}."""
+    figures = defaultdict(dict)
+    for run in sorted((folder / "spec").glob("*/*/")):
+        values = {}
+        for log in ("run.log", "post.log"):
+            path = run / log
+            if path.exists():
+                for line in path.read_text(errors="replace").splitlines():
+                    match = FIGURE.match(line)
+                    if match:
+                        values[match.group(1).lower()] = float(match.group(2))
+        figures[run.parent.name][run.name] = values
+    return figures
+
+
+def cpu_table(figures):
+    lines = ["| Bench | Runs | CPU seconds, all runs | Longest run, s |", "|---|---|---|---|"]
+    total = 0.0
+    for bench, runs in sorted(figures.items()):
+        seconds = [values["cpu_seconds"] for values in runs.values() if "cpu_seconds" in values]
+        if not seconds:
+            continue
+        if len(seconds) != len(runs):
+            raise SystemExit(f"{bench}: {len(runs) - len(seconds)} of {len(runs)} runs printed no cpu_seconds")
+        total += sum(seconds)
+        lines.append(f"| {bench} | {len(seconds)} | {sum(seconds):.0f} | {max(seconds):.0f} |")
+    lines.append(f"| all ngspice runs of the spec check | | {total:.0f} | |")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    folder = Path(arguments[0] if arguments else "build/signoff/nansteer")
+    if not (folder / "spec" / "values.csv").exists():
+        raise SystemExit(f"{folder}: no spec/values.csv, so no whole run to read")
+    figures = printed(folder)
+    print(row_table(Path("signoff/nansteer.toml"), folder))
+    print()
+    print(cpu_table(figures))
+    print()
+    for bench, runs in sorted(figures.items()):
+        for run, values in runs.items():
+            print(bench, run, " ".join(f"{name}={value:.4g}" for name, value in values.items()))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
