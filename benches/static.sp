@@ -3,6 +3,7 @@
 .include fixture.sp
 .include iref_sink.sp
 .include held_code.sp
+.options klu
 
 * clock held high, so every latch passes its input
 vclk clk_s 0 {vddd}
