@@ -42,6 +42,8 @@ sim: setup all
 	$(PYTHON) -m nansteer.plot spectrum build/signoff/nansteer.sim.sfdr/spec/sfdr/tt build/spectrum.png
 
 # TESTS AND SIGN-OFF
+# Four runs side by side: with eight, each run took about twice the CPU time on this machine's
+# shared cores, and the whole run came close to its budget of 90 CPU-minutes.
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -49,7 +51,7 @@ check: setup all
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/nansteer.toml
+	signoff run signoff/nansteer.toml -j 4
 
 clean:
 	rm -rf build

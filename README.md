@@ -18,9 +18,37 @@ The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 uni
 
 ## Results
 
-RESULTS_TABLE
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 40226b1 on 2026-12-24. Every analog figure comes from the schematic, since no layout exists yet. The rows from full_scale to flow_hold are the specification's; the rest are the project's own, from the design review's budgets and from its second review. vddl_droop is unmet and on the pending list, and "not built" marks a row whose part waits on the pending list. The table was written by `tools/results.py` from that run's folder.
 
-All figures come from the schematic (no layout exists yet). The spectrum below is from `make sim` (sfdr bench, tt, schematic).
+| Row | Limit | Unit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|---|
+| full_scale | 1.96 to 2.04 | mA | 1.992 |  |  | function |
+| code_error | ≤ 1 | LSB | 0.1616 | 0.1711 | 0.1593 | function |
+| inl | ≤ 1 | LSB | 0.3196 |  |  | static |
+| dnl | ≤ 0.5 | LSB | 0.3513 |  |  | static |
+| settling | ≤ 4 | ns | 1.97 | 2.333 | 1.79 | step |
+| glitch | ≤ 10 | pV s | 0.5759 | 0.7606 | 0.3365 | glitch |
+| sfdr | ≥ 50 | dBc | 57.28 | 57.51 | 57.3 | sfdr |
+| substrate | ≤ 0.5 | mV | 0.1614 | 0.2112 | 0.1182 | substrate |
+| power | ≤ 12 | mW | 6.569 |  |  | power |
+| model_sfdr | ≤ 3 | dB | not built |  |  | model |
+| logic_bench | ≤ 0 | count | 0 |  |  | logic |
+| logic_reset | ≤ 0 | count | 0 |  |  | logic |
+| flow_routing | ≤ 0 | count | not built |  |  | flow |
+| flow_setup | ≥ 0 | ns | not built |  |  | flow |
+| flow_hold | ≥ 0 | ns | not built |  |  | flow |
+| latch_hold | ≥ 100 | ps | 285.4 | 379.6 | 242.3 | function |
+| late_data_setup | ≥ 100 | ps | 644.4 | 464.4 | 708.1 | glitch |
+| late_data_glitch | ≤ 10 | pV s | 0.5755 | 0.7605 | 0.3361 | glitch |
+| vddl_droop | ≤ 10 | mV | 23.02 | 12.86 | 34.74 | step |
+| vlow_step_droop | ≤ 20 | mV | 4.06 | 3.554 | 4.592 | step |
+| vlow_power_droop | ≤ 20 | mV | 9.875 |  |  | power |
+| source_headroom | ≥ 50 | mV | 120.2 | 70.12 | 186.1 | headroom |
+| cascode_headroom | ≥ 50 | mV | 287.1 | 78.64 | 470.8 | headroom |
+| startup_current | ≥ 1.9 | mA | 1.974 | 1.921 | 2.004 | startup |
+| startup_delay | ≤ 1000 | ns | 458.7 | 563.7 | 480 | startup |
+
+The spectrum below was written by `make sim` (sfdr bench at tt, schematic), which gave the same 57.3 dBc.
 
 ![Spectrum of the 128-point full-scale record at tt](doc/figures/spectrum_tt.png)
 
