@@ -42,11 +42,11 @@ sim: setup all
 	$(PYTHON) -m nansteer.plot spectrum build/signoff/nansteer.sim.sfdr/spec/sfdr/tt build/spectrum.png
 
 # TESTS AND SIGN-OFF
-# Four runs side by side: with eight, each run took about twice the CPU time on this machine's
-# shared cores, and the whole run came close to its budget of 90 CPU-minutes.
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Four runs side by side: with eight, each run took about twice the CPU time on this machine's
+# shared cores, and the whole run came close to its budget of 90 CPU-minutes.
 check: setup all
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"

@@ -19,7 +19,6 @@ let switch_margin_mv = (@m.xdut.xcore.xarray.xmp_t14.msky130_fd_pr__pfet_01v8_lv
 let outp_v = v(outp)
 let vlow_v = v(xdut.xcore.vlow)
 print source_margin_mv cascode_margin_mv switch_margin_mv outp_v vlow_v
-print @m.xdut.xcore.xarray.xms_t14.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xarray.xms_t14.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xarray.xmc_t14.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xarray.xmc_t14.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(xdut.xcore.vbc) v(iref) v(avdd)
 shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

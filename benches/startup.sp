@@ -25,10 +25,7 @@ let iout = (v(xdut.outp_a) - v(outp)) / 2
 let avdd = v(avdd)
 set wr_singlescale
 set wr_vecnames
-let vbc = v(xdut.xcore.vbc)
-let vbp = v(iref)
-let vlow = v(xdut.xcore.vlow)
-wrdata startup.txt avdd iout vbp vbc vlow
+wrdata startup.txt avdd iout
 shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

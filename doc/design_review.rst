@@ -74,5 +74,5 @@ Cases of the second review
 The cases were found by reading the plan. Each was checked by the shortest simulation that shows it.
 
 1. **The vlow follower can't reach the switch headroom at slow.** The plan's pMOS follower would need its gate below ground, since the lvt switch needs about 0.98 V of VSG at ss and -40 °C with its body on avdd. We had already built vlow_buffer as an nMOS follower in deep n-well. The headroom bench then showed that at vlow = 0.20 V the cascode kept only 49.9 mV above Vdsat at slow, so vlow was lowered to 0.15 V and vbc moved to share the gain between source and cascode. The rows source_headroom and cascode_headroom (at least 50 mV, code 255, every corner) now read 120, 70 and 186 mV for the source and 287, 79 and 471 mV for the cascode at tt, slow and fast.
-2. **The bias has a loop through vbc that can stay off at power-up.** Our bias feeds the vbc sinks from an uncascoded pMOS copy on vbp, so vbc is not needed for its own current and no loop can hold it off. The startup bench ramps avdd from 0 V in 100 ns with code 255 held and iref sunk by an nMOS mirror. It showed a slow start (750 ns at slow) while vbc formed late, so the copy now carries eight units instead of two. The rows startup_current and startup_delay read 1.974, 1.921 and 2.004 mA, reached within 1 % 459, 564 and 480 ns after avdd passes 90 %, at tt, slow and fast. The delay bound of 1 µs is the project's own, since the specification sets none.
+2. **The bias has a loop through vbc that can stay off at power-up.** Our bias feeds the vbc sinks from an uncascoded pMOS copy on vbp, so vbc is not needed for its own current and no loop can hold it off. The startup bench ramps avdd from 0 V in 100 ns with code 255 held and iref sunk by an nMOS mirror. It showed a slow start (750 ns at slow) while vbc formed late, so the copy now carries eight units instead of two. The rows startup_current and startup_delay read 1.974, 1.921 and 2.004 mA, reached within 1 % 459, 564 and 480 ns after avdd passes 90 %, at tt, slow and fast. The delay bound of 500 ns is the project's own, since the specification sets none, and slow still misses it, so the row is on the pending list.
 3. **Nothing checks that real decoder outputs reach the latches before they open.** The function and glitch benches now print the setup margin of the latch inputs, from the last change to the next latch opening, beside the hold margin. The glitch bench also runs with the register's output 1.5 ns after the clkd fall, our estimate for slow (a clock tree of 0.5 ns and 0.93 ns of clock-to-output for a kit dfrtn_1 at ss, -40 °C and 1.60 V). The rows late_data_setup (at least 100 ps) and late_data_glitch read 644, 464 and 708 ps, and 0.58, 0.76 and 0.34 pV·s, at tt, slow and fast. The decoder's flow is not built yet. Its constraints, d from the clk rise and t, b to the next latch opening with each corner's clock_buffer delays, are written into its entry on the pending list.

@@ -56,10 +56,16 @@ Late start at power-up
 ----------------------
 
 The startup bench ramps avdd from 0 V with code 255 held. At slow, the output stayed dark until 460 ns, overshot to 2.8 mA and was within 1 % of its final value only 750 ns after the supply. iref alone pulls vbp down from avdd, and the copy of two units that feeds the vbc sinks formed vbc so late that vbp ran far past its final value before the replica could conduct.
-The copy now carries eight units, with the vbc sinks and diode scaled to keep vbc. The same bench reads 564 ns at slow. Most of what is left is iref slewing vbp and its 12 pF decap, which only a start-up device could shorten.
+The copy now carries eight units, with the vbc sinks and diode scaled to keep vbc. The same bench reads 564 ns at slow, still over the project's bound of 500 ns, so the row stays on the pending list. Most of what is left is iref slewing vbp and its 12 pF decap, which only a start-up device could shorten.
 
 Start-up bench sink in triode at slow
 -------------------------------------
 
 The first startup bench sank iref through an nMOS mirror of W/L 8/4. vbp settles at 0.27 V at slow, where that mirror was close to triode, so the bench read 1.75 mA of output current. The mirror is now W/L 48/4, with its Vdsat near 0.1 V, and the bench reads 1.92 mA at slow.
+
+Whole run close to its CPU budget
+---------------------------------
+
+With eight simulations side by side, the whole CI run took 79 and 87 CPU-minutes in two runs of the same work, against the budget of 90. Each run took about twice the CPU time that it took alone (substrate at tt, 27 to 32 s alone and 50 to 66 s in the run), because the runs share the machine's cores.
+`make check` now runs four simulations side by side, and the static bench uses KLU, which took its CPU time from 1272 to 930 s between two runs of eight side by side, with the same figures but for one INL sample (0.318 to 0.320 LSB). The run then took 61.5 CPU-minutes.
 

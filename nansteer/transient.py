@@ -100,16 +100,13 @@ def glitch_area(time, values, edges, codes):
     return float(max(areas))
 
 
-# HOLD MARGIN
+# LATCH TIMING
 
-def hold_margin(time, latch_clock, inputs):
-    """Least time from a latch clock fall to the first latch-input change that follows it.
+def latch_events(time, latch_clock, inputs):
+    """Falls and rises of the latch clock, and every latch-input crossing, in time order.
 
-    Inputs may change only while the latch clock is low. Every input crossing is assigned to
-    the fall inside its own clock period (between two rising edges), so a change while the
-    latch is still open comes out as a negative margin. Inputs are judged at the latch
-    clock's own 50 % level, because a column that never switches would otherwise cross a
-    threshold placed in its noise.
+    Inputs are judged at the latch clock's own 50 % level, because a column that never
+    switches would otherwise cross a threshold placed in its noise.
     """
     threshold = midpoint(latch_clock)
     falls = crossings(time, latch_clock, threshold, -1)
@@ -119,7 +116,17 @@ def hold_margin(time, latch_clock, inputs):
     changes = np.sort(np.concatenate([crossings(time, column, threshold) for column in inputs]))
     if len(changes) == 0:
         raise ValueError("no latch input ever changes")
+    return falls, rises, changes
 
+
+def hold_margin(time, latch_clock, inputs):
+    """Least time from a latch clock fall to the first latch-input change that follows it.
+
+    Inputs may change only while the latch clock is low. Every input crossing is assigned to
+    the fall inside its own clock period (between two rising edges), so a change while the
+    latch is still open comes out as a negative margin.
+    """
+    falls, rises, changes = latch_events(time, latch_clock, inputs)
     margins = []
     for fall in falls:
         opened = rises[rises < fall].max(initial=time[0])
@@ -139,15 +146,7 @@ def setup_margin(time, latch_clock, inputs):
     edges), so data that arrives after the latch has opened comes out as a negative margin.
     Crossings before the first fall belong to no closed phase and are left out.
     """
-    threshold = midpoint(latch_clock)
-    falls = crossings(time, latch_clock, threshold, -1)
-    rises = crossings(time, latch_clock, threshold, +1)
-    if len(falls) == 0:
-        raise ValueError("latch clock never falls")
-    changes = np.sort(np.concatenate([crossings(time, column, threshold) for column in inputs]))
-    if len(changes) == 0:
-        raise ValueError("no latch input ever changes")
-
+    falls, rises, changes = latch_events(time, latch_clock, inputs)
     margins = []
     for fall in falls:
         closed_until = falls[falls > fall].min(initial=time[-1])

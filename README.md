@@ -18,7 +18,7 @@ The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 uni
 
 ## Results
 
-Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 9529244 on 2026-12-24. Every analog figure comes from the schematic, since no layout exists yet. The rows from full_scale to flow_hold are the specification's; the rest are the project's own, from the design review's budgets and from its second review. vddl_droop is unmet and on the pending list, and "not built" marks a row whose part waits on the pending list. The table was written by `tools/results.py` from that run's folder.
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 9529244 on 2026-12-24. Every analog figure comes from the schematic, since no layout exists yet. The rows from full_scale to flow_hold are the specification's; the rest are the project's own, from the design review's budgets and from its second review. vddl_droop and startup_delay (at slow) are unmet and on the pending list, and "not built" marks a row whose part waits on the pending list. The table was written by `tools/results.py` from that run's folder.
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 | source_headroom | ≥ 50 | mV | 120.2 | 70.12 | 186.1 | headroom |
 | cascode_headroom | ≥ 50 | mV | 287.1 | 78.64 | 470.8 | headroom |
 | startup_current | ≥ 1.9 | mA | 1.974 | 1.921 | 2.004 | startup |
-| startup_delay | ≤ 1000 | ns | 458.7 | 563.7 | 480 | startup |
+| startup_delay | ≤ 500 | ns | 458.7 | 563.7 | 480 | startup |
 
 The spectrum below was written by `make sim` (sfdr bench at tt, schematic), which gave the same 57.3 dBc.
 
