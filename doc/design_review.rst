@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by working concrete cases through it. Each finding below was fixed in the plan, and no requirement was eased. The table names the bench that covers each finding and the figure that bench gave in the CI run of commit 9529244 (2026-12-24), on the schematic. A second review of the plan followed, whose cases are listed after the table.
+The plan was reviewed against the specification before any design work, by working concrete cases through it. Each finding below was fixed in the plan, and no requirement was eased. The table names the bench that covers each finding and the figure that bench gave in the CI run of commit 42a25bd (2026-12-24), on the schematic. A second review of the plan followed, whose cases are listed after the table.
 
 Findings of the first review
 ----------------------------
@@ -39,7 +39,7 @@ Findings of the first review
      - serious
      - Whole sign-off run. Transient static linearity for 12 seeds alone would take 6 to 13 minutes a run and put the run over its CPU budget.
      - Static INL and DNL from 256 operating points a seed. Fine steps only in the step and glitch windows. Faults aimed at short benches.
-     - CPU time of each bench, in the README: the whole CI run took 61.5 CPU-minutes with faults, and its longest run (sfdr at one corner) 375 s.
+     - CPU time of each bench, in the README: the whole CI run took 53.6 CPU-minutes with faults, and its longest run (sfdr at one corner) 287 s.
    * - R6
      - serious
      - Model row. Benches share no results, so a model bench can't read the transistors' SFDR from the sfdr bench.

@@ -67,5 +67,5 @@ Whole run close to its CPU budget
 ---------------------------------
 
 With eight simulations side by side, the whole CI run took 79 and 87 CPU-minutes in two runs of the same work, against the budget of 90. Each run took about twice the CPU time that it took alone (substrate at tt, 27 to 32 s alone and 50 to 66 s in the run), because the runs share the machine's cores.
-`make check` now runs four simulations side by side, and the static bench uses KLU, which took its CPU time from 1272 to 930 s between two runs of eight side by side, with the same figures but for one INL sample (0.318 to 0.320 LSB). The run then took 61.5 CPU-minutes.
+`make check` now runs four simulations side by side, and the static bench uses KLU, which took its CPU time from 1272 to 930 s between two runs of eight side by side, with the same figures but for one INL sample (0.318 to 0.320 LSB). The run then took 61.5 CPU-minutes, and 53.6 in a later run of the same work.
 

@@ -18,7 +18,7 @@ The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 uni
 
 ## Results
 
-Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 9529244 on 2026-12-24. Every analog figure comes from the schematic, since no layout exists yet. The rows from full_scale to flow_hold are the specification's; the rest are the project's own, from the design review's budgets and from its second review. vddl_droop and startup_delay (at slow) are unmet and on the pending list, and "not built" marks a row whose part waits on the pending list. The table was written by `tools/results.py` from that run's folder.
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 42a25bd on 2026-12-24. Every analog figure comes from the schematic, since no layout exists yet. The rows from full_scale to flow_hold are the specification's; the rest are the project's own, from the design review's budgets and from its second review. vddl_droop and startup_delay (at slow) are unmet and on the pending list, and "not built" marks a row whose part waits on the pending list. The table was written by `tools/results.py` from that run's folder.
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
@@ -81,22 +81,22 @@ The project needs these tools on PATH: ngspice 45, xschem, Icarus Verilog (`iver
 
 ## Run time
 
-CPU time of every ngspice run in the CI run of commit 9529244 on 2026-12-24, as each deck printed it from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time), summed over corners and samples. `make check` runs four simulations side by side.
+CPU time of every ngspice run in the CI run of commit 42a25bd on 2026-12-24, as each deck printed it from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time), summed over corners and samples. `make check` runs four simulations side by side.
 
 | Bench | Runs | CPU seconds, all runs | Longest run, s |
 |---|---|---|---|
-| function | 3 | 570 | 193 |
-| glitch | 6 | 336 | 61 |
+| function | 3 | 560 | 201 |
+| glitch | 6 | 271 | 48 |
 | headroom | 3 | 4 | 1 |
-| power | 1 | 59 | 59 |
-| sfdr | 3 | 1080 | 375 |
-| startup | 3 | 41 | 15 |
-| static | 12 | 535 | 79 |
-| step | 3 | 184 | 62 |
-| substrate | 18 | 683 | 47 |
-| all ngspice runs of the spec check | | 3492 | |
+| power | 1 | 44 | 44 |
+| sfdr | 3 | 811 | 287 |
+| startup | 3 | 41 | 16 |
+| static | 12 | 596 | 95 |
+| step | 3 | 151 | 53 |
+| substrate | 18 | 568 | 35 |
+| all ngspice runs of the spec check | | 3046 | |
 
-The planted fault of the bias replica reruns function at tt (151 s), and the decoder fault reruns the logic bench, which prints no CPU figure. The whole `.ci/run`, from the Python packages to the verdict, took 61.5 CPU-minutes (user and system time of the process tree, from `/usr/bin/time`) and 17.8 minutes of wall time. Parsing of the netlists and models is inside each run's figure. The longest run used 375 s of CPU, within the limit of 10 minutes a run.
+The planted fault of the bias replica reruns function at tt (126 s), and the decoder fault reruns the logic bench, which prints no CPU figure. The whole `.ci/run`, from the Python packages to the verdict, took 53.6 CPU-minutes (user and system time of the process tree, from `/usr/bin/time`) and 15.4 minutes of wall time. Parsing of the netlists and models is inside each run's figure. The longest run used 287 s of CPU, within the limit of 10 minutes a run.
 
 ## Files
 
