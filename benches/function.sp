@@ -7,6 +7,10 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 * bridge sees clkd, which the hold margin would otherwise gain.
 .options klu reltol=4e-3 vntol=1e-5
 
+* SAVED NODES
+.save v(outp) v(outn) v(xdut.outp_a) v(xdut.outn_a) v(clk) v(xdut.xcore.ck_tree)
+.save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(b0) v(b1) v(b2) v(b3)
+
 .control
 set num_threads=1
 tran 20p 332n 0 20p

@@ -5,6 +5,10 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 .model stim d_source(input_file="$ROOT/build/stimuli/glitch.dsrc")
 .options klu
 
+* SAVED NODES
+.save v(outp) v(outn) v(clk) v(xdut.xcore.ck_tree)
+.save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(b0) v(b1) v(b2) v(b3)
+
 .control
 set num_threads=1
 tran 10p 71n 0 10p

@@ -9,15 +9,47 @@
 vclk clk_s 0 {vddd}
 xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 
+* PROBE DEVICES
+* Copies of one quarter of cell t14 and of its on switch, outside the converter. The second operating
+* point sets their terminals to the voltages read from the array's labelled nets, so that their
+* Vdsat is that of the drawn devices; device probes inside the array don't survive extraction.
+vps_d ps_d 0 0
+xprobe_source ps_d iref avdd avdd sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+vpc_g pc_g 0 0
+vpc_s pc_s 0 0
+vpc_d pc_d 0 0
+xprobe_cascode pc_d pc_g pc_s avdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+vpw_g pw_g 0 0
+vpw_s pw_s 0 0
+xprobe_switch outp_probe pw_g pw_s avdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vpw_d outp_probe 0 0
+
+* SAVED NODES
+.save v(avdd) v(iref) v(outp) v(xdut.outp_a) v(xdut.xcore.vbc) v(xdut.xcore.vlow) v(xdut.xcore.gp_t14)
+.save v(xdut.xcore.xarray.a_t14_0) v(xdut.xcore.xarray.s_t14)
+
 * t14 is a unary cell on outp at code 255, at the highest output voltage of the code range
 .control
 set num_threads=1
 op
-let source_margin_mv = (@m.xdut.xcore.xarray.xms_t14.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xarray.xms_t14.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let cascode_margin_mv = (@m.xdut.xcore.xarray.xmc_t14.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xarray.xmc_t14.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-let switch_margin_mv = (@m.xdut.xcore.xarray.xmp_t14.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xarray.xmp_t14.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+alter vps_d dc = v(xdut.xcore.xarray.a_t14_0)
+alter vpc_g dc = v(xdut.xcore.vbc)
+alter vpc_s dc = v(xdut.xcore.xarray.a_t14_0)
+alter vpc_d dc = v(xdut.xcore.xarray.s_t14)
+alter vpw_g dc = v(xdut.xcore.gp_t14)
+alter vpw_s dc = v(xdut.xcore.xarray.s_t14)
+alter vpw_d dc = v(xdut.outp_a)
+
+* The converter's solution is the same in both operating points.
+op
+let source_vds = v(avdd) - v(xdut.xcore.xarray.a_t14_0)
+let cascode_vds = v(xdut.xcore.xarray.a_t14_0) - v(xdut.xcore.xarray.s_t14)
+let switch_vds = v(xdut.xcore.xarray.s_t14) - v(xdut.outp_a)
 let outp_v = v(outp)
 let vlow_v = v(xdut.xcore.vlow)
+let source_margin_mv = (source_vds - @m.xprobe_source.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let cascode_margin_mv = (cascode_vds - @m.xprobe_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+let switch_margin_mv = (switch_vds - @m.xprobe_switch.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
 print source_margin_mv cascode_margin_mv switch_margin_mv outp_v vlow_v
 shell sh $ROOT/tools/cpu_seconds.sh
 .endc

@@ -5,6 +5,9 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 .model stim d_source(input_file="$ROOT/build/stimuli/power.dsrc")
 .options klu reltol=4e-3 vntol=1e-5
 
+* SAVED NODES
+.save v(avdd) v(avdd_s) v(vddl_s) i(vavdd) i(vvddl) v(xdut.xcore.vlow)
+
 .control
 set num_threads=1
 tran 50p 90n

@@ -6,6 +6,9 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 * The figure rests on period means, which the relaxed tolerance moves by under 0.1 mV.
 .options klu reltol=4e-3 vntol=1e-5
 
+* SAVED NODES
+.save v(outp) v(outn) v(clk)
+
 .control
 set num_threads=1
 tran 50p 692n

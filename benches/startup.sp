@@ -18,6 +18,9 @@ cref iref agnd 1p
 vclk clk_s 0 {vddd}
 xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 
+* SAVED NODES
+.save v(xdut.outp_a) v(outp) v(avdd)
+
 .control
 set num_threads=1
 tran 2n 2u

@@ -9,6 +9,9 @@
 vclk clk_s 0 {vddd}
 xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 
+* SAVED NODES
+.save v(code) v(outp) v(outn)
+
 .control
 set num_threads=1
 dc vcode 0 255 1

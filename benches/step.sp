@@ -5,6 +5,9 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 .model stim d_source(input_file="$ROOT/build/stimuli/step.dsrc")
 .options klu
 
+* SAVED NODES
+.save v(outp) v(outn) v(clk) v(vddl) v(vssl) v(avdd) v(xdut.xcore.vlow)
+
 .control
 set num_threads=1
 tran 10p 71n 0 10p

@@ -12,6 +12,9 @@ xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 * The code is held, so the decoder would not act; its buffers are driven from the code node.
 * Each code runs once quiet and once with the square, from the same start, and the figure is the
 * difference of the two.
+* SAVED NODES
+.save v(outp) v(outn) v(avdd) v(iref)
+
 .control
 set num_threads=1
 set wr_singlescale
