@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists rtl stimuli sim check test clean
+.PHONY: all setup netlists rtl stimuli sim check test blocks clean
 
 all: netlists rtl stimuli
 
@@ -41,7 +41,18 @@ sim: setup all
 	signoff sim signoff/nansteer.toml sfdr --corner tt
 	$(PYTHON) -m nansteer.plot spectrum build/signoff/nansteer.sim.sfdr/spec/sfdr/tt build/spectrum.png
 
+# BLOCK BENCHES
+# Outside CI: each block testbench at the three locked corners, results in build/blocks/CORNER/.
+BLOCK_BENCHES := benches/block/latch_driver_tb.sp benches/block/clock_buffer_tb.sp benches/frontend_check.sp
+
+blocks: all
+	@status=0; for corner in tt slow fast; do for deck in $(BLOCK_BENCHES); do \
+	  $(PYTHON) tools/block_bench.py $$deck $$corner build/blocks/$$corner || status=1; \
+	done; done; exit $$status
+
 # TESTS AND SIGN-OFF
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -51,7 +62,7 @@ check: setup all
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/nansteer.toml -j 4
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j 4 || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 Nansteer front end tool check
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.temp 27
 .param vddd=1.8
 .include $ROOT/benches/frontend.sp
 
@@ -165,6 +166,7 @@ if reset_rise < 0 | reset_fall < 0
   let errors = errors + 1
 end
 
+echo RESULTS
 echo frontend_errors = $&errors
 rusage time
 .endc
