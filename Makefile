@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists rtl stimuli sim check test clean
+.PHONY: all setup netlists rtl stimuli sim check test crossings clean
 
 all: netlists rtl stimuli
 
@@ -52,6 +52,20 @@ check: setup all
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/nansteer.toml -j 4
+
+# CROSSINGS
+# Outside CI: the shortest bench of each block at the crossings of the specification's ranges, two
+# runs side by side. The function bench goes first because it is the longest run.
+CROSSING_CORNERS := slow_cold_high fast_hot_low fast_passives_high slow_passives_low split_avdd_low split_avdd_high
+CROSSING_RUNS := fast_passives_high.function split_avdd_low.function \
+	$(foreach corner,$(CROSSING_CORNERS),$(corner:%=%.glitch) $(corner:%=%.step) $(corner:%=%.startup) $(corner:%=%.headroom))
+
+crossings: setup all
+	rm -rf build/crossings
+	printf '%s\n' $(CROSSING_RUNS) | xargs -P 2 -n 1 crossings/run.sh
+	@grep -h '^row ' $(CROSSING_RUNS:%=build/crossings/%.log)
+	@cat $(CROSSING_RUNS:%=build/crossings/%.log) | grep -o 'cpu_seconds=[0-9.]*' | \
+		awk -F= '{ total += $$2 } END { printf "crossings: %d ngspice runs, %.0f CPU seconds\n", NR, total }'
 
 clean:
 	rm -rf build
