@@ -54,8 +54,7 @@ check: setup all
 	signoff run signoff/nansteer.toml -j 4
 
 # CROSSINGS
-# Outside CI: the shortest bench of each block at the crossings of the specification's ranges, two
-# runs side by side. The function bench goes first because it is the longest run.
+# Run outside CI, two at a time. The function runs go first because they are the longest.
 CROSSING_CORNERS := slow_cold_high fast_hot_low fast_passives_high slow_passives_low split_avdd_low split_avdd_high slow_hot_low
 CROSSING_RUNS := fast_passives_high.function split_avdd_low.function \
 	$(foreach corner,$(CROSSING_CORNERS),$(corner:%=%.glitch) $(corner:%=%.step) $(corner:%=%.startup) $(corner:%=%.headroom))

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs one bench at one crossing corner: crossings/run.sh CORNER.BENCH
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
