@@ -292,7 +292,7 @@ Cascode in triode when slow and hot
 
 The unary cascode of t14 at code 255 is 40.6 mV above Vdsat in case 4 and 7.6 mV below it in case 7, against the 50 mV of the headroom row. The locked slow corner does not show this, because -40 C is where the margin is greatest. With the slow corner's own settings the margin passes 50 mV on the way down near 10 C (56.3 mV at 0 C, 41.8 mV at 27 C).
 
-We read the operating point from a copy of the headroom deck that prints more nodes, run like the exploratory runs below and not committed. In the array's names, a is the drain of the t14 source and s the sources of its switches. All three columns are at ss and 1.62 V.
+We read the operating point from a copy of the headroom deck that prints more nodes, run like the exploratory runs below and not committed. In the array's names, a is the node between the t14 source and its cascode, and s the sources of its switches. All three columns are at ss and 1.62 V.
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +350,7 @@ We did not mend the circuit. Either of these would help, and each needs its own 
 Late start when slow and cold at 1.98 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In case 1 the output current is within 1 % of its final 1.976 mA only 542.5 ns after avdd passes 90 %, over the project's 500 ns. It stays below a tenth of its final value until 383 ns and then overshoots to 2.40 mA. This is the mechanism of the slow corner's pending row (iref alone slews vbp and its 12 pF decap before the vbc branch conducts), and the higher supply shortens it only from 563.7 to 542.5 ns. The hot slow cases 4 and 7 start in 312 ns, so the delay belongs to the cold process. A start-up device that pulls vbp down while avdd rises would address both.
+In case 1 the output current is within 1 % of its final 1.976 mA only 542.5 ns after avdd passes 90 %, over the project's 500 ns. It stays below a tenth of its final value until 383 ns and then overshoots to 2.40 mA. This is the mechanism of the slow corner's pending row (iref alone slews vbp and its 12 pF decap before the vbc branch conducts), and the higher supply shortens it only from 563.7 to 542.5 ns. The hot slow cases 4 and 7 start in 312 ns, so the delay comes with the cold. A start-up device that pulls vbp down while avdd rises would address both case 1 and the slow corner.
 
 vddl droop in every case
 ~~~~~~~~~~~~~~~~~~~~~~~~
