@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists rtl stimuli sim check test blocks clean
+.PHONY: all setup netlists rtl stimuli sim check test blocks crossings clean
 
 all: netlists rtl stimuli
 
@@ -63,6 +63,19 @@ check: setup all
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j 4 || status=1; done; exit $$status
+
+# CROSSINGS
+# Run outside CI, two at a time. The function runs go first because they are the longest.
+CROSSING_CORNERS := slow_cold_high fast_hot_low fast_passives_high slow_passives_low split_avdd_low split_avdd_high slow_hot_low
+CROSSING_RUNS := fast_passives_high.function split_avdd_low.function \
+	$(foreach corner,$(CROSSING_CORNERS),$(corner:%=%.glitch) $(corner:%=%.step) $(corner:%=%.startup) $(corner:%=%.headroom))
+
+crossings: setup all
+	rm -rf build/crossings
+	printf '%s\n' $(CROSSING_RUNS) | xargs -P 2 -n 1 crossings/run.sh
+	@grep -h '^row ' $(CROSSING_RUNS:%=build/crossings/%.log)
+	@cat $(CROSSING_RUNS:%=build/crossings/%.log) | grep -o 'cpu_seconds=[0-9.]*' | \
+		awk -F= '{ total += $$2 } END { printf "crossings: %d ngspice runs, %.0f CPU seconds\n", NR, total }'
 
 clean:
 	rm -rf build
