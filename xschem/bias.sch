@@ -72,3 +72,30 @@ C {opin.sym} -300 -370 0 0 {name=p2 lab=vbc}
 C {opin.sym} -300 -340 0 0 {name=p3 lab=ivlow}
 C {iopin.sym} -300 -310 0 0 {name=p4 lab=avdd}
 C {iopin.sym} -300 -280 0 0 {name=p5 lab=vssb}
+T {START-UP} 1840 -340 0 0 0.3 0.3 {}
+T {x is held high by a weak pull-up until the vbc branch conducts, then pulled to vssb by a copy of that branch} 1840 -320 0 0 0.2 0.2 {}
+T {pulls vbp down with iref while x is high, so iref no longer slews the 12 pF decap and the array gates alone} 1920 -250 0 0 0.2 0.2 {}
+T {pulls vbc down at the same time, so the replica cascode conducts as soon as vbp arrives} 1920 -150 0 0 0.2 0.2 {}
+T {1/19 of Mnd: W 1.2 turned x off earlier and gave 317 ns at slow against 277 ns} 1920 50 0 0 0.2 0.2 {}
+T {long and narrow, the only standing current of the start-up} 1920 150 0 0 0.2 0.2 {}
+T {Once the bias has formed, x rests 40 to 140 mV above vssb, where Msu and Msc are off: the full scale moved by 0.01 uA at fast} 1840 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -250 0 0 {name=Msu L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1860 -250 0 0 {name=l41 lab=x}
+C {lab_pin.sym} 1900 -280 0 0 {name=l42 lab=vbp}
+C {lab_pin.sym} 1900 -250 0 0 {name=l43 lab=vssb}
+C {lab_pin.sym} 1900 -220 0 0 {name=l44 lab=vssb}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -150 0 0 {name=Msc L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1860 -150 0 0 {name=l45 lab=x}
+C {lab_pin.sym} 1900 -180 0 0 {name=l46 lab=vbc}
+C {lab_pin.sym} 1900 -150 0 0 {name=l47 lab=vssb}
+C {lab_pin.sym} 1900 -120 0 0 {name=l48 lab=vssb}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 50 0 0 {name=Mxn L=2 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1860 50 0 0 {name=l49 lab=nd}
+C {lab_pin.sym} 1900 20 0 0 {name=l50 lab=x}
+C {lab_pin.sym} 1900 50 0 0 {name=l51 lab=vssb}
+C {lab_pin.sym} 1900 80 0 0 {name=l52 lab=vssb}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 150 0 0 {name=Mxp L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1860 150 0 0 {name=l53 lab=vssb}
+C {lab_pin.sym} 1900 120 0 0 {name=l54 lab=avdd}
+C {lab_pin.sym} 1900 150 0 0 {name=l55 lab=avdd}
+C {lab_pin.sym} 1900 180 0 0 {name=l56 lab=x}

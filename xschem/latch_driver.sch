@@ -12,6 +12,7 @@ C {opin.sym} -260 60 0 0 {name=p4 lab=gn}
 C {iopin.sym} -260 100 0 0 {name=p5 lab=vddl}
 C {iopin.sym} -260 140 0 0 {name=p6 lab=vssl}
 C {iopin.sym} -260 180 0 0 {name=p7 lab=vlow}
+C {iopin.sym} -260 220 0 0 {name=p8 lab=vhigh}
 
 T {DATA INVERTER} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0}
@@ -86,19 +87,19 @@ T {gp is buffered from qb, the node that the stack pulls down when d = 1. The fa
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M11 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0}
 T {fast rise turns M16 on early} 1260 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 0 0 0 {name=l41 lab=qb}
-C {lab_pin.sym} 1220 -30 0 1 {name=l42 lab=vddl}
+C {lab_pin.sym} 1220 -30 0 1 {name=l42 lab=vhigh}
 C {lab_pin.sym} 1220 0 0 1 {name=l43 lab=vddl}
 C {lab_pin.sym} 1220 30 0 1 {name=l44 lab=gp_pre}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M12 L=0.15 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.387 nrs=0.387 sa=0 sb=0 sd=0}
 T {half of M11, slower fall delays the rising gate} 1260 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 200 0 0 {name=l45 lab=qb}
 C {lab_pin.sym} 1220 170 0 1 {name=l46 lab=gp_pre}
-C {lab_pin.sym} 1220 200 0 1 {name=l47 lab=vssl}
-C {lab_pin.sym} 1220 230 0 1 {name=l48 lab=vssl}
+C {lab_pin.sym} 1220 200 0 1 {name=l47 lab=vlow}
+C {lab_pin.sym} 1220 230 0 1 {name=l48 lab=vlow}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 T {weak pull-up, 190 to 310 ps rise over corners, small crowbar} 1760 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1680 0 0 0 {name=l49 lab=gp_pre}
-C {lab_pin.sym} 1720 -30 0 1 {name=l50 lab=vddl}
+C {lab_pin.sym} 1720 -30 0 1 {name=l50 lab=vhigh}
 C {lab_pin.sym} 1720 0 0 1 {name=l51 lab=vddl}
 C {lab_pin.sym} 1720 30 0 1 {name=l52 lab=gp}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M16 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
@@ -112,19 +113,19 @@ T {GN DRIVER} 1160 320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=M13 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0}
 T {matches M11} 1260 420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 440 0 0 {name=l57 lab=q}
-C {lab_pin.sym} 1220 410 0 1 {name=l58 lab=vddl}
+C {lab_pin.sym} 1220 410 0 1 {name=l58 lab=vhigh}
 C {lab_pin.sym} 1220 440 0 1 {name=l59 lab=vddl}
 C {lab_pin.sym} 1220 470 0 1 {name=l60 lab=gn_pre}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=M14 L=0.15 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.387 nrs=0.387 sa=0 sb=0 sd=0}
 T {matches M12} 1260 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 640 0 0 {name=l61 lab=q}
 C {lab_pin.sym} 1220 610 0 1 {name=l62 lab=gn_pre}
-C {lab_pin.sym} 1220 640 0 1 {name=l63 lab=vssl}
-C {lab_pin.sym} 1220 670 0 1 {name=l64 lab=vssl}
+C {lab_pin.sym} 1220 640 0 1 {name=l63 lab=vlow}
+C {lab_pin.sym} 1220 670 0 1 {name=l64 lab=vlow}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 440 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 T {matches M15} 1760 420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1680 440 0 0 {name=l65 lab=gn_pre}
-C {lab_pin.sym} 1720 410 0 1 {name=l66 lab=vddl}
+C {lab_pin.sym} 1720 410 0 1 {name=l66 lab=vhigh}
 C {lab_pin.sym} 1720 440 0 1 {name=l67 lab=vddl}
 C {lab_pin.sym} 1720 470 0 1 {name=l68 lab=gn}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=M18 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}

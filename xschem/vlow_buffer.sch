@@ -90,8 +90,21 @@ C {lab_pin.sym} 1220 -20 0 0 {name=l19 lab=vlow}
 C {lab_pin.sym} 1260 -50 0 0 {name=l20 lab=avdd}
 C {lab_pin.sym} 1260 -20 0 0 {name=l21 lab=avdd}
 C {lab_pin.sym} 1260 10 0 0 {name=l22 lab=avdd}
+T {VHIGH RAIL} 1700 -260 0 0 0.3 0.3 {}
+T {10 Ohm in metal1 from vddl, so the drivers' high rail sits a few mV below vddl} 1780 -170 0 0 0.2 0.2 {}
+T {200 pF nMOS gate cap from vhigh to vlow, inverted by the full swing. The charge that the drivers take from vhigh and dump into vlow circulates through it and the vlow decap to avdd, so a step draws no fast current across the vddl and agnd leads} 1780 -20 0 0 0.2 0.2 {}
+T {20 and 30 Ohm left 7.2 and 8.4 mV of vddl droop on the step at fast, against 5.5 mV at 10 Ohm} 1780 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 1740 -170 0 0 {name=Rh W=2 L=160 model=res_generic_m1 mult=1}
+C {lab_pin.sym} 1740 -200 0 0 {name=l23 lab=vddl}
+C {lab_pin.sym} 1740 -140 0 0 {name=l24 lab=vhigh}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -20 0 0 {name=Ch L=20 W=20 nf=1 mult=60 model=nfet_01v8 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1720 -20 0 0 {name=l25 lab=vhigh}
+C {lab_pin.sym} 1760 -50 0 0 {name=l26 lab=vlow}
+C {lab_pin.sym} 1760 -20 0 0 {name=l27 lab=vlow}
+C {lab_pin.sym} 1760 10 0 0 {name=l28 lab=vlow}
 C {ipin.sym} -300 -320 0 0 {name=p1 lab=ivlow}
 C {iopin.sym} -300 -290 0 0 {name=p2 lab=vlow}
 C {iopin.sym} -300 -260 0 0 {name=p3 lab=vddl}
 C {iopin.sym} -300 -230 0 0 {name=p4 lab=vssl}
 C {iopin.sym} -300 -200 0 0 {name=p5 lab=avdd}
+C {iopin.sym} -300 -170 0 0 {name=p6 lab=vhigh}
