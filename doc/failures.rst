@@ -69,3 +69,34 @@ Whole run close to its CPU budget
 With eight simulations side by side, the whole CI run took 79 and 87 CPU-minutes in two runs of the same work, against the budget of 90. Each run took about twice the CPU time that it took alone (substrate at tt, 27 to 32 s alone and 50 to 66 s in the run), because the runs share the machine's cores.
 `make check` now runs four simulations side by side, and the static bench uses KLU, which took its CPU time from 1272 to 930 s between two runs of eight side by side, with the same figures but for one INL sample (0.318 to 0.320 LSB). The run then took 61.5 CPU-minutes, and 53.6 in a later run of the same work.
 
+
+vddl and the analog supply ringing against each other (vddl_droop, attempt 1)
+-----------------------------------------------------------------------------
+
+The step bench at tt read 23.0 mV of vddl droop against ground, while the rail across the vddl decap moved only 2.1 mV. vddl and vssl fell together as avdd and agnd rose, and the two pairs rang against each other near 2.5 GHz. The drivers took the charge of the rising switch gates from vddl and dumped the charge of the falling gates into vlow, whose decap goes to avdd. The gate charge therefore crossed from the latch supply into the analog supply, 0.76 pC within 0.4 ns of the step, and came back through the four 1 nH leads, with only a few pF across that loop on chip.
+
+We first tried three changes on copies of the step deck at tt (schematic, netlist edits only):
+
+- The vlow decap moved from avdd to vssl: 79 mV, since it removed the largest path between the two supplies.
+- A high rail for the drivers from an lvt nMOS follower on vddl, with 200 pF to avdd: 11.3 mV, but the rail sat at 1.17 V, 0.15 V above the switch sources, and the gates took 1 ns to rise.
+- An ideal 200 pF from vssl to agnd: 5.0 mV at tt and 6.6 mV at fast.
+
+The pre-drivers and drivers now run between vlow and a new rail, vhigh, which is fed from vddl through 10 Ω of metal1 and has 200 pF of nMOS gate capacitance to vlow. The charge that a step takes from vhigh and the charge that it dumps into vlow circulate through that capacitor and the vlow decap, so vddl supplies only the slow refill. The latch outputs, which drive the pre-driver gates, are the last link from the latch supply to the driver rails. On the copies, before the well diodes of the new capacitor were added, the drivers alone on the new rails gave 11.1 mV at tt. With the pre-drivers as well, vhigh fed through 30 Ω gave 5.9 mV at tt and 8.4 mV at fast, and through 10 Ω 5.5 mV at fast. 20 Ω with 400 pF gave 7.2 mV at fast, and 10 Ω with 400 pF 5.3 mV, so the capacitor stayed at 200 pF.
+
+The step bench now reads 2.38, 1.96 and 3.57 mV of vddl droop at tt, slow and fast (schematic, commit 3a89706, run 2026-12-25), with 1.2, 0.8 and 1.6 mV across the decap. Settling went from 1.97, 2.33 and 1.79 ns to 2.00, 2.39 and 1.82 ns, and the vlow step from 4.1, 3.6 and 4.6 mV to 3.6, 3.0 and 4.1 mV. The glitch bench reads 0.65, 0.87 and 0.41 pV·s (0.58, 0.76 and 0.34 before), and the block bench of latch_driver at tt shows the gates rising in 217 ps (185 ps before, both with vlow at 0.15 V), because the pre-driver now pulls the pMOS gate only to vlow. The row is met.
+
+The substrate row moved with this change. At slow, sample 4 reads 0.274 mV with the new drivers and without the start-up circuit of the next entry (copy of the substrate deck), against a worst of 0.211 mV before. The rails of the drivers now follow vddl more closely, and vddl carries the substrate through the wells of its decap. The row still holds at 0.190, 0.294 and 0.128 mV at tt, slow and fast with both changes (worst of six samples, schematic, commit 3a89706).
+
+Slow bias start at power-up (startup_delay, attempt 2)
+------------------------------------------------------
+
+After the first attempt the startup bench still read 564 ns at slow (459 ns at tt, 480 ns at fast). With vbp, vbc and the vbc branch saved at tt, the waveforms show where the time went. avdd was up at 100 ns, and iref alone then pulled vbp from 1.26 V to its final 0.53 V by 380 ns, because vbp carries the 12 pF decap and the gates of the array. The vbc branch conducted only once vbp was below about 0.9 V (190 ns), and its 60 µA then slewed vbc and its decap down by 0.9 V until about 400 ns. The output overshot to 2.06 mA at 420 ns and was within 1 % at 549 ns.
+
+The bias now has a start-up circuit. A node x is held high by a weak pMOS (W/L 0.42/8) and pulled to vssb by an nMOS copy of the vbc branch diode at 1/19. While x is high, Msu (W/L 2/1) pulls vbp and Msc (W/L 1/1) pulls vbc toward vssb. Once the vbc branch conducts, x falls and both are off. Trials on copies of the startup deck (schematic):
+
+- Msu alone: 392 ns at tt and 405 ns at slow. At slow vbp ran below its final value while vbc was still forming, and the output overshot to 2.9 mA.
+- Msu and Msc: 78, 277 and 130 ns at tt, slow and fast, with the old drivers, as in the remaining trials.
+- The copy of the branch at W 1.2 in place of 0.84 turned x off earlier: 283, 317 and 284 ns.
+- A pull-up of W/L 0.42/20 stopped the run at ss, where the kit's model gives it a negative Pclm.
+
+The startup bench now reads 137, 284 and 95 ns at tt, slow and fast, and 1.974, 1.921 and 2.004 mA, as before (schematic, commit 3a89706, run 2026-12-25). On the copies x rests 40, 80 and 140 mV above vssb at slow, tt and fast once the bias has formed, and the final output current at fast moved by 0.01 µA. Δ(avdd − vbp) under the substrate square reads 0.043, 0.047 and 0.040 mV at tt, slow and fast against the 0.05 mV budget (0.048, 0.047 and 0.035 mV before both changes). Without the start-up circuit, slow sample 4 read 0.0456 mV and a substrate figure of 0.274 mV, against 0.0468 and 0.294 mV with it, so Msu and Msc cost about 1 µV on vbp. The row is met.

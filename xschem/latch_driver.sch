@@ -14,6 +14,10 @@ C {iopin.sym} -260 140 0 0 {name=p6 lab=vssl}
 C {iopin.sym} -260 180 0 0 {name=p7 lab=vlow}
 C {iopin.sym} -260 220 0 0 {name=p8 lab=vhigh}
 
+T {SWITCH-GATE SWING} 2200 -120 0 0 0.3 0.3 {}
+T {Low level vlow: 0.157, 0.172 and 0.144 V at tt, slow and fast (code 255). The vlow_buffer replica sets it so that the on switch leaves the cascode its 50 mV above Vdsat at slow.} 2200 -90 0 0 0.2 0.2 {}
+T {High level vhigh: 1.799, 1.619 and 1.979 V, vddl less the drop on 10 Ohm, 1.8 mV on average with codes 0 and 255 alternating at tt. It is not lowered, since the switch sources sit at 1.03, 1.16 and 0.88 V, and a follower below vddl left the off gate only 0.15 V above them at tt.} 2200 -60 0 0 0.2 0.2 {}
+
 T {DATA INVERTER} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0}
 T {small, db settles while ck is low} 60 -20 0 0 0.2 0.2 {}
@@ -84,6 +88,7 @@ C {lab_pin.sym} 820 630 0 1 {name=l40 lab=vssl}
 
 T {GP DRIVER} 1160 -120 0 0 0.3 0.3 {}
 T {gp is buffered from qb, the node that the stack pulls down when d = 1. The falling gate therefore always takes the fast path.} 1160 -100 0 0 0.2 0.2 {}
+T {Pre-drivers and drivers run between vhigh and vlow, whose decaps tie them to each other and to avdd. The gate charge of a step then stays on chip instead of crossing from vddl to agnd through the supply leads.} 1160 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M11 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0}
 T {fast rise turns M16 on early} 1260 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 0 0 0 {name=l41 lab=qb}
@@ -97,13 +102,13 @@ C {lab_pin.sym} 1220 170 0 1 {name=l46 lab=gp_pre}
 C {lab_pin.sym} 1220 200 0 1 {name=l47 lab=vlow}
 C {lab_pin.sym} 1220 230 0 1 {name=l48 lab=vlow}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
-T {weak pull-up, 190 to 310 ps rise over corners, small crowbar} 1760 -20 0 0 0.2 0.2 {}
+T {weak pull-up, 180 to 360 ps rise over corners from a pre-driver low of vlow, small crowbar} 1760 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1680 0 0 0 {name=l49 lab=gp_pre}
 C {lab_pin.sym} 1720 -30 0 1 {name=l50 lab=vhigh}
 C {lab_pin.sym} 1720 0 0 1 {name=l51 lab=vddl}
 C {lab_pin.sym} 1720 30 0 1 {name=l52 lab=gp}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M16 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
-T {strong pull-down to vlow, 64 to 76 ps fall over corners, sets the low crossing} 1760 180 0 0 0.2 0.2 {}
+T {strong pull-down to vlow, 55 to 65 ps fall over corners, sets the low crossing} 1760 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1680 200 0 0 {name=l53 lab=gp_pre}
 C {lab_pin.sym} 1720 170 0 1 {name=l54 lab=gp}
 C {lab_pin.sym} 1720 200 0 1 {name=l55 lab=vlow}

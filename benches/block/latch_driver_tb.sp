@@ -7,7 +7,7 @@ latch_driver block testbench
 * The slow corner is ss at -40 C and 1.62 V, the fast corner ff at 125 C and 1.98 V.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.param vsup=1.8 vlow_v=0.2
+.param vsup=1.8 vlow_v=0.15
 .csparam vsup={vsup}
 .csparam vlow_v={vlow_v}
 
@@ -22,6 +22,9 @@ Rvddl vddl_src vddl_mid 0.5
 Lvddl vddl_mid vddl 1n
 Cvddl vddl decap 200p
 Rdecap decap 0 0.5
+* the drivers' high rail, as vlow_buffer makes it
+Rvhigh vddl vhigh 10
+Cvhigh vhigh vlow 200p
 Vvddd vddd 0 {vsup}
 Vavdd avdd 0 1.8
 Vsource switch_source 0 1.0
@@ -37,7 +40,7 @@ Xdata data_in 0 0 vddd vddd d sky130_fd_sc_hd__buf_2
 Cdata d 0 10f
 
 * CELL AND SWITCH GATES
-Xdut d ck gp gn vddl vssl vlow latch_driver
+Xdut d ck gp gn vddl vssl vlow vhigh latch_driver
 Xswitch_p switch_drain gp switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n switch_drain gn switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p gp 0 20f
