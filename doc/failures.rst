@@ -85,7 +85,7 @@ The pre-drivers and drivers now run between vlow and a new rail, vhigh, which is
 
 The step bench now reads 2.38, 1.96 and 3.57 mV of vddl droop at tt, slow and fast (schematic, commit 3a89706, run 2026-12-25), with 1.2, 0.8 and 1.6 mV across the decap. Settling went from 1.97, 2.33 and 1.79 ns to 2.00, 2.39 and 1.82 ns, and the vlow step from 4.1, 3.6 and 4.6 mV to 3.6, 3.0 and 4.1 mV. The glitch bench reads 0.65, 0.87 and 0.41 pV·s (0.58, 0.76 and 0.34 before), and the block bench of latch_driver at tt shows the gates rising in 217 ps (185 ps before, both with vlow at 0.15 V), because the pre-driver now pulls the pMOS gate only to vlow. The row is met.
 
-The substrate row moved with this change. At slow, sample 4 reads 0.274 mV with the new drivers and without the start-up circuit of the next entry (copy of the substrate deck), against a worst of 0.211 mV before. The rails of the drivers now follow vddl more closely, and vddl carries the substrate through the wells of its decap. The row still holds at 0.190, 0.294 and 0.128 mV at tt, slow and fast with both changes (worst of six samples, schematic, commit 3a89706).
+The substrate row moved with this change. At slow, sample 4 reads 0.274 mV with the new drivers and without the start-up circuit of the next entry (copy of the substrate deck), against a worst of 0.211 mV before. We have not traced the path. A likely one is the new capacitor, which ties vlow to vddl through 10 Ω, while vddl carries the substrate through the wells of its decap. The row still holds at 0.190, 0.294 and 0.128 mV at tt, slow and fast with both changes (worst of six samples, schematic, commit 3a89706).
 
 Slow bias start at power-up (startup_delay, attempt 2)
 ------------------------------------------------------

@@ -93,7 +93,7 @@ C {lab_pin.sym} 1260 10 0 0 {name=l22 lab=avdd}
 T {VHIGH RAIL} 1700 -260 0 0 0.3 0.3 {}
 T {10 Ohm in metal1 from vddl, so the drivers' high rail sits a few mV below vddl} 1780 -170 0 0 0.2 0.2 {}
 T {200 pF nMOS gate cap from vhigh to vlow, inverted by the full swing. The charge that the drivers take from vhigh and dump into vlow circulates through it and the vlow decap to avdd, so a step draws no fast current across the vddl and agnd leads} 1780 -20 0 0 0.2 0.2 {}
-T {20 and 30 Ohm left 7.2 and 8.4 mV of vddl droop on the step at fast, against 5.5 mV at 10 Ohm} 1780 80 0 0 0.2 0.2 {}
+T {30 Ohm left 8.4 mV of vddl droop on the step at fast, against 5.5 mV at 10 Ohm} 1780 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 1740 -170 0 0 {name=Rh W=2 L=160 model=res_generic_m1 mult=1}
 C {lab_pin.sym} 1740 -200 0 0 {name=l23 lab=vddl}
 C {lab_pin.sym} 1740 -140 0 0 {name=l24 lab=vhigh}
