@@ -99,4 +99,4 @@ The bias now has a start-up circuit. A node x is held high by a weak pMOS (W/L 0
 - The copy of the branch at W 1.2 in place of 0.84 turned x off earlier: 283, 317 and 284 ns.
 - A pull-up of W/L 0.42/20 stopped the run at ss, where the kit's model gives it a negative Pclm.
 
-The startup bench now reads 137, 284 and 95 ns at tt, slow and fast, and 1.974, 1.921 and 2.004 mA, as before (schematic, commit 3a89706, run 2026-12-25). On the copies x rests 40, 80 and 140 mV above vssb at slow, tt and fast once the bias has formed, and the final output current at fast moved by 0.01 µA. Δ(avdd − vbp) under the substrate square reads 0.043, 0.047 and 0.040 mV at tt, slow and fast against the 0.05 mV budget (0.048, 0.047 and 0.035 mV before both changes). Without the start-up circuit, slow sample 4 read 0.0456 mV and a substrate figure of 0.274 mV, against 0.0468 and 0.294 mV with it, so Msu and Msc cost about 1 µV on vbp. The row is met.
+The startup bench now reads 137, 284 and 95 ns at tt, slow and fast, and 1.974, 1.921 and 2.004 mA, as before (schematic, commit 3a89706, run 2026-12-25). On the copies x rests 40, 80 and 140 mV above vssb at slow, tt and fast once the bias has formed, and the final output current at fast moved by 0.01 µA. Δ(avdd − vbp) under the substrate square reads 0.043, 0.047 and 0.040 mV at tt, slow and fast against the 0.05 mV budget (0.048, 0.047 and 0.035 mV before both changes). Without the start-up circuit, slow sample 4 read 0.0456 mV and a substrate figure of 0.274 mV, against 0.0468 and 0.294 mV with it, so Msu and Msc cost about 1 µV on vbp. Note that the start-up circuit also acts without a reference. With iref at zero, the operating point at tt (copy of the headroom deck) holds vbp at 0.60 V, where the vbc branch carries the threshold current of x, and outp at 0.21 V, about half of full scale. The row is met.

@@ -99,3 +99,4 @@ C {lab_pin.sym} 1860 150 0 0 {name=l53 lab=vssb}
 C {lab_pin.sym} 1900 120 0 0 {name=l54 lab=avdd}
 C {lab_pin.sym} 1900 150 0 0 {name=l55 lab=avdd}
 C {lab_pin.sym} 1900 180 0 0 {name=l56 lab=x}
+T {With no iref the start-up does not let go: the operating point at tt holds vbp at 0.60 V, where the vbc branch sits at the threshold of x, and the output near half of full scale} 1840 250 0 0 0.2 0.2 {}
