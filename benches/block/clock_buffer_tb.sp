@@ -8,7 +8,7 @@ clock_buffer block testbench
 * The slow corner is ss at -40 C and 1.62 V, the fast corner ff at 125 C and 1.98 V.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.param vsup=1.8 vlow_v=0.2
+.param vsup=1.8 vlow_v=0.15
 .csparam vsup={vsup}
 
 * SUPPLIES
@@ -24,6 +24,9 @@ Rcells cells_src cells_mid 0.5
 Lcells cells_mid vddl_cells 1n
 Ccells vddl_cells cells_decap 200p
 Rcells_decap cells_decap 0 0.5
+* the drivers' high rail, as vlow_buffer makes it
+Rvhigh vddl_cells vhigh 10
+Cvhigh vhigh vlow 200p
 Vvlow vlow_src 0 {vlow_v}
 Rvlow vlow_src vlow_mid 0.5
 Lvlow vlow_mid vlow 1n
@@ -47,115 +50,115 @@ Cclkd_load clkd 0 20f
 * Every cell toggles on every edge, to include the Miller charge of all write stacks on ck. Data moves while ck is low.
 Vdata data_in 0 PWL(0 0 4n 0 4.1n {vsup} 9n {vsup} 9.1n 0 14n 0 14.1n {vsup} 19n {vsup} 19.1n 0)
 Xdata_0 data_in 0 0 vddd vddd d_0 sky130_fd_sc_hd__buf_2
-Xcell_0 d_0 ck_tree gp_0 gn_0 vddl_cells vssl vlow latch_driver
+Xcell_0 d_0 ck_tree gp_0 gn_0 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_0 switch_drain gp_0 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_0 switch_drain gn_0 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_0 gp_0 0 20f
 Cwire_n_0 gn_0 0 20f
 Xdata_1 data_in 0 0 vddd vddd d_1 sky130_fd_sc_hd__buf_2
-Xcell_1 d_1 ck_tree gp_1 gn_1 vddl_cells vssl vlow latch_driver
+Xcell_1 d_1 ck_tree gp_1 gn_1 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_1 switch_drain gp_1 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_1 switch_drain gn_1 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_1 gp_1 0 20f
 Cwire_n_1 gn_1 0 20f
 Xdata_2 data_in 0 0 vddd vddd d_2 sky130_fd_sc_hd__buf_2
-Xcell_2 d_2 ck_tree gp_2 gn_2 vddl_cells vssl vlow latch_driver
+Xcell_2 d_2 ck_tree gp_2 gn_2 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_2 switch_drain gp_2 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_2 switch_drain gn_2 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_2 gp_2 0 20f
 Cwire_n_2 gn_2 0 20f
 Xdata_3 data_in 0 0 vddd vddd d_3 sky130_fd_sc_hd__buf_2
-Xcell_3 d_3 ck_tree gp_3 gn_3 vddl_cells vssl vlow latch_driver
+Xcell_3 d_3 ck_tree gp_3 gn_3 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_3 switch_drain gp_3 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_3 switch_drain gn_3 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_3 gp_3 0 20f
 Cwire_n_3 gn_3 0 20f
 Xdata_4 data_in 0 0 vddd vddd d_4 sky130_fd_sc_hd__buf_2
-Xcell_4 d_4 ck_tree gp_4 gn_4 vddl_cells vssl vlow latch_driver
+Xcell_4 d_4 ck_tree gp_4 gn_4 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_4 switch_drain gp_4 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_4 switch_drain gn_4 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_4 gp_4 0 20f
 Cwire_n_4 gn_4 0 20f
 Xdata_5 data_in 0 0 vddd vddd d_5 sky130_fd_sc_hd__buf_2
-Xcell_5 d_5 ck_tree gp_5 gn_5 vddl_cells vssl vlow latch_driver
+Xcell_5 d_5 ck_tree gp_5 gn_5 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_5 switch_drain gp_5 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_5 switch_drain gn_5 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_5 gp_5 0 20f
 Cwire_n_5 gn_5 0 20f
 Xdata_6 data_in 0 0 vddd vddd d_6 sky130_fd_sc_hd__buf_2
-Xcell_6 d_6 ck_tree gp_6 gn_6 vddl_cells vssl vlow latch_driver
+Xcell_6 d_6 ck_tree gp_6 gn_6 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_6 switch_drain gp_6 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_6 switch_drain gn_6 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_6 gp_6 0 20f
 Cwire_n_6 gn_6 0 20f
 Xdata_7 data_in 0 0 vddd vddd d_7 sky130_fd_sc_hd__buf_2
-Xcell_7 d_7 ck_tree gp_7 gn_7 vddl_cells vssl vlow latch_driver
+Xcell_7 d_7 ck_tree gp_7 gn_7 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_7 switch_drain gp_7 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_7 switch_drain gn_7 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_7 gp_7 0 20f
 Cwire_n_7 gn_7 0 20f
 Xdata_8 data_in 0 0 vddd vddd d_8 sky130_fd_sc_hd__buf_2
-Xcell_8 d_8 ck_tree gp_8 gn_8 vddl_cells vssl vlow latch_driver
+Xcell_8 d_8 ck_tree gp_8 gn_8 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_8 switch_drain gp_8 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_8 switch_drain gn_8 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_8 gp_8 0 20f
 Cwire_n_8 gn_8 0 20f
 Xdata_9 data_in 0 0 vddd vddd d_9 sky130_fd_sc_hd__buf_2
-Xcell_9 d_9 ck_tree gp_9 gn_9 vddl_cells vssl vlow latch_driver
+Xcell_9 d_9 ck_tree gp_9 gn_9 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_9 switch_drain gp_9 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_9 switch_drain gn_9 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_9 gp_9 0 20f
 Cwire_n_9 gn_9 0 20f
 Xdata_10 data_in 0 0 vddd vddd d_10 sky130_fd_sc_hd__buf_2
-Xcell_10 d_10 ck_tree gp_10 gn_10 vddl_cells vssl vlow latch_driver
+Xcell_10 d_10 ck_tree gp_10 gn_10 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_10 switch_drain gp_10 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_10 switch_drain gn_10 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_10 gp_10 0 20f
 Cwire_n_10 gn_10 0 20f
 Xdata_11 data_in 0 0 vddd vddd d_11 sky130_fd_sc_hd__buf_2
-Xcell_11 d_11 ck_tree gp_11 gn_11 vddl_cells vssl vlow latch_driver
+Xcell_11 d_11 ck_tree gp_11 gn_11 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_11 switch_drain gp_11 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_11 switch_drain gn_11 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_11 gp_11 0 20f
 Cwire_n_11 gn_11 0 20f
 Xdata_12 data_in 0 0 vddd vddd d_12 sky130_fd_sc_hd__buf_2
-Xcell_12 d_12 ck_tree gp_12 gn_12 vddl_cells vssl vlow latch_driver
+Xcell_12 d_12 ck_tree gp_12 gn_12 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_12 switch_drain gp_12 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_12 switch_drain gn_12 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_12 gp_12 0 20f
 Cwire_n_12 gn_12 0 20f
 Xdata_13 data_in 0 0 vddd vddd d_13 sky130_fd_sc_hd__buf_2
-Xcell_13 d_13 ck_tree gp_13 gn_13 vddl_cells vssl vlow latch_driver
+Xcell_13 d_13 ck_tree gp_13 gn_13 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_13 switch_drain gp_13 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_13 switch_drain gn_13 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_13 gp_13 0 20f
 Cwire_n_13 gn_13 0 20f
 Xdata_14 data_in 0 0 vddd vddd d_14 sky130_fd_sc_hd__buf_2
-Xcell_14 d_14 ck_tree gp_14 gn_14 vddl_cells vssl vlow latch_driver
+Xcell_14 d_14 ck_tree gp_14 gn_14 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_14 switch_drain gp_14 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_14 switch_drain gn_14 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_14 gp_14 0 20f
 Cwire_n_14 gn_14 0 20f
 Xdata_15 data_in 0 0 vddd vddd d_15 sky130_fd_sc_hd__buf_2
-Xcell_15 d_15 ck_tree gp_15 gn_15 vddl_cells vssl vlow latch_driver
+Xcell_15 d_15 ck_tree gp_15 gn_15 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_15 switch_drain gp_15 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_15 switch_drain gn_15 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_15 gp_15 0 20f
 Cwire_n_15 gn_15 0 20f
 Xdata_16 data_in 0 0 vddd vddd d_16 sky130_fd_sc_hd__buf_2
-Xcell_16 d_16 ck_tree gp_16 gn_16 vddl_cells vssl vlow latch_driver
+Xcell_16 d_16 ck_tree gp_16 gn_16 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_16 switch_drain gp_16 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_16 switch_drain gn_16 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_16 gp_16 0 20f
 Cwire_n_16 gn_16 0 20f
 Xdata_17 data_in 0 0 vddd vddd d_17 sky130_fd_sc_hd__buf_2
-Xcell_17 d_17 ck_tree gp_17 gn_17 vddl_cells vssl vlow latch_driver
+Xcell_17 d_17 ck_tree gp_17 gn_17 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_17 switch_drain gp_17 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_17 switch_drain gn_17 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_17 gp_17 0 20f
 Cwire_n_17 gn_17 0 20f
 Xdata_18 data_in 0 0 vddd vddd d_18 sky130_fd_sc_hd__buf_2
-Xcell_18 d_18 ck_tree gp_18 gn_18 vddl_cells vssl vlow latch_driver
+Xcell_18 d_18 ck_tree gp_18 gn_18 vddl_cells vssl vlow vhigh latch_driver
 Xswitch_p_18 switch_drain gp_18 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xswitch_n_18 switch_drain gn_18 switch_source avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cwire_p_18 gp_18 0 20f
