@@ -4,9 +4,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists rtl stimuli sim check test clean
+.PHONY: all setup netlists layout rtl stimuli sim check test clean
 
-all: netlists rtl stimuli
+all: netlists layout rtl stimuli
 
 # LEAF NETLISTS
 # xschem comments out the top .subckt; the sed takes that back so that decks can include the file.
@@ -19,6 +19,15 @@ build/netlist/%.spice: xschem/%.sch
 
 xschem/array.sch: xschem/array_gen.py
 	$(PYTHON) $< > $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/array.log 2>&1 || (cat build/layout/array.log; exit 1)
+	@test -s $@
 
 # DECODER IMAGE FOR D_COSIM
 rtl: build/decoder.vvp

@@ -62,6 +62,12 @@ def glitch(directory):
     return {"area_pvs": area * 1e12, **latch_margins(table, edges)}
 
 
+def array_glitch(directory):
+    codes = read_codes(STIMULI / "glitch.codes")
+    time, vdiff, edges = _output(directory / "array_glitch.txt")
+    return {"area_pvs": glitch_area(time, vdiff, edges, codes) * 1e12}
+
+
 def sfdr_record(directory):
     """The 128 period means of the sfdr run, after its lead-in."""
     time, vdiff, edges = _output(directory / "sfdr.txt")
@@ -111,7 +117,7 @@ def startup(directory):
 
 
 POSTS = {"function": function, "static": static, "step": step, "glitch": glitch, "sfdr": sfdr, "substrate": substrate,
-         "startup": startup}
+         "startup": startup, "array_glitch": array_glitch}
 
 
 # HELPERS

@@ -70,9 +70,11 @@ xarray outp outn iref vbc
 + gp_b0 gp_b1 gp_b2 gp_b3 gp_t0 gp_t1 gp_t2 gp_t3 gp_t4 gp_t5 gp_t6 gp_t7 gp_t8 gp_t9 gp_t10 gp_t11 gp_t12 gp_t13 gp_t14
 + gn_b0 gn_b1 gn_b2 gn_b3 gn_t0 gn_t1 gn_t2 gn_t3 gn_t4 gn_t5 gn_t6 gn_t7 gn_t8 gn_t9 gn_t10 gn_t11 gn_t12 gn_t13 gn_t14
 + avdd array
-* 255 units and dummies in one avdd n-well
-darray_nw vsub avdd sky130_fd_pr__model__parasitic__diode_ps2nw area=36000 pj=760
-* driver to switch gates, 60 um each over the array n-well
+* The drawn array's own wiring comes with its extracted netlist; Magic extracts no well junction,
+* so its n-well diode stays here at the drawn n-well, 183.8 x 99.7 um.
+darray_nw vsub avdd sky130_fd_pr__model__parasitic__diode_ps2nw area=18325 pj=567
+* Driver to switch gates, 60 um each over the array n-well. These wires lie outside the drawn
+* array, between the latch drivers and its gate pins, and stay estimates until the core is drawn.
 cw_gp_b0 gp_b0 avdd 12f
 cw_gn_b0 gn_b0 avdd 12f
 cw_gp_b1 gp_b1 avdd 12f
@@ -111,8 +113,5 @@ cw_gp_t13 gp_t13 avdd 12f
 cw_gn_t13 gn_t13 avdd 12f
 cw_gp_t14 gp_t14 avdd 12f
 cw_gn_t14 gn_t14 avdd 12f
-* outp and outn buses, 19 drains each, side by side
-cw_outp outp avdd 60f
-cw_outn outn avdd 60f
 
 .ends core
