@@ -194,10 +194,18 @@ tag vbc metal3 [expr {$x_vbc - 0.3}] -1 [expr {$x_vbc + 0.3}] 1
 tag avdd metal2 $left [ry 0 34.5] [expr {$left + 1}] [ry 0 35.5]
 
 # S TRACKS
+# Each track runs only between its outermost stubs and its drop to the switches.
+set x_first [expr {[xs 16] + 1.0 - 9 * 3.2 - 0.8}]
 foreach bit $track_order {
+    set ends [list [expr {$x_first + 3.2 * [lsearch $cells $bit] + 0.48}]]
+    foreach tile $tiles {
+        if {[lindex $tile 2] eq $bit} { lappend ends [expr {[xc [lindex $tile 1]] + 0.395}] }
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$ends] - 0.4}]
+    set x2 [expr {[tcl::mathfunc::max {*}$ends] + 0.4}]
     set y [expr {8.1 - $track_pitch * [lsearch $track_order $bit]}]
-    rect metal3 0 [expr {$y - 0.2}] [expr {$columns * $pitch}] [expr {$y + 0.2}]
-    tag s_$bit metal3 0 [expr {$y - 0.2}] 1 [expr {$y + 0.2}]
+    rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    tag s_$bit metal3 $x1 [expr {$y - 0.2}] [expr {$x1 + 0.3}] [expr {$y + 0.2}]
 }
 
 # SWITCHES
@@ -205,7 +213,6 @@ foreach bit $track_order {
 # outn branch is the outp branch moved 1.6 um to the right. Both drain stubs cross both buses
 # and differ only in the via that lands on their own bus.
 set y_switch -50.6
-set x_first [expr {[xs 16] + 1.0 - 9 * 3.2 - 0.8}]
 set y_bus -55.8
 set y_stub [expr {$y_bus - 7.5}]
 set y_pin -64.5
@@ -268,7 +275,9 @@ foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
 }
 
 # WELL
-rect nwell [expr {$left - 0.5}] -55.0 [expr {$right + 0.5}] [ry 0 35.4]
+# The well reaches under the buses, pins and bias joins too, so that no wire of the array couples
+# to a substrate that the array has no port for.
+rect nwell [expr {$x_vbp - 1.0}] [expr {$y_pin - 0.5}] [expr {$x_vbc + 1.0}] [ry 0 35.4]
 
 # OUTPUT
 select top cell
