@@ -2,9 +2,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias array latch_driver vlow_buffer clock_buffer load decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout rtl stimuli sim check test clean
+.PHONY: all setup netlists layout figure rtl stimuli sim check test clean
 
 all: netlists layout rtl stimuli
 
@@ -28,6 +29,10 @@ build/layout/array.gds: layout/array.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/array.log 2>&1 || (cat build/layout/array.log; exit 1)
 	@test -s $@
+
+# The picture is committed, so it is remade only on request.
+figure: build/layout/array.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/figures/array_layout.png
 
 # DECODER IMAGE FOR D_COSIM
 rtl: build/decoder.vvp

@@ -279,6 +279,34 @@ foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
 # to a substrate that the array has no port for.
 rect nwell [expr {$x_vbp - 1.0}] [expr {$y_pin - 0.5}] [expr {$x_vbc + 1.0}] [ry 0 35.4]
 
+# SUBSTRATE RING
+# A p-tap ring on vsub outside the well. Without it the substrate under the well is a node of
+# its own, held only by the well capacitance, and the converter's runs took a quarter more time points.
+set ring [list [expr {$x_vbp - 2.6}] [expr {$y_pin - 2.1}] [expr {$x_vbc + 2.6}] [ry 0 37.0]]
+lassign $ring x1 y1 x2 y2
+foreach {layer inset} {psubdiff 0.0 locali 0.095 metal1 0.075} {
+    set width [expr {0.6 - 2 * $inset}]
+    set a [expr {$x1 + $inset}]
+    set b [expr {$y1 + $inset}]
+    set c [expr {$x2 - $inset}]
+    set d [expr {$y2 - $inset}]
+    rect $layer $a $b $c [expr {$b + $width}]
+    rect $layer $a [expr {$d - $width}] $c $d
+    rect $layer $a $b [expr {$a + $width}] $d
+    rect $layer [expr {$c - $width}] $b $c $d
+}
+foreach layer {psc mcon} {
+    set a [expr {$x1 + 0.175}]
+    set b [expr {$y1 + 0.175}]
+    set c [expr {$x2 - 0.175}]
+    set d [expr {$y2 - 0.175}]
+    rect $layer $a $b $c [expr {$b + 0.25}]
+    rect $layer $a [expr {$d - 0.25}] $c $d
+    rect $layer $a [expr {$b + 0.6}] [expr {$a + 0.25}] [expr {$d - 0.6}]
+    rect $layer [expr {$c - 0.25}] [expr {$b + 0.6}] $c [expr {$d - 0.6}]
+}
+tag vsub metal1 [expr {$x1 + 0.075}] [expr {$y1 + 0.075}] [expr {$x1 + 1.0}] [expr {$y1 + 0.525}]
+
 # OUTPUT
 select top cell
 puts "array bounding box (um): [box values]"

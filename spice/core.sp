@@ -69,9 +69,11 @@ xl_t14 t14 ck_tree gp_t14 gn_t14 vddl vssl vlow latch_driver
 xarray outp outn iref vbc
 + gp_b0 gp_b1 gp_b2 gp_b3 gp_t0 gp_t1 gp_t2 gp_t3 gp_t4 gp_t5 gp_t6 gp_t7 gp_t8 gp_t9 gp_t10 gp_t11 gp_t12 gp_t13 gp_t14
 + gn_b0 gn_b1 gn_b2 gn_b3 gn_t0 gn_t1 gn_t2 gn_t3 gn_t4 gn_t5 gn_t6 gn_t7 gn_t8 gn_t9 gn_t10 gn_t11 gn_t12 gn_t13 gn_t14
-+ avdd array
-* The drawn array's own wiring comes with its extracted netlist; Magic extracts no well junction,
-* so its n-well diode stays here at the drawn n-well, 187.8 x 109.7 um.
++ avdd vsub array
+* The drawn array's own wiring comes with its extracted netlist. Magic extracts no well junction,
+* so the n-well diode stays here at the drawn n-well, 187.8 x 109.7 um. The extracted netlist also
+* holds the well's area capacitance to vsub (2.25 pF), so extracted runs count the well twice, on
+* the side of more substrate coupling; the schematic array has only the diode.
 darray_nw vsub avdd sky130_fd_pr__model__parasitic__diode_ps2nw area=20602 pj=595
 * Driver to switch gates, 60 um each over the array n-well. These wires lie outside the drawn
 * array, between the latch drivers and its gate pins, and stay estimates until the core is drawn.

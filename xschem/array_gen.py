@@ -59,7 +59,7 @@ def schematic():
         x += 100
     ports = [("iopin", "outp"), ("iopin", "outn"), ("ipin", "vbp"), ("ipin", "vbc")]
     ports += [("ipin", f"gp_{bit}") for bit, _ in CELLS] + [("ipin", f"gn_{bit}") for bit, _ in CELLS]
-    ports += [("iopin", "avdd")]
+    ports += [("iopin", "avdd"), ("iopin", "vsub")]
     for row, (kind, net) in enumerate(ports):
         lines.append(f"C {{{kind}.sym}} -500 {-900 + 30 * row} 0 0 {{name=p{row + 1} lab={net}}}")
     return "\n".join(lines) + "\n"

@@ -1,0 +1,26 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: plot.py LAYOUT.gds IMAGE.png", file=sys.stderr)
+        return 2
+    layout, image = arguments
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(layout, True)
+    view.load_layer_props(LAYERS)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(image, 1100, 660)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
