@@ -3,14 +3,23 @@
 .include fixture.sp
 .include iref_sink.sp
 
+* DRIVE
+* The converter's blocks around the array only drive and load it here, so they come from their
+* schematics and are not cells of this configuration.
+.include ../build/netlist/bias.spice
+.include ../build/netlist/latch_driver.spice
+.include ../build/netlist/vlow_buffer.spice
+.include ../build/netlist/clock_buffer.spice
+.include ../build/netlist/load.spice
+.include ../build/netlist/decap.spice
+
 * CLOCK
 * 200 MHz, high at time 0 so that the latches are transparent in the operating point; rising edge 0 at 5 ns
 vclk clk 0 pulse({vddd} 0 2.45n 100p 100p 2.4n 5n)
 
 * LATCH INPUTS
 * Codes 127 x 4, 128 x 4, 127 x 4, as in build/stimuli/glitch.codes. Each code reaches the latch
-* inputs 3.5 ns after its clock edge, while the latches are closed, with 100 ps edges; the 19
-* latch drivers, the vlow buffer and the clock buffer are the converter's own.
+* inputs 3.5 ns after its clock edge, while the latches are closed, with 100 ps edges.
 vt0 t0 0 {vddd}
 vt1 t1 0 {vddd}
 vt2 t2 0 {vddd}
