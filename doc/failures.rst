@@ -69,3 +69,24 @@ Whole run close to its CPU budget
 With eight simulations side by side, the whole CI run took 79 and 87 CPU-minutes in two runs of the same work, against the budget of 90. Each run took about twice the CPU time that it took alone (substrate at tt, 27 to 32 s alone and 50 to 66 s in the run), because the runs share the machine's cores.
 `make check` now runs four simulations side by side, and the static bench uses KLU, which took its CPU time from 1272 to 930 s between two runs of eight side by side, with the same figures but for one INL sample (0.318 to 0.320 LSB). The run then took 61.5 CPU-minutes, and 53.6 in a later run of the same work.
 
+
+Array sources out of tap reach
+------------------------------
+
+The first array layout had n-well taps only in bands above and below each row of tiles. Magic's full rules in `signoff run signoff/array.toml --only drc,lvs,pex` (before commit fe4fb79) found 274 LU.3 errors, because the middle of a 32 um source sat more than 15 um from the nearest tap contact.
+Every source now has a tap column on its left, and the tile pitch went from 5.0 to 5.2 um to make room for it. The local interconnect over those taps then missed li.5 in both decks until it was drawn 0.08 um past the contacts. Both decks then found nothing.
+
+Lower row of the array joined through the well
+----------------------------------------------
+
+In the same first run, LVS matched but signoff's lvs check failed: the source at (1.5, -26.3) reached avdd only through the well. The tap bands of the two rows faced each other across the s channel in separate metal1 strips, so the lower row met the avdd label only through the n-well.
+The avdd metal2 columns over the sources now run through both rows and the channel.
+
+Extracted array slows the whole-circuit runs
+--------------------------------------------
+
+Attempt 1. With the array's layout key in `signoff/nansteer.toml` (commit fe4fb79), `signoff sim signoff/nansteer.toml sfdr --corner tt` ran past its 10 minutes and gave no figure. The glitch bench at tt took 121 and 115 s of CPU on the extracted array against 89 and 98 s on the schematic, run one after the other. The buses, gate pins and bias joins lay outside the n-well, and Magic tied their capacitance to a substrate node of its own, which the array has no port for.
+The n-well now reaches under them (commit ec0f872), and the glitch bench at tt took 93 s on the extracted array.
+
+Attempt 2. sfdr at tt still ran past 10 minutes. The same deck run directly in ngspice, with no time limit and side by side, took 632 s of CPU on the extracted array and 400 s with the former 19-cell schematic in its place (397 s with the schematic of the drawn quarter devices, run later). On 150 ns copies of that deck, the extracted array took 19646 time points against 15735 with its wiring capacitors removed. Removing only the 2.25 pF between avdd and the floating substrate node gave 15806. A node held by nothing but the well capacitance cut the time step, and the number of devices did not.
+A p-tap ring on a new port vsub now ties the substrate (commit 31b1535), and core passes vsub to the array. sfdr at tt on the extracted array then took 536 s of CPU and gave 57.48 dBc. On 150 ns copies run side by side, the extracted array took 16218 time points and 129 s against 15751 and 110 s for the schematic of the same devices, so the extracted array costs about 17 % more than the schematic, or about 340 s against the 287 s of the last CI run.

@@ -1,5 +1,3 @@
-# Current-cell array of Nansteer, drawn from the kit's device generators.
-
 drc off
 load array -silent
 box values 0 0 0 0
