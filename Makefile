@@ -2,11 +2,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias array latch_driver vlow_buffer clock_buffer load decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists rtl stimuli sim check test blocks crossings clean
+.PHONY: all setup netlists layout figure rtl stimuli sim check test blocks crossings clean
 
-all: netlists rtl stimuli
+all: netlists layout rtl stimuli
 
 # LEAF NETLISTS
 # xschem comments out the top .subckt; the sed takes that back so that decks can include the file.
@@ -19,6 +20,19 @@ build/netlist/%.spice: xschem/%.sch
 
 xschem/array.sch: xschem/array_gen.py
 	$(PYTHON) $< > $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/array.log 2>&1 || (cat build/layout/array.log; exit 1)
+	@test -s $@
+
+# The picture is committed, so it is remade only on request.
+figure: build/layout/array.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/figures/array_layout.png
 
 # DECODER IMAGE FOR D_COSIM
 rtl: build/decoder.vvp
