@@ -121,3 +121,9 @@ The n-well now reaches under them (commit ec0f872), and the glitch bench at tt t
 
 Attempt 2. sfdr at tt still ran past 10 minutes. The same deck run directly in ngspice, with no time limit and side by side, took 632 s of CPU on the extracted array and 400 s with the former 19-cell schematic in its place (397 s with the schematic of the drawn quarter devices, run later). On 150 ns copies of that deck, the extracted array took 19646 time points against 15735 with its wiring capacitors removed. Removing only the 2.25 pF between avdd and the floating substrate node gave 15806. A node held by nothing but the well capacitance cut the time step, and the number of devices did not.
 A p-tap ring on a new port vsub now ties the substrate (commit 31b1535), and core passes vsub to the array. sfdr at tt on the extracted array then took 536 s of CPU and gave 57.48 dBc. On 150 ns copies run side by side, the extracted array took 16218 time points and 129 s against 15751 and 110 s for the schematic of the same devices, so the extracted array costs about 17 % more than the schematic, or about 340 s against the 287 s of the last CI run.
+
+sfdr run past its time limit on the extracted array
+---------------------------------------------------
+
+With the drawn array and the drivers' vhigh rail, `signoff sim signoff/nansteer.toml sfdr --corner tt` had not finished after 10 minutes, with two other simulations on the machine. A 40 ns cut of the same deck took 27.7 s of CPU with the extracted array and 24.6 s with the 19-device schematic array of the first cut, so the array added only 12 %. The run log showed the cause: the XSPICE devices of the decoder and its bridges make ngspice lower trtol from 7 to 1, and the 40 ns took 3016 accepted and 1008 rejected time points, about one every 10 ps.
+The sfdr deck now sets `xtrtol=7`. Run alone at tt on the extracted array (ngspice directly on the deck that signoff wrote, 2026-12-25), the whole record took 186 s of CPU with it and 451 s without. SFDR read 57.42 and 57.43 dBc, the 128 period means differed by 0.35 mV at most (0.10 mV rms), and the record's own spur (output minus a fit of the present and previous codes) read −68.28 and −68.24 dBc, both the third harmonic. The step, glitch and function decks keep trtol at 1, since their figures rest on edges.
