@@ -82,10 +82,13 @@ def cpu_table(figures):
 
 def main(arguments):
     folder = Path(arguments[0] if arguments else "build/signoff/nansteer")
+    config = Path("signoff") / f"{folder.name}.toml"
     if not (folder / "spec" / "values.csv").exists():
         raise SystemExit(f"{folder}: no spec/values.csv, so no whole run to read")
+    if not config.exists():
+        raise SystemExit(f"{folder}: no configuration {config} of that name")
     figures = printed(folder)
-    print(row_table(Path("signoff/nansteer.toml"), folder))
+    print(row_table(config, folder))
     print()
     print(cpu_table(figures))
     print()
