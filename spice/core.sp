@@ -18,10 +18,10 @@ cw_ivlow ivlow avdd 30f
 * VLOW BUFFER
 xvlow ivlow vlow vddl vssl avdd vhigh vlow_buffer
 dvlow_nw vsub avdd sky130_fd_pr__model__parasitic__diode_ps2nw area=28000 pj=680
-dvlow_rw vsub vddl sky130_fd_pr__model__parasitic__diode_ps2nw area=900 pj=130
+dvlow_rw vsub vddl sky130_fd_pr__model__parasitic__diode_ps2nw area=1160 pj=150
 dvlow_dn vsub vddl sky130_fd_pr__model__parasitic__diode_ps2dn area=900 pj=120
 * The replica's p-well on the internal node vr (about 5 fF) is left out, since this level can't reach it.
-dvlow_pf vlow vddl sky130_fd_pr__model__parasitic__diode_pw2dn area=330 pj=80
+dvlow_pf vlow vddl sky130_fd_pr__model__parasitic__diode_pw2dn area=320 pj=78
 dvlow_pc vssl vddl sky130_fd_pr__model__parasitic__diode_pw2dn area=260 pj=64
 * vhigh to vlow decap: 60 units in one p-well on vlow, in the drivers' deep n-well
 dvlow_hp vlow vddl sky130_fd_pr__model__parasitic__diode_pw2dn area=27000 pj=660

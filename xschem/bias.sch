@@ -9,7 +9,7 @@ T {8 unit sources, W 8 L 2 each} 40 -250 0 0 0.2 0.2 {}
 T {8 unit cascodes, lvt for headroom at slow} 40 -150 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 360 -340 0 0 0.3 0.3 {}
 T {8 units, no cascode, so vbc can start from avdd. At 2 units vbc formed late and the start took 750 ns at slow} 440 -250 0 0 0.2 0.2 {}
-T {W = 3.6 sets vbc so that source and cascode share the slow headroom, 70 and 79 mV above Vdsat} 440 -150 0 0 0.2 0.2 {}
+T {standard Vt at L 0.18: its VSG falls with temperature about as fast as the cascode VSG plus the rise of the source Vdsat, so the source VDS no longer grows 116 mV from -40 to 125 C at ss as with the lvt diode. W = 8 leaves source and cascode at least 77 mV above Vdsat at slow, from -40 to 125 C} 440 -150 0 0 0.2 0.2 {}
 T {long L mirror, only sets vbc} 440 50 0 0 0.2 0.2 {}
 T {VLOW REFERENCE CURRENT} 960 -340 0 0 0.3 0.3 {}
 T {4 units into the vlow buffer} 1040 -250 0 0 0.2 0.2 {}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 380 -250 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 420 -280 0 0 {name=l10 lab=avdd}
 C {lab_pin.sym} 420 -250 0 0 {name=l11 lab=avdd}
 C {lab_pin.sym} 420 -220 0 0 {name=l12 lab=nd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=Mbc L=0.5 W=3.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -150 0 0 {name=Mbc L=0.18 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 -150 0 0 {name=l13 lab=vbc}
 C {lab_pin.sym} 420 -180 0 0 {name=l14 lab=avdd}
 C {lab_pin.sym} 420 -150 0 0 {name=l15 lab=avdd}

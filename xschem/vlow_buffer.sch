@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {REPLICA} -40 -260 0 0 0.3 0.3 {}
-T {diode at the follower's density, 1/33 of Mf} 40 -170 0 0 0.2 0.2 {}
-T {three 1.6 kOhm units in series: 31.4 uA sets vr = vlow = 0.15 V, so the on switch leaves the cascode its 50 mV at slow} 40 40 0 0 0.2 0.2 {}
+T {diode at the follower's density, 1/32 of Mf} 40 -170 0 0 0.2 0.2 {}
+T {two 1.6 kOhm units in series: 31.4 uA sets vr = vlow = 0.10 V. Each 50 mV off vlow gives the cascode only about 35 mV, since the switch body sits on avdd} 40 40 0 0 0.2 0.2 {}
 T {FOLLOWER} 360 -260 0 0 0.3 0.3 {}
 T {nMOS follower, wide for gm near 20 mS: sinks the gate charge that the drivers dump, down to 0.15 V} 440 -170 0 0 0.2 0.2 {}
-T {eleven of the same units in parallel, Rr / 33: 1.04 mA standing, 3 x the charge current of codes 0 and 255 alternating} 440 40 0 0 0.2 0.2 {}
+T {sixteen of the same units in parallel, Rr / 32: 1.0 mA standing, 3 x the charge current of codes 0 and 255 alternating} 440 40 0 0 0.2 0.2 {}
 T {DECAPS} 1200 -260 0 0 0.3 0.3 {}
 T {1.6 pF holds the follower gate against vddl through Cgd} 1280 -170 0 0 0.2 0.2 {}
 T {200 pF from vlow to avdd: a full-scale step dumps 1.7 pC of switch-gate charge, 8 mV} 1280 -20 0 0 0.2 0.2 {}
@@ -25,13 +25,9 @@ C {lab_pin.sym} 0 10 0 0 {name=lr0b lab=vr1}
 C {lab_pin.sym} -20 -20 0 0 {name=lr0c lab=vddl}
 C {sky130_fd_pr/res_high_po_5p73.sym} 60 -20 0 0 {name=Rr2 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 60 -50 0 0 {name=lr1a lab=vr1}
-C {lab_pin.sym} 60 10 0 0 {name=lr1b lab=vr2}
+C {lab_pin.sym} 60 10 0 0 {name=lr1b lab=vssl}
 C {lab_pin.sym} 40 -20 0 0 {name=lr1c lab=vddl}
-C {sky130_fd_pr/res_high_po_5p73.sym} 120 -20 0 0 {name=Rr3 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 120 -50 0 0 {name=lr2a lab=vr2}
-C {lab_pin.sym} 120 10 0 0 {name=lr2b lab=vssl}
-C {lab_pin.sym} 100 -20 0 0 {name=lr2c lab=vddl}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -170 0 0 {name=Mf L=0.5 W=264 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=76.56 as=76.56 pd=528.58 ps=528.58 nrd=0.0011 nrs=0.0011 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -170 0 0 {name=Mf L=0.5 W=256 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=74.24 as=74.24 pd=512.58 ps=512.58 nrd=0.0011 nrs=0.0011 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 -170 0 0 {name=l8 lab=ivlow}
 C {lab_pin.sym} 420 -200 0 0 {name=l9 lab=vddl}
 C {lab_pin.sym} 420 -170 0 0 {name=l10 lab=vlow}
@@ -80,6 +76,26 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1000 -20 0 0 {name=Rs11 L=26.85 model=res_
 C {lab_pin.sym} 1000 -50 0 0 {name=ls10a lab=vlow}
 C {lab_pin.sym} 1000 10 0 0 {name=ls10b lab=vssl}
 C {lab_pin.sym} 980 -20 0 0 {name=ls10c lab=vddl}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 200 0 0 {name=Rs12 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 170 0 0 {name=ls11a lab=vlow}
+C {lab_pin.sym} 400 230 0 0 {name=ls11b lab=vssl}
+C {lab_pin.sym} 380 200 0 0 {name=ls11c lab=vddl}
+C {sky130_fd_pr/res_high_po_5p73.sym} 460 200 0 0 {name=Rs13 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 170 0 0 {name=ls12a lab=vlow}
+C {lab_pin.sym} 460 230 0 0 {name=ls12b lab=vssl}
+C {lab_pin.sym} 440 200 0 0 {name=ls12c lab=vddl}
+C {sky130_fd_pr/res_high_po_5p73.sym} 520 200 0 0 {name=Rs14 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 170 0 0 {name=ls13a lab=vlow}
+C {lab_pin.sym} 520 230 0 0 {name=ls13b lab=vssl}
+C {lab_pin.sym} 500 200 0 0 {name=ls13c lab=vddl}
+C {sky130_fd_pr/res_high_po_5p73.sym} 580 200 0 0 {name=Rs15 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 580 170 0 0 {name=ls14a lab=vlow}
+C {lab_pin.sym} 580 230 0 0 {name=ls14b lab=vssl}
+C {lab_pin.sym} 560 200 0 0 {name=ls14c lab=vddl}
+C {sky130_fd_pr/res_high_po_5p73.sym} 640 200 0 0 {name=Rs16 L=26.85 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 640 170 0 0 {name=ls15a lab=vlow}
+C {lab_pin.sym} 640 230 0 0 {name=ls15b lab=vssl}
+C {lab_pin.sym} 620 200 0 0 {name=ls15c lab=vddl}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -170 0 0 {name=Cg L=10 W=10 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -170 0 0 {name=l15 lab=ivlow}
 C {lab_pin.sym} 1260 -200 0 0 {name=l16 lab=vssl}
