@@ -100,3 +100,65 @@ The bias now has a start-up circuit. A node x is held high by a weak pMOS (W/L 0
 - A pull-up of W/L 0.42/20 stopped the run at ss, where the kit's model gives it a negative Pclm.
 
 The startup bench now reads 137, 284 and 95 ns at tt, slow and fast, and 1.974, 1.921 and 2.004 mA, as before (schematic, commit 3a89706, run 2026-12-25). On the copies x rests 40, 80 and 140 mV above vssb at slow, tt and fast once the bias has formed, and the final output current at fast moved by 0.01 µA. Δ(avdd − vbp) under the substrate square reads 0.043, 0.047 and 0.040 mV at tt, slow and fast against the 0.05 mV budget (0.048, 0.047 and 0.035 mV before both changes). Without the start-up circuit, slow sample 4 read 0.0456 mV and a substrate figure of 0.274 mV, against 0.0468 and 0.294 mV with it, so Msu and Msc cost about 1 µV on vbp. Note that the start-up circuit also acts without a reference. With iref at zero, the operating point at tt (copy of the headroom deck) holds vbp at 0.60 V, where the vbc branch carries the threshold current of x, and outp at 0.21 V, about half of full scale. The row is met.
+
+Cascode margin at the slow corner made hot (cascode_headroom_hot, attempt 1)
+----------------------------------------------------------------------------
+
+The crossings showed the cascode margin falling as the slow corner warms. The headroom bench at slow with temp = 125 read -7.2 mV of cascode margin and 123 mV of source margin, and 41 mV at slow_passives_low (schematic, commit 4363ffd). From -40 to 125 C the source Vdsat rises by 62 mV and the cascode Vdsat by 82 mV, while the source VDS, which is the VSG of the lvt vbc diode (W/L 3.6/0.5, about 13 times the cascode's current density) less the cascode VSG, grows by 116 mV. The cascode VDS is what is left, so it barely moves.
+
+We first tried the self-biased wide-swing bias in place of the vbc diode: a cascode replica at the cascode's own density (lvt W/L 48/0.5 at 62.75 µA) as the diode, under a pMOS with its gate on vbc that sets the source VDS in triode. On copies of the headroom deck with the schematic cells:
+
+- top device lvt W/L 4/0.5: source margin 99, 146 and 155 mV at slow, slow at 125 C and slow_passives_low, cascode margin 47, -35 and 14 mV.
+- top device lvt W/L 8/0.5: source margin 3, 24 and 27 mV, cascode margin 153, 103 and 151 mV.
+
+The triode VDS follows the overdrive of an lvt device, which grows with temperature just as the old diode's did, so the source margin still gained 21 to 47 mV from -40 to 125 C. We did not keep it.
+
+Cascode margin at the slow corner made hot (cascode_headroom_hot, attempt 2)
+----------------------------------------------------------------------------
+
+vlow is 31.4 µA times a poly resistance, so it rises with the resistor corner and with temperature (0.172 V at slow, 0.187 V at slow and 125 C, 0.142 V at slow_passives_low). We lowered it to 0.10 V with two 1.6 kΩ units in series in the replica in place of three, sixteen in parallel in the sink in place of eleven, and the follower at W 256, which keeps it at the replica's density and at 1.0 mA standing. On copies of the headroom deck with the old vbc diode, the cascode margin read 125, 39 and 77 mV at slow, slow at 125 C and slow_passives_low, and the source margin 73, 130 and 134 mV. Each 50 mV taken off vlow gave the cascode only about 40 mV, because the switch body sits on avdd and its VSG grows as its source falls. The hot case still missed, so vlow alone was not enough.
+
+Cascode margin at the slow corner made hot (cascode_headroom_hot, attempt 3)
+----------------------------------------------------------------------------
+
+The vbc diode is now a standard-Vt pfet_01v8 of W/L 9/0.18, and vlow stays at 0.10 V as in attempt 2. Its VSG at 62.75 µA falls with temperature about as fast as the cascode VSG, so the source VDS rises only 14 mV from -40 to 125 C at ss (0.312 to 0.327 V) while the source Vdsat rises 63 mV. On the copies W 8 left the cascode 62 mV at slow and W 12 left the source 47 mV at slow and 125 C, and W 9 splits the two.
+
+The headroom bench now reads, at code 255 (schematic, commit d057d38, run 2026-12-25, with the array net a_t14_0 of the deck read as a_t14, its name in this schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source margin, mV
+     - Cascode margin, mV
+     - vlow, V
+   * - tt
+     - 149.6
+     - 300.2
+     - 0.106
+   * - slow
+     - 123.0
+     - 71.6
+     - 0.116
+   * - fast
+     - 158.5
+     - 534.3
+     - 0.097
+   * - slow, 0 C
+     - 110.7
+     - 77.6
+     - 0.118
+   * - slow, 27 C
+     - 102.5
+     - 82.1
+     - 0.119
+   * - slow, 125 C
+     - 74.2
+     - 98.9
+     - 0.126
+   * - slow_passives_low
+     - 76.7
+     - 137.1
+     - 0.096
+
+The rows source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 C to 50 mV. Note that the lower vlow takes the on switch out of saturation where it was close before: its VDS is 15 mV above Vdsat at fast and 29 mV below it at fast_hot_low (55 and 10 mV above before). The cascode keeps 534 and 205 mV there, so the output impedance is still the cascode's. No row reads the switch margin.

@@ -9,7 +9,7 @@ T {8 unit sources, W 8 L 2 each} 40 -250 0 0 0.2 0.2 {}
 T {8 unit cascodes, lvt for headroom at slow} 40 -150 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 360 -340 0 0 0.3 0.3 {}
 T {8 units, no cascode, so vbc can start from avdd. At 2 units vbc formed late and the start took 750 ns at slow} 440 -250 0 0 0.2 0.2 {}
-T {standard Vt at L 0.18: its VSG falls with temperature about as fast as the cascode VSG plus the rise of the source Vdsat, so the source VDS no longer grows 116 mV from -40 to 125 C at ss as with the lvt diode. W = 8 leaves source and cascode at least 77 mV above Vdsat at slow, from -40 to 125 C} 440 -150 0 0 0.2 0.2 {}
+T {standard Vt at L 0.18: its VSG falls with temperature about as fast as the cascode VSG, so the source VDS stays near 0.32 V from -40 to 125 C at ss, where the lvt diode let it grow by 116 mV. W = 9 leaves source and cascode at least 71 mV above Vdsat at slow, from -40 to 125 C} 440 -150 0 0 0.2 0.2 {}
 T {long L mirror, only sets vbc} 440 50 0 0 0.2 0.2 {}
 T {VLOW REFERENCE CURRENT} 960 -340 0 0 0.3 0.3 {}
 T {4 units into the vlow buffer} 1040 -250 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {REPLICA} -40 -260 0 0 0.3 0.3 {}
 T {diode at the follower's density, 1/32 of Mf} 40 -170 0 0 0.2 0.2 {}
-T {two 1.6 kOhm units in series: 31.4 uA sets vr = vlow = 0.10 V. Each 50 mV off vlow gives the cascode only about 35 mV, since the switch body sits on avdd} 40 40 0 0 0.2 0.2 {}
+T {two 1.6 kOhm units in series: 31.4 uA sets vr = vlow = 0.10 V. Each 50 mV off vlow gives the cascode only about 40 mV, since the switch body sits on avdd} 40 40 0 0 0.2 0.2 {}
 T {FOLLOWER} 360 -260 0 0 0.3 0.3 {}
 T {nMOS follower, wide for gm near 20 mS: sinks the gate charge that the drivers dump, down to 0.15 V} 440 -170 0 0 0.2 0.2 {}
 T {sixteen of the same units in parallel, Rr / 32: 1.0 mA standing, 3 x the charge current of codes 0 and 255 alternating} 440 40 0 0 0.2 0.2 {}
