@@ -162,3 +162,63 @@ The headroom bench now reads, at code 255 (schematic, commit d057d38, run 2026-1
      - 0.096
 
 The rows source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 C to 50 mV. Note that the lower vlow takes the on switch out of saturation where it was close before: its VDS is 15 mV above Vdsat at fast and 29 mV below it at fast_hot_low (55 and 10 mV above before). The cascode keeps 534 and 205 mV there, so the output impedance is still the cascode's. No row reads the switch margin.
+
+The other rows hold after the change (schematic, commit d057d38, run 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - settling, ns
+     - 2.00
+     - 2.37
+     - 1.84
+   * - vddl_droop, mV
+     - 2.35
+     - 2.01
+     - 3.55
+   * - vlow_step_droop, mV
+     - 3.72
+     - 3.16
+     - 4.22
+   * - startup_current, mA
+     - 1.975
+     - 1.927
+     - 2.004
+   * - startup_delay, ns
+     - 120.0
+     - 277.8
+     - 66.5
+   * - glitch, pV s
+     - 0.634
+     - 0.851
+     - 0.378
+   * - late_data_setup, ps
+     - 643.1
+     - 467.0
+     - 706.2
+   * - full_scale, mA
+     - 1.993
+     -
+     -
+   * - code_error, LSB
+     - 0.161
+     -
+     -
+   * - latch_hold, ps
+     - 286.3
+     -
+     -
+   * - power, mW
+     - 6.47
+     -
+     -
+   * - vlow_power_droop, mV
+     - 11.7
+     -
+     -
+
+The substrate bench was run only without mismatch, since its six samples run side by side. With the old and the new bias and vlow_buffer (same commit otherwise) it reads 0.189 and 0.184 mV at tt, 0.290 and 0.262 mV at slow, and 0.127 and 0.132 mV at fast, with Δ(avdd − vbp) at 0.0428 and 0.0424, 0.0465 and 0.0445, and 0.0402 and 0.0408 mV. At fast_hot_low, where the on switch is now in triode, the glitch bench reads 0.543 pV·s against 0.588 pV·s with the old cells, and the step bench settles in 2.04 ns.
