@@ -221,4 +221,4 @@ The other rows hold after the change (schematic, commit d057d38, run 2026-12-25)
      -
      -
 
-The substrate bench was run only without mismatch, since its six samples run side by side. With the old and the new bias and vlow_buffer (same commit otherwise) it reads 0.189 and 0.184 mV at tt, 0.290 and 0.262 mV at slow, and 0.127 and 0.132 mV at fast, with Δ(avdd − vbp) at 0.0428 and 0.0424, 0.0465 and 0.0445, and 0.0402 and 0.0408 mV. At fast_hot_low, where the on switch is now in triode, the glitch bench reads 0.543 pV·s against 0.588 pV·s with the old cells, and the step bench settles in 2.04 ns.
+The substrate bench was run only without mismatch, since its six samples run side by side. With the bias and vlow_buffer of commit 4363ffd and with those of d057d38, the rest from d057d38, it reads 0.189 and 0.184 mV at tt, 0.290 and 0.262 mV at slow, and 0.127 and 0.132 mV at fast, with Δ(avdd − vbp) at 0.0428 and 0.0424, 0.0465 and 0.0445, and 0.0402 and 0.0408 mV. At fast_hot_low, where the on switch is now in triode, the glitch bench reads 0.543 pV·s against 0.588 pV·s with the old cells, and the step bench settles in 2.04 ns.
