@@ -202,16 +202,16 @@ The other rows hold after the change (schematic, commit d057d38, run 2026-12-25)
      - 706.2
    * - full_scale, mA
      - 1.993
-     -
-     -
+     - 1.989
+     - 1.995
    * - code_error, LSB
      - 0.161
-     -
-     -
+     - 0.164
+     - 0.161
    * - latch_hold, ps
      - 286.3
-     -
-     -
+     - 379.9
+     - 242.2
    * - power, mW
      - 6.47
      -
