@@ -127,3 +127,125 @@ sfdr run past its time limit on the extracted array
 
 With the drawn array and the drivers' vhigh rail, `signoff sim signoff/nansteer.toml sfdr --corner tt` had not finished after 10 minutes, with two other simulations on the machine. A 40 ns cut of the same deck took 27.7 s of CPU with the extracted array and 24.6 s with the 19-device schematic array of the first cut, so the array added only 12 %. The run log showed the cause: the XSPICE devices of the decoder and its bridges make ngspice lower trtol from 7 to 1, and the 40 ns took 3016 accepted and 1008 rejected time points, about one every 10 ps.
 The sfdr deck now sets `xtrtol=7`. Run alone at tt on the extracted array (ngspice directly on the deck that signoff wrote, 2026-12-25), the whole record took 186 s of CPU with it and 451 s without. SFDR read 57.42 and 57.43 dBc, the 128 period means differed by 0.35 mV at most (0.10 mV rms), and the record's own spur (output minus a fit of the present and previous codes) read −68.28 and −68.24 dBc, both the third harmonic. The step, glitch and function decks keep trtol at 1, since their figures rest on edges.
+
+Cascode margin at the slow corner made hot (cascode_headroom_hot, attempt 1)
+----------------------------------------------------------------------------
+
+The crossings showed the cascode margin falling as the slow corner warms. The headroom bench at slow with temp = 125 read -7.2 mV of cascode margin and 123 mV of source margin, and 41 mV at slow_passives_low (schematic, commit 4363ffd). From -40 to 125 C the source Vdsat rises by 62 mV and the cascode Vdsat by 82 mV, while the source VDS, which is the VSG of the lvt vbc diode (W/L 3.6/0.5, about 13 times the cascode's current density) less the cascode VSG, grows by 116 mV. The cascode VDS is what is left, so it barely moves.
+
+We first tried the self-biased wide-swing bias in place of the vbc diode: a cascode replica at the cascode's own density (lvt W/L 48/0.5 at 62.75 µA) as the diode, under a pMOS with its gate on vbc that sets the source VDS in triode. On copies of the headroom deck with the schematic cells:
+
+- top device lvt W/L 4/0.5: source margin 99, 146 and 155 mV at slow, slow at 125 C and slow_passives_low, cascode margin 47, -35 and 14 mV.
+- top device lvt W/L 8/0.5: source margin 3, 24 and 27 mV, cascode margin 153, 103 and 151 mV.
+
+The triode VDS follows the overdrive of an lvt device, which grows with temperature just as the old diode's did, so the source margin still gained 21 to 47 mV from -40 to 125 C. We did not keep it.
+
+Cascode margin at the slow corner made hot (cascode_headroom_hot, attempt 2)
+----------------------------------------------------------------------------
+
+vlow is 31.4 µA times a poly resistance, so it rises with the resistor corner and with temperature (0.172 V at slow, 0.187 V at slow and 125 C, 0.142 V at slow_passives_low). We lowered it to 0.10 V with two 1.6 kΩ units in series in the replica in place of three, sixteen in parallel in the sink in place of eleven, and the follower at W 256, which keeps it at the replica's density and at 1.0 mA standing. On copies of the headroom deck with the old vbc diode, the cascode margin read 125, 39 and 77 mV at slow, slow at 125 C and slow_passives_low, and the source margin 73, 130 and 134 mV. Each 50 mV taken off vlow gave the cascode only about 40 mV, because the switch body sits on avdd and its VSG grows as its source falls. The hot case still missed, so vlow alone was not enough.
+
+Cascode margin at the slow corner made hot (cascode_headroom_hot, attempt 3)
+----------------------------------------------------------------------------
+
+The vbc diode is now a standard-Vt pfet_01v8 of W/L 9/0.18, and vlow stays at 0.10 V as in attempt 2. Its VSG at 62.75 µA falls with temperature about as fast as the cascode VSG, so the source VDS rises only 14 mV from -40 to 125 C at ss (0.312 to 0.327 V) while the source Vdsat rises 63 mV. On the copies W 8 left the cascode 62 mV at slow and W 12 left the source 47 mV at slow and 125 C, and W 9 splits the two.
+
+The headroom bench now reads, at code 255 (schematic, commit d057d38, run 2026-12-25, with the array net a_t14_0 of the deck read as a_t14, its name in this schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source margin, mV
+     - Cascode margin, mV
+     - vlow, V
+   * - tt
+     - 149.6
+     - 300.2
+     - 0.106
+   * - slow
+     - 123.0
+     - 71.6
+     - 0.116
+   * - fast
+     - 158.5
+     - 534.3
+     - 0.097
+   * - slow, 0 C
+     - 110.7
+     - 77.6
+     - 0.118
+   * - slow, 27 C
+     - 102.5
+     - 82.1
+     - 0.119
+   * - slow, 125 C
+     - 74.2
+     - 98.9
+     - 0.126
+   * - slow_passives_low
+     - 76.7
+     - 137.1
+     - 0.096
+
+The rows source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 C to 50 mV. Note that the lower vlow takes the on switch out of saturation where it was close before: its VDS is 15 mV above Vdsat at fast and 29 mV below it at fast_hot_low (55 and 10 mV above before). The cascode keeps 534 and 205 mV there, so the output impedance is still the cascode's. No row reads the switch margin.
+
+The other rows hold after the change (schematic, commit d057d38, run 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - settling, ns
+     - 2.00
+     - 2.37
+     - 1.84
+   * - vddl_droop, mV
+     - 2.35
+     - 2.01
+     - 3.55
+   * - vlow_step_droop, mV
+     - 3.72
+     - 3.16
+     - 4.22
+   * - startup_current, mA
+     - 1.975
+     - 1.927
+     - 2.004
+   * - startup_delay, ns
+     - 120.0
+     - 277.8
+     - 66.5
+   * - glitch, pV s
+     - 0.634
+     - 0.851
+     - 0.378
+   * - late_data_setup, ps
+     - 643.1
+     - 467.0
+     - 706.2
+   * - full_scale, mA
+     - 1.993
+     - 1.989
+     - 1.995
+   * - code_error, LSB
+     - 0.161
+     - 0.164
+     - 0.161
+   * - latch_hold, ps
+     - 286.3
+     - 379.9
+     - 242.2
+   * - power, mW
+     - 6.47
+     -
+     -
+   * - vlow_power_droop, mV
+     - 11.7
+     -
+     -
+
+The substrate bench was run only without mismatch, since its six samples run side by side. With the bias and vlow_buffer of commit 4363ffd and with those of d057d38, the rest from d057d38, it reads 0.189 and 0.184 mV at tt, 0.290 and 0.262 mV at slow, and 0.127 and 0.132 mV at fast, with Δ(avdd − vbp) at 0.0428 and 0.0424, 0.0465 and 0.0445, and 0.0402 and 0.0408 mV. At fast_hot_low, where the on switch is now in triode, the glitch bench reads 0.543 pV·s against 0.588 pV·s with the old cells, and the step bench settles in 2.04 ns.
