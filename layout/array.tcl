@@ -273,14 +273,14 @@ foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
 }
 
 # WELL
-# The well reaches under the buses, pins and bias joins too, so that no wire of the array couples
-# to a substrate that the array has no port for.
-rect nwell [expr {$x_vbp - 1.0}] [expr {$y_pin - 0.5}] [expr {$x_vbc + 1.0}] [ry 0 35.4]
+# The well reaches under the buses, pins and bias joins too, and 3 um past the bias joins, so that
+# the bias lines couple as little as they can to the substrate ring.
+rect nwell [expr {$x_vbp - 3.0}] [expr {$y_pin - 0.5}] [expr {$x_vbc + 3.0}] [ry 0 37.4]
 
 # SUBSTRATE RING
 # A p-tap ring on vsub outside the well. Without it the substrate under the well is a node of
 # its own, held only by the well capacitance, and the converter's runs took a quarter more time points.
-set ring [list [expr {$x_vbp - 2.6}] [expr {$y_pin - 2.1}] [expr {$x_vbc + 2.6}] [ry 0 37.0]]
+set ring [list [expr {$x_vbp - 4.6}] [expr {$y_pin - 2.1}] [expr {$x_vbc + 4.6}] [ry 0 39.0]]
 lassign $ring x1 y1 x2 y2
 foreach {layer inset} {psubdiff 0.0 locali 0.095 metal1 0.075} {
     set width [expr {0.6 - 2 * $inset}]

@@ -75,10 +75,10 @@ xarray outp outn iref vbc
 + gn_b0 gn_b1 gn_b2 gn_b3 gn_t0 gn_t1 gn_t2 gn_t3 gn_t4 gn_t5 gn_t6 gn_t7 gn_t8 gn_t9 gn_t10 gn_t11 gn_t12 gn_t13 gn_t14
 + avdd vsub array
 * The drawn array's own wiring comes with its extracted netlist. Magic extracts no well junction,
-* so the n-well diode stays here at the drawn n-well, 187.8 x 109.7 um. The extracted netlist also
+* so the n-well diode stays here at the drawn n-well, 191.8 x 111.7 um. The extracted netlist also
 * holds the well's area capacitance to vsub (2.25 pF), so extracted runs count the well twice, on
 * the side of more substrate coupling; the schematic array has only the diode.
-darray_nw vsub avdd sky130_fd_pr__model__parasitic__diode_ps2nw area=20602 pj=595
+darray_nw vsub avdd sky130_fd_pr__model__parasitic__diode_ps2nw area=21424 pj=607
 * Driver to switch gates, 60 um each over the array n-well. These wires lie outside the drawn
 * array, between the latch drivers and its gate pins, and stay estimates until the core is drawn.
 cw_gp_b0 gp_b0 avdd 12f
