@@ -8,7 +8,7 @@ clock_buffer block testbench
 * The slow corner is ss at -40 C and 1.62 V, the fast corner ff at 125 C and 1.98 V.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.param vsup=1.8 vlow_v=0.15
+.param vsup=1.8 vlow_v=0.1
 .csparam vsup={vsup}
 
 * SUPPLIES

@@ -7,7 +7,7 @@ latch_driver block testbench
 * The slow corner is ss at -40 C and 1.62 V, the fast corner ff at 125 C and 1.98 V.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.param vsup=1.8 vlow_v=0.15
+.param vsup=1.8 vlow_v=0.1
 .csparam vsup={vsup}
 .csparam vlow_v={vlow_v}
 
