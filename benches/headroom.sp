@@ -25,7 +25,7 @@ xprobe_switch outp_probe pw_g pw_s avdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 a
 vpw_d outp_probe 0 0
 
 * SAVED NODES
-.save v(avdd) v(iref) v(outp) v(xdut.outp_a) v(xdut.xcore.vbc) v(xdut.xcore.vlow) v(xdut.xcore.gp_t14)
+.save v(avdd) v(iref) v(outp) v(xdut.outp_a) v(xdut.xcore.vbc) v(xdut.xcore.vlow) v(xdut.xcore.vhigh) v(xdut.xcore.gp_t14)
 .save v(xdut.xcore.xarray.a_t14_0) v(xdut.xcore.xarray.s_t14)
 
 * t14 is a unary cell on outp at code 255, at the highest output voltage of the code range
@@ -47,10 +47,12 @@ let cascode_vds = v(xdut.xcore.xarray.a_t14_0) - v(xdut.xcore.xarray.s_t14)
 let switch_vds = v(xdut.xcore.xarray.s_t14) - v(xdut.outp_a)
 let outp_v = v(outp)
 let vlow_v = v(xdut.xcore.vlow)
+let vhigh_v = v(xdut.xcore.vhigh)
+let switch_source_v = v(xdut.xcore.xarray.s_t14)
 let source_margin_mv = (source_vds - @m.xprobe_source.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 let cascode_margin_mv = (cascode_vds - @m.xprobe_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
 let switch_margin_mv = (switch_vds - @m.xprobe_switch.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-print source_margin_mv cascode_margin_mv switch_margin_mv outp_v vlow_v
+print source_margin_mv cascode_margin_mv switch_margin_mv outp_v vlow_v vhigh_v switch_source_v
 shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

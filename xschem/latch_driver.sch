@@ -15,8 +15,8 @@ C {iopin.sym} -260 180 0 0 {name=p7 lab=vlow}
 C {iopin.sym} -260 220 0 0 {name=p8 lab=vhigh}
 
 T {SWITCH-GATE SWING} 2200 -120 0 0 0.3 0.3 {}
-T {Low level vlow: 0.157, 0.172 and 0.144 V at tt, slow and fast (code 255). The vlow_buffer replica sets it so that the on switch leaves the cascode its 50 mV above Vdsat at slow.} 2200 -90 0 0 0.2 0.2 {}
-T {High level vhigh: 1.799, 1.619 and 1.979 V, vddl less the drop on 10 Ohm, 1.8 mV on average with codes 0 and 255 alternating at tt. It is not lowered, since the switch sources sit at 1.03, 1.16 and 0.88 V, and a follower below vddl left the off gate only 0.15 V above them at tt.} 2200 -60 0 0 0.2 0.2 {}
+T {Low level vlow: 0.106, 0.116 and 0.097 V at tt, slow and fast (code 255). The vlow_buffer replica sets it so that the on switch leaves the cascode its 50 mV above Vdsat at slow, hot or cold.} 2200 -90 0 0 0.2 0.2 {}
+T {High level vhigh: 1.799, 1.619 and 1.979 V, vddl less the drop on 10 Ohm, 1.8 mV on average with codes 0 and 255 alternating at tt. It is not lowered, since the switch sources sit at 0.98, 1.11 and 0.84 V, and a follower below vddl left the off gate only 0.15 V above them at tt.} 2200 -60 0 0 0.2 0.2 {}
 
 T {DATA INVERTER} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0}
