@@ -90,7 +90,157 @@ We chose the free settings of cases 3 to 6 from short exploratory runs, listed a
 Results
 -------
 
-Every figure comes from one ``make crossings`` run on 2026-12-25 of commit 2c63b33, in which the circuits are those of commit ca21fa7, on the schematic of every block (no layout exists yet). Misses are in bold.
+Every row holds in every case. The figures come from one ``make crossings`` run on 2026-12-25 of the circuits of commit 90fe76e, on the schematic of every block, after the mends listed under the first run below. The array is its schematic here, with the devices as drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 10 10 9 9 9 9 9 9 9
+
+   * - Row
+     - Limit
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - Bench
+   * - settling, ns
+     - ≤ 4
+     - 2.007
+     - 1.980
+     - 1.915
+     - 2.113
+     - 1.909
+     - 1.998
+     - 2.580
+     - step
+   * - glitch, pV s
+     - ≤ 10
+     - 0.751
+     - 0.600
+     - 0.694
+     - 0.773
+     - 0.634
+     - 0.704
+     - 1.258
+     - glitch
+   * - late_data_setup, ps
+     - ≥ 100
+     - 633.5
+     - 642.2
+     - 719.7
+     - 548.7
+     - 684.1
+     - 587.6
+     - 548.3
+     - glitch
+   * - late_data_glitch, pV s
+     - ≤ 10
+     - 0.751
+     - 0.600
+     - 0.694
+     - 0.773
+     - 0.634
+     - 0.704
+     - 1.257
+     - glitch
+   * - code_error, LSB
+     - ≤ 1
+     -
+     -
+     - 0.091
+     -
+     - 0.074
+     -
+     -
+     - function
+   * - latch_hold, ps
+     - ≥ 100
+     -
+     -
+     - 224.2
+     -
+     - 261.2
+     -
+     -
+     - function
+   * - source_headroom, mV
+     - ≥ 50
+     - 140.8
+     - 142.5
+     - 199.1
+     - 75.7
+     - 139.5
+     - 156.4
+     - 73.1
+     - headroom
+   * - cascode_headroom, mV
+     - ≥ 50
+     - 390.5
+     - 202.3
+     - 492.6
+     - 135.4
+     - 135.1
+     - 461.8
+     - 97.1
+     - headroom
+   * - startup_current, mA
+     - ≥ 1.9
+     - 1.998
+     - 1.994
+     - 2.008
+     - 1.980
+     - 1.972
+     - 2.011
+     - 1.980
+     - startup
+   * - startup_delay, ns
+     - ≤ 500
+     - 306.5
+     - 385.0
+     - 292.2
+     - 403.7
+     - 333.1
+     - 285.0
+     - 405.0
+     - startup
+   * - vddl_droop, mV
+     - ≤ 10
+     - 2.53
+     - 2.51
+     - 3.54
+     - 2.10
+     - 3.21
+     - 2.09
+     - 2.37
+     - step
+   * - vlow_step_droop, mV
+     - ≤ 20
+     - 4.31
+     - 3.28
+     - 4.67
+     - 3.01
+     - 4.49
+     - 3.09
+     - 2.93
+     - step
+
+The same runs printed these figures, which no row judges.
+
+.. list-table::\n   :header-rows: 1\n   :widths: 28 9 9 9 9 9 9 9\n\n   * - Figure\n     - 1\n     - 2\n     - 3\n     - 4\n     - 5\n     - 6\n     - 7\n   * - on switch above Vdsat at code 255, mV\n     - 438.1\n     - **-32.3**\n     - 235.8\n     - 163.5\n     - 210.6\n     - 251.4\n     - 74.0\n   * - outp at code 255, V\n     - 0.445\n     - 0.363\n     - 0.448\n     - 0.360\n     - 0.402\n     - 0.403\n     - 0.478\n   * - vlow, V\n     - 0.118\n     - 0.096\n     - 0.118\n     - 0.096\n     - 0.107\n     - 0.105\n     - 0.126\n   * - hold margin in the glitch bench, ps\n     - 288.5\n     - 296.2\n     - 227.8\n     - 392.4\n     - 266.5\n     - 327.4\n     - 392.2
+
+The 37 ngspice runs used 2510 CPU seconds by the decks' own count, two runs side by side, with other simulations on the machine for part of the time.
+
+In case 2 (ff, 125 C, 1.62 V) the on switch of t14 is 32 mV inside triode at code 255, where it was 1.4 mV inside before the mends, because vlow is now 0.10 V. No row judges the switch, since the cascode in saturation sets the output impedance, and settling (1.98 ns) and glitch (0.60 pV s) hold in case 2. sfdr and static were not run there.
+
+The case of the slow corner made hot is kept as the rows source_headroom_hot and cascode_headroom_hot of ``signoff/nansteer.toml``, at the slow corner with the temperature at 125 C, so that CI runs it.
+
+First run, before the mends
+---------------------------
+
+The first ``make crossings`` run, on 2026-12-25 of commit 2c63b33 with the circuits of commit ca21fa7, on the schematic of every block, gave the figures below. Misses are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -284,11 +434,11 @@ The same runs printed these figures, which no row judges.
 
 The 37 ngspice runs used 2517 CPU seconds by the decks' own count, and the whole ``make crossings`` took 2534 s of user and 43 s of system time (``/usr/bin/time``) in 21.7 minutes, while other simulations shared the machine. The longest run was the function bench at case 5, 271 s.
 
-Failures
---------
+Failures of the first run
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Cascode in triode when slow and hot
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+...................................
 
 The unary cascode of t14 at code 255 is 40.6 mV above Vdsat in case 4 and 7.6 mV below it in case 7, against the 50 mV of the headroom row. The locked slow corner does not show this, because -40 C is where the margin is greatest. With the slow corner's own settings the margin passes 50 mV on the way down near 10 C (56.3 mV at 0 C, 41.8 mV at 27 C).
 
@@ -345,20 +495,20 @@ The cause, as far as these runs show it:
 - vlow is a current times a poly resistance, so the high resistor corner raises it by 45 mV at 125 C. That comes straight off the cascode's VDS, and case 7 misses by 58 mV where case 4 misses by 9 mV.
 - At case 7 avdd less s leaves 0.571 V for source and cascode, against 0.452 V of Vdsat together. Both margins can reach 50 mV only with a near-even split, which the present vbc does not hold over temperature.
 
-We did not mend the circuit. Either of these would help, and each needs its own runs at the slow corner: a vbc that holds the split over temperature (for example a diode at the cascode's density in series with a source replica), or a vlow that does not rise with the resistor corner. Wider cascodes would lower their Vdsat at the cost of capacitance on the switch sources. With the cascode in triode the output impedance drops, and sfdr, static and function were not run at cases 4 and 7.
+The mend, after two attempts that fell short, is a standard-threshold vbc diode of W/L 9/0.18, whose VSG falls with temperature about as fast as the cascode's, and vlow at 0.10 V in place of 0.15 V (Design failures, the three entries on the slow corner made hot). The results above show both margins at 73 mV or more in every case.
 
 Late start when slow and cold at 1.98 V
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+.......................................
 
-In case 1 the output current is within 1 % of its final 1.976 mA only 542.5 ns after avdd passes 90 %, over the project's 500 ns. It stays below a tenth of its final value until 383 ns and then overshoots to 2.40 mA. This is the mechanism of the slow corner's pending row (iref alone slews vbp and its 12 pF decap before the vbc branch conducts), and the higher supply shortens it only from 563.7 to 542.5 ns. The hot slow cases 4 and 7 start in 312 ns, so the delay comes with the cold. A start-up device that pulls vbp down while avdd rises would address both case 1 and the slow corner.
+In case 1 the output current is within 1 % of its final 1.976 mA only 542.5 ns after avdd passes 90 %, over the project's 500 ns. It stays below a tenth of its final value until 383 ns and then overshoots to 2.40 mA. This is the mechanism of the slow corner's pending row (iref alone slews vbp and its 12 pF decap before the vbc branch conducts), and the higher supply shortens it only from 563.7 to 542.5 ns. The hot slow cases 4 and 7 start in 312 ns, so the delay comes with the cold. The bias now has a start-up circuit that pulls vbp and vbc down until the vbc branch conducts (Design failures, slow bias start at power-up), and case 1 starts in 306.5 ns.
 
 vddl droop in every case
-~~~~~~~~~~~~~~~~~~~~~~~~
+........................
 
-vddl droops 16.5 to 34.1 mV against ground on the full-scale step, over the 10 mV row in every case, as it does at every locked corner. Across its decap it moves only 1.8 to 2.5 mV. The droop grows with vddl and with the fast process (34.1 mV in case 3, 29.6 mV in case 5), which fits the common ring of vddl and vssl on the bench's leads described in the pending row.
+vddl droops 16.5 to 34.1 mV against ground on the full-scale step, over the 10 mV row in every case, as it does at every locked corner. Across its decap it moves only 1.8 to 2.5 mV. The droop grows with vddl and with the fast process (34.1 mV in case 3, 29.6 mV in case 5), which fits the common ring of vddl and vssl against avdd and agnd on the bench's leads. The drivers now run on their own rails, vhigh and vlow, decoupled to each other (Design failures, vddl and the analog supply ringing against each other), and the droop is 2.1 to 3.5 mV in every case.
 
-Other observations
-------------------
+Other observations of the first run
+...................................
 
 - In case 2 the on switch of t14 sits 1.4 mV inside triode at code 255, and in an exploratory run at ff, 125 C and 1.62 V with high passives 76 mV inside it. No row judges the switch, since the cascode sets the output impedance, and settling and glitch pass in case 2.
 - The startup bench's final current in case 5 (1.951 mA) is 2 % below the function bench's full scale at the same corner (1.990 mA). We did not look into the difference, which lies between the startup bench's nMOS sink and the function bench's ideal one.

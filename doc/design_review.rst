@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by working concrete cases through it. Each finding below was fixed in the plan, and no requirement was eased. The table names the bench that covers each finding and the figure that bench gave in the CI run of commit 42a25bd (2026-12-24), on the schematic. A second review of the plan followed, whose cases are listed after the table.
+The plan was reviewed against the specification before any design work, by working concrete cases through it. Each finding below was fixed in the plan, and no requirement was eased. The table names the bench that covers each finding and the figure that bench gave in the CI run of commit 7e516f8 (2026-12-25), with the extracted array and every other block on its schematic. A second review of the plan followed, whose cases are listed after the table, and a third review of the first cut, whose findings and cases close this note.
 
 Findings of the first review
 ----------------------------
@@ -19,27 +19,27 @@ Findings of the first review
      - serious
      - Substrate square at code 255, slow. The output gain from Δ(avdd − vbp) is about 2.7 V/V, so 0.2 mV on vbp alone breaks the 0.5 mV row. A MIM decap over substrate couples vsub into vbp.
      - Δ(avdd − vbp) budget of 0.05 mV pp. Bias decaps are pMOS gate capacitors in an avdd n-well (12 pF on vbp, 6 pF on vbc), and the bias lines carry a 60 fF wire estimate to avdd.
-     - substrate bench, Δ(avdd − vbp) pp: 0.048, 0.047 and 0.035 mV at tt, slow and fast, worst of six samples each, against the 0.05 mV budget.
+     - substrate bench, Δ(avdd − vbp) pp: 0.054, 0.058 and 0.059 mV at tt, slow and fast, worst of six samples each, over the 0.05 mV budget and on the pending list. The extracted array couples vbp to vsub by 7.3 fF (0.043 to 0.047 mV with the schematic array). The substrate row holds at 0.22, 0.31 and 0.19 mV.
    * - R2
      - serious
      - Codes 0 and 255 alternating. The switch-gate charge into vlow cuts off a replica-level sink, and vlow climbs until the switches turn off.
-     - vlow is a driven rail. vlow_buffer sinks 1.04 mA standing into vssl and has 200 pF to avdd.
-     - step and power benches, vlow against avdd: the step moves vlow by 4.1, 3.6 and 4.6 mV at tt, slow and fast, and alternating codes by 9.9 mV at tt, with its mean up 6.9 mV (budget 20 mV). Against ground vlow moves 26 to 65 mV, almost all of it the avdd bounce of the bench supply, which vlow follows through its decap.
+     - vlow is a driven rail. vlow_buffer sinks 1.0 mA standing into vssl and has 200 pF to avdd.
+     - step and power benches, vlow against avdd: the step moves vlow by 4.1, 3.4 and 4.5 mV at tt, slow and fast, and alternating codes by 12.7 mV at tt, with its mean up 7.7 mV (budget 20 mV). Against ground vlow moves 62 mV with alternating codes, almost all of it the avdd bounce of the bench supply, which vlow follows through its decap.
    * - R3
      - serious
      - Any code change. The register launched on the edge on which the latches close, with no clock-to-output delay in d_cosim, so a new bit could pass a still-open latch.
      - clock_buffer drives clkd after the latch clock, and the register runs on its falling edge.
-     - function bench, hold margin (row latch_hold, at least 100 ps): 285, 380 and 242 ps at tt, slow and fast.
+     - function bench, hold margin (row latch_hold, at least 100 ps): 287, 380 and 242 ps at tt, slow and fast.
    * - R4
      - serious
      - Step and substrate benches, slow. With no vddl decap, the 1 nH lead rings at 3.6 GHz and about 1 mV reaches outn through the off switches.
-     - 400 pF from vddl to vssl direct and 400 pF behind 1.6 Ω, 60 pF from avdd to agnd direct and 120 pF behind 4 Ω, all pMOS gate capacitors in n-wells.
-     - step bench, vddl droop against ground (row vddl_droop, at most 10 mV): 23.0, 12.9 and 34.7 mV at tt, slow and fast, unmet and on the pending list. Across the decap vddl moves only 1.6 to 2.8 mV, because vddl and vssl ring together against ground on the bench leads.
+     - 400 pF from vddl to vssl direct and 400 pF behind 1.6 Ω, 60 pF from avdd to agnd direct and 120 pF behind 4 Ω, all pMOS gate capacitors in n-wells. The drivers run on their own rails, vhigh (10 Ω from vddl) and vlow, with 200 pF between them.
+     - step bench, vddl droop against ground (row vddl_droop, at most 10 mV): 2.5, 2.0 and 3.7 mV at tt, slow and fast (23.0, 12.9 and 34.7 mV before the drivers had their own rails), and 1.2, 0.8 and 1.6 mV across the decap.
    * - R5
      - serious
      - Whole sign-off run. Transient static linearity for 12 seeds alone would take 6 to 13 minutes a run and put the run over its CPU budget.
      - Static INL and DNL from 256 operating points a seed. Fine steps only in the step and glitch windows. Faults aimed at short benches.
-     - CPU time of each bench, in the README: the whole CI run took 53.6 CPU-minutes with faults, and its longest run (sfdr at one corner) 287 s.
+     - CPU time of each bench, in the README: the whole CI run of both configurations took 82.1 CPU-minutes with faults, while the crossings ran beside it for 17 of its 25 minutes, and its longest run (function at slow) 285 s.
    * - R6
      - serious
      - Model row. Benches share no results, so a model bench can't read the transistors' SFDR from the sfdr bench.
@@ -49,17 +49,17 @@ Findings of the first review
      - minor
      - Slow corner, code 255. The loads come to 226 Ω, so outp reaches 0.45 V, above the first headroom line.
      - Headroom budget to outp ≤ 0.50 V, settling from 245 Ω × 1.2 pF.
-     - headroom bench at slow, outp at code 255, and step bench at slow: outp at 0.439 V at slow (0.398 V at tt), settling 2.33 ns at slow.
+     - headroom bench at slow, outp at code 255, and step bench at slow: outp at 0.446 V at slow (0.403 V at tt, 0.479 V at slow and 125 °C), settling 2.54 ns at slow. The crossings add res high at 125 °C (case 7): outp 0.478 V, settling 2.58 ns.
    * - R8
      - minor
      - Full scale at tt. A 1 MΩ shunt on the iref sink adds about 1.6 % of current.
      - Shunt of 100 MΩ with 1 pF in every accuracy bench.
-     - function bench, full_scale row at tt: 1.992 mA.
+     - function bench, full_scale row at tt: 2.017 mA.
    * - R9
      - minor
      - Substrate bench. The output also carries the converter's own clock feedthrough.
      - Each case runs with and without the square, and the figure is the pp of the difference. The quiet pp is printed too.
-     - substrate bench: 0.161, 0.211 and 0.118 mV pp of difference at tt, slow and fast, against quiet runs of 0.116, 0.017 and 0.033 mV pp.
+     - substrate bench: 0.216, 0.313 and 0.194 mV pp of difference at tt, slow and fast, against quiet runs of 0.044, 0.054 and 0.047 mV pp.
    * - R10
      - minor
      - Model. 16 steps a period can't resolve 20 ps of skew.
@@ -73,6 +73,58 @@ Cases of the second review
 
 The cases were found by reading the plan. Each was checked by the shortest simulation that shows it.
 
-1. **The vlow follower can't reach the switch headroom at slow.** The plan's pMOS follower would need its gate below ground, since the lvt switch needs about 0.98 V of VSG at ss and -40 °C with its body on avdd. We had already built vlow_buffer as an nMOS follower in deep n-well. The headroom bench then showed that at vlow = 0.20 V the cascode kept only 49.9 mV above Vdsat at slow, so vlow was lowered to 0.15 V and vbc moved to share the gain between source and cascode. The rows source_headroom and cascode_headroom (at least 50 mV, code 255, every corner) now read 120, 70 and 186 mV for the source and 287, 79 and 471 mV for the cascode at tt, slow and fast.
-2. **The bias has a loop through vbc that can stay off at power-up.** Our bias feeds the vbc sinks from an uncascoded pMOS copy on vbp, so vbc is not needed for its own current and no loop can hold it off. The startup bench ramps avdd from 0 V in 100 ns with code 255 held and iref sunk by an nMOS mirror. It showed a slow start (750 ns at slow) while vbc formed late, so the copy now carries eight units instead of two. The rows startup_current and startup_delay read 1.974, 1.921 and 2.004 mA, reached within 1 % 459, 564 and 480 ns after avdd passes 90 %, at tt, slow and fast. The delay bound of 500 ns is the project's own, since the specification sets none, and slow still misses it, so the row is on the pending list.
-3. **Nothing checks that real decoder outputs reach the latches before they open.** The function and glitch benches now print the setup margin of the latch inputs, from the last change to the next latch opening, beside the hold margin. The glitch bench also runs with the register's output 1.5 ns after the clkd fall, our estimate for slow (a clock tree of 0.5 ns and 0.93 ns of clock-to-output for a kit dfrtn_1 at ss, -40 °C and 1.60 V). The rows late_data_setup (at least 100 ps) and late_data_glitch read 644, 464 and 708 ps, and 0.58, 0.76 and 0.34 pV·s, at tt, slow and fast. The decoder's flow is not built yet. Its constraints, d from the clk rise and t, b to the next latch opening with each corner's clock_buffer delays, are written into its entry on the pending list.
+1. **The vlow follower can't reach the switch headroom at slow.** The plan's pMOS follower would need its gate below ground, since the lvt switch needs about 0.98 V of VSG at ss and -40 °C with its body on avdd. We had already built vlow_buffer as an nMOS follower in deep n-well. The headroom bench then showed that at vlow = 0.20 V the cascode kept only 49.9 mV above Vdsat at slow, so vlow was lowered to 0.15 V and vbc moved to share the gain between source and cascode. The crossings later showed the cascode out of saturation when the slow corner is hot, and vbc now comes from a standard-threshold diode and vlow sits at 0.10 V (Design failures, the slow corner made hot). The rows source_headroom and cascode_headroom (at least 50 mV, code 255, every corner) read 149, 122 and 158 mV for the source and 302, 73 and 535 mV for the cascode at tt, slow and fast, and the rows source_headroom_hot and cascode_headroom_hot 74 and 101 mV at slow and 125 °C.
+2. **The bias has a loop through vbc that can stay off at power-up.** Our bias feeds the vbc sinks from an uncascoded pMOS copy on vbp, so vbc is not needed for its own current and no loop can hold it off. The startup bench ramps avdd from 0 V in 100 ns with code 255 held and iref sunk by an nMOS mirror. It showed a slow start (750 ns at slow) while vbc formed late, so the copy now carries eight units instead of two. That left slow at 564 ns against the project's own bound of 500 ns (the specification sets none), and the bias now has a start-up circuit that pulls vbp and vbc down until the vbc branch conducts and is off once it does. The rows startup_current and startup_delay read 1.999, 1.951 and 2.028 mA, reached within 1 % 150, 287 and 68 ns after avdd passes 90 %, at tt, slow and fast. Note that the start-up circuit holds a partial bias when iref is missing (Design failures, slow bias start at power-up).
+3. **Nothing checks that real decoder outputs reach the latches before they open.** The function and glitch benches now print the setup margin of the latch inputs, from the last change to the next latch opening, beside the hold margin. The glitch bench also runs with the register's output 1.5 ns after the clkd fall, our estimate for slow (a clock tree of 0.5 ns and 0.93 ns of clock-to-output for a kit dfrtn_1 at ss, -40 °C and 1.60 V). The rows late_data_setup (at least 100 ps) and late_data_glitch read 646, 464 and 710 ps, and 0.53, 0.36 and 0.86 pV·s, at tt, slow and fast. The decoder's flow is not built yet. Its constraints, d from the clk rise and t, b to the next latch opening with each corner's clock_buffer delays, are written into its entry on the pending list.
+
+Findings of the third review
+----------------------------
+
+After the first cut landed, one more reviewer read the plan of the layout, the model, the flow and the datasheet, looking for faults between the parts. R13 and R15 bear on the model and the datasheet, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with its figure
+   * - R11
+     - serious
+     - The extracted array stands in every whole-circuit bench. A trial array of 255 source and 255 cascode units with 68 dummies took the sfdr deck past its 10-minute limit.
+     - Each unary cell is four quarter cells in quad common-centroid order, dummies only at the row ends: 180 devices in the extracted array, 168 of them in the schematic.
+     - sfdr at tt on the extracted array: 180 s of CPU in the CI run (longest sfdr run). The first extracted array still ran past 10 minutes, first for a floating substrate under the well, then because XSPICE lowers trtol to 1 (Design failures, both entries). The substrate ring and `xtrtol=7` in the sfdr deck mended them.
+   * - R12
+     - serious
+     - headroom.sp read `@m...xms_t14[vdsat]` inside the array, which extraction renames, so both headroom rows would be void on the drawn array.
+     - The bench reads the labelled nets a_t14_0 and s_t14 and sets probe copies of a quarter source, its cascode and the on switch, outside the converter, to those voltages for their Vdsat.
+     - headroom bench on the extracted array in the CI run: the four headroom rows above. The probe copies gave the device probes' figures within 1 mV on the schematic array (120.2 and 119.8 mV at tt, 70.1 and 69.8 mV at slow for the source).
+   * - R13
+     - serious
+     - Both SFDRs of the 128-point record sit at its quantisation ceiling, so a model row on them can't tell a good model from a bad one.
+     - The model is held to the transistors' own spur at tt on one fixed mismatch sample.
+     - Waits for the model, which is not built yet (pending). The own spur of the sfdr record on the extracted array at tt reads −68.24 dBc with trtol at 1 and −68.28 dBc with `xtrtol=7` (Design failures, sfdr run past its time limit).
+   * - R14
+     - serious
+     - A slip in the drawn array's schematic breaks LVS rather than moving a figure, and a slip of a few femtofarads moves nothing.
+     - The layout fault is a connectivity slip: quarter 0 of t3 wired onto the s track of t2, as a patch to the layout script. The model fault sits in a block that is not drawn.
+     - array configuration, faults check: LVS rejects the patched layout in the CI run. The model fault waits for the model.
+   * - R15
+     - serious
+     - The error budget split on the 128-point record shows 0 dB for every term.
+     - Each term is judged on its own error signal on the 4096-point record at every corner.
+     - Waits for the datasheet, which is not written yet (pending).
+
+Cases of the third review
+-------------------------
+
+1. **make check signed off one configuration.** It now runs `signoff run` on every configuration in `signoff/`. The CI run ended SIGNOFF PASS for the array and SIGNOFF OPEN for the converter, whose open items are the model's and the flow's rows.
+2. **Decks saved every node.** Every deck now saves only the nodes that it reads (`.save`). The startup, power and glitch benches at tt gave the same figures before and after.
+3. **Block testbenches outside CI and not rerun.** `make blocks` runs the latch_driver and clock_buffer testbenches and the front-end check at the three corners, and the README records their figures. The clock_buffer testbench had to take the drivers' new vhigh rail first.
+4. **The driver is not low-swing.** The switch gates swing from vlow (0.097 to 0.116 V over corners) to vhigh (1.62 to 1.98 V), as the README's table says beside the driver. A follower that lowered the high level left the off gate only 0.15 V above the switch sources at tt. vddl droop was met instead by giving the drivers their own rails, vhigh and vlow, decoupled to each other, so the gate charge of a step closes on chip.
+5. **The headroom probes don't survive extraction.** This is R12, above.
+6. **The corners were not crossed.** `make crossings` runs seven crossing cases (`doc/crossings.rst`). The first run missed the cascode margin at ss and 125 °C (−7.6 mV with res high), the start-up delay at slow and cold at 1.98 V (542.5 ns) and vddl droop in every case. After the mends every row holds in every case, and the hot slow corner is kept as two rows of the converter's configuration.
+7. **vddl_droop and startup_delay missed.** Both are met, vddl_droop at the first attempt and startup_delay at its second (Design failures).
+

@@ -249,3 +249,9 @@ The other rows hold after the change (schematic, commit d057d38, run 2026-12-25)
      -
 
 The substrate bench was run only without mismatch, since its six samples run side by side. With the bias and vlow_buffer of commit 4363ffd and with those of d057d38, the rest from d057d38, it reads 0.189 and 0.184 mV at tt, 0.290 and 0.262 mV at slow, and 0.127 and 0.132 mV at fast, with Δ(avdd − vbp) at 0.0428 and 0.0424, 0.0465 and 0.0445, and 0.0402 and 0.0408 mV. At fast_hot_low, where the on switch is now in triode, the glitch bench reads 0.543 pV·s against 0.588 pV·s with the old cells, and the step bench settles in 2.04 ns.
+
+Bias lines coupled to the substrate on the extracted array
+----------------------------------------------------------
+
+The substrate bench at tt on the extracted array printed 0.055 mV pp of Δ(avdd − vbp), against the design review's budget of 0.05 mV and 0.043 mV with the schematic array, while the substrate row held at 0.227 mV. The extraction gave vbp 9.0 fF and vbc 3.3 fF to vsub, which the schematic array does not have. With 12 pF from vbp to avdd, 9 fF passes about 0.04 mV of the 50 mV square.
+We moved the array's well 3 um past the bias joins on both sides and 2 um past the top row, with the p-tap ring outside it, which cut vbp to 7.3 fF and vbc to 3.0 fF (`signoff extract`). The CI run of commit 7e516f8 still reads 0.054, 0.058 and 0.059 mV at tt, slow and fast, with the substrate row at 0.22, 0.31 and 0.19 mV, so the budget stays on the pending list. We have not yet found where in the array the rest of the coupling lies.

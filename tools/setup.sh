@@ -6,7 +6,7 @@ cd "$(dirname "$0")/.."
 python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 missing=0
-for tool in ngspice xschem iverilog vvp signoff make patch; do
+for tool in ngspice xschem magic iverilog vvp signoff make patch; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH" >&2
     missing=1

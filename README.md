@@ -2,55 +2,96 @@
 
 Nansteer is an 8-bit, 200 MS/s current-steering transmit DAC in SKY130 for a powerline and field-bus modem chip. It delivers 2 mA of differential full scale into on-chip 200 Ω loads. The DSP beside it bounces ground and substrate by tens of millivolts, so the signal path never touches the substrate. Only pMOS carry signal current, in n-wells on the clean `avdd`. Every nMOS sits in deep n-well with its p-well tied to its own source, the latches and drivers run on their own supply (`vddl`, `vssl`), the bias nMOS on `vssb`, and the two output branches are placed side by side.
 
-The converter is a first cut at transistor level. Every block is a schematic, the decoder is SystemVerilog run in the loop through ngspice's d_cosim, and the array layout, the real-number model, the decoder's flow and the datasheet are not built yet (see `signoff/pending`).
+The converter is built at transistor level. Every block is a schematic, the current-cell array is also drawn in Magic and extracted, and the decoder is SystemVerilog run in the loop through ngspice's d_cosim. The real-number model, the decoder's flow and the datasheet are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
 ```
  d[7:0] ─► decoder (SV, d_cosim) ─► t[14:0], b[3:0] ─► latch_driver x19 ─► array: 19 cells ─► outp ─┬─ load ─ agnd
-            register on falling clkd  (kit buffers)     (vddl, vssl)        source, cascode,   outn ─┘
- clk ─► clock_buffer ─► latch clocks ───────────────────┘      ▲            switch pair
-                    └─► clkd (register clock)            vlow_buffer ◄─ ivlow
- iref ◄─ bias (avdd, vssb) ─► vbp, vbc, ivlow ────────────────────────────────────┘
+            register on falling clkd  (kit buffers)     latch on vddl,      source, cascode,   outn ─┘
+ clk ─► clock_buffer ─► latch clocks ───────────────────┘ driver on vhigh,  switch pair (drawn)
+                    └─► clkd (register clock)             vlow     ▲
+ iref ◄─ bias (avdd, vssb) ─► vbp, vbc, ivlow ─► vlow_buffer ─► vlow, vhigh
 ```
 
-The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 units, with I_LSB = 7.843 µA. The bias mirrors iref (62.75 µA, eight units) into vbp and a wide-swing cascode bias vbc. vlow_buffer is an nMOS follower in deep n-well that holds the low level of the switch gates at 0.15 V and sinks the charge that the drivers pull from them. The decoder register runs on the falling edge of clkd, which the clock buffer takes after the latch clock, so the register launches only after the latches have closed.
+The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 units, with I_LSB = 7.843 µA. The bias mirrors iref (62.75 µA, eight units) into vbp and a cascode bias vbc, and a start-up circuit pulls vbp and vbc down until the vbc branch conducts. vlow_buffer is an nMOS follower in deep n-well that holds the low level of the switch gates near 0.10 V and sinks the charge that the drivers dump into it. The pre-drivers and drivers run between vlow and vhigh, a rail fed from vddl through 10 Ω with 200 pF to vlow, so the gate charge of a step circulates on chip instead of crossing from vddl to agnd through the supply leads. The decoder register runs on the falling edge of clkd, which the clock buffer takes after the latch clock, so the register launches only after the latches have closed.
+
+The switch gates swing between vlow and vhigh, as the headroom bench reads them at code 255 on the extracted array:
+
+| | tt | slow | fast |
+|---|---|---|---|
+| low level, vlow | 0.106 V | 0.116 V | 0.097 V |
+| high level, vhigh | 1.800 V | 1.620 V | 1.979 V |
+| switch sources | 0.98 V | 1.11 V | 0.84 V |
+
+vlow is set by a replica in vlow_buffer, low enough that the on switch leaves the cascode its 50 mV above Vdsat at the slow corner, cold or hot. The high level stays at vddl less a few millivolts. A follower that lowered it sat only 0.15 V above the switch sources at tt, which is too little to keep the off switch off with margin. The swing is therefore not reduced, and what the low-swing driver of the specification buys here is that its charge stays on chip.
+
+## Layout
+
+The array is drawn by `layout/array.tcl`, a short Magic script on the kit's device generator, and `make` writes `build/layout/array.gds`. Each unary cell is four quarter cells (a source pfet_01v8 W/L 32/2 and a cascode pfet_01v8_lvt W/L 24/0.5) in two rows of 33 tiles. Unary cell t<j> takes columns j and 32 − j in both rows, so its quarters are centred on the array, and b3 takes a diagonal pair about the centre. Dummies close each row end. The 38 switches sit in one row, outp and outn branches shifted copies of each other, and every drain stub crosses both buses. The array has 180 devices with the dummies, covers 22483 µm² and sits in one n-well on avdd inside a p-tap ring on vsub. The schematic `xschem/array.sch`, typed out by `xschem/array_gen.py`, holds the same devices and is the LVS reference.
+
+![Layout of the current-cell array](doc/figures/array_layout.png)
 
 ## Results
 
-Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 42a25bd on 2026-12-24. Every analog figure comes from the schematic, since no layout exists yet. The rows from full_scale to flow_hold are the specification's; the rest are the project's own, from the design review's budgets and from its second review. vddl_droop and startup_delay (at slow) are unmet and on the pending list, and "not built" marks a row whose part waits on the pending list. The table was written by `tools/results.py` from that run's folder.
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 7e516f8 on 2026-12-25 (`.ci/run` in a fresh clone). Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its second review and the crossings. "not built" marks a row whose part waits on the pending list. The tables were written by `tools/results.py` from that run's folders.
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
-| full_scale | 1.96 to 2.04 | mA | 1.992 |  |  | function |
-| code_error | ≤ 1 | LSB | 0.1616 | 0.1711 | 0.1593 | function |
-| inl | ≤ 1 | LSB | 0.3196 |  |  | static |
-| dnl | ≤ 0.5 | LSB | 0.3513 |  |  | static |
-| settling | ≤ 4 | ns | 1.97 | 2.333 | 1.79 | step |
-| glitch | ≤ 10 | pV s | 0.5759 | 0.7606 | 0.3365 | glitch |
-| sfdr | ≥ 50 | dBc | 57.28 | 57.51 | 57.3 | sfdr |
-| substrate | ≤ 0.5 | mV | 0.1614 | 0.2112 | 0.1182 | substrate |
-| power | ≤ 12 | mW | 6.569 |  |  | power |
+| full_scale | 1.96 to 2.04 | mA | 2.017 |  |  | function |
+| code_error | ≤ 1 | LSB | 0.07292 | 0.08351 | 0.07402 | function |
+| inl | ≤ 1 | LSB | 0.317 |  |  | static |
+| dnl | ≤ 0.5 | LSB | 0.2543 |  |  | static |
+| settling | ≤ 4 | ns | 2.161 | 2.54 | 2.026 | step |
+| glitch | ≤ 10 | pV s | 0.5352 | 0.3633 | 0.8626 | glitch |
+| sfdr | ≥ 50 | dBc | 57.42 | 57.16 | 57.25 | sfdr |
+| substrate | ≤ 0.5 | mV | 0.2159 | 0.3132 | 0.1937 | substrate |
+| power | ≤ 12 | mW | 6.525 |  |  | power |
 | model_sfdr | ≤ 3 | dB | not built |  |  | model |
 | logic_bench | ≤ 0 | count | 0 |  |  | logic |
 | logic_reset | ≤ 0 | count | 0 |  |  | logic |
 | flow_routing | ≤ 0 | count | not built |  |  | flow |
 | flow_setup | ≥ 0 | ns | not built |  |  | flow |
 | flow_hold | ≥ 0 | ns | not built |  |  | flow |
-| latch_hold | ≥ 100 | ps | 285.4 | 379.6 | 242.3 | function |
-| late_data_setup | ≥ 100 | ps | 644.4 | 464.4 | 708.1 | glitch |
-| late_data_glitch | ≤ 10 | pV s | 0.5755 | 0.7605 | 0.3361 | glitch |
-| vddl_droop | ≤ 10 | mV | 23.02 | 12.86 | 34.74 | step |
-| vlow_step_droop | ≤ 20 | mV | 4.06 | 3.554 | 4.592 | step |
-| vlow_power_droop | ≤ 20 | mV | 9.875 |  |  | power |
-| source_headroom | ≥ 50 | mV | 120.2 | 70.12 | 186.1 | headroom |
-| cascode_headroom | ≥ 50 | mV | 287.1 | 78.64 | 470.8 | headroom |
-| startup_current | ≥ 1.9 | mA | 1.974 | 1.921 | 2.004 | startup |
-| startup_delay | ≤ 500 | ns | 458.7 | 563.7 | 480 | startup |
+| latch_hold | ≥ 100 | ps | 286.5 | 380 | 241.8 | function |
+| late_data_setup | ≥ 100 | ps | 645.5 | 464.4 | 709.9 | glitch |
+| late_data_glitch | ≤ 10 | pV s | 0.5348 | 0.3632 | 0.8631 | glitch |
+| vddl_droop | ≤ 10 | mV | 2.475 | 1.974 | 3.664 | step |
+| vlow_step_droop | ≤ 20 | mV | 4.064 | 3.437 | 4.523 | step |
+| vlow_power_droop | ≤ 20 | mV | 12.66 |  |  | power |
+| source_headroom | ≥ 50 | mV | 149.1 | 122.4 | 158.3 | headroom |
+| cascode_headroom | ≥ 50 | mV | 301.5 | 73.14 | 535.2 | headroom |
+| source_headroom_hot | ≥ 50 | mV |  | 73.56 |  | headroom |
+| cascode_headroom_hot | ≥ 50 | mV |  | 100.6 |  | headroom |
+| startup_current | ≥ 1.9 | mA | 1.999 | 1.951 | 2.028 | startup |
+| startup_delay | ≤ 500 | ns | 150 | 286.5 | 68.08 | startup |
 
-The spectrum below was written by `make sim` (sfdr bench at tt, schematic), which gave the same 57.3 dBc.
+| Row | Limit | Unit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|---|
+| array_glitch | ≤ 10 | pV s | 0.5333 | 0.3647 | 0.861 | array_glitch |
+
+source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The extracted array gives 1.2 % more full-scale current than its schematic (2.017 mA at tt, against 1.993 mA from the function bench at tt on commit d057d38 with the 19-device schematic array of the first cut and the same other blocks), which we have not traced. The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054, 0.058 and 0.059 mV at tt, slow and fast), while the substrate row holds (see `signoff/pending`).
+
+The spectrum below was written by `make sim` (sfdr bench at tt) on the schematic array of the first cut, which gave 57.3 dBc. The sfdr row now reads 57.42 dBc at tt with the extracted array.
 
 ![Spectrum of the 128-point full-scale record at tt](doc/figures/spectrum_tt.png)
+
+## Block testbenches
+
+`make blocks` runs the block testbenches of latch_driver and clock_buffer and the check of the bench front end (`benches/frontend_check.sp`) at the three locked corners, outside CI. Each prints its figures after a RESULTS mark, and the target fails on a run that breaks or a flag that reads 0. The figures below are from the run of 2026-12-25 on commit 11f5588 (schematic).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| latch_driver: clock to gate crossing, rising data, ps | 189.3 | 251.4 | 159.7 |
+| latch_driver: rising less falling data delay, ps | 0.20 | 0.27 | 0.14 |
+| latch_driver: gate crossing level, V | 0.134 | 0.107 | 0.183 |
+| latch_driver: gate fall and rise, 90 to 10 %, ps | 54.6, 208.3 | 62.9, 327.2 | 55.0, 175.1 |
+| latch_driver: hold and logic flags | 1, 1 | 1, 1 | 1, 1 |
+| clock_buffer: clk to latch clock, ps | 246.6 | 345.0 | 206.9 |
+| clock_buffer: latch clock rise and fall, ps | 88.9, 81.8 | 116.8, 92.4 | 81.4, 85.1 |
+| clock_buffer: latch clock fall to clkd fall, ps | 144.1 | 200.4 | 115.5 |
+| clock_buffer: clk to switch-gate crossing, ps | 447.5 | 624.4 | 372.3 |
+| frontend_check: errors | 0 | 0 | 0 |
 
 ## Ports
 
@@ -63,50 +104,56 @@ The spectrum below was written by `make sim` (sfdr bench at tt, schematic), whic
 | t[14:0], b[3:0] | input | vddd logic | thermometer and binary bits from the decoder register |
 | avdd | supply | 1.62 to 1.98 V | array, bias pMOS, every signal n-well, load shield well |
 | agnd | ground | 0 V | load returns and the avdd decap |
-| vddl | supply | 1.62 to 1.98 V | latches, drivers, clock buffer, vlow buffer and their deep n-wells |
+| vddl | supply | 1.62 to 1.98 V | latches, clock buffer, vlow buffer, the drivers through vhigh, and their deep n-wells |
 | vssl | ground | 0 V | sources and p-wells of latch, driver and clock nMOS; the vlow sink |
 | vssb | ground | 0 V | sources and p-wells of the bias nMOS |
-| vsub | substrate | | p-substrate, reached by the well junction diodes |
+| vsub | substrate | | p-substrate, reached by the well junction diodes and the array's p-tap ring |
 
 The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, resets to midscale), `d[7:0]` (offset binary), `t[14:0]` and `b[3:0]`.
 
 ## Use
 
-Two commands, each of which installs the Python packages that it needs:
+These commands install the Python packages that they need:
 
+- `make` builds the leaf netlists, the array's GDS, the decoder image and the stimuli into `build/`.
 - `make sim` runs the whole circuit at tt on a full-scale sine (the sfdr bench), prints its figures and writes the spectrum to `build/spectrum.png`.
-- `make check` runs the Python tests, prints the pending list and then the whole `signoff run`.
+- `make check` runs the Python tests, prints the pending list and then the whole `signoff run` of every configuration in `signoff/`: `array.toml` (the drawn array alone, kind analog) and `nansteer.toml` (the whole converter). This is the command that CI runs.
+- `make blocks` and `make crossings` run the block testbenches and the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). `make figure` redraws the layout picture.
 
-The project needs these tools on PATH: ngspice 45, xschem, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `signoff run` judges every row of the specification and of `signoff/nansteer.toml`; its last line is the verdict, and only SIGNOFF PASS is signed off. While parts are on `signoff/pending`, the run ends SIGNOFF OPEN.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts are on `signoff/pending`, the converter's run ends SIGNOFF OPEN.
 
 ## Run time
 
-CPU time of every ngspice run in the CI run of commit 42a25bd on 2026-12-24, as each deck printed it from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time), summed over corners and samples. `make check` runs four simulations side by side.
+CPU time of every ngspice run in the CI run of commit 7e516f8 on 2026-12-25, as each deck printed it from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time), summed over corners and samples. `make check` runs four simulations side by side.
 
 | Bench | Runs | CPU seconds, all runs | Longest run, s |
 |---|---|---|---|
-| function | 3 | 560 | 201 |
-| glitch | 6 | 271 | 48 |
-| headroom | 3 | 4 | 1 |
-| power | 1 | 44 | 44 |
-| sfdr | 3 | 811 | 287 |
-| startup | 3 | 41 | 16 |
-| static | 12 | 596 | 95 |
-| step | 3 | 151 | 53 |
-| substrate | 18 | 568 | 35 |
-| all ngspice runs of the spec check | | 3046 | |
+| function | 3 | 852 | 285 |
+| glitch | 6 | 465 | 83 |
+| headroom | 4 | 12 | 5 |
+| power | 1 | 73 | 73 |
+| sfdr | 3 | 525 | 180 |
+| startup | 3 | 66 | 26 |
+| static | 12 | 1240 | 125 |
+| step | 3 | 230 | 87 |
+| substrate | 18 | 916 | 61 |
+| all ngspice runs of the converter's spec check | | 4377 | |
+| array_glitch, in the array's configuration | 3 | 191 | 65 |
 
-The planted fault of the bias replica reruns function at tt (126 s), and the decoder fault reruns the logic bench, which prints no CPU figure. The whole `.ci/run`, from the Python packages to the verdict, took 53.6 CPU-minutes (user and system time of the process tree, from `/usr/bin/time`) and 15.4 minutes of wall time. Parsing of the netlists and models is inside each run's figure. The longest run used 287 s of CPU, within the limit of 10 minutes a run.
+The spec check of the converter took 1125 s and its two planted faults 248 s of wall time; the array's checks took 16 s (DRC), 11 s (LVS), 11 s (extraction), 77 s (array_glitch) and 10 s (its layout fault). The bias replica fault reruns function at tt, and the decoder fault reruns the logic bench, which prints no CPU figure. The whole `.ci/run`, from the Python packages to the last verdict, took 82.1 CPU-minutes (user and system time of the process tree, from `/usr/bin/time`) and 24.7 minutes of wall time. For its first 17 minutes the crossings ran two more simulations on the same machine, which slows every run that shares its cores, so the figures above are on the high side. The longest run (function at slow) used 285 s of CPU, within the limit of 10 minutes a run. The sfdr deck sets `xtrtol=7`, without which it ran past 10 minutes (Design failures).
 
 ## Files
 
 | Folder | Content |
 |---|---|
-| `xschem/` | leaf schematics: bias, array (written by `array_gen.py`), latch_driver, vlow_buffer, clock_buffer, load, decap |
-| `spice/` | upper levels `core` and `nansteer`, with well diodes and wire-load estimates |
+| `xschem/` | leaf schematics: bias, array (typed out by `array_gen.py`), latch_driver, vlow_buffer, clock_buffer, load, decap |
+| `layout/` | the array's Magic script and the script of its picture |
+| `spice/` | upper levels `core` and `nansteer`, with well diodes and the wire-load estimates outside the drawn array |
 | `rtl/` | decoder |
-| `benches/` | ngspice decks of the whole circuit; `benches/block/` holds block benches of latch_driver and clock_buffer, which CI doesn't run |
+| `benches/` | ngspice decks of the whole circuit and of the array alone; `benches/block/` holds the block testbenches of latch_driver and clock_buffer |
 | `nansteer/` | stimuli and measurement (INL, DNL, FFT, glitch, settling, start-up) |
 | `tests/` | tests of the measurement code, the decoder testbench and the planted faults |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `signoff/` | configurations, locked limits and the pending list |
+| `crossings/` | configuration and runner of the crossings, outside CI |
+| `tools/` | set-up, CPU account of a deck, block testbench runner, results tables |
+| `doc/` | design review, design failures, crossings |
