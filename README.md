@@ -72,7 +72,7 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 
 source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The extracted array gives 1.2 % more full-scale current than its schematic (2.017 mA at tt, against 1.993 mA from the function bench at tt on commit d057d38 with the 19-device schematic array of the first cut and the same other blocks), which we have not traced. The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054, 0.058 and 0.059 mV at tt, slow and fast), while the substrate row holds (see `signoff/pending`).
 
-The spectrum below was written by `make sim` (sfdr bench at tt) on the schematic array of the first cut, which gave 57.3 dBc. The sfdr row now reads 57.42 dBc at tt with the extracted array.
+The spectrum below was written by `make sim` (sfdr bench at tt, extracted array, commit 618629a), which gave the same 57.42 dBc as the CI run, in 186 s of CPU.
 
 ![Spectrum of the 128-point full-scale record at tt](doc/figures/spectrum_tt.png)
 
