@@ -5,9 +5,12 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-CORNERS = {"tt": ("tt", 27, 1.8), "slow": ("ss", -40, 1.62), "fast": ("ff", 125, 1.98)}
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "nansteer.limits.toml"
+CORNERS = {corner["name"]: (corner["process"], corner["temp"], corner["vdd"])
+           for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 LIBRARY = re.compile(r"^\.lib (\S+)/sky130A/libs\.tech/combined/sky130\.lib\.spice tt$", re.M)
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)$")
 
