@@ -5,9 +5,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout figure rtl stimuli sim check test blocks crossings clean
+.PHONY: all setup netlists layout figure rtl model stimuli sim check test blocks crossings clean
 
-all: netlists layout rtl stimuli
+all: netlists layout rtl model stimuli
 
 # LEAF NETLISTS
 # xschem comments out the top .subckt; the sed takes that back so that decks can include the file.
@@ -40,6 +40,13 @@ rtl: build/decoder.vvp
 build/decoder.vvp: rtl/decoder.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# REAL-NUMBER MODEL
+model: build/model.vvp
+
+build/model.vvp: model/nansteer_model.sv model/model_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ model/nansteer_model.sv model/model_tb.sv
 
 # STIMULI
 stimuli: build/stimuli/function.dsrc
