@@ -20,3 +20,35 @@ def sfdr_dbc(samples, tone_bin):
     if not spur > 0:
         raise ValueError("spectrum has no spur at all, so SFDR is unbounded")
     return float(20 * np.log10(tone / spur))
+
+
+def own_spur_dbc(samples, codes, tone_bin):
+    """Largest spur of a record's own error: the record less its least-squares fit on the present and
+    previous codes and a constant, in dB against the record's tone.
+
+    The fit takes out quantisation, gain, offset and the part of each transition that is linear in
+    the step, so what is left is the converter's nonlinearity. codes holds one more entry than the
+    record: the code before the first sample, then the code of each sample.
+    """
+    samples = np.asarray(samples, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if samples.ndim != 1 or samples.size < 8:
+        raise ValueError("record too short for an own spur")
+    if codes.shape != (samples.size + 1,):
+        raise ValueError(f"{samples.size} samples need {samples.size + 1} codes, {codes.size} given")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(codes))):
+        raise ValueError("sample or code is NaN or infinite")
+    top = samples.size // 2
+    if not 1 <= tone_bin <= top:
+        raise ValueError(f"tone bin {tone_bin} outside 1 to {top}")
+
+    basis = np.column_stack([np.ones(samples.size), codes[1:], codes[:-1]])
+    fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    error = samples - basis @ fit
+    tone = np.abs(np.fft.rfft(samples))[tone_bin]
+    spur = np.max(np.abs(np.fft.rfft(error))[1:top + 1])
+    if not tone > 0:
+        raise ValueError("tone bin is empty")
+    if not spur > 0:
+        raise ValueError("record has no error at all, so the own spur is unbounded")
+    return float(20 * np.log10(spur / tone))

@@ -24,10 +24,15 @@ def function_codes():
     return codes
 
 
-def sfdr_codes():
-    n = np.arange(-SFDR_LEAD_IN, SFDR_RECORD)
-    sine = 127.5 + 127.5 * np.sin(2 * np.pi * SFDR_BIN * n / SFDR_RECORD)
+def sine_codes(tone_bin, record, lead_in):
+    """A full-scale coherent sine, its lead-in first."""
+    n = np.arange(-lead_in, record)
+    sine = 127.5 + 127.5 * np.sin(2 * np.pi * tone_bin * n / record)
     return [int(code) for code in np.clip(np.rint(sine), 0, 255)]
+
+
+def sfdr_codes():
+    return sine_codes(SFDR_BIN, SFDR_RECORD, SFDR_LEAD_IN)
 
 
 def bench_codes():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nansteer.spectrum import sfdr_dbc
+from nansteer.spectrum import own_spur_dbc, sfdr_dbc
 
 N = 128
 n = np.arange(N)
@@ -45,3 +45,60 @@ def test_ideal_eight_bit_record():
 def test_bad_record_fails(record, bin_):
     with pytest.raises(ValueError):
         sfdr_dbc(record, bin_)
+
+
+# OWN SPUR
+
+def sine_codes(bin_, lead=1):
+    steps = np.arange(-lead, N)
+    return np.clip(np.rint(127.5 + 127.5 * np.sin(2 * np.pi * bin_ * steps / N)), 0, 255)
+
+
+def test_own_spur_of_a_known_error():
+    codes = sine_codes(7)
+    error = tone(21, 1e-3 * 127.5, 0.3)
+    record = 0.2 + 2.0 * codes[1:] + 0.4 * codes[:-1] + error
+    tone_magnitude = np.abs(np.fft.rfft(record))[7]
+    expected = 20 * np.log10(np.abs(np.fft.rfft(error))[21] / tone_magnitude)
+    assert own_spur_dbc(record, codes, 7) == pytest.approx(expected, abs=0.05)
+
+
+def test_own_spur_follows_the_error_amplitude():
+    codes = sine_codes(7)
+    base = 2.0 * codes[1:] + 0.4 * codes[:-1]
+    single = own_spur_dbc(base + tone(21, 0.1), codes, 7)
+    double = own_spur_dbc(base + tone(21, 0.2), codes, 7)
+    assert double - single == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("offset, gain, previous", [(0.0, 1.0, 0.0), (-3.0, 5.0, 1.5), (2.0, -4.0, -0.8)])
+def test_own_spur_ignores_gain_offset_and_the_previous_code(offset, gain, previous):
+    codes = sine_codes(7)
+    error = gain * tone(21, 0.05)
+    record = offset + gain * codes[1:] + previous * codes[:-1] + error
+    expected = 20 * np.log10(np.abs(np.fft.rfft(error))[21] / np.abs(np.fft.rfft(record))[7])
+    assert own_spur_dbc(record, codes, 7) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.2), (0.2, 0.05)])
+def test_own_spur_takes_the_largest(first, second):
+    codes = sine_codes(7)
+    record = codes[1:] + tone(21, first) + tone(35, second)
+    tone_magnitude = np.abs(np.fft.rfft(record))[7]
+    expected = 20 * np.log10(max(first, second) * N / 2 / tone_magnitude)
+    assert own_spur_dbc(record, codes, 7) == pytest.approx(expected, abs=0.05)
+
+
+def test_quantised_record_has_no_own_spur_left():
+    codes = sine_codes(7)
+    assert own_spur_dbc(3.0 * codes[1:] + 1.0, codes, 7) < -200
+
+
+@pytest.mark.parametrize("record, codes", [
+    (tone(7, 1.0), sine_codes(7)[1:]),
+    (tone(7, 1.0)[:4], sine_codes(7)[:5]),
+    (np.where(n == 9, np.nan, tone(7, 1.0)), sine_codes(7)),
+])
+def test_own_spur_rejects_bad_input(record, codes):
+    with pytest.raises(ValueError):
+        own_spur_dbc(record, codes, 7)

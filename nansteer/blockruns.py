@@ -1,0 +1,318 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from nansteer.waveform import crossings, midpoint, read_table
+
+BENCHES = Path("benches")
+CELLS = [("b0", 1), ("b1", 2), ("b2", 4), ("b3", 8)] + [(f"t{k}", 16) for k in range(15)]
+SIZES = (1, 2, 4, 8, 16)
+UNIT_SOURCE_W, UNIT_CASCODE_W, SWITCH_W = 8, 6, 8    # as xschem/array_gen.py draws them
+GATE_WIRE = 12e-15                                     # core.sp's estimate from driver to switch gate
+HOLD_LOW, HOLD_HIGH, HOLD_MID = 0.1, 0.3, 0.2          # V on the held outputs
+MODEL_SEED = 1                                         # the one mismatch sample that the model benches read
+AC_FREQUENCY = 100e6
+LOG_FAILURES = ("no convergence", "singular matrix", "timestep too small", "source stepping failed",
+                "error", "fatal")
+
+# Codes of the cell run: all off, each binary cell alone, then the thermometer one cell at a time.
+CELL_CODES = [0, 1, 2, 4, 8] + [16 * count for count in range(1, 16)]
+
+
+# DECKS
+
+def flatten(path, root, top=True):
+    """Lines of a bench file with its includes inlined and $ROOT filled in, as signoff runs it."""
+    path = Path(path)
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines()):
+        if top and number == 0:
+            continue
+        found = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
+        if found:
+            lines += flatten(path.parent / found.group(1), root, top=False)
+        elif top and line.strip().lower() == ".end":
+            continue
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return lines
+
+
+@dataclass
+class Header:
+    text: str
+    params: list
+
+    @classmethod
+    def read(cls, path, seed=None):
+        """The corner's header. With a seed, mismatch is switched on and drawn from that seed."""
+        text = Path(path).read_text()
+        if seed is not None:
+            text, switched = re.subn(r"^\.param MC_MM_SWITCH=\S+", ".param MC_MM_SWITCH=1", text, flags=re.M)
+            text, seeded = re.subn(r"^\.option seed=\S+", f".option seed={seed}", text, flags=re.M)
+            if switched != 1 or seeded != 1:
+                raise ValueError(f"{path}: header has no single mismatch switch and seed to set")
+        params = [line for line in text.splitlines() if line.startswith(".param")]
+        if not params:
+            raise ValueError(f"{path}: header sets no parameters")
+        return cls(text, params)
+
+
+def deck(title, header, netlist, body):
+    """A deck in signoff's order: header, cells, the bench, then the corner's parameters again,
+    because the bench fixture sets its own defaults for the supplies."""
+    return "\n".join([f"* {title}", header.text, f".include {netlist}", *body, *header.params, ".end", ""])
+
+
+def simulate(directory, name, text, timeout=None):
+    """Runs one deck in its own folder and returns the folder. Any simulator failure raises."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / f"{name}.sp").write_text(text)
+    with open(directory / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout).returncode
+    output = (directory / f"{name}.log").read_text()
+    if status != 0:
+        raise RuntimeError(f"{name}: ngspice exited {status}, see {directory / name}.log")
+    for failure in LOG_FAILURES:
+        for line in output.lower().splitlines():
+            if failure in line and "warning" not in line:
+                raise RuntimeError(f"{name}: simulator reported '{line.strip()}'")
+    return directory
+
+
+# CELL RUN
+# The whole circuit with its latches transparent and both outputs held by sources. The deck is
+# built from the same fixture as the whole-circuit benches, so the converter's devices are drawn in
+# the same order and a seed gives the array the same mismatch as in the sfdr record.
+
+def cell_deck(header, netlist, root):
+    body = []
+    for name in ("fixture.sp", "iref_sink.sp", "held_code.sp"):
+        body += flatten(BENCHES / name, root, top=False)
+    body += [
+        "vclk clk_s 0 {vddd}",
+        "xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4",
+        f"vhold_p outp 0 dc {HOLD_MID} ac 1",
+        f"vhold_n outn 0 dc {HOLD_MID} ac 0",
+        ".options klu reltol=1e-5",
+        ".save vhold_p#branch vhold_n#branch",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+    ]
+    for held in (HOLD_LOW, HOLD_HIGH):
+        body.append(f"alter vhold_p dc = {held}")
+        for code in CELL_CODES:
+            body += [f"alter vcode dc = {code}", "op", f'echo "cell_run {held} {code}"',
+                     "print vhold_p#branch vhold_n#branch"]
+    body += [f"alter vhold_p dc = {HOLD_MID}", "alter vcode dc = 0", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+             "let yr = real(-vhold_p#branch)", "let yi = imag(-vhold_p#branch)", 'echo "cell_ac"', "print yr yi",
+             "shell sh $ROOT/tools/cpu_seconds.sh".replace("$ROOT", str(root)), ".endc"]
+    return body
+
+
+@dataclass
+class CellRun:
+    current: dict        # A at HOLD_MID, by cell name
+    conductance: dict    # S
+    rload: float
+    cload: float
+
+
+def _printed(lines, index, names):
+    """Values of the print lines 'name = value' that follow a marker line, in the given order.
+    Output of a shell command can run into the last line, so only the number after '=' is read."""
+    values, line = [], index
+    for name in names:
+        line += 1
+        while line < len(lines) and not lines[line].strip():
+            line += 1
+        found = re.match(rf"^{re.escape(name)} = ([-+0-9.eE]+)", lines[line]) if line < len(lines) else None
+        if not found:
+            raise ValueError(f"cell run: expected '{name} = value' after '{lines[index].strip()}'")
+        values.append(float(found.group(1)))
+    return values
+
+
+def read_cell_run(log_text):
+    rows, admittance = {}, None
+    lines = log_text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:1] == ["cell_run"]:
+            if len(words) != 3:
+                raise ValueError(f"cell run: garbled line '{line}'")
+            rows[(float(words[1]), int(words[2]))] = tuple(_printed(lines, index, ["vhold_p#branch", "vhold_n#branch"]))
+        elif words[:1] == ["cell_ac"]:
+            admittance = tuple(_printed(lines, index, ["yr", "yi"]))
+    expected = {(held, code) for held in (HOLD_LOW, HOLD_HIGH) for code in CELL_CODES}
+    if set(rows) != expected:
+        raise ValueError(f"cell run: {len(expected - set(rows))} operating points missing")
+    if admittance is None:
+        raise ValueError("cell run: no AC line")
+    return cells_from_rows(rows, admittance)
+
+
+def cells_from_rows(rows, admittance):
+    """Cell currents and conductances from the held-output currents.
+
+    The sources sink what the cells put into the held node and supply the load, so each cell is
+    the difference of two codes at the same held voltage and the load drops out. A source's branch
+    current flows into its positive end, so the current that the cells push into outp counts positive.
+    """
+    def into_p(held, code):
+        return rows[(held, code)][0]
+
+    currents = {held: {} for held in (HOLD_LOW, HOLD_HIGH)}
+    for held in currents:
+        for bit in range(4):
+            currents[held][f"b{bit}"] = into_p(held, 1 << bit) - into_p(held, 0)
+        for count in range(15):
+            currents[held][f"t{count}"] = into_p(held, 16 * (count + 1)) - into_p(held, 16 * count)
+    current, conductance = {}, {}
+    for name, _ in CELLS:
+        low, high = currents[HOLD_LOW][name], currents[HOLD_HIGH][name]
+        conductance[name] = (low - high) / (HOLD_HIGH - HOLD_LOW)
+        current[name] = low + (high - low) * (HOLD_MID - HOLD_LOW) / (HOLD_HIGH - HOLD_LOW)
+        if not current[name] > 0:
+            raise ValueError(f"cell run: cell {name} carries no current ({current[name]:.3e} A)")
+    real, imaginary = admittance
+    if not (real > 0 and imaginary > 0):
+        raise ValueError(f"cell run: output admittance {real:.3e} + j{imaginary:.3e} S is not a load")
+    return CellRun(current, conductance, 1 / real, imaginary / (2 * np.pi * AC_FREQUENCY))
+
+
+# SWITCHING RUN
+# One latch driver for each cell size, driving a copy of that cell's switch pair and its source
+# and cascode, with the outputs held. The clock comes through the clock buffer, loaded with all 19
+# latches as in the core. Each cell moves to outp at edge 1 and back at edge 3.
+
+SWITCH_EDGES = {"to_p": 1, "to_n": 3}
+SWITCH_STOP = 25e-9
+PERIOD, FIRST_EDGE = 5e-9, 5e-9
+
+
+def net_capacitance(netlist, net):
+    """Total extracted capacitance on a net of the array, to every other net."""
+    total = 0.0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][:1] in "Cc" and net in words[1:3]:
+            total += float(words[3])
+    return total
+
+
+def _cell_of_size(units):
+    return next(name for name, size in CELLS if size == units)
+
+
+def switch_deck(header, netlist, root):
+    body = [
+        "vavdd avdd 0 {vdd}", "vvddl vddl 0 {vddl}", "vvddd vddd 0 {vddd}",
+        "vvssl vssl 0 0", "vvssb vssb 0 0", "vvssd vssd 0 0", "vagnd agnd 0 0",
+        *flatten(BENCHES / "iref_sink.sp", root, top=False),
+        "xbias iref vbc ivlow avdd vssb bias",
+        "xvlow ivlow vlow vddl vssl avdd vhigh vlow_buffer",
+        "vclk clk_s 0 pulse({vddd} 0 2.45n 100p 100p 2.4n 5n)",
+        "xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4",
+        "xclock clk ck clkd vddl vssl clock_buffer",
+        "cw_ck ck vddl 75f", "rw_ck ck ck_tree 20", "cw_ck_tree ck_tree vddl 75f", "cw_clkd clkd 0 20f",
+    ]
+    # d changes in the clock's low half, where the register would change it
+    rise, fall = [FIRST_EDGE + (SWITCH_EDGES[side] - 1) * PERIOD + 3.5e-9 for side in ("to_p", "to_n")]
+    body.append(f"vdata data_s 0 pwl(0 0 {rise:.4e} 0 {rise + 100e-12:.4e} {{vddd}} {fall:.4e} {{vddd}} "
+                f"{fall + 100e-12:.4e} 0)")
+    body.append("xdatabuf data_s vssd vssd vddd vddd data sky130_fd_sc_hd__buf_2")
+    saved = ["v(clk)"]
+    for units in SIZES:
+        cell = _cell_of_size(units)
+        source, cascode = UNIT_SOURCE_W * units, UNIT_CASCODE_W * units
+        body += [
+            f"xl_u{units} data ck_tree gp_u{units} gn_u{units} vddl vssl vlow vhigh latch_driver",
+            f"xs_u{units} a_u{units} iref avdd avdd sky130_fd_pr__pfet_01v8 w={source} l=2 "
+            f"ad={source * 0.29:.4g} as={source * 0.29:.4g} pd={2 * (source + 0.29):.4g} ps={2 * (source + 0.29):.4g}",
+            f"xc_u{units} s_u{units} vbc a_u{units} avdd sky130_fd_pr__pfet_01v8_lvt w={cascode} l=0.5 "
+            f"ad={cascode * 0.29:.4g} as={cascode * 0.29:.4g} pd={2 * (cascode + 0.29):.4g} ps={2 * (cascode + 0.29):.4g}",
+        ]
+        for side in ("p", "n"):
+            body += [
+                f"xsw{side}_u{units} out{side}_u{units} g{side}_u{units} s_u{units} avdd sky130_fd_pr__pfet_01v8_lvt "
+                f"w={SWITCH_W} l=0.35 ad={SWITCH_W * 0.29:.4g} as={SWITCH_W * 0.29:.4g} "
+                f"pd={2 * (SWITCH_W + 0.29):.4g} ps={2 * (SWITCH_W + 0.29):.4g}",
+                f"cg{side}_u{units} g{side}_u{units} avdd {GATE_WIRE + net_capacitance(netlist, f'g{side}_{cell}'):.4e}",
+                f"vout{side}_u{units} out{side}_u{units} 0 {HOLD_MID}",
+            ]
+        body.append(f"cs_u{units} s_u{units} avdd {net_capacitance(netlist, f's_{cell}'):.4e}")
+        saved += [f"voutp_u{units}#branch"]
+    # the other 14 latches load the clock tree
+    for index in range(19 - len(SIZES)):
+        body.append(f"xl_idle{index} vssd ck_tree gp_idle{index} gn_idle{index} vddl vssl vlow vhigh latch_driver")
+    body += [
+        ".options klu",
+        ".save " + " ".join(saved),
+        ".control", "set num_threads=1",
+        f"tran 2p {SWITCH_STOP:.4e} 0 5p",
+        "set wr_singlescale", "set wr_vecnames",
+        "let clock = v(clk)",
+        "wrdata switch.txt clock " + " ".join(f"i_u{units}" for units in SIZES),
+        "shell sh $ROOT/tools/cpu_seconds.sh".replace("$ROOT", str(root)), ".endc",
+    ]
+    # wrdata names: one let per cell current, into outp
+    lets = [f"let i_u{units} = voutp_u{units}#branch" for units in SIZES]
+    where = body.index("set wr_singlescale")
+    body[where:where] = lets
+    return body
+
+
+@dataclass
+class Switching:
+    delay: dict    # (units, side) -> s from the bench clock edge to the equivalent step
+    ramp: dict     # (units, side) -> s, full length of the equivalent linear move
+
+
+def read_switch_run(path):
+    names = ["time", "clock"] + [f"i_u{units}" for units in SIZES]
+    table = read_table(path, names)
+    time = table["time"]
+    edges = crossings(time, table["clock"], midpoint(table["clock"]), +1)
+    delay, ramp = {}, {}
+    for units in SIZES:
+        current = table[f"i_u{units}"]
+        for side, index in SWITCH_EDGES.items():
+            if index >= len(edges):
+                raise ValueError(f"switching run: clock edge {index} missing")
+            start, stop = edges[index] - 1e-9, edges[index] + 3e-9
+            before = np.interp(start, time, current)
+            after = np.interp(stop, time, current)
+            if abs(after - before) < 0.5e-6 * units:
+                raise ValueError(f"switching run: cell of {units} units did not move at edge {index}")
+            window = (time >= start) & (time <= stop)
+            moved = (current[window] - before) / (after - before)
+            times = time[window]
+
+            def crossing(level):
+                found = crossings(times, moved, level, 0)
+                if len(found) == 0:
+                    raise ValueError(f"switching run: {units}-unit cell never reaches {level:.0%} at edge {index}")
+                return found[0]
+
+            # The delay is that of the step with the same area as the move, since the period means of a
+            # record follow the charge that each move delivers. The feedthrough spike and the tail of the
+            # cascode node are part of that charge.
+            equivalent = start + np.trapezoid(1 - moved, times)
+            delay[(units, side)] = equivalent - edges[index]
+            ramp[(units, side)] = (crossing(0.8) - crossing(0.2)) / 0.6
+            if not 0 < ramp[(units, side)] < 2 * delay[(units, side)]:
+                raise ValueError(f"switching run: {units}-unit cell moves before the clock edge")
+    return Switching(delay, ramp)
+
+
+def cpu_of_children():
+    usage = os.times()
+    return usage.children_user + usage.children_system

@@ -1,0 +1,146 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nansteer import blockruns, rnm
+from nansteer.linearity import endpoint_linearity
+from nansteer.post import sfdr_record
+from nansteer.spectrum import own_spur_dbc, sfdr_dbc
+from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sfdr_codes, sine_codes
+from nansteer.timing import FIRST_EDGE, LATENCY, PERIOD
+
+MODEL_IMAGE = Path("build/model.vvp")
+MC_RECORD = 4096
+MC_BIN = 409      # 19.97 MHz, prime, so every code of the sine is visited
+
+
+# BLOCK RUNS
+
+class Corner:
+    """What signoff gives a command bench: the corner's header, the cells' netlist and a folder."""
+
+    def __init__(self, seed):
+        try:
+            self.directory = Path(os.environ["SIGNOFF_DIR"])
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.header = blockruns.Header.read(os.environ["SIGNOFF_HEADER"], seed=seed)
+        except KeyError as missing:
+            raise ValueError(f"{missing.args[0]} is not set; run the bench through signoff") from None
+        self.root = Path.cwd()
+
+    def run(self, name, body):
+        text = blockruns.deck(f"Nansteer model bench: {name}", self.header, self.netlist, body)
+        return blockruns.simulate(self.directory / name, name, text)
+
+    def cells(self):
+        folder = self.run("cells", blockruns.cell_deck(self.header, self.netlist, self.root))
+        return blockruns.read_cell_run((folder / "cells.log").read_text())
+
+    def switching(self):
+        folder = self.run("switch", blockruns.switch_deck(self.header, self.netlist, self.root))
+        return blockruns.read_switch_run(folder / "switch.txt")
+
+    def transistor_record(self):
+        """The sfdr bench's record on the whole circuit, from its own deck."""
+        return sfdr_record(self.run("sfdr", blockruns.flatten(blockruns.BENCHES / "sfdr.sp", self.root)))
+
+
+def parameters(cells, switching):
+    entries = []
+    for name, units in blockruns.CELLS:
+        entries.append(rnm.Cell(name, units, cells.current[name], cells.conductance[name],
+                                switching.delay[(units, "to_p")], switching.ramp[(units, "to_p")],
+                                switching.delay[(units, "to_n")], switching.ramp[(units, "to_n")]))
+    return rnm.Parameters(period=PERIOD, first_edge=FIRST_EDGE, latency=LATENCY, rload=cells.rload,
+                          cload=cells.cload, v0=blockruns.HOLD_MID, cells=tuple(entries))
+
+
+# FIGURES
+
+def linearity(model, workdir):
+    levels = rnm.run(model, None, "static", workdir, image=MODEL_IMAGE).vdiff
+    result = endpoint_linearity(levels)
+    return {"inl_lsb": result.inl_lsb, "dnl_lsb": result.dnl_lsb}
+
+
+def record_figures(record, codes, lead_in, tone_bin):
+    """SFDR and own spur of a record whose sample n belongs to codes[lead_in + n]."""
+    return {"sfdr_dbc": sfdr_dbc(record, tone_bin),
+            "own_spur_dbc": own_spur_dbc(record, codes[lead_in - 1:lead_in + len(record)], tone_bin)}
+
+
+def model_record(model, codes, lead_in, length, workdir):
+    means = rnm.run(model, codes, "record", workdir, image=MODEL_IMAGE).mean
+    if len(means) < lead_in + length:
+        raise ValueError(f"model record holds {len(means)} samples, {lead_in + length} needed")
+    return np.asarray(means[lead_in:lead_in + length])
+
+
+# BENCHES
+
+def model_bench():
+    """The whole circuit's sfdr record and the model's, at this corner, on the model's mismatch sample."""
+    corner = Corner(seed=blockruns.MODEL_SEED)
+    model = parameters(corner.cells(), corner.switching())
+    codes = sfdr_codes()
+    modelled = record_figures(model_record(model, codes, SFDR_LEAD_IN, SFDR_RECORD, corner.directory / "model"),
+                              codes, SFDR_LEAD_IN, SFDR_BIN)
+    transistors = record_figures(corner.transistor_record(), codes, SFDR_LEAD_IN, SFDR_BIN)
+    return {
+        "sfdr_delta_db": abs(modelled["sfdr_dbc"] - transistors["sfdr_dbc"]),
+        "own_spur_delta_db": abs(modelled["own_spur_dbc"] - transistors["own_spur_dbc"]),
+        "model_sfdr_dbc": modelled["sfdr_dbc"], "transistor_sfdr_dbc": transistors["sfdr_dbc"],
+        "model_own_spur_dbc": modelled["own_spur_dbc"], "transistor_own_spur_dbc": transistors["own_spur_dbc"],
+        **linearity(model, corner.directory / "model_static"),
+    }
+
+
+def model_cells_bench():
+    """The model's static linearity at this corner, from the block runs alone."""
+    corner = Corner(seed=blockruns.MODEL_SEED)
+    model = parameters(corner.cells(), corner.switching())
+    figures = linearity(model, corner.directory / "model_static")
+    figures["full_scale_ma"] = sum(cell.current for cell in model.cells) * 1e3
+    return figures
+
+
+def model_mc_bench():
+    """The model on a 4096-point record, on the mismatch sample that signoff draws."""
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if not seed:
+        raise ValueError("model_mc draws mismatch, but SIGNOFF_SEED is not set")
+    corner = Corner(seed=None)
+    model = parameters(corner.cells(), corner.switching())
+    codes = sine_codes(MC_BIN, MC_RECORD, SFDR_LEAD_IN)
+    figures = record_figures(model_record(model, codes, SFDR_LEAD_IN, MC_RECORD, corner.directory / "model"),
+                             codes, SFDR_LEAD_IN, MC_BIN)
+    return {**figures, **linearity(model, corner.directory / "model_static")}
+
+
+BENCHES = {"model": model_bench, "model_cells": model_cells_bench, "model_mc": model_mc_bench}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m nansteer.modelbench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments[0]]()
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"{arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_seconds"] = blockruns.cpu_of_children()
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{arguments[0]}: {name} came out as {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
