@@ -4,8 +4,10 @@
 a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 .model stim d_source(input_file="$ROOT/build/stimuli/function.dsrc")
 * Settled samples only, so the tolerance is relaxed. The 20 ps step bounds how late the clock
-* bridge sees clkd, which the hold margin would otherwise gain.
-.options klu reltol=4e-3 vntol=1e-5
+* bridge sees clkd, which the hold margin would otherwise gain. xtrtol=7 keeps the XSPICE devices
+* from lowering trtol to 1: at tt it moved the code error by 0.0001 LSB and the hold margin by 2.3 ps,
+* in 116 s of CPU.
+.options klu reltol=4e-3 vntol=1e-5 xtrtol=7
 
 * SAVED NODES
 .save v(outp) v(outn) v(xdut.outp_a) v(xdut.outn_a) v(clk) v(xdut.xcore.ck_tree)

@@ -3,7 +3,9 @@
 .include clocked.sp
 a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 .model stim d_source(input_file="$ROOT/build/stimuli/glitch.dsrc")
-.options klu
+* xtrtol=7 keeps the XSPICE devices from lowering trtol to 1. At tt it moved the glitch area by
+* 0.002 pV s, in 57 s of CPU. The step deck keeps trtol at 1, because its vddl droop moved by 0.8 mV.
+.options klu xtrtol=7
 
 * SAVED NODES
 .save v(outp) v(outn) v(clk) v(xdut.xcore.ck_tree)
