@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout figure rtl stimuli sim check test blocks crossings clean
+.PHONY: all setup netlists layout figure rtl stimuli sim check test blocks crossings flow clean
 
 all: netlists layout rtl stimuli
 
@@ -63,6 +63,11 @@ blocks: all
 	@status=0; for corner in tt slow fast; do for deck in $(BLOCK_BENCHES); do \
 	  $(PYTHON) tools/block_bench.py $$deck $$corner build/blocks/$$corner || status=1; \
 	done; done; exit $$status
+
+# DECODER FLOW
+# Outside make all: CI runs the flow through its bench in the sign-off run.
+flow:
+	flow/run.sh
 
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
