@@ -255,3 +255,20 @@ Bias lines coupled to the substrate on the extracted array
 
 The substrate bench at tt on the extracted array printed 0.055 mV pp of Δ(avdd − vbp), against the design review's budget of 0.05 mV and 0.043 mV with the schematic array, while the substrate row held at 0.227 mV. The extraction gave vbp 9.0 fF and vbc 3.3 fF to vsub, which the schematic array does not have. With 12 pF from vbp to avdd, 9 fF passes about 0.04 mV of the 50 mV square.
 We moved the array's well 3 um past the bias joins on both sides and 2 um past the top row, with the p-tap ring outside it, which cut vbp to 7.3 fF and vbc to 3.0 fF (`signoff extract`). The CI run of commit 7e516f8 still reads 0.054, 0.058 and 0.059 mV at tt, slow and fast, with the substrate row at 0.22, 0.31 and 0.19 mV, so the budget stays on the pending list. We have not yet found where in the array the rest of the coupling lies.
+
+Decoder outputs late at slow (flow_setup, attempt 1)
+----------------------------------------------------
+
+The first run of the decoder's flow read −0.547 ns of setup slack on all 19 outputs in the flow's own final report, which times both corners in one session with the slow clock figures for late arrival and the fast ones for early arrival. The configuration was that of commit e546fe3 without its flip-flop, port-buffer and clock-tree settings. From the clkd fall at the `clk` port to t[1] took 2.28 ns at slow: 0.77 ns through two clkbuf_8 and a clock inverter, 1.29 ns from the clock of a dfstp_1 to its output, and 0.22 ns through the flow's own output buffer. The bits that reset to 1 had been mapped onto dfstp_1, a rising-edge flip-flop with asynchronous set behind an inverter on its clock, and repair_timing had no faster cell of that footprint.
+We took the kit's flip-flops with asynchronous set out of the cells that the flow may use, so those bits are dfrtn_1 with inverters at D and Q, and the flow now buffers only the inputs, because every output drives a kit buf_2 in the converter. The same session then read +0.089 ns. `buffer_ports` had picked clkdlybuf4s15_1, a delay cell, for the input buffers, so the flow is now given buf_2 for them, which took the worst input path from 0.93 to 1.14 ns of slack at slow.
+
+Decoder clock to output above the late-data estimate
+----------------------------------------------------
+
+With those settings the slowest output still came 1.65 ns after the clkd fall at slow (0.68 ns in the clock tree and 0.97 ns in dfrtn_1, with the 5 % derate), above the 1.5 ns of register delay that the late-data rows hold. TritonCTS builds at least one H-tree level, here a root clkbuf_8 and two leaf clkbuf_8 for 19 registers, whatever cluster size, cluster diameter, wire unit, buffer list or root buffer it is given. Those options gave 0.63 to 0.72 ns in the tree in sessions on the placed database.
+The POST_CTS hook now removes the two leaf buffers, so the root buffer drives all 19 registers (0.42 ns and a 0.10 ns edge at slow, no slew or load violation), and clock tree synthesis adds no dummy load. The flow bench on commit e546fe3 reads 1.439 ns at slow, with 0.440 ns of setup slack.
+
+OpenROAD traps in the flow's scripts
+------------------------------------
+
+Two commands misbehaved in sessions on the decoder's databases while the scripts were written. `remove_buffers` given a Tcl list of two instances warned that it found no such instance and then removed all 14 buffers of the design, so the clock tree hook removes one buffer at a time and checks the instance count afterwards. `sta::max_fanout_violation_count` crashed OpenROAD (signal 11) in a session with no fanout limit, so the timing script counts slew and load violations only.

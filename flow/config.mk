@@ -15,7 +15,7 @@ export DECODER_SDC = $(SDC_FILE)
 # ABC reads the period from the SDC in picoseconds when left unset, which gives it 5 ps here.
 export ABC_CLOCK_PERIOD_IN_PS = 5000
 
-# The kit's flip-flops with asynchronous set are 0.35 to 0.4 ns slower from clock to output at
+# The kit's flip-flops with asynchronous set are 0.3 to 0.7 ns slower from clock to output at
 # slow than dfrtn_1. Without them the bits that reset to 1 map onto dfrtn_1 with inverters.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* sky130_fd_sc_hd__dfbbn_* sky130_fd_sc_hd__dfbbp_*
 

@@ -1,7 +1,7 @@
 # ONE CLOCK BUFFER
 # TritonCTS builds at least one H-tree level, so the 19 registers sit behind a root and a leaf
-# buffer in series, 0.66 ns at slow. The root buffer drives all of them within its limits, so
-# the leaf buffers are taken out, which takes about 0.25 ns off clock to output.
+# buffer in series, 0.68 ns at slow. The root buffer drives all of them within its limits, so
+# the leaf buffers are taken out, which takes about 0.2 ns off clock to output.
 # remove_buffers takes out every buffer of the design when it finds none of those named, so the
 # buffers go one at a time and the instance count is checked.
 set block [ord::get_db_block]

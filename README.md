@@ -2,7 +2,7 @@
 
 Nansteer is an 8-bit, 200 MS/s current-steering transmit DAC in SKY130 for a powerline and field-bus modem chip. It delivers 2 mA of differential full scale into on-chip 200 Ω loads. The DSP beside it bounces ground and substrate by tens of millivolts, so the signal path never touches the substrate. Only pMOS carry signal current, in n-wells on the clean `avdd`. Every nMOS sits in deep n-well with its p-well tied to its own source, the latches and drivers run on their own supply (`vddl`, `vssl`), the bias nMOS on `vssb`, and the two output branches are placed side by side.
 
-The converter is built at transistor level. Every block is a schematic, the current-cell array is also drawn in Magic and extracted, and the decoder is SystemVerilog run in the loop through ngspice's d_cosim. The real-number model, the decoder's flow and the datasheet are not built yet (see `signoff/pending`).
+The converter is built at transistor level. Every block is a schematic, the current-cell array is also drawn in Magic and extracted, and the decoder is SystemVerilog run in the loop through ngspice's d_cosim. The decoder also goes through the kit's stock OpenROAD flow. The real-number model and the datasheet are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -93,6 +93,53 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 | clock_buffer: clk to switch-gate crossing, ps | 447.5 | 624.4 | 372.3 |
 | frontend_check: errors | 0 | 0 | 0 |
 
+## Decoder flow
+
+`flow/run.sh` takes `rtl/decoder.sv` through the stock OpenROAD flow scripts in `$FLOW_HOME` on sky130hd and then times the routed block with OpenSTA, once with the slow Liberty alone and once with the fast. It is the command of the `flow` bench and of `make flow`, and it writes the flow's work folders to `build/flow/` and its reports to the bench's run folder. Yosys reads the SystemVerilog with its own reader. The script fails when a stage or a timing run stops, when a figure is missing, or when an output or register input lacks a setup or a hold check (`check_setup`, and a path search for every endpoint, since `check_setup` takes an endpoint with a hold check alone as constrained).
+
+The flow repairs timing at both corners in one session. Its settings are these:
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow (ss, −40 °C, 1.60 V), fast (ff, 100 °C, 1.95 V) | the kit's views nearest the locked corners; it has none at 125 °C |
+| Derate | 5 %, early and late | |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 50 ps | |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the hook sources the SDC again with the tree built, then repairs timing and legalises |
+| Die and core | 60 × 60 µm and 50 × 50 µm | one met4 and one met5 strap of the kit's grid |
+| Flip-flops | no asynchronous-set flip-flops | dfstp_1 is 0.4 ns slower from clock to output than dfrtn_1 at slow, so the bits that reset to 1 are dfrtn_1 with inverters |
+| Port buffers | inputs only, buf_2 | every output already drives a kit buf_2 in the converter, which the benches simulate |
+| Clock tree | the root clkbuf_8 alone | TritonCTS always adds a leaf level (two clkbuf_8 in series, 0.68 ns at slow), so the hook removes the leaf buffers |
+
+The SDC (`flow/decoder.sdc`) times the register against the converter's clocks with the clock buffer's delays from its block testbench. With one corner loaded it takes that corner's figures. In the flow's own session it takes the slow figure for every late arrival and the fast one for every early arrival, which is harder than either corner.
+
+| Clock | Where | Source latency, slow / fast |
+|---|---|---|
+| `clk_dsp` | virtual, the sample clock at the bench | 0 |
+| `ck` | virtual, the latch clock at the latches | 0.345 / 0.207 ns rising, 0.345 / 0.208 ns falling |
+| `clkd` | the decoder's `clk` port, falling edge | 0.545 / 0.323 ns (ck fall plus 0.200 / 0.115 ns), edge 0.172 / 0.133 ns |
+
+| Ports | Constraint |
+|---|---|
+| `d`, `rst_n` | 0.5 ns after the rise of `clk_dsp`, driven by a buf_2 |
+| `t`, `b`, setup | settled 0.1 ns plus the buf_2 delay (0.321 / 0.124 ns into 10 fF) before the next rise of `ck` |
+| `t`, `b`, hold | no change before the fall of `ck`, with the buf_2 delay left out |
+| `t`, `b`, load | 6 fF (4 fF of wire and the buf_2 input) |
+
+At slow this leaves 1.88 ns from the clkd fall at the decoder's clock pin for its clock tree, clock to output and wire. The glitch bench at slow agrees. In the CI run of commit 7e516f8 it left 464 ps of setup margin with 1.5 ns of register delay, so 1.86 ns would still have left the 100 ps of the late_data_setup row.
+
+The figures below are from `signoff sim signoff/nansteer.toml flow` on commit e546fe3, on the routed layout with the parasitics that the flow extracts with OpenRCX. The platform has one set of OpenRCX rules, so both corners are timed on the same nominal parasitics, not on the maximum and minimum RC of the slow and fast corners.
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack, ns | 0.440 | 1.673 |
+| Hold slack, ns | 1.309 | 0.485 |
+| Clock to output, clkd fall at `clk` to the slowest output, ns | 1.439 | |
+| Slew and load violations | 0 | 0 |
+
+The detailed router left 0 violations. The block holds 88 cells in 713 µm² (19 dfrtn_1, 19 gates, 10 inverters, 9 input buffers, one clkbuf_8 and 30 taps), at 29 % of the core. Its `clk` port loads clkd with 9.4 fF (the clkbuf_8 input and 5.6 fF of wire at slow). The clock buffer's testbench and the core load clkd with 20 fF of wire only, and the whole-circuit benches add nothing for this port. The worst setup path is the register of t[6] with its output inverter, and the worst hold path is an output against the latch clock fall at fast. The flow's own session reads 0.302 ns of setup slack and 0.341 ns of hold slack, since it mixes the corners' clock figures. One run of the flow used 74.9 CPU seconds (62.6 s user and 12.3 s system from `/usr/bin/time`, two threads) in 66 s of wall time, and each timing run about 0.5 s.
+
+The late-data rows hold the register's output 1.5 ns after the clkd fall at every corner. The flow's 1.439 ns at slow, with the clock tree and the 5 % derate, is covered by that estimate.
+
 ## Ports
 
 | Port | Direction | Range | Use |
@@ -119,8 +166,9 @@ These commands install the Python packages that they need:
 - `make sim` runs the whole circuit at tt on a full-scale sine (the sfdr bench), prints its figures and writes the spectrum to `build/spectrum.png`.
 - `make check` runs the Python tests, prints the pending list and then the whole `signoff run` of every configuration in `signoff/`: `array.toml` (the drawn array alone, kind analog) and `nansteer.toml` (the whole converter). This is the command that CI runs.
 - `make blocks` and `make crossings` run the block testbenches and the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). `make figure` redraws the layout picture.
+- `make flow` runs the decoder's flow and its timing at both corners, outside `make all`. CI reaches it through the `flow` bench.
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts are on `signoff/pending`, the converter's run ends SIGNOFF OPEN.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts are on `signoff/pending`, the converter's run ends SIGNOFF OPEN.
 
 ## Run time
 
@@ -150,6 +198,7 @@ The spec check of the converter took 1125 s and its two planted faults 248 s of 
 | `layout/` | the array's Magic script and the script of its picture |
 | `spice/` | upper levels `core` and `nansteer`, with well diodes and the wire-load estimates outside the drawn array |
 | `rtl/` | decoder |
+| `flow/` | the decoder's flow script, its ORFS configuration, SDC, clock tree hook, timing script and figure reader |
 | `benches/` | ngspice decks of the whole circuit and of the array alone; `benches/block/` holds the block testbenches of latch_driver and clock_buffer |
 | `nansteer/` | stimuli and measurement (INL, DNL, FFT, glitch, settling, start-up) |
 | `tests/` | tests of the measurement code, the decoder testbench and the planted faults |
