@@ -20,6 +20,7 @@ module model_tb;
     int    sample_index = 0;
     int    key_count [KEYS];
     int    cell_count [CELLS];
+    int    swing_count [CELLS];
 
     // TEXT
     // Words of a line, with everything from '#' on dropped. Tab, line feed and carriage return
@@ -130,11 +131,33 @@ module model_tb;
         dut.ramp_to_n[k] = number(word, where);
     endtask
 
+    task automatic read_swing(input string where);
+        int k;
+        string word;
+        if (words.size() != 4)
+            $fatal(1, "%s: a swing line holds name and two slopes, found %0d words", where, words.size());
+        word = words[1];
+        k = -1;
+        for (int index = 0; index < CELLS; index++)
+            if (dut.cell_name(index) == word)
+                k = index;
+        if (k < 0)
+            $fatal(1, "%s: no cell named '%s'", where, word);
+        if (swing_count[k] > 0)
+            $fatal(1, "%s: swing of cell %s given twice", where, word);
+        swing_count[k]++;
+        word = words[2];
+        dut.slope_to_p[k] = number(word, where);
+        word = words[3];
+        dut.slope_to_n[k] = number(word, where);
+    endtask
+
     task automatic read_parameters(input string path);
         int    file, line_number, index;
         string line, where;
         foreach (key_count[i]) key_count[i] = 0;
         foreach (cell_count[i]) cell_count[i] = 0;
+        foreach (swing_count[i]) swing_count[i] = 0;
 
         file = $fopen(path, "r");
         if (file == 0)
@@ -148,6 +171,8 @@ module model_tb;
             where = $sformatf("%s line %0d", path, line_number);
             if (words[0] == "cell")
                 read_cell(where);
+            else if (words[0] == "swing")
+                read_swing(where);
             else begin
                 index = key_index(words[0]);
                 if (index < 0)
@@ -166,6 +191,8 @@ module model_tb;
         for (int k = 0; k < CELLS; k++)
             if (cell_count[k] == 0)
                 $fatal(1, "%s: no line for cell %s", path, dut.cell_name(k));
+            else if (swing_count[k] == 0)
+                $fatal(1, "%s: no swing line for cell %s", path, dut.cell_name(k));
     endtask
 
     // CODE FILE

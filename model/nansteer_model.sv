@@ -11,6 +11,8 @@
 //
 // with s_k the share of cell k's current on that side. A cell that changes side at edge m moves
 // s_k linearly over its ramp, centred on edge m + delay, and moves g_k at the centre of the ramp.
+// The delay grows with the voltage that the cell climbs, delay = delay_0 + slope (V_to - V_from),
+// taken at the edge, because the switch's source node follows its drain and has to be charged.
 // Between breakpoints J = J0 + b t and G is constant, so with tau = C/G the exact solution is
 //
 //   V(t) = (J(t) - b tau)/G + (V(0) - (J0 - b tau)/G) exp(-t/tau)
@@ -40,6 +42,7 @@ module nansteer_model (
     real conductance [CELLS];                   // S
     real delay_to_p [CELLS], ramp_to_p [CELLS];
     real delay_to_n [CELLS], ramp_to_n [CELLS];
+    real slope_to_p [CELLS], slope_to_n [CELLS];  // s/V of V(to) - V(from)
 
     // CELL STATE
     logic [7:0] stage [MAX_LATENCY];            // decoder pipeline, stage latency-1 drives the cells
@@ -326,8 +329,11 @@ module nansteer_model (
         for (int k = 0; k < CELLS; k++)
             if (steered_to_p(code, k) != target[k]) begin
                 target[k] = !target[k];
-                delay = target[k] ? delay_to_p[k] : delay_to_n[k];
+                delay = target[k] ? delay_to_p[k] + slope_to_p[k] * (vp - vn)
+                                  : delay_to_n[k] + slope_to_n[k] * (vn - vp);
                 ramp = target[k] ? ramp_to_p[k] : ramp_to_n[k];
+                if (delay < ramp / 2.0 || delay + ramp / 2.0 > period)
+                    $fatal(1, "cell %s: its move at edge %0d leaves the clock period", cell_name(k), edges_seen);
                 ramp_rate[k] = source[k] / ramp;
                 add_event(now + delay - ramp / 2.0, k, RAMP_START);
                 add_event(now + delay, k, RAMP_CENTRE);

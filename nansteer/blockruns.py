@@ -190,12 +190,14 @@ def cells_from_rows(rows, admittance):
 
 # SWITCHING RUN
 # One latch driver for each cell size, driving a copy of that cell's switch pair and its source
-# and cascode, with the outputs held. The clock comes through the clock buffer, loaded with all 19
-# latches as in the core. Each cell moves to outp at edge 1 and back at edge 3.
+# and cascode, with the outputs held, at three pairs of output voltages. The clock comes through
+# the clock buffer, loaded with 19 latches as in the core. Each cell moves to outp at edge 1 and
+# back at edge 3.
 
 SWITCH_EDGES = {"to_p": 1, "to_n": 3}
 SWITCH_STOP = 25e-9
 PERIOD, FIRST_EDGE = 5e-9, 5e-9
+OUTPUTS = {"level": (HOLD_MID, HOLD_MID), "up": (0.35, 0.05), "down": (0.05, 0.35)}   # V on outp, outn
 
 
 def net_capacitance(netlist, net):
@@ -210,6 +212,32 @@ def net_capacitance(netlist, net):
 
 def _cell_of_size(units):
     return next(name for name, size in CELLS if size == units)
+
+
+def _replica(netlist, units, outputs):
+    """Latch driver, switch pair, source and cascode of one cell size, outputs held."""
+    cell, tag = _cell_of_size(units), f"u{units}_{outputs}"
+    source, cascode = UNIT_SOURCE_W * units, UNIT_CASCODE_W * units
+
+    def pmos(name, drain, gate, source_node, model, width, length):
+        area, perimeter = width * 0.29, 2 * (width + 0.29)
+        return (f"x{name}_{tag} {drain} {gate} {source_node} avdd {model} w={width} l={length} "
+                f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+
+    lines = [f"xl_{tag} data ck_tree gp_{tag} gn_{tag} vddl vssl vlow vhigh latch_driver",
+             pmos("s", f"a_{tag}", "iref", "avdd", "sky130_fd_pr__pfet_01v8", source, 2),
+             pmos("c", f"s_{tag}", "vbc", f"a_{tag}", "sky130_fd_pr__pfet_01v8_lvt", cascode, 0.5),
+             f"cs_{tag} s_{tag} avdd {net_capacitance(netlist, f's_{cell}'):.4e}"]
+    for side, held in zip(("p", "n"), OUTPUTS[outputs]):
+        lines += [pmos(f"sw{side}", f"out{side}_{tag}", f"g{side}_{tag}", f"s_{tag}", "sky130_fd_pr__pfet_01v8_lvt",
+                       SWITCH_W, 0.35),
+                  f"cg{side}_{tag} g{side}_{tag} avdd {GATE_WIRE + net_capacitance(netlist, f'g{side}_{cell}'):.4e}",
+                  f"vout{side}_{tag} out{side}_{tag} 0 {held}"]
+    return lines
+
+
+def switch_columns():
+    return [f"i{side}_u{units}_{outputs}" for outputs in OUTPUTS for units in SIZES for side in "pn"]
 
 
 def switch_deck(header, netlist, root):
@@ -229,88 +257,82 @@ def switch_deck(header, netlist, root):
     body.append(f"vdata data_s 0 pwl(0 0 {rise:.4e} 0 {rise + 100e-12:.4e} {{vddd}} {fall:.4e} {{vddd}} "
                 f"{fall + 100e-12:.4e} 0)")
     body.append("xdatabuf data_s vssd vssd vddd vddd data sky130_fd_sc_hd__buf_2")
-    saved = ["v(clk)"]
-    for units in SIZES:
-        cell = _cell_of_size(units)
-        source, cascode = UNIT_SOURCE_W * units, UNIT_CASCODE_W * units
-        body += [
-            f"xl_u{units} data ck_tree gp_u{units} gn_u{units} vddl vssl vlow vhigh latch_driver",
-            f"xs_u{units} a_u{units} iref avdd avdd sky130_fd_pr__pfet_01v8 w={source} l=2 "
-            f"ad={source * 0.29:.4g} as={source * 0.29:.4g} pd={2 * (source + 0.29):.4g} ps={2 * (source + 0.29):.4g}",
-            f"xc_u{units} s_u{units} vbc a_u{units} avdd sky130_fd_pr__pfet_01v8_lvt w={cascode} l=0.5 "
-            f"ad={cascode * 0.29:.4g} as={cascode * 0.29:.4g} pd={2 * (cascode + 0.29):.4g} ps={2 * (cascode + 0.29):.4g}",
-        ]
-        for side in ("p", "n"):
-            body += [
-                f"xsw{side}_u{units} out{side}_u{units} g{side}_u{units} s_u{units} avdd sky130_fd_pr__pfet_01v8_lvt "
-                f"w={SWITCH_W} l=0.35 ad={SWITCH_W * 0.29:.4g} as={SWITCH_W * 0.29:.4g} "
-                f"pd={2 * (SWITCH_W + 0.29):.4g} ps={2 * (SWITCH_W + 0.29):.4g}",
-                f"cg{side}_u{units} g{side}_u{units} avdd {GATE_WIRE + net_capacitance(netlist, f'g{side}_{cell}'):.4e}",
-                f"vout{side}_u{units} out{side}_u{units} 0 {HOLD_MID}",
-            ]
-        body.append(f"cs_u{units} s_u{units} avdd {net_capacitance(netlist, f's_{cell}'):.4e}")
-        saved += [f"voutp_u{units}#branch"]
-    # the other 14 latches load the clock tree
-    for index in range(19 - len(SIZES)):
+    for outputs in OUTPUTS:
+        for units in SIZES:
+            body += _replica(netlist, units, outputs)
+    for index in range(19 - len(OUTPUTS) * len(SIZES)):
         body.append(f"xl_idle{index} vssd ck_tree gp_idle{index} gn_idle{index} vddl vssl vlow vhigh latch_driver")
+
+    # a source's branch current flows into its positive end, so this is the current into the output
+    columns = switch_columns()
+    lets = [f"let {column} = vout{column[1]}_{column[3:]}#branch" for column in columns]
     body += [
         ".options klu",
-        ".save " + " ".join(saved),
+        ".save v(clk) " + " ".join(f"vout{column[1]}_{column[3:]}#branch" for column in columns),
         ".control", "set num_threads=1",
         f"tran 2p {SWITCH_STOP:.4e} 0 5p",
+        "let clock = v(clk)", *lets,
         "set wr_singlescale", "set wr_vecnames",
-        "let clock = v(clk)",
-        "wrdata switch.txt clock " + " ".join(f"i_u{units}" for units in SIZES),
+        "wrdata switch.txt clock " + " ".join(columns),
         "shell sh $ROOT/tools/cpu_seconds.sh".replace("$ROOT", str(root)), ".endc",
     ]
-    # wrdata names: one let per cell current, into outp
-    lets = [f"let i_u{units} = voutp_u{units}#branch" for units in SIZES]
-    where = body.index("set wr_singlescale")
-    body[where:where] = lets
     return body
 
 
 @dataclass
 class Switching:
-    delay: dict    # (units, side) -> s from the bench clock edge to the equivalent step
+    delay: dict    # (units, side) -> s from the bench clock edge to the equivalent step, both outputs level
     ramp: dict     # (units, side) -> s, full length of the equivalent linear move
+    slope: dict    # (units, side) -> s/V of the voltage that the move climbs, V(to) - V(from)
+
+
+def _move(time, difference, edge, units, where):
+    """Equivalent delay and ramp of one move of the differential current, from the clock edge."""
+    start, stop = edge - 1e-9, edge + 3e-9
+    before, after = np.interp(start, time, difference), np.interp(stop, time, difference)
+    if abs(after - before) < 1e-6 * units:
+        raise ValueError(f"switching run: cell of {units} units did not move at {where}")
+    window = (time >= start) & (time <= stop)
+    times, moved = time[window], (difference[window] - before) / (after - before)
+
+    def crossing(level):
+        found = crossings(times, moved, level, 0)
+        if len(found) == 0:
+            raise ValueError(f"switching run: {units}-unit cell never reaches {level:.0%} at {where}")
+        return found[0]
+
+    # The delay is that of the step with the same area as the move, since the period means of a
+    # record follow the charge that each move delivers. The feedthrough spike and the tail of the
+    # cascode node are part of that charge.
+    delay = start + np.trapezoid(1 - moved, times) - edge
+    ramp = (crossing(0.8) - crossing(0.2)) / 0.6
+    if not 0 < ramp < 2 * delay:
+        raise ValueError(f"switching run: {units}-unit cell moves before the clock edge at {where}")
+    return delay, ramp
 
 
 def read_switch_run(path):
-    names = ["time", "clock"] + [f"i_u{units}" for units in SIZES]
-    table = read_table(path, names)
+    table = read_table(path, ["time", "clock"] + switch_columns())
     time = table["time"]
     edges = crossings(time, table["clock"], midpoint(table["clock"]), +1)
-    delay, ramp = {}, {}
+    delay, ramp, slope = {}, {}, {}
     for units in SIZES:
-        current = table[f"i_u{units}"]
         for side, index in SWITCH_EDGES.items():
             if index >= len(edges):
                 raise ValueError(f"switching run: clock edge {index} missing")
-            start, stop = edges[index] - 1e-9, edges[index] + 3e-9
-            before = np.interp(start, time, current)
-            after = np.interp(stop, time, current)
-            if abs(after - before) < 0.5e-6 * units:
-                raise ValueError(f"switching run: cell of {units} units did not move at edge {index}")
-            window = (time >= start) & (time <= stop)
-            moved = (current[window] - before) / (after - before)
-            times = time[window]
-
-            def crossing(level):
-                found = crossings(times, moved, level, 0)
-                if len(found) == 0:
-                    raise ValueError(f"switching run: {units}-unit cell never reaches {level:.0%} at edge {index}")
-                return found[0]
-
-            # The delay is that of the step with the same area as the move, since the period means of a
-            # record follow the charge that each move delivers. The feedthrough spike and the tail of the
-            # cascode node are part of that charge.
-            equivalent = start + np.trapezoid(1 - moved, times)
-            delay[(units, side)] = equivalent - edges[index]
-            ramp[(units, side)] = (crossing(0.8) - crossing(0.2)) / 0.6
-            if not 0 < ramp[(units, side)] < 2 * delay[(units, side)]:
-                raise ValueError(f"switching run: {units}-unit cell moves before the clock edge")
-    return Switching(delay, ramp)
+            climbs, delays = [], []
+            for outputs, (on_p, on_n) in OUTPUTS.items():
+                difference = table[f"ip_u{units}_{outputs}"] - table[f"in_u{units}_{outputs}"]
+                if side == "to_n":
+                    difference = -difference
+                moved = _move(time, difference, edges[index], units, f"edge {index}, outputs {outputs}")
+                climbs.append(on_p - on_n if side == "to_p" else on_n - on_p)
+                delays.append(moved[0])
+                if outputs == "level":
+                    ramp[(units, side)] = moved[1]
+            fit_slope, fit_delay = np.polyfit(climbs, delays, 1)
+            delay[(units, side)], slope[(units, side)] = float(fit_delay), float(fit_slope)
+    return Switching(delay, ramp, slope)
 
 
 def cpu_of_children():

@@ -53,7 +53,8 @@ def parameters(cells, switching):
     for name, units in blockruns.CELLS:
         entries.append(rnm.Cell(name, units, cells.current[name], cells.conductance[name],
                                 switching.delay[(units, "to_p")], switching.ramp[(units, "to_p")],
-                                switching.delay[(units, "to_n")], switching.ramp[(units, "to_n")]))
+                                switching.delay[(units, "to_n")], switching.ramp[(units, "to_n")],
+                                switching.slope[(units, "to_p")], switching.slope[(units, "to_n")]))
     return rnm.Parameters(period=PERIOD, first_edge=FIRST_EDGE, latency=LATENCY, rload=cells.rload,
                           cload=cells.cload, v0=blockruns.HOLD_MID, cells=tuple(entries))
 

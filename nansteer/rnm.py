@@ -32,6 +32,8 @@ class Cell:
     ramp_to_p: float      # s
     delay_to_n: float
     ramp_to_n: float
+    slope_to_p: float = 0.0   # s/V of V(outp) - V(outn) at the edge
+    slope_to_n: float = 0.0   # s/V of V(outn) - V(outp)
 
 
 @dataclass(frozen=True)
@@ -99,6 +101,9 @@ def write_parameters(path, parameters):
     for cell in parameters.cells:
         numbers = [cell.current, cell.conductance, cell.delay_to_p, cell.ramp_to_p, cell.delay_to_n, cell.ramp_to_n]
         lines.append(" ".join(["cell", cell.name, str(int(cell.units))] + [number(value) for value in numbers]))
+    lines.append("# name slope_to_p slope_to_n")
+    for cell in parameters.cells:
+        lines.append(" ".join(["swing", cell.name, number(cell.slope_to_p), number(cell.slope_to_n)]))
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -82,21 +82,31 @@ def test_cell_run_without_current_fails():
 
 # SWITCHING RUN
 
-def write_switch(path, delays, ramps, moving=SIZES):
+def climb(side, outputs):
+    on_p, on_n = blockruns.OUTPUTS[outputs]
+    return on_p - on_n if side == "to_p" else on_n - on_p
+
+
+def write_switch(path, delays, ramps, slopes, moving=SIZES):
+    """A switching run whose cells move as linear ramps, later by slope x climb."""
     time = np.arange(0, blockruns.SWITCH_STOP, 1e-12)
     edges = blockruns.FIRST_EDGE + np.arange(4) * blockruns.PERIOD
     clock = np.where(time % blockruns.PERIOD < blockruns.PERIOD / 2, 1.8, 0.0)
-    columns = [time, clock]
-    for units in SIZES:
-        level = units * 8e-6 if units in moving else 0.0
-        to_p, to_n = (edges[blockruns.SWITCH_EDGES[side]] + delays[(units, side)] for side in ("to_p", "to_n"))
-        rise = np.clip((time - to_p) / ramps[(units, "to_p")] + 0.5, 0, 1)
-        fall = np.clip((time - to_n) / ramps[(units, "to_n")] + 0.5, 0, 1)
-        columns.append(level * (rise - fall))
-    names = ["time", "clock"] + [f"i_u{units}" for units in SIZES]
+    columns = {"time": time, "clock": clock}
+    for outputs in blockruns.OUTPUTS:
+        for units in SIZES:
+            level = units * 8e-6 if units in moving else 0.0
+            shares = []
+            for side in ("to_p", "to_n"):
+                centre = edges[blockruns.SWITCH_EDGES[side]] + delays[(units, side)] + slopes[(units, side)] * climb(side, outputs)
+                shares.append(np.clip((time - centre) / ramps[(units, side)] + 0.5, 0, 1))
+            on_p = shares[0] - shares[1]
+            columns[f"ip_u{units}_{outputs}"] = level * on_p
+            columns[f"in_u{units}_{outputs}"] = level * (1 - on_p)
+    names = ["time", "clock"] + blockruns.switch_columns()
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
+        for row in zip(*(columns[name] for name in names)):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
@@ -105,28 +115,32 @@ def known_timing():
               for units in SIZES for side in ("to_p", "to_n")}
     ramps = {(units, side): 60e-12 + 2e-12 * units + (20e-12 if side == "to_p" else 0.0)
              for units in SIZES for side in ("to_p", "to_n")}
-    return delays, ramps
+    slopes = {(units, side): (100e-12 if side == "to_p" else -50e-12) * (1 + units / 16)
+              for units in SIZES for side in ("to_p", "to_n")}
+    return delays, ramps, slopes
 
 
-def test_switching_run_recovers_known_delays_and_ramps(tmp_path):
-    delays, ramps = known_timing()
-    write_switch(tmp_path / "switch.txt", delays, ramps)
+def test_switching_run_recovers_known_delays_ramps_and_slopes(tmp_path):
+    delays, ramps, slopes = known_timing()
+    write_switch(tmp_path / "switch.txt", delays, ramps, slopes)
     run = blockruns.read_switch_run(tmp_path / "switch.txt")
     for key in delays:
         assert run.delay[key] == pytest.approx(delays[key], abs=0.5e-12)
         assert run.ramp[key] == pytest.approx(ramps[key], abs=1e-12)
+        assert run.slope[key] == pytest.approx(slopes[key], abs=3e-12)
 
 
 def test_switching_run_keeps_the_directions_apart(tmp_path):
-    delays, ramps = known_timing()
-    write_switch(tmp_path / "switch.txt", delays, ramps)
+    delays, ramps, slopes = known_timing()
+    write_switch(tmp_path / "switch.txt", delays, ramps, slopes)
     run = blockruns.read_switch_run(tmp_path / "switch.txt")
     assert run.delay[(16, "to_n")] - run.delay[(16, "to_p")] == pytest.approx(30e-12, abs=0.5e-12)
+    assert run.slope[(16, "to_p")] > 0 > run.slope[(16, "to_n")]
 
 
 def test_switching_run_with_a_cell_that_never_moves_fails(tmp_path):
-    delays, ramps = known_timing()
-    write_switch(tmp_path / "switch.txt", delays, ramps, moving=(1, 2, 4, 16))
+    delays, ramps, slopes = known_timing()
+    write_switch(tmp_path / "switch.txt", delays, ramps, slopes, moving=(1, 2, 4, 16))
     with pytest.raises(ValueError, match="8 units"):
         blockruns.read_switch_run(tmp_path / "switch.txt")
 

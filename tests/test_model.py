@@ -304,7 +304,53 @@ BROKEN_PARAMETERS = {
     "wrong units": replace("cell b3 8 ", "cell b3 16 "),
     "latency not whole": replace("latency 1\n", "latency 1.5\n"),
     "ramp past the next edge": replace(" 0.0 5e-10 1e-10 ", " 0.0 4.99e-09 1e-10 "),
+    "missing swing": drop_line("swing t7 "),
+    "repeated swing": repeat_line("swing b1 "),
+    "swing of no cell": replace("swing t14 ", "swing t15 "),
+    "short swing": replace("swing b2 0.0 0.0", "swing b2 0.0"),
 }
+
+
+# VOLTAGE-DEPENDENT DELAY
+
+def with_slope(name, slope_to_p, slope_to_n):
+    parameters = rnm.ideal_parameters(delay=DELAY, ramp=RAMP, rload=R, cload=C)
+    cells = tuple(dataclasses.replace(cell, slope_to_p=slope_to_p, slope_to_n=slope_to_n) if cell.name == name
+                  else cell for cell in parameters.cells)
+    return dataclasses.replace(parameters, cells=cells)
+
+
+def b0_mean_shift(model, slope_to_p, slope_to_n, codes):
+    """Window mean of the second code, with b0's slopes less without them."""
+    plain = model(with_slope("b0", 0.0, 0.0), codes, "record").mean[1]
+    sloped = model(with_slope("b0", slope_to_p, slope_to_n), codes, "record").mean[1]
+    return sloped - plain
+
+
+@pytest.mark.parametrize("slope", [100e-12, 200e-12])
+def test_climbing_cell_arrives_late(model, slope):
+    # 254 to 255 turns b0 towards outp while vdiff sits at the settled level of 254
+    climb = R * I_LSB * (2 * 254 - 255)
+    shift = b0_mean_shift(model, slope, 0.0, [254, 255, 255])
+    assert shift == pytest.approx(-2 * I_LSB * R * slope * climb / PERIOD, rel=1e-6, abs=0)
+
+
+def test_falling_cell_arrives_early(model):
+    # 255 to 254 turns b0 towards outn, which sits below outp, so it climbs a negative voltage and
+    # vdiff falls early, which lowers the window mean
+    climb = -R * I_LSB * 255
+    shift = b0_mean_shift(model, 0.0, 150e-12, [255, 254, 254])
+    assert shift == pytest.approx(2 * I_LSB * R * 150e-12 * climb / PERIOD, rel=1e-6, abs=0)
+    assert shift < 0
+
+
+def test_slope_of_the_other_direction_does_nothing(model):
+    assert b0_mean_shift(model, 0.0, 300e-12, [254, 255, 255]) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_slope_that_leaves_the_period_fails(model):
+    with pytest.raises(RuntimeError):
+        model(with_slope("b0", 20e-9, 0.0), [254, 255, 255], "record")
 
 
 @pytest.mark.parametrize("case", BROKEN_PARAMETERS)

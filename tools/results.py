@@ -49,12 +49,41 @@ def row_table(config, folder):
     return "\n".join(lines)
 
 
+SOURCES = {"model": "model", "model_cells": "model", "model_mc": "model", "logic": "RTL in Icarus",
+           "flow": "decoder's flow, routed", "array_glitch": "extracted array alone"}
+WHOLE_CIRCUIT = "transistors, extracted array"
+
+
+def datasheet_table(config, folder, run_name):
+    """Min, typical and max of every row over corners and samples. Typical is the tt figure, or the
+    median over the samples at tt."""
+    found = defaultdict(lambda: defaultdict(list))
+    with open(folder / "spec" / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            corner, _, rest = record["where"].partition(" ")
+            found[record["row"]][corner].append(float(record["value"]))
+
+    lines = ["| Row | Min | Typ | Max | Limit | Unit | Source |", "|---|---|---|---|---|---|---|"]
+    for row in rows(config):
+        values = [value for corner in found[row["name"]].values() for value in corner]
+        if not values:
+            continue
+        typical = found[row["name"]].get("tt")
+        typical = f"{sorted(typical)[len(typical) // 2]:.4g}" if typical else ""
+        source = SOURCES.get(row["figure"].split(".")[0], WHOLE_CIRCUIT)
+        bound = limit(row) + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {row['name']} | {min(values):.4g} | {typical} | {max(values):.4g} | {bound} | "
+                     f"{row.get('unit', '')} | {source} |")
+    lines.append(f"\nAll figures from {run_name}.")
+    return "\n".join(lines)
+
+
 def printed(folder):
     """Every figure printed by every run: {bench: {run: {name: value}}}."""
     figures = defaultdict(dict)
     for run in sorted((folder / "spec").glob("*/*/")):
         values = {}
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = run / log
             if path.exists():
                 for line in path.read_text(errors="replace").splitlines():
@@ -89,6 +118,8 @@ def main(arguments):
         raise SystemExit(f"{folder}: no configuration {config} of that name")
     figures = printed(folder)
     print(row_table(config, folder))
+    print()
+    print(datasheet_table(config, folder, f"the run in {folder}"))
     print()
     print(cpu_table(figures))
     print()
