@@ -272,3 +272,30 @@ OpenROAD traps in the flow's scripts
 ------------------------------------
 
 Two commands misbehaved in sessions on the decoder's databases while the scripts were written. `remove_buffers` given a Tcl list of two instances warned that it found no such instance and then removed all 14 buffers of the design, so the clock tree hook removes one buffer at a time and checks the instance count afterwards. `sta::max_fanout_violation_count` crashed OpenROAD (signal 11) in a session with no fanout limit, so the timing script counts slew and load violations only.
+
+Own spur of the tolerance test taken outside signoff's simulator set-up
+-----------------------------------------------------------------------
+
+The first test of the sfdr deck's tolerance for the model row ran the deck by hand, on the model bench's fixed mismatch sample at tt with the extracted array. The own spur read −66.39, −67.58 and −67.31 dBc at reltol 4e-3, 2e-3 and 1e-3, so halving the deck's tolerance moved it by 1.2 dB. Those runs read no `.spiceinit`, while every signoff run reads the one that signoff writes (among others `ngbehavior=hsa`), and the model bench's own record at 2e-3 read −70.38 dBc. Run again with signoff's set-up (SPICE_USERINIT_DIR), the own spur reads −70.27, −70.38 and −70.47 dBc at 4e-3, 2e-3 and 1e-3 (SFDR 59.31, 59.12 and 59.26 dBc), 0.11 dB for the halving. The model bench keeps the deck's 4e-3, and every figure of the model in this project comes from runs under signoff.
+
+Model fault that moved nothing (model_dnl)
+------------------------------------------
+
+The planted fault for the model rows had to move the model's INL or DNL past its limit from a block that is not drawn. Two slips in the bias did not. The vlow reference branch drawn with sixteen units in place of four gave model DNL 0.358 LSB at slow (0.132 LSB without it) and no change at tt. The vbc diode drawn 0.9 um wide in place of 9 um moved nothing at tt or slow, because the diode runs in weak inversion and vbc moves by only about 0.1 V. The fault that is kept draws the vlow buffer's two replica resistors as res_high_po_0p69: vlow sits at 0.61 V at tt and the model's DNL reads 1.85 LSB at slow (INL 1.57 LSB), while tt stays at 0.127 LSB.
+
+Model own spur 7 dB low at fast (model_own_spur)
+------------------------------------------------
+
+The first model took one delay for each cell size and direction, from a switching run with both outputs held at 0.2 V. Against the transistors' sfdr record on the same mismatch sample, its own spur read 2.46 dB low at tt (−72.84 against −70.38 dBc), 2.54 dB at slow and 7.08 dB at fast (−74.27 against −67.19 dBc). Halving the deck's tolerance at fast moved the transistors' figure by 0.06 dB, so the spur is the circuit's. The cells' delay was 2 to 3 ps apart with both outputs at 0.02 V and at 0.34 V, and the curvature of their output conductance gives about −110 dBc of third harmonic, so neither explains it. With one output at 0.35 V and the other at 0.05 V, the 16-unit cell's equivalent step came 29 ps later moving up to the high node than with both level, and 29 ps earlier moving down, at tt: the switch's source node follows its drain, so a move between unequal outputs also moves the charge of that node.
+The switching run now holds the outputs at three pairs (level, outp 0.3 V above outn, and below), reads each move on the differential current, and gives the model a slope for each cell size and direction (49 and 62 ps/V for the unary cells at tt). The model bench at tt then reads 0.28 dB (−69.99 against −70.27 dBc).
+
+Bias decap doubled against substrate bounce (bias_substrate_budget, attempt 2)
+-----------------------------------------------------------------------------
+
+With the vbp decap of the bias at 24 pF in place of 12 pF (eight gate-capacitor units, the bias well grown by 1600 um^2), the substrate bench without mismatch read Δ(avdd − vbp) of 0.042, 0.045 and 0.045 mV at tt, slow and fast (0.054 mV at tt with 12 pF), inside the 0.05 mV budget, and the substrate row 0.196, 0.283 and 0.184 mV. The startup bench at slow then read 408 ns against 287 ns, because the bias settles with the decap over the replica's transconductance. The crossings had start-up delays up to 405 ns with 12 pF, so two of them would pass the 500 ns bound at the same ratio. The change was not kept.
+
+Bias decap raised by half against substrate bounce (bias_substrate_budget, attempt 3)
+------------------------------------------------------------------------------------
+
+With 18 pF (six units, the bias well grown by 800 um^2), the same benches read Δ(avdd − vbp) of 0.047, 0.050 and 0.051 mV at tt, slow and fast, and the substrate row 0.203, 0.295 and 0.186 mV. The startup bench read 348 ns at slow, and 476.5 ns in the crossings slow_passives_low and slow_hot_low (`signoff sim crossings/crossings.toml startup`), against 404 and 405 ns with 12 pF. The budget is still missed at slow and fast, with the start-up within 24 ns of its bound, so the change was not kept.
+Read together, the three attempts give Δ(avdd − vbp) of about 0.030 mV that does not fall with the decap, plus 0.29 mV·pF over the decap at tt. The decap can't grow further without the start-up delay passing 500 ns in the crossings, since the bias settles with it over the replica's transconductance. The budget stays open with its best figure, 0.054 mV at tt with the design as it stands, and the substrate row, which it serves, holds at 0.22, 0.31 and 0.19 mV.
