@@ -44,7 +44,7 @@ Findings of the first review
      - serious
      - Model row. Benches share no results, so a model bench can't read the transistors' SFDR from the sfdr bench.
      - The model bench simulates the blocks and the sfdr record itself, and both spectra use the same FFT code.
-     - Waits for the model, which is not built yet (pending).
+     - model bench, model_sfdr row: its own cell run, switching run and sfdr record on the extracted array at each corner, 0.28 to 1.57 dB apart (`signoff sim` on commit abe5290 at tt, slow and fast). It costs 173 to 244 s of CPU a corner, inside the budget (README).
    * - R7
      - minor
      - Slow corner, code 255. The loads come to 226 Ω, so outp reaches 0.45 V, above the first headroom line.
@@ -64,7 +64,7 @@ Findings of the first review
      - minor
      - Model. 16 steps a period can't resolve 20 ps of skew.
      - Each cell switches at its own event time.
-     - Waits for the model, which is not built yet (pending).
+     - The model solves each output exactly between the ramp starts, centres and ends of every cell, with no time step. `tests/test_model.py` puts 20 and 40 ps of skew between two cells and reads −2 I R Δt of glitch area to 1e-6.
 
 The reviewers found clean: no well junction is forward biased by a 50 mV bounce on vsub or vssb, the off switch stays off at vddl 1.62 V with avdd 1.98 V, and power and INL/DNL hold with margin.
 
@@ -80,7 +80,7 @@ The cases were found by reading the plan. Each was checked by the shortest simul
 Findings of the third review
 ----------------------------
 
-After the first cut landed, one more reviewer read the plan of the layout, the model, the flow and the datasheet, looking for faults between the parts. R13 and R15 bear on the model and the datasheet, which are not built yet.
+After the first cut landed, one more reviewer read the plan of the layout, the model, the flow and the datasheet, looking for faults between the parts. R13 and R15 bear on the model and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -105,17 +105,17 @@ After the first cut landed, one more reviewer read the plan of the layout, the m
      - serious
      - Both SFDRs of the 128-point record sit at its quantisation ceiling, so a model row on them can't tell a good model from a bad one.
      - The model is held to the transistors' own spur at tt on one fixed mismatch sample.
-     - Waits for the model, which is not built yet (pending). The own spur of the sfdr record on the extracted array at tt reads −68.24 dBc with trtol at 1 and −68.28 dBc with `xtrtol=7` (Design failures, sfdr run past its time limit).
+     - model bench, project row model_own_spur at tt: −69.99 dBc from the model against −70.27 dBc from the transistors, 0.28 dB (0.97 and 1.21 dB at slow and fast). Halving the sfdr deck's tolerance moved the transistors' own spur from −70.27 to −70.38 dBc, and a quarter of it to −70.47 dBc (Design failures, tolerance test). The first model, with one delay for each cell size, read 2.5 dB low at tt and 7.1 dB at fast, which the voltage-dependent delay mended.
    * - R14
      - serious
      - A slip in the drawn array's schematic breaks LVS rather than moving a figure, and a slip of a few femtofarads moves nothing.
      - The layout fault is a connectivity slip: quarter 0 of t3 wired onto the s track of t2, as a patch to the layout script. The model fault sits in a block that is not drawn.
-     - array configuration, faults check: LVS rejects the patched layout in the CI run. The model fault waits for the model.
+     - array configuration, faults check: LVS rejects the patched layout in the CI run. The model fault draws the vlow buffer's replica resistors as res_high_po_0p69, and the project row model_dnl (model_cells bench) reads 1.85 LSB at slow with it, 0.13 LSB without.
    * - R15
      - serious
      - The error budget split on the 128-point record shows 0 dB for every term.
      - Each term is judged on its own error signal on the 4096-point record at every corner.
-     - Waits for the datasheet, which is not written yet (pending).
+     - Datasheet, error budget: `make budget` on 8 mismatch samples at each corner, every SFDR beside its record's ceiling.
 
 Cases of the third review
 -------------------------

@@ -3,9 +3,9 @@ Real-number model
 
 The model stands for the converter in records too long for the transistors. It holds the decoder's behaviour, the 19 current cells and the two output nodes, and it is written in SystemVerilog with real numbers for Icarus (``model/nansteer_model.sv``). A testbench (``model/model_tb.sv``) reads a parameter file and a code file, drives the clock and the codes, and writes the result. ``make model`` compiles both into ``build/model.vvp``, and ``nansteer/rnm.py`` writes the files, runs ``vvp`` and reads the output back.
 
-Each cell delivers its current I plus g (V0 − V) into the node that it is steered to, and each node is the load R to agnd with C across it. The code launched at edge n reaches the cells at edge n + latency, so the output window of code n runs from edge n + 1 to edge n + 2 at a latency of 1, as in the transistor benches. A cell that changes side moves its current linearly over its ramp, centred a delay after that edge, and moves its conductance at the centre of the ramp. Between these events the current into a node is linear in time and its conductance is constant, so the node voltage and its integral are taken in closed form from event to event, with no time step. The equations are at the top of the model.
+Each cell delivers its current I plus g (V0 − V) into the node that it is steered to, and each node is the load R to agnd with C across it. The code launched at edge n reaches the cells at edge n + latency, so the output window of code n runs from edge n + 1 to edge n + 2 at a latency of 1, as in the transistor benches. A cell that changes side moves its current linearly over its ramp, centred a delay after that edge, and moves its conductance at the centre of the ramp. The delay is delay_0 + slope (V_to − V_from), with the two node voltages taken at the edge, because the switch's source node follows its drain and its charge has to move with the cell. Between these events the current into a node is linear in time and its conductance is constant, so the node voltage and its integral are taken in closed form from event to event, with no time step. The equations are at the top of the model.
 
-We keep each ramp inside its own clock period (ramp/2 ≤ delay ≤ period − ramp/2), which a delay of a few hundred picoseconds meets with room to spare. The model refuses a parameter file that breaks this, because a cell would then move twice at once.
+We keep each ramp inside its own clock period (ramp/2 ≤ delay ≤ period − ramp/2), which a delay of a few hundred picoseconds meets with room to spare. The model refuses a parameter file that breaks this, and stops a run in which a slope takes a move out of its period, because a cell would then move twice at once.
 
 Parameter file
 --------------
@@ -37,6 +37,9 @@ One key and its value a line, ``#`` starting a comment. Every key and every cell
    * - cell
      -
      - name (b0 to b3, t0 to t14), units, current (A), conductance (S), delay_to_p, ramp_to_p, delay_to_n, ramp_to_n (s)
+   * - swing
+     -
+     - name, slope_to_p, slope_to_n (s/V of the voltage that the move climbs)
 
 The unit count is checked against the name (1, 2, 4 and 8 for b0 to b3, 16 for every t) and is not used otherwise.
 
@@ -65,6 +68,57 @@ A record of 4104 codes (4096 and 8 of lead-in) took 1.3 to 3.8 s of CPU on this 
 Tests
 -----
 
-``tests/test_model.py`` runs Icarus on cases with known answers: exact static levels and zero INL and DNL with ideal cells, the INL and DNL of one unary cell 0.3 LSB high or low (t5 and t10), the closed form with output conductance of either sign, the glitch area of a 20 and 40 ps skew between a cell turning on and one turning off (−2 I R Δt and +2 I R Δt, with the load's RC in place), the step of the conductance at the ramp centre with a vanishing C, the R C response of a full-scale step, record means against the trapezoid of the wave, a latency of 2 against 1, a 4104-code record, and every broken input above.
+``tests/test_model.py`` runs Icarus on cases with known answers: exact static levels and zero INL and DNL with ideal cells, the INL and DNL of one unary cell 0.3 LSB high or low (t5 and t10), the closed form with output conductance of either sign, the glitch area of a 20 and 40 ps skew between a cell turning on and one turning off (−2 I R Δt and +2 I R Δt, with the load's RC in place), the step of the conductance at the ramp centre with a vanishing C, the R C response of a full-scale step, record means against the trapezoid of the wave, a latency of 2 against 1, a 4104-code record, the shift of a window mean under a slope of either direction and sign, and every broken input above.
 
-The parameters come from block runs of the array and latch_driver at each corner, which are not written yet, and so is the bench that compares the model's SFDR with the transistors'.
+Block runs
+----------
+
+The model benches of ``signoff/nansteer.toml`` (``nansteer/modelbench.py``) make the parameters at their corner from two block runs, written by ``nansteer/blockruns.py`` on the netlists that signoff gives them, with the array extracted:
+
+- The cell run is the whole circuit with its latches transparent and both outputs held by sources. Codes 0, 1, 2, 4, 8 and each step of the thermometer put one more cell on outp, at outp 0.1 and 0.3 V with outn at 0.2 V. Each cell's current is the difference of two codes at one held voltage, so the loads drop out, and its conductance is the change between the two voltages. An AC point at 100 MHz on the held outp at code 0 gives the load's R and the node's C (1.12 pF at tt, with the bench's 1 pF).
+- The switching run has one latch driver for each cell size, with a copy of that size's switch pair, source and cascode, the extracted capacitance of its source node and gate wires, and its outputs held at three pairs of voltages (both at 0.2 V, and 0.35 V against 0.05 V either way round). The clock comes through the clock buffer with 19 latches on it. Each move is read on the differential current: its delay is that of the step with the same area, its ramp the 20 to 80 % time over 0.6, and the slope a fit of the delay against the voltage that the move climbs.
+
+The cell run is built from the same fixture as the whole-circuit benches, so a seed gives the array the same mismatch as in the sfdr record. The ``model`` and ``model_cells`` benches draw one fixed sample (seed 1) at every corner, and ``model_mc`` takes signoff's eight samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Bench
+     - What it runs and prints
+   * - model
+     - The block runs, the sfdr deck on the whole circuit and the model on the same 136 codes. It prints both SFDRs and own spurs, sfdr_delta_db for the row model_sfdr and own_spur_delta_db for the project row model_own_spur.
+   * - model_cells
+     - The block runs and the model's static levels: inl_lsb and dnl_lsb for the project rows model_inl and model_dnl, which the planted model fault moves.
+   * - model_mc
+     - The block runs on one of eight mismatch samples and the model on a 4096-point record with its tone in bin 409 (19.97 MHz): sfdr_dbc for the stretch row model_sfdr_4096, and the record's own spur.
+
+The own spur is the largest bin of the record less its least-squares fit on a constant, the present code and the previous code, in dB against the record's tone (``nansteer.spectrum.own_spur_dbc``). Both SFDRs of the 128-point record sit near its quantisation ceiling of 57.44 dBc, so the own spur is the figure that tells the model's agreement.
+
+Agreement with the transistors
+------------------------------
+
+From ``signoff sim signoff/nansteer.toml model`` on commit abe5290, extracted array, mismatch seed 1:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - SFDR, model / transistors, dBc
+     - 58.15 / 59.31
+     - 57.87 / 59.34
+     - 57.56 / 59.14
+   * - own spur, model / transistors, dBc
+     - −69.99 / −70.27
+     - −68.25 / −69.22
+     - −68.40 / −67.19
+   * - own spur apart, dB
+     - 0.28
+     - 0.97
+     - 1.21
+
+Without the slopes the model read 2.46, 2.54 and 7.08 dB low (Design failures).
