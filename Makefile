@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout figure rtl model stimuli sim check test blocks crossings clean
+.PHONY: all setup netlists layout figure rtl model stimuli sim check test blocks crossings budget sweep curves clean
 
 all: netlists layout rtl model stimuli
 
@@ -97,6 +97,43 @@ crossings: setup all
 	@grep -h '^row ' $(CROSSING_RUNS:%=build/crossings/%.log)
 	@cat $(CROSSING_RUNS:%=build/crossings/%.log) | grep -o 'cpu_seconds=[0-9.]*' | \
 		awk -F= '{ total += $$2 } END { printf "crossings: %d ngspice runs, %.0f CPU seconds\n", NR, total }'
+
+# ERROR BUDGET AND FREQUENCY SWEEP
+# Outside CI. model_mc draws its 8 mismatch samples at each corner. signoff sim exits 1 when the
+# stretch row misses, which is a result; the budget step fails on its own when a sample is missing.
+BUDGET_CORNERS := tt slow fast
+SWEEP_BINS := 7 13 19
+CPU_SUM = grep -ho '^cpu_seconds = [0-9.]*' $(1) | awk '{ total += $$3 } END { printf "$(2): %d runs, %.0f CPU seconds of simulation\n", NR, total }'
+
+budget: setup all
+	@mkdir -p build/budget
+	@for corner in $(BUDGET_CORNERS); do \
+	  signoff sim signoff/nansteer.toml model_mc --corner $$corner --samples 8 --out build/budget/$$corner -j 2 \
+	    > build/budget/$$corner.log 2>&1; status=$$?; \
+	  if [ $$status -gt 1 ]; then cat build/budget/$$corner.log; exit 1; fi; \
+	done
+	$(PYTHON) -m nansteer.budget build/budget build/budget/budget.json --samples 8
+	@$(call CPU_SUM,build/budget/*/spec/model_mc/*/command.log,budget)
+
+sweep: setup all
+	@mkdir -p build/sweep
+	printf '%s\n' $(BUDGET_CORNERS) | xargs -P 2 -I CORNER sh -c \
+	  'signoff sim signoff/nansteer.toml model_cells --corner CORNER --out build/sweep/model_CORNER > build/sweep/model_CORNER.log 2>&1; test $$? -le 1'
+	printf '%s\n' $(SWEEP_BINS) | xargs -P 2 -I BIN sh -c \
+	  'signoff sim sweep/sweep.toml sweep_binBIN --corner tt --out build/sweep/transistor_binBIN > build/sweep/transistor_binBIN.log 2>&1; test $$? -le 1'
+	$(PYTHON) -m nansteer.sweep table build/sweep build/sweep/sweep.json
+	@$(call CPU_SUM,build/sweep/*/spec/*/*/command.log,sweep)
+
+# The figures are committed, so they are remade only on request, each from the run folder named here.
+STEP_RUN ?= build/signoff/nansteer.sim.step/spec/step/tt
+GLITCH_RUN ?= build/signoff/nansteer.sim.glitch/spec/glitch/tt
+STATIC_RUNS ?= build/signoff/nansteer.sim.static/spec/static
+
+curves:
+	$(PYTHON) -m nansteer.plot sweep build/sweep/sweep.json doc/figures/own_spur_sweep.png
+	$(PYTHON) -m nansteer.plot budget build/budget/budget.json doc/figures/budget.png
+	$(PYTHON) -m nansteer.plot waveforms $(STEP_RUN) $(GLITCH_RUN) doc/figures/step_glitch.png
+	$(PYTHON) -m nansteer.plot linearity $(STATIC_RUNS) doc/figures/inl_dnl.png
 
 clean:
 	rm -rf build

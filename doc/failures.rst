@@ -255,3 +255,9 @@ Bias lines coupled to the substrate on the extracted array
 
 The substrate bench at tt on the extracted array printed 0.055 mV pp of Δ(avdd − vbp), against the design review's budget of 0.05 mV and 0.043 mV with the schematic array, while the substrate row held at 0.227 mV. The extraction gave vbp 9.0 fF and vbc 3.3 fF to vsub, which the schematic array does not have. With 12 pF from vbp to avdd, 9 fF passes about 0.04 mV of the 50 mV square.
 We moved the array's well 3 um past the bias joins on both sides and 2 um past the top row, with the p-tap ring outside it, which cut vbp to 7.3 fF and vbc to 3.0 fF (`signoff extract`). The CI run of commit 7e516f8 still reads 0.054, 0.058 and 0.059 mV at tt, slow and fast, with the substrate row at 0.22, 0.31 and 0.19 mV, so the budget stays on the pending list. We have not yet found where in the array the rest of the coupling lies.
+
+Model own spur flat where the transistors' rises with frequency
+---------------------------------------------------------------
+
+The sweep's transistor records at tt (whole circuit, extracted array, the model benches' fixed mismatch sample, 128 points) gave own spurs of -70.3, -65.3 and -60.7 dBc in bins 7, 13 and 19 (10.9, 20.3 and 29.7 MHz). The model, from the same corner's block runs, gave -72.8, -73.3 and -72.7 dBc on the same records, so it is within 2.6 dB at bin 7, where the model_own_spur row judges it, and 8.0 and 12.0 dB optimistic at 20 and 30 MHz. Its SFDR stays within 0.18 dB of the transistors' in all three bins, since the largest spur of the 128-point record (57.6 to 59.3 dBc below the tone) is quantisation, which stands above either own spur, by only 2.9 dB on the transistors at bin 19.
+We have not traced the cause. The model holds one delay and one linear ramp for each cell and direction, so an error that grows with the step size or the slew of the code is a likely candidate. The model has no fix yet. These figures come from `make sweep` on commit 20cc648 with this branch's sweep code, run on 2026-12-25.

@@ -10,6 +10,7 @@ CARRIES = (15, 31, 63, 127, 191)   # each is visited as c, c + 1, c
 SFDR_LEAD_IN = 8
 SFDR_RECORD = 128
 SFDR_BIN = 7
+SWEEP_BINS = (13, 19)     # 20.3 and 29.7 MHz, the sweep's other transistor records
 
 
 # CODE SEQUENCES
@@ -42,6 +43,7 @@ def bench_codes():
         "glitch": [127] * 4 + [128] * 4 + [127] * 4,
         "sfdr": sfdr_codes(),
         "power": [0, 255] * 8,
+        **{f"sfdr_bin{tone_bin}": sine_codes(tone_bin, SFDR_RECORD, SFDR_LEAD_IN) for tone_bin in SWEEP_BINS},
     }
 
 

@@ -10,7 +10,7 @@ from nansteer.stimulus import CARRIES, read_codes
 
 ROOT = Path(__file__).resolve().parents[1]
 QUIET = dict(os.environ, OPENBLAS_NUM_THREADS="1")
-COUNTS = {"function": 64, "step": 12, "glitch": 12, "sfdr": 136, "power": 16}
+COUNTS = {"function": 64, "step": 12, "glitch": 12, "sfdr": 136, "power": 16, "sfdr_bin13": 136, "sfdr_bin19": 136}
 
 
 @pytest.fixture(scope="module")
@@ -48,10 +48,12 @@ def test_function_codes_hold_carries_both_ways(stimuli):
     assert np.histogram(codes, bins=8, range=(0, 256))[0].min() >= 4
 
 
-def test_sfdr_codes_are_the_sine_with_lead_in(stimuli):
-    codes = read_codes(stimuli / "sfdr.codes")
+@pytest.mark.parametrize("name, tone_bin", [("sfdr", 7), ("sfdr_bin13", 13), ("sfdr_bin19", 19)])
+def test_sfdr_codes_are_the_sine_with_lead_in(stimuli, name, tone_bin):
+    codes = read_codes(stimuli / f"{name}.codes")
     n = np.arange(-8, 128)
-    assert codes == list(np.clip(np.rint(127.5 + 127.5 * np.sin(2 * np.pi * 7 * n / 128)), 0, 255).astype(int))
+    sine = 127.5 + 127.5 * np.sin(2 * np.pi * tone_bin * n / 128)
+    assert codes == list(np.clip(np.rint(sine), 0, 255).astype(int))
     assert codes[:8] == codes[128:]         # the lead-in is the end of the same period
     assert min(codes) == 0 and max(codes) == 255
 

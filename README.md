@@ -119,6 +119,7 @@ These commands install the Python packages that they need:
 - `make sim` runs the whole circuit at tt on a full-scale sine (the sfdr bench), prints its figures and writes the spectrum to `build/spectrum.png`.
 - `make check` runs the Python tests, prints the pending list and then the whole `signoff run` of every configuration in `signoff/`: `array.toml` (the drawn array alone, kind analog) and `nansteer.toml` (the whole converter). This is the command that CI runs.
 - `make blocks` and `make crossings` run the block testbenches and the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). `make figure` redraws the layout picture.
+- `make budget` and `make sweep` run the model's error budget over mismatch samples and its own spur and SFDR against tone frequency, with three transistor records at tt, outside CI (`doc/budget.rst`). `make curves` redraws the figures in `doc/figures/` from their run folders.
 
 The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts are on `signoff/pending`, the converter's run ends SIGNOFF OPEN.
 
@@ -151,9 +152,10 @@ The spec check of the converter took 1125 s and its two planted faults 248 s of 
 | `spice/` | upper levels `core` and `nansteer`, with well diodes and the wire-load estimates outside the drawn array |
 | `rtl/` | decoder |
 | `benches/` | ngspice decks of the whole circuit and of the array alone; `benches/block/` holds the block testbenches of latch_driver and clock_buffer |
-| `nansteer/` | stimuli and measurement (INL, DNL, FFT, glitch, settling, start-up) |
+| `nansteer/` | stimuli and measurement (INL, DNL, FFT, glitch, settling, start-up), model runner and benches, error budget, sweep, plots |
 | `tests/` | tests of the measurement code, the decoder testbench and the planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `crossings/` | configuration and runner of the crossings, outside CI |
+| `sweep/` | configuration of the sweep's transistor records, outside CI |
 | `tools/` | set-up, CPU account of a deck, block testbench runner, results tables |
-| `doc/` | design review, design failures, crossings |
+| `doc/` | design review, design failures, crossings, model, error budget |
