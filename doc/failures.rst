@@ -299,3 +299,8 @@ Bias decap raised by half against substrate bounce (bias_substrate_budget, attem
 
 With 18 pF (six units, the bias well grown by 800 um^2), the same benches read Δ(avdd − vbp) of 0.047, 0.050 and 0.051 mV at tt, slow and fast, and the substrate row 0.203, 0.295 and 0.186 mV. The startup bench read 348 ns at slow, and 476.5 ns in the crossings slow_passives_low and slow_hot_low (`signoff sim crossings/crossings.toml startup`), against 404 and 405 ns with 12 pF. The budget is still missed at slow and fast, with the start-up within 24 ns of its bound, so the change was not kept.
 Read together, the three attempts give Δ(avdd − vbp) of about 0.030 mV that does not fall with the decap, plus 0.29 mV·pF over the decap at tt. The decap can't grow further without the start-up delay passing 500 ns in the crossings, since the bias settles with it over the replica's transconductance. The budget stays open with its best figure, 0.054 mV at tt with the design as it stands, and the substrate row, which it serves, holds at 0.22, 0.31 and 0.19 mV.
+Model own spur flat where the transistors' rises with frequency
+---------------------------------------------------------------
+
+The sweep's transistor records at tt (whole circuit, extracted array, the model benches' fixed mismatch sample, 128 points) gave own spurs of -70.3, -65.3 and -60.7 dBc in bins 7, 13 and 19 (10.9, 20.3 and 29.7 MHz). The model, from the same corner's block runs, gave -72.8, -73.3 and -72.7 dBc on the same records, so it is within 2.6 dB at bin 7, where the model_own_spur row judges it, and 8.0 and 12.0 dB optimistic at 20 and 30 MHz. Its SFDR stays within 0.18 dB of the transistors' in all three bins, since the largest spur of the 128-point record (57.6 to 59.3 dBc below the tone) is quantisation, which stands above either own spur, by only 2.9 dB on the transistors at bin 19.
+We have not traced the cause. The model holds one delay and one linear ramp for each cell and direction, so an error that grows with the step size or the slew of the code is a likely candidate. The model has no fix yet. These figures come from `make sweep` on commit 20cc648 with this branch's sweep code, run on 2026-12-25.
