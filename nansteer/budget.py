@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -29,7 +30,7 @@ def read_parameters(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no parameter file")
-    scalars, cells = {}, {}
+    scalars, cells, slopes = {}, {}, {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split("#", 1)[0].split()
         if not words:
@@ -47,6 +48,14 @@ def read_parameters(path):
             if units != rnm.CELL_UNITS[name]:
                 raise ValueError(f"{where}: cell {name} has {rnm.CELL_UNITS[name]} units, not {words[2]}")
             cells[name] = rnm.Cell(name, rnm.CELL_UNITS[name], *(_number(word, where) for word in words[3:]))
+        elif words[0] == "swing":
+            if len(words) != 4:
+                raise ValueError(f"{where}: a swing line holds name and two slopes")
+            if words[1] not in rnm.CELL_UNITS:
+                raise ValueError(f"{where}: no cell named {words[1]!r}")
+            if words[1] in slopes:
+                raise ValueError(f"{where}: swing of cell {words[1]} given twice")
+            slopes[words[1]] = (_number(words[2], where), _number(words[3], where))
         elif words[0] in SCALARS:
             if len(words) != 2:
                 raise ValueError(f"{where}: {words[0]} takes one value")
@@ -62,9 +71,12 @@ def read_parameters(path):
             raise ValueError(f"{where}: unknown key {words[0]!r}")
 
     missing = [key for key in SCALARS if key not in scalars] + [name for name in rnm.CELL_UNITS if name not in cells]
+    missing += [f"swing {name}" for name in rnm.CELL_UNITS if name not in slopes]
     if missing:
         raise ValueError(f"{path}: missing {' '.join(missing)}")
-    return rnm.Parameters(cells=tuple(cells[name] for name in rnm.CELL_UNITS), **scalars)
+    cells = tuple(dataclasses.replace(cells[name], slope_to_p=slopes[name][0], slope_to_n=slopes[name][1])
+                  for name in rnm.CELL_UNITS)
+    return rnm.Parameters(cells=cells, **scalars)
 
 
 def _number(word, where):
@@ -89,8 +101,8 @@ def variants(parameters):
     def variant(current, conductance, timing):
         cells = []
         for cell in parameters.cells:
-            moves = ((cell.delay_to_p, cell.ramp_to_p, cell.delay_to_n, cell.ramp_to_n) if timing
-                     else (delay, ramp, delay, ramp))
+            moves = ((cell.delay_to_p, cell.ramp_to_p, cell.delay_to_n, cell.ramp_to_n, cell.slope_to_p, cell.slope_to_n)
+                     if timing else (delay, ramp, delay, ramp, 0.0, 0.0))
             cells.append(rnm.Cell(cell.name, cell.units, cell.current if current else cell.units * unit,
                                   cell.conductance if conductance else 0.0, *moves))
         return rnm.Parameters(parameters.period, parameters.first_edge, parameters.latency, parameters.rload,

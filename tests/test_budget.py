@@ -54,11 +54,21 @@ def varied():
         cells.append(rnm.Cell(cell.name, cell.units, cell.current * (1 + 0.01 * math.sin(3 * k)),
                               cell.units * 5e-9 * (1 + 0.3 * math.cos(k)),
                               0.45e-9 + 10e-12 * math.sin(5 * k), 150e-12 + 20e-12 * math.cos(2 * k),
-                              0.47e-9 + 12e-12 * math.cos(7 * k), 170e-12 + 15e-12 * math.sin(k)))
+                              0.47e-9 + 12e-12 * math.cos(7 * k), 170e-12 + 15e-12 * math.sin(k),
+                              50e-12 * (1 + 0.2 * math.sin(k)), 60e-12 * (1 + 0.2 * math.cos(k))))
     return dataclasses.replace(rnm.ideal_parameters(), cells=tuple(cells))
 
 
 # PARAMETER FILE
+
+def test_slopes_read_back(tmp_path):
+    parameters = varied()
+    cells = tuple(dataclasses.replace(cell, slope_to_p=1e-11 * index, slope_to_n=-2e-11 * index)
+                  for index, cell in enumerate(parameters.cells))
+    parameters = dataclasses.replace(parameters, cells=cells)
+    rnm.write_parameters(tmp_path / "model.params", parameters)
+    assert budget.read_parameters(tmp_path / "model.params") == parameters
+
 
 def test_parameter_file_reads_back(tmp_path):
     parameters = varied()
@@ -81,6 +91,8 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda lines: [line.replace("v0 0.2", "v0 volts") for line in lines], "not a number"),
     (lambda lines: [line.replace("v0 0.2", "v0 nan") for line in lines], "not finite"),
     (lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("cell t3 ") else line for line in lines], "six numbers"),
+    (lambda lines: [line for line in lines if not line.startswith("swing t9 ")], "missing swing t9"),
+    (lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("swing b1 ") else line for line in lines], "two slopes"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, edit, message):
     path = tmp_path / "model.params"
@@ -107,10 +119,13 @@ def test_variants_split_the_terms():
                                                  rel=1e-12)
             assert cell.conductance == (own.conductance if name in ("impedance", "all") else 0.0)
             timing = (cell.delay_to_p, cell.ramp_to_p, cell.delay_to_n, cell.ramp_to_n)
+            slopes = (cell.slope_to_p, cell.slope_to_n)
             if name in ("timing", "all"):
                 assert timing == (own.delay_to_p, own.ramp_to_p, own.delay_to_n, own.ramp_to_n)
+                assert slopes == (own.slope_to_p, own.slope_to_n)
             else:
                 assert timing == pytest.approx((delay, ramp, delay, ramp), rel=1e-12)
+                assert slopes == (0.0, 0.0)
 
 
 # KNOWN ANSWERS
