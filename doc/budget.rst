@@ -10,11 +10,11 @@ The error budget splits the model's error into its three sources, so that we can
    * - Variant
      - Cell currents
      - Conductance
-     - Delay and ramp
+     - Delay, ramp and slope
    * - ideal
      - units × total current / 255
      - 0
-     - mean over all cells and both directions
+     - mean delay and ramp over all cells and both directions, no slope
    * - mismatch
      - the cells' own
      - 0
@@ -26,7 +26,7 @@ The error budget splits the model's error into its three sources, so that we can
    * - timing
      - as ideal
      - 0
-     - the cells' own, to outp and to outn
+     - the cells' own, to outp and to outn, with their slopes
    * - all
      - the cells' own
      - the cells' own

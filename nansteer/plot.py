@@ -110,7 +110,7 @@ def budget(source, picture):
                   color=CORNER_COLOURS[corner], label=f"{corner}, off the tone bin")
     left.set_ylabel("error spur (dBc)")
     floor = -100
-    left.set_ylim(floor, -60)
+    left.set_ylim(floor, -45)
     hidden = [(term, rows[f"{term}.error_spur_off_tone_dbc"]["typical"]) for rows in table.values() for term in terms]
     hidden = [(term, value) for term, value in hidden if value < floor]
     if hidden:
@@ -122,7 +122,7 @@ def budget(source, picture):
     for axes in (left, right):
         axes.set_xticks(np.arange(len(terms)), [TERM_LABELS[term] for term in terms], fontsize=7)
         axes.grid(alpha=0.3, axis="y")
-    left.legend(fontsize=6, loc="lower right", ncol=2, bbox_to_anchor=(1, 0.12))
+    left.legend(fontsize=6, loc="upper left", ncol=2)
     left.set_title(f"{result['record']}-point record, bin {result['tone_bin']}", fontsize=8)
     right.set_title("min, median and max of the samples", fontsize=8)
     _save(pyplot, picture)

@@ -2,7 +2,7 @@
 
 Nansteer is an 8-bit, 200 MS/s current-steering transmit DAC in SKY130 for a powerline and field-bus modem chip. It delivers 2 mA of differential full scale into on-chip 200 Ω loads. The DSP beside it bounces ground and substrate by tens of millivolts, so the signal path never touches the substrate. Only pMOS carry signal current, in n-wells on the clean `avdd`. Every nMOS sits in deep n-well with its p-well tied to its own source, the latches and drivers run on their own supply (`vddl`, `vssl`), the bias nMOS on `vssb`, and the two output branches are placed side by side.
 
-The converter is built at transistor level. Every block is a schematic, the current-cell array is also drawn in Magic and extracted, and the decoder is SystemVerilog run in the loop through ngspice's d_cosim. The decoder also goes through the kit's stock OpenROAD flow. The real-number model and the datasheet are not built yet (see `signoff/pending`).
+The converter is built at transistor level. Every block is a schematic, the current-cell array is also drawn in Magic and extracted, and the decoder is SystemVerilog run in the loop through ngspice's d_cosim. The decoder also goes through the kit's stock OpenROAD flow. A real-number SystemVerilog model, fed by block runs at each corner, carries the records that are too long for the transistors. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -92,6 +92,12 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 | clock_buffer: latch clock fall to clkd fall, ps | 144.1 | 200.4 | 115.5 |
 | clock_buffer: clk to switch-gate crossing, ps | 447.5 | 624.4 | 372.3 |
 | frontend_check: errors | 0 | 0 | 0 |
+
+## Model
+
+`model/nansteer_model.sv` is a real-number SystemVerilog model of the converter, run in Icarus: the decoder's register, the 19 cells and the two loaded outputs, solved exactly from event to event (`doc/model.rst`). Its parameters come from block runs that each model bench makes at its corner on the extracted array: the cells' currents and output conductances from the whole circuit with its outputs held, and each cell size's delay, ramp and delay slope from a latch driver driving a copy of its switch pair. The delay slope carries the charge of the switch's source node, which follows its drain. The benches are `model` (the model against the whole circuit's sfdr record), `model_cells` (the model's INL and DNL) and `model_mc` (8 mismatch samples, 4096-point record at 19.97 MHz). `make budget` and `make sweep` run the error budget and the sweep of tone frequency that the datasheet quotes (`doc/budget.rst`).
+
+On the model's fixed mismatch sample (`signoff sim ... model` on commit abe5290), the record's own spur from the model and from the transistors lie 0.28, 0.97 and 1.21 dB apart at tt, slow and fast, and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 1.17, 1.46 and 1.57 dB.
 
 ## Decoder flow
 
