@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by working concrete cases through it. Each finding below was fixed in the plan, and no requirement was eased. The table names the bench that covers each finding and the figure that bench gave in the CI run of commit 7e516f8 (2026-12-25), with the extracted array and every other block on its schematic. A second review of the plan followed, whose cases are listed after the table, and a third review of the first cut, whose findings and cases close this note.
+The plan was reviewed against the specification before any design work, by working concrete cases through it. Each finding below was fixed in the plan, and no requirement was eased. The table names the bench that covers each finding and the figure that bench gave in the CI run of commit 148ceb7 (2026-12-25), with the extracted array and every other block on its schematic. A second review of the plan followed, whose cases are listed after the table, and a third review of the first cut, whose findings and cases close this note.
 
 Findings of the first review
 ----------------------------
@@ -29,7 +29,7 @@ Findings of the first review
      - serious
      - Any code change. The register launched on the edge on which the latches close, with no clock-to-output delay in d_cosim, so a new bit could pass a still-open latch.
      - clock_buffer drives clkd after the latch clock, and the register runs on its falling edge.
-     - function bench, hold margin (row latch_hold, at least 100 ps): 287, 380 and 242 ps at tt, slow and fast.
+     - function bench, hold margin (row latch_hold, at least 100 ps): 289, 387 and 244 ps at tt, slow and fast.
    * - R4
      - serious
      - Step and substrate benches, slow. With no vddl decap, the 1 nH lead rings at 3.6 GHz and about 1 mV reaches outn through the off switches.
@@ -39,7 +39,7 @@ Findings of the first review
      - serious
      - Whole sign-off run. Transient static linearity for 12 seeds alone would take 6 to 13 minutes a run and put the run over its CPU budget.
      - Static INL and DNL from 256 operating points a seed. Fine steps only in the step and glitch windows. Faults aimed at short benches.
-     - CPU time of each bench, in the README: the whole CI run of both configurations took 82.1 CPU-minutes with faults, while the crossings ran beside it for 17 of its 25 minutes, and its longest run (function at slow) 285 s.
+     - CPU time of each bench, in the README: the whole CI run of both configurations took 69.9 CPU-minutes with faults and the model, flow and model fault in, and its longest run (the model bench at slow) 186 s.
    * - R6
      - serious
      - Model row. Benches share no results, so a model bench can't read the transistors' SFDR from the sfdr bench.
@@ -75,7 +75,7 @@ The cases were found by reading the plan. Each was checked by the shortest simul
 
 1. **The vlow follower can't reach the switch headroom at slow.** The plan's pMOS follower would need its gate below ground, since the lvt switch needs about 0.98 V of VSG at ss and -40 °C with its body on avdd. We had already built vlow_buffer as an nMOS follower in deep n-well. The headroom bench then showed that at vlow = 0.20 V the cascode kept only 49.9 mV above Vdsat at slow, so vlow was lowered to 0.15 V and vbc moved to share the gain between source and cascode. The crossings later showed the cascode out of saturation when the slow corner is hot, and vbc now comes from a standard-threshold diode and vlow sits at 0.10 V (Design failures, the slow corner made hot). The rows source_headroom and cascode_headroom (at least 50 mV, code 255, every corner) read 149, 122 and 158 mV for the source and 302, 73 and 535 mV for the cascode at tt, slow and fast, and the rows source_headroom_hot and cascode_headroom_hot 74 and 101 mV at slow and 125 °C.
 2. **The bias has a loop through vbc that can stay off at power-up.** Our bias feeds the vbc sinks from an uncascoded pMOS copy on vbp, so vbc is not needed for its own current and no loop can hold it off. The startup bench ramps avdd from 0 V in 100 ns with code 255 held and iref sunk by an nMOS mirror. It showed a slow start (750 ns at slow) while vbc formed late, so the copy now carries eight units instead of two. That left slow at 564 ns against the project's own bound of 500 ns (the specification sets none), and the bias now has a start-up circuit that pulls vbp and vbc down until the vbc branch conducts and is off once it does. The rows startup_current and startup_delay read 1.999, 1.951 and 2.028 mA, reached within 1 % 150, 287 and 68 ns after avdd passes 90 %, at tt, slow and fast. Note that the start-up circuit holds a partial bias when iref is missing (Design failures, slow bias start at power-up).
-3. **Nothing checks that real decoder outputs reach the latches before they open.** The function and glitch benches now print the setup margin of the latch inputs, from the last change to the next latch opening, beside the hold margin. The glitch bench also runs with the register's output 1.5 ns after the clkd fall, our estimate for slow (a clock tree of 0.5 ns and 0.93 ns of clock-to-output for a kit dfrtn_1 at ss, -40 °C and 1.60 V). The rows late_data_setup (at least 100 ps) and late_data_glitch read 646, 464 and 710 ps, and 0.53, 0.36 and 0.86 pV·s, at tt, slow and fast. The decoder's flow is not built yet. Its constraints, d from the clk rise and t, b to the next latch opening with each corner's clock_buffer delays, are written into its entry on the pending list.
+3. **Nothing checks that real decoder outputs reach the latches before they open.** The function and glitch benches now print the setup margin of the latch inputs, from the last change to the next latch opening, beside the hold margin. The glitch bench also runs with the register's output 1.5 ns after the clkd fall, our estimate for slow (a clock tree of 0.5 ns and 0.93 ns of clock-to-output for a kit dfrtn_1 at ss, -40 °C and 1.60 V). The rows late_data_setup (at least 100 ps) and late_data_glitch read 643, 473 and 707 ps, and 0.53, 0.36 and 0.86 pV·s, at tt, slow and fast. The decoder's flow times d from the clk rise and t, b to the next latch opening with each corner's clock_buffer delays, and gives 1.439 ns from the clkd fall to its slowest output at slow, inside the 1.5 ns that these rows hold (flow bench: setup slack 0.440 ns, hold slack 0.485 ns).
 
 Findings of the third review
 ----------------------------
@@ -95,7 +95,7 @@ After the first cut landed, one more reviewer read the plan of the layout, the m
      - serious
      - The extracted array stands in every whole-circuit bench. A trial array of 255 source and 255 cascode units with 68 dummies took the sfdr deck past its 10-minute limit.
      - Each unary cell is four quarter cells in quad common-centroid order, dummies only at the row ends: 180 devices in the extracted array, 168 of them in the schematic.
-     - sfdr at tt on the extracted array: 180 s of CPU in the CI run (longest sfdr run). The first extracted array still ran past 10 minutes, first for a floating substrate under the well, then because XSPICE lowers trtol to 1 (Design failures, both entries). The substrate ring and `xtrtol=7` in the sfdr deck mended them.
+     - sfdr at tt on the extracted array: 130 s of CPU in the CI run at the longest. The first extracted array still ran past 10 minutes, first for a floating substrate under the well, then because XSPICE lowers trtol to 1 (Design failures, both entries). The substrate ring and `xtrtol=7` in the sfdr deck mended them.
    * - R12
      - serious
      - headroom.sp read `@m...xms_t14[vdsat]` inside the array, which extraction renames, so both headroom rows would be void on the drawn array.
@@ -120,7 +120,7 @@ After the first cut landed, one more reviewer read the plan of the layout, the m
 Cases of the third review
 -------------------------
 
-1. **make check signed off one configuration.** It now runs `signoff run` on every configuration in `signoff/`. The CI run ended SIGNOFF PASS for the array and SIGNOFF OPEN for the converter, whose open items are the model's and the flow's rows.
+1. **make check signed off one configuration.** It now runs `signoff run` on every configuration in `signoff/`. The CI run of commit 148ceb7 ended SIGNOFF PASS for both configurations.
 2. **Decks saved every node.** Every deck now saves only the nodes that it reads (`.save`). The startup, power and glitch benches at tt gave the same figures before and after.
 3. **Block testbenches outside CI and not rerun.** `make blocks` runs the latch_driver and clock_buffer testbenches and the front-end check at the three corners, and the README records their figures. The clock_buffer testbench had to take the drivers' new vhigh rail first.
 4. **The driver is not low-swing.** The switch gates swing from vlow (0.097 to 0.116 V over corners) to vhigh (1.62 to 1.98 V), as the README's table says beside the driver. A follower that lowered the high level left the off gate only 0.15 V above the switch sources at tt. vddl droop was met instead by giving the drivers their own rails, vhigh and vlow, decoupled to each other, so the gate charge of a step closes on chip.

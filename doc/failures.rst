@@ -290,17 +290,18 @@ The first model took one delay for each cell size and direction, from a switchin
 The switching run now holds the outputs at three pairs (level, outp 0.3 V above outn, and below), reads each move on the differential current, and gives the model a slope for each cell size and direction (49 and 62 ps/V for the unary cells at tt). The model bench at tt then reads 0.28 dB (−69.99 against −70.27 dBc).
 
 Bias decap doubled against substrate bounce (bias_substrate_budget, attempt 2)
------------------------------------------------------------------------------
+------------------------------------------------------------------------------
 
 With the vbp decap of the bias at 24 pF in place of 12 pF (eight gate-capacitor units, the bias well grown by 1600 um^2), the substrate bench without mismatch read Δ(avdd − vbp) of 0.042, 0.045 and 0.045 mV at tt, slow and fast (0.054 mV at tt with 12 pF), inside the 0.05 mV budget, and the substrate row 0.196, 0.283 and 0.184 mV. The startup bench at slow then read 408 ns against 287 ns, because the bias settles with the decap over the replica's transconductance. The crossings had start-up delays up to 405 ns with 12 pF, so two of them would pass the 500 ns bound at the same ratio. The change was not kept.
 
 Bias decap raised by half against substrate bounce (bias_substrate_budget, attempt 3)
-------------------------------------------------------------------------------------
+-------------------------------------------------------------------------------------
 
 With 18 pF (six units, the bias well grown by 800 um^2), the same benches read Δ(avdd − vbp) of 0.047, 0.050 and 0.051 mV at tt, slow and fast, and the substrate row 0.203, 0.295 and 0.186 mV. The startup bench read 348 ns at slow, and 476.5 ns in the crossings slow_passives_low and slow_hot_low (`signoff sim crossings/crossings.toml startup`), against 404 and 405 ns with 12 pF. The budget is still missed at slow and fast, with the start-up within 24 ns of its bound, so the change was not kept.
 Read together, the three attempts give Δ(avdd − vbp) of about 0.030 mV that does not fall with the decap, plus 0.29 mV·pF over the decap at tt. The decap can't grow further without the start-up delay passing 500 ns in the crossings, since the bias settles with it over the replica's transconductance. The budget stays open with its best figure, 0.054 mV at tt with the design as it stands, and the substrate row, which it serves, holds at 0.22, 0.31 and 0.19 mV.
+
 Model own spur flat where the transistors' rises with frequency
 ---------------------------------------------------------------
 
 The sweep's transistor records at tt (whole circuit, extracted array, the model benches' fixed mismatch sample, 128 points) gave own spurs of -70.3, -65.3 and -60.7 dBc in bins 7, 13 and 19 (10.9, 20.3 and 29.7 MHz). The model, from the same corner's block runs, gave -72.8, -73.3 and -72.7 dBc on the same records, so it is within 2.6 dB at bin 7, where the model_own_spur row judges it, and 8.0 and 12.0 dB optimistic at 20 and 30 MHz. Its SFDR stays within 0.18 dB of the transistors' in all three bins, since the largest spur of the 128-point record (57.6 to 59.3 dBc below the tone) is quantisation, which stands above either own spur, by only 2.9 dB on the transistors at bin 19.
-We have not traced the cause. The model holds one delay and one linear ramp for each cell and direction, so an error that grows with the step size or the slew of the code is a likely candidate. The model has no fix yet. These figures come from `make sweep` on commit 20cc648 with this branch's sweep code, run on 2026-12-25.
+These figures come from `make sweep` on commit 20cc648 with the sweep code added, run on 2026-12-25, with the first model, which held one delay for each cell size and direction. The cause is the one found at fast (Model own spur 7 dB low at fast): a move between outputs at different voltages also moves the charge of the switch's source node, so the delay follows the voltage that the move climbs, and the larger steps of a higher tone make more of it. With the slopes in the model, `make sweep` on commit d2d1164 gives −70.0, −63.0 and −59.2 dBc from the model against −70.3, −65.3 and −60.7 dBc from the transistors, within 2.3 dB at every point.

@@ -1,0 +1,567 @@
+Nansteer datasheet
+==================
+
+Nansteer is an 8-bit, 200 MS/s current-steering transmit DAC for SKY130, built for the transmit path of a powerline and field-bus modem. It puts 2 mA of differential full scale into two on-chip 200 Ω loads. Its signal path never touches the p-substrate, so the ground and substrate bounce of a DSP on the same die stays out of the transmit band:
+
+- only pMOS carry signal current, in n-wells on the clean ``avdd``;
+- every nMOS sits in deep n-well with its p-well tied to its own source;
+- the latches and switch drivers run on their own supply, ``vddl``, and their own rails between ``vlow`` and ``vhigh``;
+- the two output branches are placed side by side.
+
+The array has 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 units, each a cascoded pMOS source with a pMOS switch pair, and is drawn in Magic in common-centroid order. A SystemVerilog decoder with a falling-edge output register drives 19 retiming latches, and a wide-swing cascode bias with a start-up circuit mirrors the reference current into the array.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 22 52
+
+   * - Port
+     - Direction
+     - Range
+     - Use
+   * - outp, outn
+     - output
+     - 0 to 0.50 V
+     - differential output across the on-chip loads; code 255 puts all current on outp
+   * - iref
+     - input
+     - 62.75 µA
+     - sunk by the chip's reference (8 I_LSB)
+   * - clk
+     - input
+     - vddl logic
+     - 200 MHz sample clock; the latches are transparent while it is high
+   * - clkd
+     - output
+     - vddl logic
+     - register clock of the decoder, taken after the latch clock
+   * - d[7:0], rst_n
+     - input
+     - vddd logic
+     - offset-binary code and asynchronous reset of the decoder (resets to midscale)
+   * - avdd
+     - supply
+     - 1.62 to 1.98 V
+     - array, bias pMOS, every signal n-well
+   * - vddl
+     - supply
+     - 1.62 to 1.98 V
+     - latches, clock buffer, vlow buffer, drivers, their deep n-wells
+   * - vddd
+     - supply
+     - 1.62 to 1.98 V
+     - decoder and its output buffers
+   * - agnd, vssl, vssb
+     - ground
+     - 0 V
+     - load returns; latch and driver nMOS; bias nMOS
+   * - vsub
+     - substrate
+     -
+     - p-substrate, reached by the well junctions and the array's p-tap ring
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supplies avdd, vddl, vddd
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - Junction temperature
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - Sample rate
+     -
+     - 200 MS/s
+     -
+   * - Load on outp and outn, besides the on-chip loads
+     -
+     - 1 pF
+     -
+
+The characteristics below hold over the three locked corners: tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, passives high) and fast (ff, 1.98 V, 125 °C, passives low). The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors) were run once outside CI and hold every row (``doc/crossings.rst``).
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 9 9 9 14 8 18 13
+
+   * - Row
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Bench
+   * - full_scale
+     - 2.017
+     - 2.017
+     - 2.017
+     - 1.96 to 2.04
+     - mA
+     - transistors, extracted array
+     - function
+   * - code_error
+     - 0.07298
+     - 0.07298
+     - 0.08376
+     - ≤ 1
+     - LSB
+     - transistors, extracted array
+     - function
+   * - inl
+     - 0.1425
+     - 0.1863
+     - 0.317
+     - ≤ 1
+     - LSB
+     - transistors, extracted array
+     - static
+   * - dnl
+     - 0.1017
+     - 0.1564
+     - 0.2543
+     - ≤ 0.5
+     - LSB
+     - transistors, extracted array
+     - static
+   * - settling
+     - 2.026
+     - 2.161
+     - 2.54
+     - ≤ 4
+     - ns
+     - transistors, extracted array
+     - step
+   * - glitch
+     - 0.3641
+     - 0.5337
+     - 0.8591
+     - ≤ 10
+     - pV·s
+     - transistors, extracted array
+     - glitch
+   * - sfdr
+     - 57.16
+     - 57.42
+     - 57.42
+     - ≥ 50
+     - dBc
+     - transistors, extracted array
+     - sfdr
+   * - substrate
+     - 0.1884
+     - 0.2152
+     - 0.3132
+     - ≤ 0.5
+     - mV
+     - transistors, extracted array
+     - substrate
+   * - power
+     - 6.525
+     - 6.525
+     - 6.525
+     - ≤ 12
+     - mW
+     - transistors, extracted array
+     - power
+   * - model_sfdr
+     - 1.166
+     - 1.166
+     - 1.574
+     - ≤ 3
+     - dB
+     - model
+     - model
+   * - model_sfdr_4096
+     - 59
+     - 64.26
+     - 66.19
+     - ≥ 56 (stretch)
+     - dBc
+     - model
+     - model_mc
+   * - logic_bench
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+     - count
+     - RTL in Icarus
+     - logic
+   * - logic_reset
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+     - count
+     - RTL in Icarus
+     - logic
+   * - flow_routing
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+     - count
+     - decoder's flow, routed
+     - flow
+   * - flow_setup
+     - 0.4404
+     - 0.4404
+     - 0.4404
+     - ≥ 0
+     - ns
+     - decoder's flow, routed
+     - flow
+   * - flow_hold
+     - 0.4854
+     - 0.4854
+     - 0.4854
+     - ≥ 0
+     - ns
+     - decoder's flow, routed
+     - flow
+   * - model_own_spur
+     - 0.2767
+     - 0.2767
+     - 0.2767
+     - ≤ 3
+     - dB
+     - model
+     - model
+   * - model_inl
+     - 0.1628
+     - 0.1839
+     - 0.2043
+     - ≤ 1
+     - LSB
+     - model
+     - model_cells
+   * - model_dnl
+     - 0.1175
+     - 0.1245
+     - 0.1321
+     - ≤ 0.5
+     - LSB
+     - model
+     - model_cells
+   * - latch_hold
+     - 244.4
+     - 288.8
+     - 387.4
+     - ≥ 100
+     - ps
+     - transistors, extracted array
+     - function
+   * - late_data_setup
+     - 473.3
+     - 643.4
+     - 706.5
+     - ≥ 100
+     - ps
+     - transistors, extracted array
+     - glitch
+   * - late_data_glitch
+     - 0.3634
+     - 0.5328
+     - 0.8616
+     - ≤ 10
+     - pV·s
+     - transistors, extracted array
+     - glitch
+   * - vddl_droop
+     - 1.974
+     - 2.475
+     - 3.664
+     - ≤ 10
+     - mV
+     - transistors, extracted array
+     - step
+   * - vlow_step_droop
+     - 3.437
+     - 4.064
+     - 4.523
+     - ≤ 20
+     - mV
+     - transistors, extracted array
+     - step
+   * - vlow_power_droop
+     - 12.66
+     - 12.66
+     - 12.66
+     - ≤ 20
+     - mV
+     - transistors, extracted array
+     - power
+   * - source_headroom
+     - 122.4
+     - 149.1
+     - 158.3
+     - ≥ 50
+     - mV
+     - transistors, extracted array
+     - headroom
+   * - cascode_headroom
+     - 73.14
+     - 301.5
+     - 535.2
+     - ≥ 50
+     - mV
+     - transistors, extracted array
+     - headroom
+   * - source_headroom_hot
+     - 73.56
+     -
+     - 73.56
+     - ≥ 50
+     - mV
+     - transistors, extracted array
+     - headroom
+   * - cascode_headroom_hot
+     - 100.6
+     -
+     - 100.6
+     - ≥ 50
+     - mV
+     - transistors, extracted array
+     - headroom
+   * - startup_current
+     - 1.951
+     - 1.999
+     - 2.028
+     - ≥ 1.9
+     - mA
+     - transistors, extracted array
+     - startup
+   * - startup_delay
+     - 68.08
+     - 150
+     - 286.5
+     - ≤ 500
+     - ns
+     - transistors, extracted array
+     - startup
+   * - array_glitch
+     - 0.3647
+     - 0.5333
+     - 0.861
+     - ≤ 10
+     - pV·s
+     - extracted array alone
+     - array_glitch (array configuration)
+
+From the CI run of commit 148ceb7 on 2026-12-25 (``.ci/run`` in a fresh clone), written out by ``tools/results.py`` from its run folders. Both configurations ended SIGNOFF PASS.
+
+Every figure is the minimum, typical and maximum over the three corners and, where the row draws mismatch, over its samples (12 for inl and dnl, 6 for substrate, 8 for model_sfdr_4096), with the typical figure at tt. "Transistors, extracted array" means the whole circuit in ngspice with the drawn array extracted by Magic (capacitance only) and every other block on its schematic. "Model" means the real-number model, whose parameters come from block runs on the extracted array at the same corner. model_own_spur, model_inl and model_dnl are the project's own rows, judged at tt, and at every corner for the last two.
+
+The static bench and model_mc draw the array's mismatch from the same seeds, because the model's cell run is built from the same fixture as the whole-circuit benches. Over samples 1 to 8 at tt the model's INL lies within 0.0004 LSB of the transistors' static INL, sample by sample (0.1839 against 0.1837 LSB for sample 1, 0.2316 against 0.2319 LSB for sample 8).
+
+The SFDR of a coherent record is limited by its own quantisation. The code sequence of the 128-point record in bin 7 has an SFDR of 57.44 dBc, and that of the 4096-point record in bin 409 (19.97 MHz) 67.40 dBc. Each sample of our records is the mean of the output over its clock period, which weights each code and the one before it, so a record can stand a little above the ceiling of its codes (the ideal model's 4096-point record reads 69.2 to 69.5 dBc). The sfdr row at 57.2 to 57.4 dBc therefore says that the converter is at the ceiling of that record. The own spur says more: the largest spur of the record less its least-squares fit on the present and previous codes and a constant, which takes out quantisation, gain, offset and the linear part of each transition.
+
+Spur-free range against frequency
+---------------------------------
+
+The product's main figure is the spur-free range across the band to 30 MHz. ``make sweep`` (commit d2d1164) runs the model on 4096-point records at 16 tone frequencies from 1 to 30 MHz at each corner, on the model benches' fixed mismatch sample, and the whole circuit's 128-point record at three frequencies at tt on the same sample.
+
+.. image:: figures/own_spur_sweep.png
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Tone
+     - own spur, tt
+     - SFDR, tt
+     - own spur, slow
+     - SFDR, slow
+     - own spur, fast
+     - SFDR, fast
+   * - 1.03 MHz (bin 21)
+     - −71.2
+     - 67.5
+     - −70.2
+     - 67.5
+     - −72.4
+     - 67.5
+   * - 10.01 MHz (bin 205)
+     - −70.2
+     - 68.2
+     - −68.5
+     - 68.5
+     - −70.2
+     - 68.1
+   * - 19.97 MHz (bin 409)
+     - −63.4
+     - 63.1
+     - −62.3
+     - 62.0
+     - −62.1
+     - 61.8
+   * - 29.93 MHz (bin 613)
+     - −59.4
+     - 59.6
+     - −58.2
+     - 58.3
+     - −58.5
+     - 58.7
+
+Model, 4096-point records, dBc, ceiling 67.40 dBc. Below 10 MHz the own spur stays near the error spur of the cells' current mismatch alone (−72.4 dBc typical at tt in the error budget). Above it the spurs rise with the tone frequency, as the timing term does with the size of each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Tone, 128-point record at tt
+     - own spur, transistors
+     - own spur, model
+     - SFDR, transistors
+     - SFDR, model
+     - SFDR ceiling of the codes
+   * - 10.94 MHz (bin 7)
+     - −70.3
+     - −70.0
+     - 59.31
+     - 58.15
+     - 57.44
+   * - 20.31 MHz (bin 13)
+     - −65.3
+     - −63.0
+     - 58.81
+     - 57.19
+     - 57.41
+   * - 29.69 MHz (bin 19)
+     - −60.7
+     - −59.2
+     - 57.75
+     - 57.70
+     - 57.44
+
+Transistors with the extracted array, and the model on the same records, both in dBc. The model lies within 2.3 dB of the transistors' own spur at these three points, on the side of more spur above 10 MHz.
+
+Error budget
+------------
+
+``make budget`` (commit d2d1164, ``doc/budget.rst``) splits the model's error into its three sources on the 4096-point record at 19.97 MHz, over 8 mismatch samples at each corner. Each term is the model with that error alone, less the ideal model of the same full scale, and its figures are the INL of its static levels and the largest spur of its error signal. A change of gain or of mean delay falls in the tone's own bin and limits nothing, so the spur is quoted with that bin left out.
+
+.. image:: figures/budget.png
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 21 21 22
+
+   * - Corner
+     - Term
+     - INL, LSB, min / typ / max
+     - Error spur, dBc, min / typ / max
+     - Share of the record
+   * - tt
+     - mismatch
+     - 0.142 / 0.180 / 0.232
+     - −74.5 / −72.4 / −67.9
+     - INL, and the spurs below 10 MHz
+   * - tt
+     - output impedance
+     - below 3e-6
+     - about −155
+     - none
+   * - tt
+     - timing skew
+     - 0
+     - −68.2 / −62.9 / −60.6
+     - the spurs at 20 MHz
+   * - tt
+     - all
+     - 0.142 / 0.180 / 0.232
+     - −66.8 / −64.1 / −59.4
+     -
+   * - slow
+     - mismatch
+     - 0.156 / 0.199 / 0.256
+     - −74.2 / −71.6 / −67.0
+     -
+   * - slow
+     - output impedance
+     - about 1e-4
+     - about −140
+     -
+   * - slow
+     - timing skew
+     - 0
+     - −72.6 / −62.0 / −58.4
+     -
+   * - slow
+     - all
+     - 0.156 / 0.199 / 0.256
+     - −69.7 / −63.3 / −57.3
+     -
+   * - fast
+     - mismatch
+     - 0.124 / 0.162 / 0.208
+     - −75.7 / −73.4 / −69.1
+     -
+   * - fast
+     - output impedance
+     - about 1e-5
+     - about −155
+     -
+   * - fast
+     - timing skew
+     - 0
+     - −64.3 / −61.6 / −60.3
+     -
+   * - fast
+     - all
+     - 0.124 / 0.162 / 0.208
+     - −63.9 / −62.5 / −59.3
+     -
+
+With every term, the SFDR of the record reads 59.0 / 63.7 / 66.2 dBc at tt, 57.0 / 62.9 / 68.3 dBc at slow and 58.9 / 62.2 / 63.6 dBc at fast (min / median / max over the samples), against the codes' ceiling of 67.40 dBc and 69.2 to 69.5 dBc for the ideal model. The stretch goal of 56 dBc at 20 MHz with mismatch holds at every corner. The timing term varies over the samples although mismatch does not enter it directly, because each sample's switching run draws its own mismatch in the replica of each cell size.
+
+The output impedance of the cells (about 34 nS for a unary cell, 30 MΩ, at tt) costs nothing that can be seen. In the difference of the two outputs its error is a loss of gain to first order, and what is left is of second order in R Σg, which is about 1e-4 here. Mismatch sets the INL at every corner.
+
+Curves
+------
+
+The spectrum of the sfdr bench's 128-point record at tt, whole circuit with the extracted array (``make sim``, commit 618629a):
+
+.. image:: figures/spectrum_tt.png
+
+INL and DNL of the static bench's sample with the largest INL, at tt, whole circuit with the extracted array:
+
+.. image:: figures/inl_dnl.png
+
+The full-scale step and the midscale major-carry glitch at tt, whole circuit with the extracted array:
+
+.. image:: figures/step_glitch.png
+
+The drawn current-cell array (``make figure``):
+
+.. image:: figures/array_layout.png
+
+The INL and DNL (sample 10 of 12, INL 0.317 LSB and DNL 0.254 LSB) and the step and glitch were drawn by ``nansteer.plot`` from the static, step and glitch run folders of the same CI run. The spectrum is from the sfdr deck as it stands, whose figures the CI run repeats (57.42 dBc).
+
+Noise
+-----
+
+No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked output could only be an estimate from ``.noise`` at a held code, and we have not made one.
+
+Open items
+----------
+
+- The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054 to 0.059 mV), while the substrate row it serves holds with twice its margin. Three attempts are recorded in Design failures.
+- The on switch sits within 10 mV of triode at fast at code 255, and 32 mV inside it at the fast and hot crossing at low supply. No row judges the switch, and the glitch and settling rows hold there.
+- The model has one set of timing figures for each cell size, so the skew between unary cells from their wiring is not in it.

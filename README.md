@@ -34,28 +34,31 @@ The array is drawn by `layout/array.tcl`, a short Magic script on the kit's devi
 
 ## Results
 
-Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 7e516f8 on 2026-12-25 (`.ci/run` in a fresh clone). Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its second review and the crossings. "not built" marks a row whose part waits on the pending list. The tables were written by `tools/results.py` from that run's folders.
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 148ceb7 on 2026-12-25 (`.ci/run` in a fresh clone), which ended SIGNOFF PASS for both configurations. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. The stretch row model_sfdr_4096 read 59.0 to 66.2 dBc over its 8 samples at tt (at least 56). The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
 | full_scale | 1.96 to 2.04 | mA | 2.017 |  |  | function |
-| code_error | ≤ 1 | LSB | 0.07292 | 0.08351 | 0.07402 | function |
+| code_error | ≤ 1 | LSB | 0.07298 | 0.08376 | 0.07388 | function |
 | inl | ≤ 1 | LSB | 0.317 |  |  | static |
 | dnl | ≤ 0.5 | LSB | 0.2543 |  |  | static |
 | settling | ≤ 4 | ns | 2.161 | 2.54 | 2.026 | step |
-| glitch | ≤ 10 | pV s | 0.5352 | 0.3633 | 0.8626 | glitch |
+| glitch | ≤ 10 | pV s | 0.5337 | 0.3641 | 0.8591 | glitch |
 | sfdr | ≥ 50 | dBc | 57.42 | 57.16 | 57.25 | sfdr |
 | substrate | ≤ 0.5 | mV | 0.2159 | 0.3132 | 0.1937 | substrate |
 | power | ≤ 12 | mW | 6.525 |  |  | power |
-| model_sfdr | ≤ 3 | dB | not built |  |  | model |
+| model_sfdr | ≤ 3 | dB | 1.166 | 1.462 | 1.574 | model |
 | logic_bench | ≤ 0 | count | 0 |  |  | logic |
 | logic_reset | ≤ 0 | count | 0 |  |  | logic |
-| flow_routing | ≤ 0 | count | not built |  |  | flow |
-| flow_setup | ≥ 0 | ns | not built |  |  | flow |
-| flow_hold | ≥ 0 | ns | not built |  |  | flow |
-| latch_hold | ≥ 100 | ps | 286.5 | 380 | 241.8 | function |
-| late_data_setup | ≥ 100 | ps | 645.5 | 464.4 | 709.9 | glitch |
-| late_data_glitch | ≤ 10 | pV s | 0.5348 | 0.3632 | 0.8631 | glitch |
+| flow_routing | ≤ 0 | count | 0 |  |  | flow |
+| flow_setup | ≥ 0 | ns | 0.4404 |  |  | flow |
+| flow_hold | ≥ 0 | ns | 0.4854 |  |  | flow |
+| model_own_spur | ≤ 3 | dB | 0.2767 |  |  | model |
+| model_inl | ≤ 1 | LSB | 0.1839 | 0.2043 | 0.1628 | model_cells |
+| model_dnl | ≤ 0.5 | LSB | 0.1245 | 0.1321 | 0.1175 | model_cells |
+| latch_hold | ≥ 100 | ps | 288.8 | 387.4 | 244.4 | function |
+| late_data_setup | ≥ 100 | ps | 643.4 | 473.3 | 706.5 | glitch |
+| late_data_glitch | ≤ 10 | pV s | 0.5328 | 0.3634 | 0.8616 | glitch |
 | vddl_droop | ≤ 10 | mV | 2.475 | 1.974 | 3.664 | step |
 | vlow_step_droop | ≤ 20 | mV | 4.064 | 3.437 | 4.523 | step |
 | vlow_power_droop | ≤ 20 | mV | 12.66 |  |  | power |
@@ -70,7 +73,7 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 |---|---|---|---|---|---|---|
 | array_glitch | ≤ 10 | pV s | 0.5333 | 0.3647 | 0.861 | array_glitch |
 
-source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The extracted array gives 1.2 % more full-scale current than its schematic (2.017 mA at tt, against 1.993 mA from the function bench at tt on commit d057d38 with the 19-device schematic array of the first cut and the same other blocks), which we have not traced. The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054, 0.058 and 0.059 mV at tt, slow and fast), while the substrate row holds (see `signoff/pending`).
+source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The extracted array gives 1.2 % more full-scale current than its schematic (2.017 mA at tt, against 1.993 mA from the function bench at tt on commit d057d38 with the 19-device schematic array of the first cut and the same other blocks), which we have not traced. The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054, 0.058 and 0.059 mV at tt, slow and fast), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
 
 The spectrum below was written by `make sim` (sfdr bench at tt, extracted array, commit 618629a), which gave the same 57.42 dBc as the CI run, in 186 s of CPU.
 
@@ -97,7 +100,7 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 
 `model/nansteer_model.sv` is a real-number SystemVerilog model of the converter, run in Icarus: the decoder's register, the 19 cells and the two loaded outputs, solved exactly from event to event (`doc/model.rst`). Its parameters come from block runs that each model bench makes at its corner on the extracted array: the cells' currents and output conductances from the whole circuit with its outputs held, and each cell size's delay, ramp and delay slope from a latch driver driving a copy of its switch pair. The delay slope carries the charge of the switch's source node, which follows its drain. The benches are `model` (the model against the whole circuit's sfdr record), `model_cells` (the model's INL and DNL) and `model_mc` (8 mismatch samples, 4096-point record at 19.97 MHz). `make budget` and `make sweep` run the error budget and the sweep of tone frequency that the datasheet quotes (`doc/budget.rst`).
 
-On the model's fixed mismatch sample (`signoff sim ... model` on commit abe5290), the record's own spur from the model and from the transistors lie 0.28, 0.97 and 1.21 dB apart at tt, slow and fast, and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 1.17, 1.46 and 1.57 dB.
+On the model's fixed mismatch sample (CI run of commit 148ceb7), the record's own spur from the model and from the transistors lie 0.28, 0.97 and 1.21 dB apart at tt, slow and fast (−69.99 against −70.27 dBc at tt), and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 1.17, 1.46 and 1.57 dB. Over the 8 mismatch samples of model_mc, the model's INL lies within 0.0004 LSB of the static bench's INL on the same seeds. Above 10 MHz the model's own spur rises with the tone frequency, as the transistors' does: at tt it reads −63.0 and −59.2 dBc at 20.3 and 29.7 MHz against −65.3 and −60.7 dBc from the whole circuit (`make sweep`, commit d2d1164).
 
 ## Decoder flow
 
@@ -131,7 +134,7 @@ The SDC (`flow/decoder.sdc`) times the register against the converter's clocks w
 | `t`, `b`, hold | no change before the fall of `ck`, with the buf_2 delay left out |
 | `t`, `b`, load | 6 fF (4 fF of wire and the buf_2 input) |
 
-At slow this leaves 1.88 ns from the clkd fall at the decoder's clock pin for its clock tree, clock to output and wire. The glitch bench at slow agrees. In the CI run of commit 7e516f8 it left 464 ps of setup margin with 1.5 ns of register delay, so 1.86 ns would still have left the 100 ps of the late_data_setup row.
+At slow this leaves 1.88 ns from the clkd fall at the decoder's clock pin for its clock tree, clock to output and wire. The glitch bench at slow agrees. In the CI run of commit 148ceb7 it left 473 ps of setup margin with 1.5 ns of register delay, so 1.86 ns would still have left the 100 ps of the late_data_setup row.
 
 The figures below are from `signoff sim signoff/nansteer.toml flow` on commit e546fe3, on the routed layout with the parasitics that the flow extracts with OpenRCX. The platform has one set of OpenRCX rules, so both corners are timed on the same nominal parasitics, not on the maximum and minimum RC of the slow and fast corners.
 
@@ -175,27 +178,18 @@ These commands install the Python packages that they need:
 - `make flow` runs the decoder's flow and its timing at both corners, outside `make all`. CI reaches it through the `flow` bench.
 - `make budget` and `make sweep` run the model's error budget over mismatch samples and its own spur and SFDR against tone frequency, with three transistor records at tt, outside CI (`doc/budget.rst`). `make curves` redraws the figures in `doc/figures/` from their run folders.
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts are on `signoff/pending`, the converter's run ends SIGNOFF OPEN.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending` holds only the project's own budget for Δ(avdd − vbp), which no signoff row judges.
 
 ## Run time
 
-CPU time of every ngspice run in the CI run of commit 7e516f8 on 2026-12-25, as each deck printed it from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time), summed over corners and samples. `make check` runs four simulations side by side.
+CPU time of every run in the CI run of commit 148ceb7 on 2026-12-25, summed over corners and samples. Each deck prints it from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time), and each command bench prints that of the processes it started. The model, model_cells and model_mc figures hold their block runs, their model runs and, for model, the whole circuit's sfdr record. `make check` runs four simulations side by side.
 
-| Bench | Runs | CPU seconds, all runs | Longest run, s |
-|---|---|---|---|
-| function | 3 | 852 | 285 |
-| glitch | 6 | 465 | 83 |
-| headroom | 4 | 12 | 5 |
-| power | 1 | 73 | 73 |
-| sfdr | 3 | 525 | 180 |
-| startup | 3 | 66 | 26 |
-| static | 12 | 1240 | 125 |
-| step | 3 | 230 | 87 |
-| substrate | 18 | 916 | 61 |
-| all ngspice runs of the converter's spec check | | 4377 | |
-| array_glitch, in the array's configuration | 3 | 191 | 65 |
+All figures from the run in build/signoff/nansteer.
+| array_glitch, in the array's configuration | 3 | 117 | 45 |
 
-The spec check of the converter took 1125 s and its two planted faults 248 s of wall time; the array's checks took 16 s (DRC), 11 s (LVS), 11 s (extraction), 77 s (array_glitch) and 10 s (its layout fault). The bias replica fault reruns function at tt, and the decoder fault reruns the logic bench, which prints no CPU figure. The whole `.ci/run`, from the Python packages to the last verdict, took 82.1 CPU-minutes (user and system time of the process tree, from `/usr/bin/time`) and 24.7 minutes of wall time. For its first 17 minutes the crossings ran two more simulations on the same machine, which slows every run that shares its cores, so the figures above are on the high side. The longest run (function at slow) used 285 s of CPU, within the limit of 10 minutes a run. The sfdr deck sets `xtrtol=7`, without which it ran past 10 minutes (Design failures).
+The spec check of the converter took 955 s and its three planted faults 112 s of wall time. The array's checks took 12 s (DRC), 8 s (LVS), 8 s (extraction), 53 s (array_glitch) and 10 s (its layout fault). The bias replica fault reruns function at tt, the vlow replica fault reruns model_cells at the three corners, and the decoder fault reruns the logic bench, which prints no CPU figure. The whole `.ci/run`, from the Python packages to the last verdict, took 69.9 CPU-minutes (user and system time of the process tree, from `/usr/bin/time`), within the budget of 90, and 19.4 minutes of wall time. The longest run (model at slow) used 186 s of CPU, within the limit of 10 minutes a run. The sfdr, function and glitch decks set `xtrtol=7`, because XSPICE otherwise lowers trtol to 1: without it the sfdr deck ran past 10 minutes, and function and glitch took about twice their CPU time for the same figures (Design failures, and the decks' comments).
+
+Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164).
 
 ## Files
 
@@ -205,12 +199,13 @@ The spec check of the converter took 1125 s and its two planted faults 248 s of 
 | `layout/` | the array's Magic script and the script of its picture |
 | `spice/` | upper levels `core` and `nansteer`, with well diodes and the wire-load estimates outside the drawn array |
 | `rtl/` | decoder |
+| `model/` | real-number SystemVerilog model of the converter and its testbench |
 | `flow/` | the decoder's flow script, its ORFS configuration, SDC, clock tree hook, timing script and figure reader |
 | `benches/` | ngspice decks of the whole circuit and of the array alone; `benches/block/` holds the block testbenches of latch_driver and clock_buffer |
-| `nansteer/` | stimuli and measurement (INL, DNL, FFT, glitch, settling, start-up), model runner and benches, error budget, sweep, plots |
+| `nansteer/` | stimuli and measurement (INL, DNL, FFT, own spur, glitch, settling, start-up), the model's block runs, benches and runner, error budget, sweep, plots |
 | `tests/` | tests of the measurement code, the decoder testbench and the planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `crossings/` | configuration and runner of the crossings, outside CI |
 | `sweep/` | configuration of the sweep's transistor records, outside CI |
 | `tools/` | set-up, CPU account of a deck, block testbench runner, results tables |
-| `doc/` | design review, design failures, crossings, model, error budget |
+| `doc/` | datasheet, design review, design failures, crossings, model, error budget, figures |
