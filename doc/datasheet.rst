@@ -159,7 +159,7 @@ Characteristics
      - 57.16
      - 57.42
      - 57.42
-     - ≥ 50
+     - ≥ 50 (codes' ceiling 57.44)
      - dBc
      - transistors, extracted array
      - sfdr
@@ -191,7 +191,7 @@ Characteristics
      - 59
      - 64.26
      - 66.19
-     - ≥ 56 (stretch)
+     - ≥ 56, stretch (codes' ceiling 67.40)
      - dBc
      - model
      - model_mc
