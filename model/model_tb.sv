@@ -98,18 +98,21 @@ module model_tb;
         endcase
     endtask
 
+    function automatic int cell_index(input string name, input string where);
+        for (int index = 0; index < CELLS; index++)
+            if (dut.cell_name(index) == name)
+                return index;
+        $fatal(1, "%s: no cell named '%s'", where, name);
+        return -1;
+    endfunction
+
     task automatic read_cell(input string where);
         int k;
         string word;
         if (words.size() != 9)
             $fatal(1, "%s: a cell line holds name, units and six numbers, found %0d words", where, words.size());
         word = words[1];
-        k = -1;
-        for (int index = 0; index < CELLS; index++)
-            if (dut.cell_name(index) == word)
-                k = index;
-        if (k < 0)
-            $fatal(1, "%s: no cell named '%s'", where, word);
+        k = cell_index(word, where);
         if (cell_count[k] > 0)
             $fatal(1, "%s: cell %s given twice", where, word);
         cell_count[k]++;
@@ -137,12 +140,7 @@ module model_tb;
         if (words.size() != 4)
             $fatal(1, "%s: a swing line holds name and two slopes, found %0d words", where, words.size());
         word = words[1];
-        k = -1;
-        for (int index = 0; index < CELLS; index++)
-            if (dut.cell_name(index) == word)
-                k = index;
-        if (k < 0)
-            $fatal(1, "%s: no cell named '%s'", where, word);
+        k = cell_index(word, where);
         if (swing_count[k] > 0)
             $fatal(1, "%s: swing of cell %s given twice", where, word);
         swing_count[k]++;

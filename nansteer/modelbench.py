@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -7,7 +6,7 @@ import numpy as np
 
 from nansteer import blockruns, rnm
 from nansteer.linearity import endpoint_linearity
-from nansteer.post import sfdr_record
+from nansteer.post import report, sfdr_record
 from nansteer.spectrum import own_spur_dbc, sfdr_dbc
 from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sfdr_codes, sine_codes
 from nansteer.timing import FIRST_EDGE, LATENCY, PERIOD
@@ -134,13 +133,7 @@ def main(arguments):
         print(f"{arguments[0]}: {error}", file=sys.stderr)
         return 1
     figures["cpu_seconds"] = blockruns.cpu_of_children()
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"{arguments[0]}: {name} came out as {value}", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(arguments[0], figures)
 
 
 if __name__ == "__main__":

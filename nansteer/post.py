@@ -159,13 +159,18 @@ def main(arguments):
 
     try:
         figures = POSTS[bench](Path(directory))
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise ValueError(f"{name} came out as {value}")
     except (OSError, ValueError) as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1
+    return report(f"post {bench}", figures)
 
+
+def report(source, figures):
+    """Prints the figures as signoff reads them, or fails on one that is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{source}: {name} came out as {value}", file=sys.stderr)
+            return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

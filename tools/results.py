@@ -27,12 +27,18 @@ def limit(row):
     return f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
 
 
-def row_table(config, folder):
+def row_values(folder):
+    """Every judged value of the run: {row: {corner: [values over samples]}}."""
     found = defaultdict(lambda: defaultdict(list))
     with open(folder / "spec" / "values.csv") as handle:
         for record in csv.DictReader(handle):
             corner, _, rest = record["where"].partition(" ")
             found[record["row"]][corner].append(float(record["value"]))
+    return found
+
+
+def row_table(config, folder):
+    found = row_values(folder)
 
     lines = ["| Row | Limit | Unit | tt | slow | fast | Bench |", "|---|---|---|---|---|---|---|"]
     for row in rows(config):
@@ -57,11 +63,7 @@ WHOLE_CIRCUIT = "transistors, extracted array"
 def datasheet_table(config, folder, run_name):
     """Min, typical and max of every row over corners and samples. Typical is the tt figure, or the
     median over the samples at tt."""
-    found = defaultdict(lambda: defaultdict(list))
-    with open(folder / "spec" / "values.csv") as handle:
-        for record in csv.DictReader(handle):
-            corner, _, rest = record["where"].partition(" ")
-            found[record["row"]][corner].append(float(record["value"]))
+    found = row_values(folder)
 
     lines = ["| Row | Min | Typ | Max | Limit | Unit | Source |", "|---|---|---|---|---|---|---|"]
     for row in rows(config):
