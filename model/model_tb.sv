@@ -98,11 +98,22 @@ module model_tb;
         endcase
     endtask
 
-    function automatic int cell_index(input string name, input string where);
-        for (int index = 0; index < CELLS; index++)
-            if (dut.cell_name(index) == name)
-                return index;
-        $fatal(1, "%s: no cell named '%s'", where, name);
+    // Index of the cell named on a cell or swing line, which may appear once of each kind
+    function automatic int claim(input bit swing, input string where);
+        for (int k = 0; k < CELLS; k++)
+            if (dut.cell_name(k) == words[1]) begin
+                // Icarus returns an empty string from ?: on strings, so each kind has its own message
+                if (swing && swing_count[k] > 0)
+                    $fatal(1, "%s: swing of cell %s given twice", where, words[1]);
+                if (!swing && cell_count[k] > 0)
+                    $fatal(1, "%s: cell %s given twice", where, words[1]);
+                if (swing)
+                    swing_count[k]++;
+                else
+                    cell_count[k]++;
+                return k;
+            end
+        $fatal(1, "%s: no cell named '%s'", where, words[1]);
         return -1;
     endfunction
 
@@ -111,43 +122,26 @@ module model_tb;
         string word;
         if (words.size() != 9)
             $fatal(1, "%s: a cell line holds name, units and six numbers, found %0d words", where, words.size());
-        word = words[1];
-        k = cell_index(word, where);
-        if (cell_count[k] > 0)
-            $fatal(1, "%s: cell %s given twice", where, word);
-        cell_count[k]++;
+        k = claim(1'b0, where);
 
         word = words[2];
         if (whole_number(word, where) != dut.cell_units(k))
             $fatal(1, "%s: cell %s has %0d units, not %s", where, dut.cell_name(k), dut.cell_units(k), word);
-        word = words[3];
-        dut.current[k] = number(word, where);
-        word = words[4];
-        dut.conductance[k] = number(word, where);
-        word = words[5];
-        dut.delay_to_p[k] = number(word, where);
-        word = words[6];
-        dut.ramp_to_p[k] = number(word, where);
-        word = words[7];
-        dut.delay_to_n[k] = number(word, where);
-        word = words[8];
-        dut.ramp_to_n[k] = number(word, where);
+        dut.current[k] = number(words[3], where);
+        dut.conductance[k] = number(words[4], where);
+        dut.delay_to_p[k] = number(words[5], where);
+        dut.ramp_to_p[k] = number(words[6], where);
+        dut.delay_to_n[k] = number(words[7], where);
+        dut.ramp_to_n[k] = number(words[8], where);
     endtask
 
     task automatic read_swing(input string where);
         int k;
-        string word;
         if (words.size() != 4)
             $fatal(1, "%s: a swing line holds name and two slopes, found %0d words", where, words.size());
-        word = words[1];
-        k = cell_index(word, where);
-        if (swing_count[k] > 0)
-            $fatal(1, "%s: swing of cell %s given twice", where, word);
-        swing_count[k]++;
-        word = words[2];
-        dut.slope_to_p[k] = number(word, where);
-        word = words[3];
-        dut.slope_to_n[k] = number(word, where);
+        k = claim(1'b1, where);
+        dut.slope_to_p[k] = number(words[2], where);
+        dut.slope_to_n[k] = number(words[3], where);
     endtask
 
     task automatic read_parameters(input string path);

@@ -6,10 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from nansteer.rnm import CELL_UNITS
+from nansteer.timing import FIRST_EDGE, PERIOD
 from nansteer.waveform import crossings, midpoint, read_table
 
 BENCHES = Path("benches")
-CELLS = [("b0", 1), ("b1", 2), ("b2", 4), ("b3", 8)] + [(f"t{k}", 16) for k in range(15)]
+CELLS = list(CELL_UNITS.items())
 SIZES = (1, 2, 4, 8, 16)
 UNIT_SOURCE_W, UNIT_CASCODE_W, SWITCH_W = 8, 6, 8    # as xschem/array_gen.py draws them
 GATE_WIRE = 12e-15                                     # core.sp's estimate from driver to switch gate
@@ -196,7 +198,6 @@ def cells_from_rows(rows, admittance):
 
 SWITCH_EDGES = {"to_p": 1, "to_n": 3}
 SWITCH_STOP = 25e-9
-PERIOD, FIRST_EDGE = 5e-9, 5e-9
 OUTPUTS = {"level": (HOLD_MID, HOLD_MID), "up": (0.35, 0.05), "down": (0.05, 0.35)}   # V on outp, outn
 
 

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from nansteer import rnm
+from nansteer.modelbench import model_record, record_figures
 from nansteer.linearity import endpoint_linearity
-from nansteer.spectrum import own_spur_dbc, sfdr_dbc
+from nansteer.spectrum import sfdr_dbc
 from nansteer.stimulus import SFDR_LEAD_IN, sine_codes
 
 MODEL_IMAGE = Path("build/model.vvp")
@@ -146,18 +147,6 @@ def error_spur_dbc(record, ideal_record, tone_bin, off_tone=False):
     return error_spur(record, ideal_record, tone_bin, off_tone)[0]
 
 
-def model_record(parameters, codes, lead_in, length, workdir, image):
-    means = rnm.run(parameters, codes, "record", workdir, image=image).mean
-    if len(means) != len(codes) or len(codes) != lead_in + length:
-        raise ValueError(f"model record holds {len(means)} samples, {lead_in + length} needed")
-    return np.asarray(means[lead_in:])
-
-
-def record_figures(record, codes, lead_in, tone_bin):
-    return {"sfdr_dbc": sfdr_dbc(record, tone_bin),
-            "own_spur_dbc": own_spur_dbc(record, codes[lead_in - 1:lead_in + len(record)], tone_bin)}
-
-
 def ceiling_dbc(record=RECORD, tone_bin=TONE_BIN, lead_in=SFDR_LEAD_IN):
     """SFDR of the codes themselves, which no converter of 8 bits beats on that record."""
     codes = sine_codes(tone_bin, record, lead_in)[lead_in:]
@@ -173,7 +162,7 @@ def budget(parameters, workdir, image=MODEL_IMAGE, record=RECORD, tone_bin=TONE_
         folder = workdir / name
         levels = rnm.run(variant, None, "static", folder, image=image).vdiff
         linearity = endpoint_linearity(levels)
-        records[name] = model_record(variant, codes, lead_in, record, folder, image)
+        records[name] = model_record(variant, codes, lead_in, folder, image)
         results[name] = {"inl_lsb": linearity.inl_lsb, "dnl_lsb": linearity.dnl_lsb,
                          **record_figures(records[name], codes, lead_in, tone_bin)}
     for name in TERMS:

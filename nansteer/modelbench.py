@@ -8,7 +8,7 @@ from nansteer import blockruns, rnm
 from nansteer.linearity import endpoint_linearity
 from nansteer.post import report, sfdr_record
 from nansteer.spectrum import own_spur_dbc, sfdr_dbc
-from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sfdr_codes, sine_codes
+from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
 from nansteer.timing import FIRST_EDGE, LATENCY, PERIOD
 
 MODEL_IMAGE = Path("build/model.vvp")
@@ -42,9 +42,25 @@ class Corner:
         folder = self.run("switch", blockruns.switch_deck(self.header, self.netlist, self.root))
         return blockruns.read_switch_run(folder / "switch.txt")
 
-    def transistor_record(self):
-        """The sfdr bench's record on the whole circuit, from its own deck."""
-        return sfdr_record(self.run("sfdr", blockruns.flatten(blockruns.BENCHES / "sfdr.sp", self.root)))
+    def transistor_record(self, tone_bin=SFDR_BIN):
+        """The sfdr bench's record on the whole circuit, from its own deck, with the stimulus of the tone."""
+        return sfdr_record(self.run("sfdr", record_deck(self.root, tone_bin)))
+
+
+def record_deck(root, tone_bin):
+    """The sfdr bench, with the stimulus of another tone in place of its own."""
+    lines = blockruns.flatten(blockruns.BENCHES / "sfdr.sp", root)
+    if tone_bin == SFDR_BIN:
+        return lines
+    own = "build/stimuli/sfdr.dsrc"
+    found = [index for index, line in enumerate(lines) if own in line]
+    if len(found) != 1:
+        raise ValueError(f"sfdr bench names its stimulus {len(found)} times, once expected")
+    stimulus = Path(root) / f"build/stimuli/sfdr_bin{tone_bin}.dsrc"
+    if not stimulus.is_file():
+        raise ValueError(f"{stimulus}: no stimulus for bin {tone_bin}; run make stimuli")
+    lines[found[0]] = lines[found[0]].replace(own, f"build/stimuli/sfdr_bin{tone_bin}.dsrc")
+    return lines
 
 
 def parameters(cells, switching):
@@ -72,11 +88,26 @@ def record_figures(record, codes, lead_in, tone_bin):
             "own_spur_dbc": own_spur_dbc(record, codes[lead_in - 1:lead_in + len(record)], tone_bin)}
 
 
-def model_record(model, codes, lead_in, length, workdir):
-    means = rnm.run(model, codes, "record", workdir, image=MODEL_IMAGE).mean
-    if len(means) < lead_in + length:
-        raise ValueError(f"model record holds {len(means)} samples, {lead_in + length} needed")
-    return np.asarray(means[lead_in:lead_in + length])
+def model_record(model, codes, lead_in, workdir, image=MODEL_IMAGE):
+    """The model's window means of every code after the lead-in."""
+    means = rnm.run(model, codes, "record", workdir, image=image).mean
+    if len(means) != len(codes):
+        raise ValueError(f"model record holds {len(means)} samples, {len(codes)} needed")
+    return np.asarray(means[lead_in:])
+
+
+def compare(corner, model, tone_bin):
+    """SFDR and own spur of the 128-point record at one tone, from the model and from the transistors."""
+    codes = sine_codes(tone_bin, SFDR_RECORD, SFDR_LEAD_IN)
+    modelled = record_figures(model_record(model, codes, SFDR_LEAD_IN, corner.directory / "model"),
+                              codes, SFDR_LEAD_IN, tone_bin)
+    transistors = record_figures(corner.transistor_record(tone_bin), codes, SFDR_LEAD_IN, tone_bin)
+    return {
+        "sfdr_delta_db": abs(modelled["sfdr_dbc"] - transistors["sfdr_dbc"]),
+        "own_spur_delta_db": abs(modelled["own_spur_dbc"] - transistors["own_spur_dbc"]),
+        "model_sfdr_dbc": modelled["sfdr_dbc"], "transistor_sfdr_dbc": transistors["sfdr_dbc"],
+        "model_own_spur_dbc": modelled["own_spur_dbc"], "transistor_own_spur_dbc": transistors["own_spur_dbc"],
+    }
 
 
 # BENCHES
@@ -85,17 +116,7 @@ def model_bench():
     """The whole circuit's sfdr record and the model's, at this corner, on the model's mismatch sample."""
     corner = Corner(seed=blockruns.MODEL_SEED)
     model = parameters(corner.cells(), corner.switching())
-    codes = sfdr_codes()
-    modelled = record_figures(model_record(model, codes, SFDR_LEAD_IN, SFDR_RECORD, corner.directory / "model"),
-                              codes, SFDR_LEAD_IN, SFDR_BIN)
-    transistors = record_figures(corner.transistor_record(), codes, SFDR_LEAD_IN, SFDR_BIN)
-    return {
-        "sfdr_delta_db": abs(modelled["sfdr_dbc"] - transistors["sfdr_dbc"]),
-        "own_spur_delta_db": abs(modelled["own_spur_dbc"] - transistors["own_spur_dbc"]),
-        "model_sfdr_dbc": modelled["sfdr_dbc"], "transistor_sfdr_dbc": transistors["sfdr_dbc"],
-        "model_own_spur_dbc": modelled["own_spur_dbc"], "transistor_own_spur_dbc": transistors["own_spur_dbc"],
-        **linearity(model, corner.directory / "model_static"),
-    }
+    return {**compare(corner, model, SFDR_BIN), **linearity(model, corner.directory / "model_static")}
 
 
 def model_cells_bench():
@@ -115,7 +136,7 @@ def model_mc_bench():
     corner = Corner(seed=None)
     model = parameters(corner.cells(), corner.switching())
     codes = sine_codes(MC_BIN, MC_RECORD, SFDR_LEAD_IN)
-    figures = record_figures(model_record(model, codes, SFDR_LEAD_IN, MC_RECORD, corner.directory / "model"),
+    figures = record_figures(model_record(model, codes, SFDR_LEAD_IN, corner.directory / "model"),
                              codes, SFDR_LEAD_IN, MC_BIN)
     return {**figures, **linearity(model, corner.directory / "model_static")}
 

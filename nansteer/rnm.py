@@ -9,7 +9,7 @@ from typing import NamedTuple, Optional
 import numpy as np
 
 from nansteer.timing import FIRST_EDGE, LATENCY, PERIOD
-from nansteer.waveform import read_table
+from nansteer.waveform import numeric_rows, read_table
 
 MODEL_DIRECTORY = Path(__file__).resolve().parent.parent / "model"
 SOURCES = (MODEL_DIRECTORY / "nansteer_model.sv", MODEL_DIRECTORY / "model_tb.sv")
@@ -136,15 +136,7 @@ def _read_rows(path, columns, count):
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(rows) != count:
         raise ValueError(f"{path}: {len(rows)} lines, {count} expected")
-    for number, row in enumerate(rows, start=1):
-        if len(row) != columns:
-            raise ValueError(f"{path}: line {number} has {len(row)} fields, {columns} expected")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: non-numeric field ({error})") from None
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: NaN or infinite value on line {1 + int(np.argwhere(~np.isfinite(data))[0][0])}")
+    data = numeric_rows(path, rows, 1, columns)
     if not np.array_equal(data[:, 0], np.arange(count)):
         raise ValueError(f"{path}: first column is not 0 to {count - 1} in order")
     return data

@@ -5,11 +5,10 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-import numpy as np
 
 from nansteer import blockruns, modelbench, rnm
-from nansteer.budget import ceiling_dbc, finite, parameter_files, read_parameters, record_figures
-from nansteer.post import sfdr_record
+from nansteer.budget import ceiling_dbc, finite, parameter_files, read_parameters
+from nansteer.modelbench import record_figures
 from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, SWEEP_BINS, sine_codes
 from nansteer.timing import PERIOD
 
@@ -29,38 +28,13 @@ def megahertz(tone_bin, record):
 
 # TRANSISTOR RECORDS
 
-def record_deck(root, tone_bin):
-    """The sfdr bench with the stimulus of another tone in place of its own."""
-    lines = blockruns.flatten(blockruns.BENCHES / "sfdr.sp", root)
-    if tone_bin == SFDR_BIN:
-        return lines
-    own = "build/stimuli/sfdr.dsrc"
-    found = [index for index, line in enumerate(lines) if own in line]
-    if len(found) != 1:
-        raise ValueError(f"sfdr bench names its stimulus {len(found)} times, once expected")
-    stimulus = Path(root) / f"build/stimuli/sfdr_bin{tone_bin}.dsrc"
-    if not stimulus.is_file():
-        raise ValueError(f"{stimulus}: no stimulus for bin {tone_bin}; run make stimuli")
-    lines[found[0]] = lines[found[0]].replace(own, f"build/stimuli/sfdr_bin{tone_bin}.dsrc")
-    return lines
-
-
 def bench(tone_bin):
     """The whole circuit's record and the model's at one tone, on the model benches' mismatch sample."""
     if tone_bin not in TRANSISTOR_BINS:
         raise ValueError(f"bin {tone_bin}: stimuli exist for bins {' '.join(map(str, TRANSISTOR_BINS))}")
     corner = modelbench.Corner(seed=blockruns.MODEL_SEED)
     model = modelbench.parameters(corner.cells(), corner.switching())
-    codes = sine_codes(tone_bin, SFDR_RECORD, SFDR_LEAD_IN)
-    modelled = record_figures(modelbench.model_record(model, codes, SFDR_LEAD_IN, SFDR_RECORD,
-                                                      corner.directory / "model"),
-                              codes, SFDR_LEAD_IN, tone_bin)
-    transistors = record_figures(sfdr_record(corner.run("sfdr", record_deck(corner.root, tone_bin))),
-                                 codes, SFDR_LEAD_IN, tone_bin)
-    figures = {"model_sfdr_dbc": modelled["sfdr_dbc"], "model_own_spur_dbc": modelled["own_spur_dbc"],
-               "transistor_sfdr_dbc": transistors["sfdr_dbc"], "transistor_own_spur_dbc": transistors["own_spur_dbc"],
-               "sfdr_delta_db": abs(modelled["sfdr_dbc"] - transistors["sfdr_dbc"]),
-               "own_spur_delta_db": abs(modelled["own_spur_dbc"] - transistors["own_spur_dbc"])}
+    figures = modelbench.compare(corner, model, tone_bin)
     point = {"tone_bin": tone_bin, "record": SFDR_RECORD, "frequency_mhz": megahertz(tone_bin, SFDR_RECORD), **figures}
     (corner.directory / POINT_FILE).write_text(json.dumps(point, indent=1) + "\n")
     return figures
@@ -71,10 +45,8 @@ def bench(tone_bin):
 def _model_point(job):
     parameters, tone_bin, record, workdir, image = job
     codes = sine_codes(tone_bin, record, SFDR_LEAD_IN)
-    means = rnm.run(parameters, codes, "record", workdir, image=image).mean
-    if len(means) != len(codes):
-        raise ValueError(f"model record holds {len(means)} samples, {len(codes)} needed")
-    figures = record_figures(np.asarray(means[SFDR_LEAD_IN:]), codes, SFDR_LEAD_IN, tone_bin)
+    figures = record_figures(modelbench.model_record(parameters, codes, SFDR_LEAD_IN, workdir, image),
+                             codes, SFDR_LEAD_IN, tone_bin)
     return {"tone_bin": tone_bin, "record": record, "frequency_mhz": megahertz(tone_bin, record),
             "ceiling_dbc": ceiling_dbc(record, tone_bin), **figures}
 

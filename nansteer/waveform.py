@@ -27,16 +27,7 @@ def read_table(path, names, scale="time", increasing=True):
     rows = lines[1:]
     if len(rows) < 2:
         raise ValueError(f"{path}: {len(rows)} data rows, at least 2 needed")
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(header):
-            raise ValueError(f"{path}: line {number} has {len(row)} fields, header has {len(header)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: non-numeric field ({error})") from None
-    if not np.all(np.isfinite(data)):
-        line = 2 + int(np.argwhere(~np.isfinite(data))[0][0])
-        raise ValueError(f"{path}: NaN or infinite value on line {line}")
+    data = numeric_rows(path, rows, 2, len(header))
 
     columns = {}
     for name in names:
@@ -49,6 +40,21 @@ def read_table(path, names, scale="time", increasing=True):
     if increasing and scale in columns and np.any(np.diff(columns[scale]) < 0):
         raise ValueError(f"{path}: {scale} column is not in increasing order")
     return columns
+
+
+def numeric_rows(path, rows, first_line, width):
+    """Split lines as an array of floats: every row holds width fields, and every value is finite."""
+    for number, row in enumerate(rows, start=first_line):
+        if len(row) != width:
+            raise ValueError(f"{path}: line {number} has {len(row)} fields, {width} expected")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: non-numeric field ({error})") from None
+    if not np.all(np.isfinite(data)):
+        line = first_line + int(np.argwhere(~np.isfinite(data))[0][0])
+        raise ValueError(f"{path}: NaN or infinite value on line {line}")
+    return data
 
 
 def _is_number(text):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from nansteer import rnm, sweep
+from nansteer import modelbench, rnm, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,8 +19,8 @@ def test_sweep_bins_are_odd_and_span_one_to_thirty_megahertz():
 def test_record_deck_swaps_only_the_stimulus(tmp_path):
     (tmp_path / "build/stimuli").mkdir(parents=True)
     (tmp_path / "build/stimuli/sfdr_bin13.dsrc").write_text("0 1s 0s 0s 0s 0s 0s 0s 0s\n")
-    own = sweep.record_deck(tmp_path, 7)
-    other = sweep.record_deck(tmp_path, 13)
+    own = modelbench.record_deck(tmp_path, 7)
+    other = modelbench.record_deck(tmp_path, 13)
     changed = [(mine, theirs) for mine, theirs in zip(own, other) if mine != theirs]
     assert len(own) == len(other) and len(changed) == 1
     assert "sfdr.dsrc" in changed[0][0] and "sfdr_bin13.dsrc" in changed[0][1]
@@ -28,7 +28,7 @@ def test_record_deck_swaps_only_the_stimulus(tmp_path):
 
 def test_record_deck_fails_without_its_stimulus(tmp_path):
     with pytest.raises(ValueError, match="no stimulus for bin 19"):
-        sweep.record_deck(tmp_path, 19)
+        modelbench.record_deck(tmp_path, 19)
 
 
 def test_table_fails_on_missing_runs(tmp_path):
