@@ -39,7 +39,7 @@ Findings of the first review
      - serious
      - Whole sign-off run. Transient static linearity for 12 seeds alone would take 6 to 13 minutes a run and put the run over its CPU budget.
      - Static INL and DNL from 256 operating points a seed. Fine steps only in the step and glitch windows. Faults aimed at short benches.
-     - CPU time of each bench, in the README: the whole CI run of both configurations took 69.9 CPU-minutes with faults and the model, flow and model fault in, and its longest run (the model bench at slow) 186 s. A second run of the same design took 85.3 CPU-minutes and 260 s, since a deck's CPU time varies by up to 40 % between runs here.
+     - CPU time of each bench, in the README: the whole CI run of both configurations took 69.9 CPU-minutes with faults and the model, flow and model fault in, and its longest run (the model bench at slow) 186 s. Two more runs of the same design took 85.3 and 101.6 CPU-minutes (longest runs 260 and 297 s), since a deck's CPU time varies by 30 to 70 % between runs here, so the budget is not held with certainty (pending list).
    * - R6
      - serious
      - Model row. Benches share no results, so a model bench can't read the transistors' SFDR from the sfdr bench.

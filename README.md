@@ -187,7 +187,7 @@ CPU time of every run in the CI run of commit 148ceb7 on 2026-12-25, summed over
 All figures from the run in build/signoff/nansteer.
 | array_glitch, in the array's configuration | 3 | 117 | 45 |
 
-The spec check of the converter took 955 s and its three planted faults 112 s of wall time. The array's checks took 12 s (DRC), 8 s (LVS), 8 s (extraction), 53 s (array_glitch) and 10 s (its layout fault). The bias replica fault reruns function at tt, the vlow replica fault reruns model_cells at the three corners, and the decoder fault reruns the logic bench, which prints no CPU figure. The whole `.ci/run`, from the Python packages to the last verdict, took 69.9 CPU-minutes (user and system time of the process tree, from `/usr/bin/time`), within the budget of 90, and 19.4 minutes of wall time. The longest run (model at slow) used 186 s of CPU, within the limit of 10 minutes a run. The same commit's design, after three refactors of the Python and of the model's testbench, ran through `.ci/run` again as commit ae93562 with every figure equal and took 85.3 CPU-minutes and 23.3 minutes of wall time: the spec check 1171 s, its faults 122 s, the sum over its runs 4607 s, and its longest run the model bench at slow with 260 s. The CPU time of one deck varied by up to 40 % between the two runs (sfdr 387 and 530 s over three corners), so the 90 CPU-minute budget holds with 5 minutes to spare in the slower run. The sfdr, function and glitch decks set `xtrtol=7`, because XSPICE otherwise lowers trtol to 1: without it the sfdr deck ran past 10 minutes, and function and glitch took about twice their CPU time for the same figures (Design failures, and the decks' comments).
+The spec check of the converter took 955 s and its three planted faults 112 s of wall time. The array's checks took 12 s (DRC), 8 s (LVS), 8 s (extraction), 53 s (array_glitch) and 10 s (its layout fault). The bias replica fault reruns function at tt, the vlow replica fault reruns model_cells at the three corners, and the decoder fault reruns the logic bench, which prints no CPU figure. The whole `.ci/run`, from the Python packages to the last verdict, took 69.9 CPU-minutes (user and system time of the process tree, from `/usr/bin/time`), within the budget of 90, and 19.4 minutes of wall time. The longest run (model at slow) used 186 s of CPU, within the limit of 10 minutes a run. The same commit's design, after three refactors of the Python and of the model's testbench, ran through `.ci/run` again as commit ae93562 with every figure equal and took 85.3 CPU-minutes and 23.3 minutes of wall time: the spec check 1171 s, its faults 122 s, the sum over its runs 4607 s, and its longest run the model bench at slow with 260 s. The CPU time of one deck varied by up to 40 % between the two runs (sfdr 387 and 530 s over three corners), so the 90 CPU-minute budget held with 5 minutes to spare in that run. A third run, on commit 7031459 after one more refactor of the Python, again gave every figure equal, but took 101.6 CPU-minutes and 27.9 minutes of wall time, with every bench 30 to 70 % slower than in the first run (static 1191 s, substrate 1168 s, the model bench 297 s at slow). The same work has taken 69.9, 85.3 and 101.6 CPU-minutes on this machine, so the run does not hold the 90 CPU-minute budget with certainty, and the budget is on `signoff/pending`. The sfdr, function and glitch decks set `xtrtol=7`, because XSPICE otherwise lowers trtol to 1: without it the sfdr deck ran past 10 minutes, and function and glitch took about twice their CPU time for the same figures (Design failures, and the decks' comments).
 
 Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164).
 
