@@ -77,5 +77,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata array_glitch.txt vdiff clk
 shell sh $ROOT/tools/cpu_seconds.sh
+rusage totiter traniter tranpoints
 .endc
 .end

@@ -44,5 +44,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata function.txt vdiff ip in clk ck t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
 shell sh $ROOT/tools/cpu_seconds.sh
+rusage totiter traniter tranpoints
 .endc
 .end

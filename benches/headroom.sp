@@ -54,5 +54,6 @@ let cascode_margin_mv = (cascode_vds - @m.xprobe_cascode.msky130_fd_pr__pfet_01v
 let switch_margin_mv = (switch_vds - @m.xprobe_switch.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
 print source_margin_mv cascode_margin_mv switch_margin_mv outp_v vlow_v vhigh_v switch_source_v
 shell sh $ROOT/tools/cpu_seconds.sh
+rusage totiter traniter tranpoints
 .endc
 .end

@@ -33,5 +33,6 @@ let vlow_ground_mv = (vlow_max - vlow_idle) * 1000
 let vlow_shift_mv = (vlow_mean - vlow_idle) * 1000
 print total_mw avdd_mw vddl_mw vlow_droop_mv vlow_ground_mv vlow_shift_mv
 shell sh $ROOT/tools/cpu_seconds.sh
+rusage totiter traniter tranpoints
 .endc
 .end

@@ -30,5 +30,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata startup.txt avdd iout
 shell sh $ROOT/tools/cpu_seconds.sh
+rusage totiter traniter tranpoints
 .endc
 .end

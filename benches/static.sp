@@ -21,5 +21,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata static.txt code vdiff
 shell sh $ROOT/tools/cpu_seconds.sh
+rusage totiter traniter tranpoints
 .endc
 .end

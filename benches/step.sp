@@ -41,5 +41,6 @@ let vlow_ground_mv = max(vlow_max - vlow_ref, vlow_ref - vlow_min) * 1000
 let vddl_rail_mv = (rail_ref - rail_min) * 1000
 print vddl_droop_mv vddl_rail_mv vlow_droop_mv vlow_ground_mv
 shell sh $ROOT/tools/cpu_seconds.sh
+rusage totiter traniter tranpoints
 .endc
 .end

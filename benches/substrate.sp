@@ -46,5 +46,6 @@ let vdiff = v(outp) - v(outn)
 let avdd_vbp = v(avdd) - v(iref)
 wrdata substrate_noisy_255.txt vdiff avdd_vbp
 shell sh $ROOT/tools/cpu_seconds.sh
+rusage totiter traniter tranpoints
 .endc
 .end

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from nansteer import simlog
 from nansteer.rnm import CELL_UNITS
 from nansteer.timing import FIRST_EDGE, PERIOD
 from nansteer.waveform import crossings, midpoint, read_table
@@ -18,8 +19,8 @@ GATE_WIRE = 12e-15                                     # core.sp's estimate from
 HOLD_LOW, HOLD_HIGH, HOLD_MID = 0.1, 0.3, 0.2          # V on the held outputs
 MODEL_SEED = 1                                         # the one mismatch sample that the model benches read
 AC_FREQUENCY = 100e6
-LOG_FAILURES = ("no convergence", "singular matrix", "timestep too small", "source stepping failed",
-                "error", "fatal")
+
+RUN_COUNTS = {name: 0 for name in simlog.COUNTS}    # summed over every deck that simulate ran
 
 # Codes of the cell run: all off, each binary cell alone, then the thermometer one cell at a time.
 CELL_CODES = [0, 1, 2, 4, 8] + [16 * count for count in range(1, 16)]
@@ -81,10 +82,11 @@ def simulate(directory, name, text, timeout=None):
     output = (directory / f"{name}.log").read_text()
     if status != 0:
         raise RuntimeError(f"{name}: ngspice exited {status}, see {directory / name}.log")
-    for failure in LOG_FAILURES:
-        for line in output.lower().splitlines():
-            if failure in line and "warning" not in line:
-                raise RuntimeError(f"{name}: simulator reported '{line.strip()}'")
+    found = simlog.failure(output)
+    if found:
+        raise RuntimeError(f"{name}: simulator reported '{found}'")
+    for count, value in simlog.counts(output).items():
+        RUN_COUNTS[count] += value
     return directory
 
 
@@ -115,7 +117,7 @@ def cell_deck(header, netlist, root):
                      "print vhold_p#branch vhold_n#branch"]
     body += [f"alter vhold_p dc = {HOLD_MID}", "alter vcode dc = 0", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
              "let yr = real(-vhold_p#branch)", "let yi = imag(-vhold_p#branch)", 'echo "cell_ac"', "print yr yi",
-             "shell sh $ROOT/tools/cpu_seconds.sh".replace("$ROOT", str(root)), ".endc"]
+             "shell sh $ROOT/tools/cpu_seconds.sh".replace("$ROOT", str(root)), "rusage totiter traniter tranpoints", ".endc"]
     return body
 
 
@@ -275,7 +277,7 @@ def switch_deck(header, netlist, root):
         "let clock = v(clk)", *lets,
         "set wr_singlescale", "set wr_vecnames",
         "wrdata switch.txt clock " + " ".join(columns),
-        "shell sh $ROOT/tools/cpu_seconds.sh".replace("$ROOT", str(root)), ".endc",
+        "shell sh $ROOT/tools/cpu_seconds.sh".replace("$ROOT", str(root)), "rusage totiter traniter tranpoints", ".endc",
     ]
     return body
 
@@ -339,3 +341,8 @@ def read_switch_run(path):
 def cpu_of_children():
     usage = os.times()
     return usage.children_user + usage.children_system
+
+
+def run_cost():
+    """CPU seconds of the processes this bench started, and the simulator counts of its decks."""
+    return {"cpu_seconds": cpu_of_children(), **RUN_COUNTS}

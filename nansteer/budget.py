@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from nansteer import rnm
-from nansteer.modelbench import model_record, record_figures
+from nansteer.modelbench import model_record
+from nansteer.spectrum import record_figures
 from nansteer.linearity import endpoint_linearity
 from nansteer.spectrum import sfdr_dbc
 from nansteer.stimulus import SFDR_LEAD_IN, sine_codes

@@ -7,7 +7,7 @@ import numpy as np
 from nansteer import blockruns, rnm
 from nansteer.linearity import endpoint_linearity
 from nansteer.post import report, sfdr_record
-from nansteer.spectrum import own_spur_dbc, sfdr_dbc
+from nansteer.spectrum import record_figures
 from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
 from nansteer.timing import FIRST_EDGE, LATENCY, PERIOD
 
@@ -82,12 +82,6 @@ def linearity(model, workdir):
     return {"inl_lsb": result.inl_lsb, "dnl_lsb": result.dnl_lsb}
 
 
-def record_figures(record, codes, lead_in, tone_bin):
-    """SFDR and own spur of a record whose sample n belongs to codes[lead_in + n]."""
-    return {"sfdr_dbc": sfdr_dbc(record, tone_bin),
-            "own_spur_dbc": own_spur_dbc(record, codes[lead_in - 1:lead_in + len(record)], tone_bin)}
-
-
 def model_record(model, codes, lead_in, workdir, image=MODEL_IMAGE):
     """The model's window means of every code after the lead-in."""
     means = rnm.run(model, codes, "record", workdir, image=image).mean
@@ -153,7 +147,7 @@ def main(arguments):
     except (OSError, ValueError, RuntimeError) as error:
         print(f"{arguments[0]}: {error}", file=sys.stderr)
         return 1
-    figures["cpu_seconds"] = blockruns.cpu_of_children()
+    figures.update(blockruns.run_cost())
     return report(arguments[0], figures)
 
 

@@ -5,15 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
+from nansteer import simlog
 from nansteer.linearity import code_error_lsb, endpoint_linearity, full_scale_ma, levels_by_code
-from nansteer.spectrum import sfdr_dbc
-from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, read_codes
+from nansteer.spectrum import record_figures, sfdr_dbc
+from nansteer.stimulus import BAND_TOP_BIN, SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, read_codes
 from nansteer.transient import glitch_area, hold_margin, settling_time, setup_margin
 from nansteer.waveform import clock_edges, output_mean, read_table, settled, window_mean
 
 STIMULI = Path("build/stimuli")
 LATCH_INPUTS = [f"t{bit}" for bit in range(15)] + [f"b{bit}" for bit in range(4)]
-LOG_FAILURES = ("transient op", "no convergence", "singular matrix", "timestep too small", "source stepping failed")
 STARTUP_SETTLED = 50e-9       # the final current is the mean over the last 50 ns
 STARTUP_TOLERANCE = 0.01
 STARTUP_FLAT = (500e-9, 0.002)   # the last 500 ns must stay within 0.2 % of it
@@ -79,6 +79,11 @@ def sfdr(directory):
     return {"sfdr_dbc": sfdr_dbc(sfdr_record(directory), SFDR_BIN)}
 
 
+def sfdr_30mhz(directory):
+    codes = read_codes(STIMULI / f"sfdr_bin{BAND_TOP_BIN}.codes")
+    return record_figures(sfdr_record(directory), codes, SFDR_LEAD_IN, BAND_TOP_BIN)
+
+
 def substrate(directory):
     ripple, quiet, bias = [], [], []
     for code in SUBSTRATE_CODES:
@@ -116,8 +121,14 @@ def startup(directory):
     return {"delay_ns": max(ready - supplied, 0.0) * 1e9, "current_ma": final * 1e3}
 
 
-POSTS = {"function": function, "static": static, "step": step, "glitch": glitch, "sfdr": sfdr, "substrate": substrate,
-         "startup": startup, "array_glitch": array_glitch}
+def counts_only(directory):
+    """Benches whose deck prints its own figures; the post adds the simulator counts."""
+    return {}
+
+
+POSTS = {"function": function, "static": static, "step": step, "glitch": glitch, "sfdr": sfdr,
+         "sfdr_30mhz": sfdr_30mhz, "substrate": substrate, "startup": startup, "array_glitch": array_glitch,
+         "power": counts_only, "headroom": counts_only}
 
 
 # HELPERS
@@ -140,11 +151,9 @@ def _output(path):
 
 
 def check_log(path):
-    with open(path) as handle:
-        text = handle.read().lower()
-    for failure in LOG_FAILURES:
-        if failure in text:
-            raise ValueError(f"{path}: simulator reported '{failure}'")
+    found = simlog.failure(Path(path).read_text())
+    if found:
+        raise ValueError(f"{path}: simulator reported '{found}'")
 
 
 def main(arguments):
@@ -159,6 +168,7 @@ def main(arguments):
 
     try:
         figures = POSTS[bench](Path(directory))
+        figures.update(simlog.counts((Path(directory) / "run.log").read_text()))
     except (OSError, ValueError) as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1

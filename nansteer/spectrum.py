@@ -52,3 +52,9 @@ def own_spur_dbc(samples, codes, tone_bin):
     if not spur > 0:
         raise ValueError("record has no error at all, so the own spur is unbounded")
     return float(20 * np.log10(spur / tone))
+
+
+def record_figures(record, codes, lead_in, tone_bin):
+    """SFDR and own spur of a record whose sample n belongs to codes[lead_in + n]."""
+    return {"sfdr_dbc": sfdr_dbc(record, tone_bin),
+            "own_spur_dbc": own_spur_dbc(record, codes[lead_in - 1:lead_in + len(record)], tone_bin)}

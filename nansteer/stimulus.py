@@ -10,7 +10,8 @@ CARRIES = (15, 31, 63, 127, 191)   # each is visited as c, c + 1, c
 SFDR_LEAD_IN = 8
 SFDR_RECORD = 128
 SFDR_BIN = 7
-SWEEP_BINS = (13, 19)     # 20.3 and 29.7 MHz, the sweep's other transistor records
+BAND_TOP_BIN = 19         # 29.69 MHz, the top of the specification's band
+SWEEP_BINS = (13, BAND_TOP_BIN)     # 20.3 and 29.7 MHz, the sweep's other transistor records
 
 
 # CODE SEQUENCES

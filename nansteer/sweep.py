@@ -8,7 +8,7 @@ from pathlib import Path
 
 from nansteer import blockruns, modelbench, rnm
 from nansteer.budget import ceiling_dbc, finite, parameter_files, read_parameters
-from nansteer.modelbench import record_figures
+from nansteer.spectrum import record_figures
 from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, SWEEP_BINS, sine_codes
 from nansteer.timing import PERIOD
 
@@ -122,7 +122,7 @@ def main(arguments):
     try:
         if len(arguments) == 2 and arguments[0] == "bench":
             figures = bench(int(arguments[1]))
-            figures["cpu_seconds"] = blockruns.cpu_of_children()
+            figures.update(blockruns.run_cost())
             for name, value in figures.items():
                 if not math.isfinite(value):
                     raise ValueError(f"{name} came out as {value}")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_post import CODES, LSB, clock, grid, level, project, run, staircase, write  # noqa: F401
+from test_post import CODES, COUNTS, LSB, clock, grid, level, project, run, staircase, write  # noqa: F401
 from nansteer.timing import edge_time
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,7 +48,7 @@ def test_array_glitch(project):
     write(project / "run" / "array_glitch.txt", {"time": time, "vdiff": vdiff, "clk": clock(time, len(codes) + 3)})
     result, figures = run(project, "array_glitch")
     assert result.returncode == 0, result.stderr
-    assert figures == {"area_pvs": pytest.approx((30e-3 * 0.1e-9 + LSB * 20e-12 / 4) * 1e12, rel=1e-5)}
+    assert figures == {"area_pvs": pytest.approx((30e-3 * 0.1e-9 + LSB * 20e-12 / 4) * 1e12, rel=1e-5), **COUNTS}
 
 
 def test_array_glitch_needs_its_output(project):

@@ -65,6 +65,12 @@ def write(path, columns):
                header=" ".join(names), comments=" ")
 
 
+COUNTS_LOG = "Total iterations = 5120\nTransient iterations = 5000\nTransient timepoints = 2048\n"
+
+
+COUNTS = {"iterations": 5120, "time_points": 2048}
+
+
 def run(project, bench, environment=None):
     env = dict(os.environ, **QUIET, SIGNOFF_DIR=str(project / "run"))
     env.update(environment or {})
@@ -83,6 +89,7 @@ def project(tmp_path):
     subprocess.run([sys.executable, "-m", "nansteer.stimulus", "build/stimuli"], cwd=tmp_path, check=True,
                    env=dict(os.environ, **QUIET))
     (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "run.log").write_text(COUNTS_LOG)
     return tmp_path
 
 
@@ -145,15 +152,17 @@ def write_static(project, log):
     levels = level(np.arange(256))
     levels[77] += 0.25 * LSB
     write(project / "run" / "static.txt", {"code": order * 1.0, "vdiff": levels[order]})
-    if log is not None:
+    if log is None:
+        (project / "run" / "run.log").unlink()
+    else:
         (project / "run" / "run.log").write_text(log)
 
 
 def test_static(project):
-    write_static(project, "Circuit: static\nNo. of Data Rows : 256\n")
+    write_static(project, "Circuit: static\nNo. of Data Rows : 256\n" + COUNTS_LOG)
     result, figures = run(project, "static")
     assert result.returncode == 0, result.stderr
-    assert figures == pytest.approx({"inl_lsb": 0.25, "dnl_lsb": 0.25}, rel=1e-5)
+    assert figures == pytest.approx({"inl_lsb": 0.25, "dnl_lsb": 0.25, **COUNTS}, rel=1e-5)
 
 
 @pytest.mark.parametrize("log", [None, "Note: Starting dynamic gmin stepping\nWarning: TRANSIENT OP started\n",
