@@ -11,7 +11,7 @@ all: netlists layout rtl model stimuli
 
 # LEAF NETLISTS
 # xschem comments out the top .subckt; the sed takes that back so that decks can include the file.
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/array_sizes.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/netlist $(HOME)/.xschem
@@ -20,6 +20,10 @@ build/netlist/%.spice: xschem/%.sch
 
 xschem/array.sch: xschem/array_gen.py
 	$(PYTHON) $< > $@
+
+build/netlist/array_sizes.spice: xschem/array_gen.py
+	@mkdir -p build/netlist
+	$(PYTHON) $< --params > $@
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

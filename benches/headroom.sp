@@ -10,18 +10,22 @@ vclk clk_s 0 {vddd}
 xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 
 * PROBE DEVICES
+.include ../build/netlist/array_sizes.spice
 * Copies of one quarter of cell t14 and of its on switch, outside the converter. The second operating
 * point sets their terminals to the voltages read from the array's labelled nets, so that their
 * Vdsat is that of the drawn devices; device probes inside the array don't survive extraction.
 vps_d ps_d 0 0
-xprobe_source ps_d iref avdd avdd sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xprobe_source ps_d iref avdd avdd sky130_fd_pr__pfet_01v8 W={quarter_source_w} L={source_l}
++ ad={quarter_source_w * 0.29} as={quarter_source_w * 0.29} pd={2 * (quarter_source_w + 0.29)} ps={2 * (quarter_source_w + 0.29)}
 vpc_g pc_g 0 0
 vpc_s pc_s 0 0
 vpc_d pc_d 0 0
-xprobe_cascode pc_d pc_g pc_s avdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xprobe_cascode pc_d pc_g pc_s avdd sky130_fd_pr__pfet_01v8_lvt W={quarter_cascode_w} L={cascode_l}
++ ad={quarter_cascode_w * 0.29} as={quarter_cascode_w * 0.29} pd={2 * (quarter_cascode_w + 0.29)} ps={2 * (quarter_cascode_w + 0.29)}
 vpw_g pw_g 0 0
 vpw_s pw_s 0 0
-xprobe_switch outp_probe pw_g pw_s avdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xprobe_switch outp_probe pw_g pw_s avdd sky130_fd_pr__pfet_01v8_lvt W={switch_w} L={switch_l}
++ ad={switch_w * 0.29} as={switch_w * 0.29} pd={2 * (switch_w + 0.29)} ps={2 * (switch_w + 0.29)}
 vpw_d outp_probe 0 0
 
 * SAVED NODES

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import subprocess
@@ -12,9 +13,11 @@ from nansteer.timing import FIRST_EDGE, PERIOD
 from nansteer.waveform import crossings, midpoint, read_table
 
 BENCHES = Path("benches")
+_GENERATOR = importlib.util.spec_from_file_location("array_gen", Path(__file__).parents[1] / "xschem" / "array_gen.py")
+ARRAY = importlib.util.module_from_spec(_GENERATOR)
+_GENERATOR.loader.exec_module(ARRAY)     # the array's sizes, from the generator of its schematic
 CELLS = list(CELL_UNITS.items())
 SIZES = (1, 2, 4, 8, 16)
-UNIT_SOURCE_W, UNIT_CASCODE_W, SWITCH_W = 8, 6, 8    # as xschem/array_gen.py draws them
 GATE_WIRE = 12e-15                                     # core.sp's estimate from driver to switch gate
 HOLD_LOW, HOLD_HIGH, HOLD_MID = 0.1, 0.3, 0.2          # V on the held outputs
 MODEL_SEED = 1                                         # the one mismatch sample that the model benches read
@@ -220,7 +223,7 @@ def _cell_of_size(units):
 def _replica(netlist, units, outputs):
     """Latch driver, switch pair, source and cascode of one cell size, outputs held."""
     cell, tag = _cell_of_size(units), f"u{units}_{outputs}"
-    source, cascode = UNIT_SOURCE_W * units, UNIT_CASCODE_W * units
+    source, cascode = ARRAY.UNIT_SOURCE_W * units, ARRAY.UNIT_CASCODE_W * units
 
     def pmos(name, drain, gate, source_node, model, width, length):
         area, perimeter = width * 0.29, 2 * (width + 0.29)
@@ -228,12 +231,12 @@ def _replica(netlist, units, outputs):
                 f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
     lines = [f"xl_{tag} data ck_tree gp_{tag} gn_{tag} vddl vssl vlow vhigh latch_driver",
-             pmos("s", f"a_{tag}", "iref", "avdd", "sky130_fd_pr__pfet_01v8", source, 2),
-             pmos("c", f"s_{tag}", "vbc", f"a_{tag}", "sky130_fd_pr__pfet_01v8_lvt", cascode, 0.5),
+             pmos("s", f"a_{tag}", "iref", "avdd", "sky130_fd_pr__pfet_01v8", source, ARRAY.SOURCE_L),
+             pmos("c", f"s_{tag}", "vbc", f"a_{tag}", "sky130_fd_pr__pfet_01v8_lvt", cascode, ARRAY.CASCODE_L),
              f"cs_{tag} s_{tag} avdd {net_capacitance(netlist, f's_{cell}'):.4e}"]
     for side, held in zip(("p", "n"), OUTPUTS[outputs]):
         lines += [pmos(f"sw{side}", f"out{side}_{tag}", f"g{side}_{tag}", f"s_{tag}", "sky130_fd_pr__pfet_01v8_lvt",
-                       SWITCH_W, 0.35),
+                       ARRAY.SWITCH_W, ARRAY.SWITCH_L),
                   f"cg{side}_{tag} g{side}_{tag} avdd {GATE_WIRE + net_capacitance(netlist, f'g{side}_{cell}'):.4e}",
                   f"vout{side}_{tag} out{side}_{tag} 0 {held}"]
     return lines
