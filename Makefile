@@ -5,9 +5,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 export TMPDIR := /tmp
 
+# The Python packages live in the clone's own virtual environment, which tools/setup.sh makes.
+# PATH carries it to every step below and to the benches that signoff starts, whose posts and
+# commands call python3. KLayout's module stays with PYTHON_EXE.
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
 .PHONY: all setup netlists layout figure rtl model stimuli sim check test blocks crossings flow budget sweep curves clean
 
-all: netlists layout rtl model stimuli
+all: setup netlists layout rtl model stimuli
 
 # LEAF NETLISTS
 # xschem comments out the top .subckt; the sed takes that back so that decks can include the file.
@@ -51,7 +56,7 @@ build/model.vvp: model/nansteer_model.sv model/model_tb.sv
 # STIMULI
 stimuli: build/stimuli/function.dsrc
 
-build/stimuli/function.dsrc: nansteer/stimulus.py nansteer/timing.py
+build/stimuli/function.dsrc: nansteer/stimulus.py nansteer/timing.py | setup
 	$(PYTHON) -m nansteer.stimulus build/stimuli
 
 setup:
@@ -79,7 +84,7 @@ flow:
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Four runs side by side: with eight, each run took about twice the CPU time on this machine's
@@ -134,7 +139,7 @@ STEP_RUN ?= build/signoff/nansteer.sim.step/spec/step/tt
 GLITCH_RUN ?= build/signoff/nansteer.sim.glitch/spec/glitch/tt
 STATIC_RUNS ?= build/signoff/nansteer.sim.static/spec/static
 
-curves:
+curves: setup
 	$(PYTHON) -m nansteer.plot sweep build/sweep/sweep.json doc/figures/own_spur_sweep.png
 	$(PYTHON) -m nansteer.plot budget build/budget/budget.json doc/figures/budget.png
 	$(PYTHON) -m nansteer.plot waveforms $(STEP_RUN) $(GLITCH_RUN) doc/figures/step_glitch.png

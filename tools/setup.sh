@@ -3,8 +3,20 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# PYTHON ENVIRONMENT
+# The packages go into .venv, because a distribution's own python3 refuses pip install outside a
+# virtual environment. A copy of requirements.txt in .venv marks a finished install, so a second
+# run does not call pip.
+venv=.venv
+if [ ! -x "$venv/bin/python3" ]; then
+  python3 -m venv "$venv"
+fi
+if ! cmp -s requirements.txt "$venv/requirements.txt"; then
+  "$venv/bin/python3" -m pip install --quiet --disable-pip-version-check -r requirements.txt
+  cp requirements.txt "$venv/requirements.txt"
+fi
 
+# TOOLS
 missing=0
 for tool in ngspice xschem magic iverilog vvp signoff make patch; do
   if ! command -v "$tool" >/dev/null; then
