@@ -169,7 +169,7 @@ The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, 
 
 ## Use
 
-These commands install the Python packages that they need:
+`make` and the targets below run `tools/setup.sh` first, which makes a virtual environment in `.venv/` inside the clone with `python3 -m venv` and installs numpy, pytest and matplotlib there with its own pip, so a distribution's externally managed python3 is left untouched. The Makefile puts `.venv/bin` first on PATH for its steps and for the benches that signoff starts, and a `signoff sim` typed by hand needs the same (`PATH=$PWD/.venv/bin:$PATH`) for benches with a Python post or command.
 
 - `make` builds the leaf netlists, the array's GDS, the decoder image and the stimuli into `build/`.
 - `make sim` runs the whole circuit at tt on a full-scale sine (the sfdr bench), prints its figures and writes the spectrum to `build/spectrum.png`.
@@ -178,7 +178,7 @@ These commands install the Python packages that they need:
 - `make flow` runs the decoder's flow and its timing at both corners, outside `make all`. CI reaches it through the `flow` bench.
 - `make budget` and `make sweep` run the model's error budget over mismatch samples and its own spur and SFDR against tone frequency, with three transistor records at tt, outside CI (`doc/budget.rst`). `make curves` redraws the figures in `doc/figures/` from their run folders.
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending` holds only the project's own budget for Δ(avdd − vbp), which no signoff row judges.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog 13 (`iverilog`, `vvp`, since version 12 cannot compile the model), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending` holds only the project's own budget for Δ(avdd − vbp), which no signoff row judges.
 
 ## Run time
 
