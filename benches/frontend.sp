@@ -8,6 +8,9 @@
 * CLOCK BRIDGE
 a_clock [clkd] [clk] clock_bridge
 .model clock_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
+* The bridge draws no current, so the decoder's clk pin is this capacitor: the clkbuf_8 input and
+* 5.6 fF of wire at slow, as the decoder's flow reports it (flow bench, commit e546fe3).
+c_clk clkd vssd 9.4f
 
 * DECODER
 * Port vectors follow the module's declaration order, each bus MSB first.

@@ -252,6 +252,7 @@ def switch_deck(header, netlist, root):
         "xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4",
         "xclock clk ck clkd vddl vssl clock_buffer",
         "cw_ck ck vddl 75f", "rw_ck ck ck_tree 20", "cw_ck_tree ck_tree vddl 75f", "cw_clkd clkd 0 20f",
+        "cdecoder_clk clkd 0 9.4f",    # the decoder's clk pin from its flow
     ]
     # d changes in the clock's low half, where the register would change it
     rise, fall = [FIRST_EDGE + (SWITCH_EDGES[side] - 1) * PERIOD + 3.5e-9 for side in ("to_p", "to_n")]

@@ -45,6 +45,8 @@ Cck_wire ck vddl 75f
 Rck_wire ck ck_tree 20
 Cck_tree ck_tree vddl 75f
 Cclkd_load clkd 0 20f
+* the decoder's clk pin from its flow, clkbuf_8 input and wire at slow
+Cdecoder_clk clkd 0 9.4f
 
 * LATCH DRIVERS
 * Every cell toggles on every edge, to include the Miller charge of all write stacks on ck. Data moves while ck is low.
