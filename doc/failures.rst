@@ -305,3 +305,17 @@ Model own spur flat where the transistors' rises with frequency
 
 The sweep's transistor records at tt (whole circuit, extracted array, the model benches' fixed mismatch sample, 128 points) gave own spurs of -70.3, -65.3 and -60.7 dBc in bins 7, 13 and 19 (10.9, 20.3 and 29.7 MHz). The model, from the same corner's block runs, gave -72.8, -73.3 and -72.7 dBc on the same records, so it is within 2.6 dB at bin 7, where the model_own_spur row judges it, and 8.0 and 12.0 dB optimistic at 20 and 30 MHz. Its SFDR stays within 0.18 dB of the transistors' in all three bins, since the largest spur of the 128-point record (57.6 to 59.3 dBc below the tone) is quantisation, which stands above either own spur, by only 2.9 dB on the transistors at bin 19.
 These figures come from `make sweep` on commit 20cc648 with the sweep code added, run on 2026-12-25, with the first model, which held one delay for each cell size and direction. The cause is the one found at fast (Model own spur 7 dB low at fast): a move between outputs at different voltages also moves the charge of the switch's source node, so the delay follows the voltage that the move climbs, and the larger steps of a higher tone make more of it. With the slopes in the model, `make sweep` on commit d2d1164 gives −70.0, −63.0 and −59.2 dBc from the model against −70.3, −65.3 and −60.7 dBc from the transistors, within 2.3 dB at every point.
+
+Full scale set by the width of the bias reference
+-------------------------------------------------
+
+The function bench at tt read 2.017 mA of full scale on the extracted array, 1.2 % above the 1.993 mA of the first cut's 19-device schematic array (commit d057d38). We traced the difference with two operating points of the whole circuit at tt, codes 0 and 255 held by the fixture of the accuracy benches, on copies of the netlists (commit cfd7a41):
+
+- first-cut schematic array, one source and one cascode for each cell: 1.9926 mA
+- schematic of the drawn array, unary sources in quarters of W/L 32/2: 2.0120 mA
+- extracted array: 2.0165 mA
+- extracted array with nrs = 0.29/W on its sources: 2.0121 mA
+- schematic of the drawn array with the kit's default nrd and nrs: 2.0165 mA
+
+The bias reference Mrs is one pfet_01v8 of W/L 64/2 for eight units, while the array's units sit in devices of W = 8 to 32 µm. The kit's model does not scale the current with the width at L = 2 µm. At the array's vbp and VDS, a W = 32 µm device carries 0.68 % more current per µm than the W = 64 µm reference, W = 16 µm 2.0 % more and W = 8 µm 4.8 % more, and W = 128 µm 0.34 % less. The first cut's unary sources of W = 128 µm therefore ran low, and the drawn quarter sources run high. The extraction adds 0.22 %, because Magic writes no nrd or nrs, and the kit's subcircuit then takes 0.14/W squares where `array_gen.py` and the bias schematic write 0.29/W. With the kit's sheet resistance of about 1.5 kΩ per square for these devices, a quarter source keeps about 7 Ω of its 14 Ω of degeneration.
+On a copy of the bias with Mrs and Mrc split into two pairs of the array's quarter devices (W/L 32/2 and 24/0.5), the same operating points gave 1.9986 mA with the schematic array and 2.0031 mA with the extracted one, against 2.0002 mA for 255 units of iref/8. We left the bias as it is, since full_scale holds at 2.017 mA within 1.96 to 2.04 mA, and a new reference would need the full-scale, model and start-up rows run again.

@@ -73,7 +73,7 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 |---|---|---|---|---|---|---|
 | array_glitch | ≤ 10 | pV s | 0.5333 | 0.3647 | 0.861 | array_glitch |
 
-source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The extracted array gives 1.2 % more full-scale current than its schematic (2.017 mA at tt, against 1.993 mA from the function bench at tt on commit d057d38 with the 19-device schematic array of the first cut and the same other blocks), which we have not traced. The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054, 0.058 and 0.059 mV at tt, slow and fast), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
+source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The full scale of 2.017 mA at tt is 1.2 % above the 1.993 mA that the function bench gave on commit d057d38 with the 19-device schematic array of the first cut. Operating points of the whole circuit at tt with codes 0 and 255 held (commit cfd7a41) read 1.9926 mA with the first-cut array, 2.0120 mA with the schematic of the drawn array and 2.0165 mA with the extracted array, so 1.0 % comes from the schematic and 0.2 % from the extraction. The bias reference is one pfet_01v8 of W/L 64/2, and at L = 2 µm the kit's model gives a W = 32 µm source 0.68 % more current per µm than that reference and a W = 128 µm source 0.34 % less, so the drawn quarter sources run high where the first cut's whole unary sources ran low. Magic writes no nrs, and the extracted sources then take the kit's default of 0.14/W squares in place of the 0.29/W of the schematics, which halves their source resistance. With nrs = 0.29/W on its sources the extracted array gives 2.0121 mA (Design failures, Full scale set by the width of the bias reference). The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054, 0.058 and 0.059 mV at tt, slow and fast), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
 
 The spectrum below was written by `make sim` (sfdr bench at tt, extracted array, commit 618629a), which gave the same 57.42 dBc as the CI run, in 186 s of CPU.
 
