@@ -81,7 +81,7 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 
 ## Block testbenches
 
-`make blocks` runs the block testbenches of latch_driver and clock_buffer and the check of the bench front end (`benches/frontend_check.sp`) at the three locked corners, outside CI. Each prints its figures after a RESULTS mark, and the target fails on a run that breaks or a flag that reads 0. The figures below are from the run of 2026-12-25 on commit 11f5588 (schematic).
+`make blocks` runs the block testbenches of latch_driver and clock_buffer and the check of the bench front end (`benches/frontend_check.sp`) at the three locked corners, outside CI. Each prints its figures after a RESULTS mark, and the target fails on a run that breaks or a flag that reads 0. The figures below are from the run of 2026-12-25 on commit 11f5588 (schematic), except the clkd row. That row is from the clock buffer's testbench on commit 4410afa, which added the decoder's 9.4 fF pin load on clkd (144.1, 200.4 and 115.5 ps before it), and the other clock_buffer rows and the front-end check read the same in that run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -92,7 +92,7 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 | latch_driver: hold and logic flags | 1, 1 | 1, 1 | 1, 1 |
 | clock_buffer: clk to latch clock, ps | 246.6 | 345.0 | 206.9 |
 | clock_buffer: latch clock rise and fall, ps | 88.9, 81.8 | 116.8, 92.4 | 81.4, 85.1 |
-| clock_buffer: latch clock fall to clkd fall, ps | 144.1 | 200.4 | 115.5 |
+| clock_buffer: latch clock fall to clkd fall, ps | 176.4 | 239.9 | 143.8 |
 | clock_buffer: clk to switch-gate crossing, ps | 447.5 | 624.4 | 372.3 |
 | frontend_check: errors | 0 | 0 | 0 |
 
@@ -145,7 +145,7 @@ The figures below are from `signoff sim signoff/nansteer.toml flow` on commit e5
 | Clock to output, clkd fall at `clk` to the slowest output, ns | 1.439 | |
 | Slew and load violations | 0 | 0 |
 
-The detailed router left 0 violations. The block holds 88 cells in 713 µm² (19 dfrtn_1, 19 gates, 10 inverters, 9 input buffers, one clkbuf_8 and 30 taps), at 29 % of the core. Its `clk` port loads clkd with 9.4 fF (the clkbuf_8 input and 5.6 fF of wire at slow). The clock buffer's testbench and the core load clkd with 20 fF of wire only, and the whole-circuit benches add nothing for this port. The worst setup path is the register of t[6] with its output inverter, and the worst hold path is an output against the latch clock fall at fast. The flow's own session reads 0.302 ns of setup slack and 0.341 ns of hold slack, since it mixes the corners' clock figures. One run of the flow used 74.9 CPU seconds (62.6 s user and 12.3 s system from `/usr/bin/time`, two threads) in 66 s of wall time, and each timing run about 0.5 s.
+The detailed router left 0 violations. The block holds 88 cells in 713 µm² (19 dfrtn_1, 19 gates, 10 inverters, 9 input buffers, one clkbuf_8 and 30 taps), at 29 % of the core. Its `clk` port loads clkd with 9.4 fF (the clkbuf_8 input and 5.6 fF of wire at slow). The clock buffer's testbench, the model's switching run and the decoder's stand-in in the whole-circuit benches (`benches/frontend.sp`) carry this load beside the 20 fF of clkd wire. With it the clock buffer's testbench puts the clkd fall 239.9 and 143.8 ps after the latch clock fall at slow and fast, with fall times of 243.5 and 188.5 ps (commit 4410afa). The SDC still holds the figures without it (0.200 / 0.115 ns, edges 0.172 / 0.133 ns), and the flow has not been run with the new ones, so the flow figures here are without the pin load. In the whole circuit with the extracted array, on the same commit, the load took late_data_setup at slow from 473.3 to 433.0 ps (glitch bench) and latch_hold at tt from 288.8 to 320.8 ps (function bench). The worst setup path is the register of t[6] with its output inverter, and the worst hold path is an output against the latch clock fall at fast. The flow's own session reads 0.302 ns of setup slack and 0.341 ns of hold slack, since it mixes the corners' clock figures. One run of the flow used 74.9 CPU seconds (62.6 s user and 12.3 s system from `/usr/bin/time`, two threads) in 66 s of wall time, and each timing run about 0.5 s.
 
 The late-data rows hold the register's output 1.5 ns after the clkd fall at every corner. The flow's 1.439 ns at slow, with the clock tree and the 5 % derate, is covered by that estimate.
 
