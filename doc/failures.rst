@@ -317,5 +317,5 @@ The function bench at tt read 2.017 mA of full scale on the extracted array, 1.2
 - extracted array with nrs = 0.29/W on its sources: 2.0121 mA
 - schematic of the drawn array with the kit's default nrd and nrs: 2.0165 mA
 
-The bias reference Mrs is one pfet_01v8 of W/L 64/2 for eight units, while the array's units sit in devices of W = 8 to 32 µm. The kit's model does not scale the current with the width at L = 2 µm. At the array's vbp and VDS, a W = 32 µm device carries 0.68 % more current per µm than the W = 64 µm reference, W = 16 µm 2.0 % more and W = 8 µm 4.8 % more, and W = 128 µm 0.34 % less. The first cut's unary sources of W = 128 µm therefore ran low, and the drawn quarter sources run high. The extraction adds 0.22 %, because Magic writes no nrd or nrs, and the kit's subcircuit then takes 0.14/W squares where `array_gen.py` and the bias schematic write 0.29/W. With the kit's sheet resistance of about 1.5 kΩ per square for these devices, a quarter source keeps about 7 Ω of its 14 Ω of degeneration.
+The bias reference Mrs is one pfet_01v8 of W/L 64/2 for eight units, while the array's units sit in devices of W = 8 to 32 µm. The kit's model does not scale the current with the width at L = 2 µm. In a deck of single devices at the array's vbp and a VDS of 0.3 to 0.4 V, a W = 32 µm device carries 0.68 % more current per µm than the W = 64 µm reference, W = 16 µm 2.0 % more and W = 8 µm 4.8 % more, and W = 128 µm 0.34 % less. The first cut's unary sources of W = 128 µm therefore ran low, and the drawn quarter sources run high. The extraction adds 0.22 %, because Magic writes no nrd or nrs, and the kit's subcircuit then takes 0.14/W squares where `array_gen.py` and the bias schematic write 0.29/W. With the kit's sheet resistance of about 1.5 kΩ per square for these devices, a quarter source keeps about 7 Ω of its 14 Ω of degeneration.
 On a copy of the bias with Mrs and Mrc split into two pairs of the array's quarter devices (W/L 32/2 and 24/0.5), the same operating points gave 1.9986 mA with the schematic array and 2.0031 mA with the extracted one, against 2.0002 mA for 255 units of iref/8. We left the bias as it is, since full_scale holds at 2.017 mA within 1.96 to 2.04 mA, and a new reference would need the full-scale, model and start-up rows run again.
