@@ -73,7 +73,7 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 |---|---|---|---|---|---|---|
 | array_glitch | ≤ 10 | pV s | 0.5333 | 0.3647 | 0.861 | array_glitch |
 
-source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The extracted array gives 1.2 % more full-scale current than its schematic (2.017 mA at tt, against 1.993 mA from the function bench at tt on commit d057d38 with the 19-device schematic array of the first cut and the same other blocks), which we have not traced. The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054, 0.058 and 0.059 mV at tt, slow and fast), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
+source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The full scale of 2.017 mA at tt is 1.2 % above the 1.993 mA that the function bench gave on commit d057d38 with the 19-device schematic array of the first cut. Operating points of the whole circuit at tt with codes 0 and 255 held (commit cfd7a41) read 1.9926 mA with the first-cut array, 2.0120 mA with the schematic of the drawn array and 2.0165 mA with the extracted array, so 1.0 % comes from the schematic and 0.2 % from the extraction. The bias reference is one pfet_01v8 of W/L 64/2, and at L = 2 µm the kit's model gives a W = 32 µm source 0.68 % more current per µm than that reference and a W = 128 µm source 0.34 % less, so the drawn quarter sources run high where the first cut's whole unary sources ran low. Magic writes no nrs, and the extracted sources then take the kit's default of 0.14/W squares in place of the 0.29/W of the schematics, which halves their source resistance. With nrs = 0.29/W on its sources the extracted array gives 2.0121 mA (Design failures, Full scale set by the width of the bias reference). The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054, 0.058 and 0.059 mV at tt, slow and fast), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
 
 The spectrum below was written by `make sim` (sfdr bench at tt, extracted array, commit 618629a), which gave the same 57.42 dBc as the CI run, in 186 s of CPU.
 
@@ -81,7 +81,7 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 
 ## Block testbenches
 
-`make blocks` runs the block testbenches of latch_driver and clock_buffer and the check of the bench front end (`benches/frontend_check.sp`) at the three locked corners, outside CI. Each prints its figures after a RESULTS mark, and the target fails on a run that breaks or a flag that reads 0. The figures below are from the run of 2026-12-25 on commit 11f5588 (schematic).
+`make blocks` runs the block testbenches of latch_driver and clock_buffer and the check of the bench front end (`benches/frontend_check.sp`) at the three locked corners, outside CI. Each prints its figures after a RESULTS mark, and the target fails on a run that breaks or a flag that reads 0. The figures below are from the run of 2026-12-25 on commit 11f5588 (schematic), except the clkd row. That row is from the clock buffer's testbench on commit 4410afa, which added the decoder's 9.4 fF pin load on clkd (144.1, 200.4 and 115.5 ps before it), and the other clock_buffer rows and the front-end check read the same in that run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -92,7 +92,7 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 | latch_driver: hold and logic flags | 1, 1 | 1, 1 | 1, 1 |
 | clock_buffer: clk to latch clock, ps | 246.6 | 345.0 | 206.9 |
 | clock_buffer: latch clock rise and fall, ps | 88.9, 81.8 | 116.8, 92.4 | 81.4, 85.1 |
-| clock_buffer: latch clock fall to clkd fall, ps | 144.1 | 200.4 | 115.5 |
+| clock_buffer: latch clock fall to clkd fall, ps | 176.4 | 239.9 | 143.8 |
 | clock_buffer: clk to switch-gate crossing, ps | 447.5 | 624.4 | 372.3 |
 | frontend_check: errors | 0 | 0 | 0 |
 
@@ -145,7 +145,7 @@ The figures below are from `signoff sim signoff/nansteer.toml flow` on commit e5
 | Clock to output, clkd fall at `clk` to the slowest output, ns | 1.439 | |
 | Slew and load violations | 0 | 0 |
 
-The detailed router left 0 violations. The block holds 88 cells in 713 µm² (19 dfrtn_1, 19 gates, 10 inverters, 9 input buffers, one clkbuf_8 and 30 taps), at 29 % of the core. Its `clk` port loads clkd with 9.4 fF (the clkbuf_8 input and 5.6 fF of wire at slow). The clock buffer's testbench and the core load clkd with 20 fF of wire only, and the whole-circuit benches add nothing for this port. The worst setup path is the register of t[6] with its output inverter, and the worst hold path is an output against the latch clock fall at fast. The flow's own session reads 0.302 ns of setup slack and 0.341 ns of hold slack, since it mixes the corners' clock figures. One run of the flow used 74.9 CPU seconds (62.6 s user and 12.3 s system from `/usr/bin/time`, two threads) in 66 s of wall time, and each timing run about 0.5 s.
+The detailed router left 0 violations. The block holds 88 cells in 713 µm² (19 dfrtn_1, 19 gates, 10 inverters, 9 input buffers, one clkbuf_8 and 30 taps), at 29 % of the core. Its `clk` port loads clkd with 9.4 fF (the clkbuf_8 input and 5.6 fF of wire at slow). The clock buffer's testbench, the model's switching run and the decoder's stand-in in the whole-circuit benches (`benches/frontend.sp`) carry this load beside the 20 fF of clkd wire. With it the clock buffer's testbench puts the clkd fall 239.9 and 143.8 ps after the latch clock fall at slow and fast, with fall times of 243.5 and 188.5 ps (commit 4410afa). The SDC still holds the figures without it (0.200 / 0.115 ns, edges 0.172 / 0.133 ns), and the flow has not been run with the new ones, so the flow figures here are without the pin load. In the whole circuit with the extracted array, on the same commit, the load took late_data_setup at slow from 473.3 to 433.0 ps (glitch bench) and latch_hold at tt from 288.8 to 320.8 ps (function bench). The worst setup path is the register of t[6] with its output inverter, and the worst hold path is an output against the latch clock fall at fast. The flow's own session reads 0.302 ns of setup slack and 0.341 ns of hold slack, since it mixes the corners' clock figures. One run of the flow used 74.9 CPU seconds (62.6 s user and 12.3 s system from `/usr/bin/time`, two threads) in 66 s of wall time, and each timing run about 0.5 s.
 
 The late-data rows hold the register's output 1.5 ns after the clkd fall at every corner. The flow's 1.439 ns at slow, with the clock tree and the 5 % derate, is covered by that estimate.
 
@@ -169,7 +169,7 @@ The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, 
 
 ## Use
 
-These commands install the Python packages that they need:
+`make` and the targets below run `tools/setup.sh` first, which makes a virtual environment in `.venv/` inside the clone with `python3 -m venv` and installs numpy, pytest and matplotlib there with its own pip, so a distribution's externally managed python3 is left untouched. The Makefile puts `.venv/bin` first on PATH for its steps and for the benches that signoff starts, and a `signoff sim` typed by hand needs the same (`PATH=$PWD/.venv/bin:$PATH`) for benches with a Python post or command.
 
 - `make` builds the leaf netlists, the array's GDS, the decoder image and the stimuli into `build/`.
 - `make sim` runs the whole circuit at tt on a full-scale sine (the sfdr bench), prints its figures and writes the spectrum to `build/spectrum.png`.
@@ -178,7 +178,7 @@ These commands install the Python packages that they need:
 - `make flow` runs the decoder's flow and its timing at both corners, outside `make all`. CI reaches it through the `flow` bench.
 - `make budget` and `make sweep` run the model's error budget over mismatch samples and its own spur and SFDR against tone frequency, with three transistor records at tt, outside CI (`doc/budget.rst`). `make curves` redraws the figures in `doc/figures/` from their run folders.
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending` holds only the project's own budget for Δ(avdd − vbp), which no signoff row judges.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog 13 (`iverilog`, `vvp`, since version 12 cannot compile the model), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending` holds only the project's own budget for Δ(avdd − vbp), which no signoff row judges.
 
 ## Run time
 
