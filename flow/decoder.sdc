@@ -1,12 +1,12 @@
 # CORNER FIGURES
 # Clock buffer figures in ns from its block testbench (clock_buffer_tb, make blocks): clk to the
-# latch clock ck, rising and falling, ck fall to clkd fall, and the clkd fall time. The kit buf_2
-# after each output is timed from the slow and fast Liberty into 10 fF of latch input and wire,
-# with a 150 ps input edge.
+# latch clock ck, rising and falling, ck fall to clkd fall, and the clkd fall time, with this block's
+# 9.4 fF clk pin on clkd. The kit buf_2 after each output is timed from the slow and fast Liberty
+# into 10 fF of latch input and wire, with a 150 ps input edge.
 array set ck_rise_delay {slow 0.345 fast 0.207}
 array set ck_fall_delay {slow 0.345 fast 0.208}
-array set clkd_after_ck {slow 0.200 fast 0.115}
-array set clkd_edge {slow 0.172 fast 0.133}
+array set clkd_after_ck {slow 0.240 fast 0.144}
+array set clkd_edge {slow 0.244 fast 0.189}
 array set latch_buffer_delay {slow 0.321 fast 0.124}
 set latch_margin 0.100
 

@@ -96,18 +96,30 @@ def printed(folder):
     return figures
 
 
+COST = ("cpu_seconds", "iterations", "time_points")
+
+
 def cpu_table(figures):
-    lines = ["| Bench | Runs | CPU seconds, all runs | Longest run, s |", "|---|---|---|---|"]
-    total = 0.0
+    """CPU time and simulator counts of every bench that simulates, summed over its runs."""
+    lines = ["| Bench | Runs | Iterations | Time points | CPU seconds | Longest run, s | Its iterations |",
+             "|---|---|---|---|---|---|---|"]
+    totals = dict.fromkeys(COST, 0.0)
     for bench, runs in sorted(figures.items()):
-        seconds = [values["cpu_seconds"] for values in runs.values() if "cpu_seconds" in values]
-        if not seconds:
+        costed = [values for values in runs.values() if "cpu_seconds" in values]
+        if not costed:
             continue
-        if len(seconds) != len(runs):
-            raise SystemExit(f"{bench}: {len(runs) - len(seconds)} of {len(runs)} runs printed no cpu_seconds")
-        total += sum(seconds)
-        lines.append(f"| {bench} | {len(seconds)} | {sum(seconds):.0f} | {max(seconds):.0f} |")
-    lines.append(f"| all ngspice runs of the spec check | | {total:.0f} | |")
+        for name in COST:
+            missing = [run for run, values in runs.items() if name not in values]
+            if missing:
+                raise SystemExit(f"{bench}: {len(missing)} of {len(runs)} runs printed no {name}")
+        sums = {name: sum(values[name] for values in costed) for name in COST}
+        longest = max(costed, key=lambda values: values["cpu_seconds"])
+        for name in COST:
+            totals[name] += sums[name]
+        lines.append(f"| {bench} | {len(costed)} | {sums['iterations']:.0f} | {sums['time_points']:.0f} | "
+                     f"{sums['cpu_seconds']:.0f} | {longest['cpu_seconds']:.0f} | {longest['iterations']:.0f} |")
+    lines.append(f"| all runs of the spec check | | {totals['iterations']:.0f} | {totals['time_points']:.0f} | "
+                 f"{totals['cpu_seconds']:.0f} | | |")
     return "\n".join(lines)
 
 
