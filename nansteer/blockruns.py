@@ -107,7 +107,8 @@ def cell_deck(header, netlist, root):
         "xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4",
         f"vhold_p outp 0 dc {HOLD_MID} ac 1",
         f"vhold_n outn 0 dc {HOLD_MID} ac 0",
-        ".options klu reltol=1e-5",
+        # Each code flips latches, as in the static bench, so gmin stepping starts at once.
+        ".options klu reltol=1e-5 noopiter gminfactor=1000",
         ".save vhold_p#branch vhold_n#branch",
         ".control",
         "set num_threads=1",
@@ -277,7 +278,7 @@ def switch_deck(header, netlist, root):
         ".options klu",
         ".save v(clk) " + " ".join(f"vout{column[1]}_{column[3:]}#branch" for column in columns),
         ".control", "set num_threads=1",
-        f"tran 2p {SWITCH_STOP:.4e} 0 5p",
+        f"tran 2p {SWITCH_STOP:.4e} 0 10p",
         "let clock = v(clk)", *lets,
         "set wr_singlescale", "set wr_vecnames",
         "wrdata switch.txt clock " + " ".join(columns),

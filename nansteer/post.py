@@ -25,7 +25,7 @@ SUBSTRATE_WINDOW = (6e-9, 36e-9)    # three periods of the square, after its fir
 
 def function(directory):
     codes = read_codes(STIMULI / "function.codes")
-    table = read_table(directory / "function.txt", ["time", "vdiff", "ip", "in", "clk", "ck"] + LATCH_INPUTS)
+    table = read_table(directory / "function.txt", ["time", "vdiff", "ip", "in", "clk"])
     time = table["time"]
     edges = clock_edges(time, table["clk"])
 
@@ -37,7 +37,7 @@ def function(directory):
     codes = np.array(codes)
     bottom, top = codes == 0, codes == 255
     scale = full_scale_ma(ip[bottom].mean(), in_[bottom].mean(), ip[top].mean(), in_[top].mean())
-    return {"full_scale_ma": scale, "code_error_lsb": error, **latch_margins(table, edges)}
+    return {"full_scale_ma": scale, "code_error_lsb": error}
 
 
 def static(directory):

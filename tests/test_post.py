@@ -95,7 +95,7 @@ def project(tmp_path):
 
 # FUNCTION
 
-def function_columns(hold=350e-12):
+def function_columns():
     codes = np.array(CODES["function"])
     time = grid(edge_time(len(codes) + 2), 20e-12)
     error = np.where(np.arange(len(codes)) == 20, 0.3, 0.0)      # index 20 is 0.3 LSB high
@@ -103,7 +103,6 @@ def function_columns(hold=350e-12):
     columns["ip"] = staircase(time, FULL_SCALE * codes / 255)
     columns["in"] = staircase(time, FULL_SCALE * (255 - codes) / 255)
     columns["clk"] = clock(time, len(codes) + 3)
-    columns.update(latch_columns(time, codes, hold))
     return columns
 
 
@@ -125,24 +124,15 @@ def test_function(project):
     assert result.returncode == 0, result.stderr
     assert figures["full_scale_ma"] == pytest.approx(1.98, rel=1e-6)
     assert figures["code_error_lsb"] == pytest.approx(0.3, rel=1e-4)
-    assert figures["hold_margin_ps"] == pytest.approx(350, abs=0.01)
-    assert figures["setup_margin_ps"] == pytest.approx(PERIOD / 2 * 1e12 - 350, abs=0.01)
+    assert "hold_margin_ps" not in figures
 
 
-def test_function_late_data_gives_negative_setup(project):
-    # inputs change 200 ps after the latch has opened again
-    write(project / "run" / "function.txt", function_columns(hold=PERIOD / 2 + 200e-12))
-    result, figures = run(project, "function")
-    assert result.returncode == 0, result.stderr
-    assert figures["setup_margin_ps"] == pytest.approx(-200, abs=0.01)
-
-
-def test_function_needs_every_latch_input(project):
+def test_function_needs_both_currents(project):
     columns = function_columns()
-    del columns["b3"]
+    del columns["in"]
     write(project / "run" / "function.txt", columns)
     result, figures = run(project, "function")
-    assert result.returncode != 0 and not figures and "b3" in result.stderr
+    assert result.returncode != 0 and not figures and "in" in result.stderr
 
 
 # STATIC
@@ -192,6 +182,14 @@ def test_step(project, taus):
 
 # GLITCH
 
+def glitch_columns(hold=400e-12):
+    codes = CODES["glitch"]
+    time = grid(edge_time(len(codes) + 2), 5e-12)
+    columns = {"time": time, "vdiff": staircase(time, level(codes), delay=0.5e-9), "clk": clock(time, len(codes) + 3)}
+    columns.update(latch_columns(time, codes, hold=hold))
+    return columns
+
+
 def test_glitch(project):
     codes = CODES["glitch"]
     time = grid(edge_time(len(codes) + 2), 5e-12)
@@ -210,14 +208,27 @@ def test_glitch(project):
 
 
 def test_glitch_needs_the_latch_clock(project):
-    codes = CODES["glitch"]
-    time = grid(edge_time(len(codes) + 2), 5e-12)
-    columns = {"time": time, "vdiff": staircase(time, level(codes), delay=0.5e-9), "clk": clock(time, len(codes) + 3)}
-    columns.update(latch_columns(time, codes, hold=400e-12))
+    columns = glitch_columns()
     del columns["ck"]
     write(project / "run" / "glitch.txt", columns)
     result, figures = run(project, "glitch")
     assert result.returncode != 0 and not figures and "ck" in result.stderr
+
+
+def test_glitch_needs_every_latch_input(project):
+    columns = glitch_columns()
+    del columns["b3"]
+    write(project / "run" / "glitch.txt", columns)
+    result, figures = run(project, "glitch")
+    assert result.returncode != 0 and not figures and "b3" in result.stderr
+
+
+def test_glitch_late_data_gives_negative_setup(project):
+    # inputs change 200 ps after the latch has opened again
+    write(project / "run" / "glitch.txt", glitch_columns(hold=PERIOD / 2 + 200e-12))
+    result, figures = run(project, "glitch")
+    assert result.returncode == 0, result.stderr
+    assert figures["setup_margin_ps"] == pytest.approx(-200, abs=0.01)
 
 
 # SFDR
@@ -306,12 +317,13 @@ def test_unknown_bench_fails(project):
     assert result.returncode != 0 and not figures and "usage" in result.stderr
 
 
-def test_function_hold_margin_ignores_the_reset_before_edge_0(project):
-    columns = function_columns()
+def test_glitch_hold_margin_ignores_the_reset_before_edge_0(project):
+    columns = glitch_columns()
     time = columns["time"]
     columns["ck"] = np.where(time < 2.5e-9, 1.8, columns["ck"])       # clock starts high, as in the bench
-    columns["t0"] = np.where((time > 0.7e-9) & (time < 2.0e-9), 1.8, columns["t0"])
-    write(project / "run" / "function.txt", columns)
-    result, figures = run(project, "function")
+    # t10 is low at both codes, so this pulse is the only change it makes
+    columns["t10"] = np.where((time > 0.7e-9) & (time < 2.0e-9), 1.8, columns["t10"])
+    write(project / "run" / "glitch.txt", columns)
+    result, figures = run(project, "glitch")
     assert result.returncode == 0, result.stderr
-    assert figures["hold_margin_ps"] == pytest.approx(350, abs=2)
+    assert figures["hold_margin_ps"] == pytest.approx(400, abs=2)
