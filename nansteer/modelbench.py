@@ -8,7 +8,7 @@ from nansteer import blockruns, rnm
 from nansteer.linearity import endpoint_linearity
 from nansteer.post import report, sfdr_record
 from nansteer.spectrum import record_figures
-from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
+from nansteer.stimulus import BAND_TOP_BIN, SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
 from nansteer.timing import FIRST_EDGE, LATENCY, PERIOD
 
 MODEL_IMAGE = Path("build/model.vvp")
@@ -107,10 +107,11 @@ def compare(corner, model, tone_bin):
 # BENCHES
 
 def model_bench():
-    """The whole circuit's sfdr record and the model's, at this corner, on the model's mismatch sample."""
+    """The whole circuit's record at the top of the band and the model's, at this corner, on the model's
+    mismatch sample. The transistors' figures of that record are the converter's rows at 30 MHz."""
     corner = Corner(seed=blockruns.MODEL_SEED)
     model = parameters(corner.cells(), corner.switching())
-    return {**compare(corner, model, SFDR_BIN), **linearity(model, corner.directory / "model_static")}
+    return {**compare(corner, model, BAND_TOP_BIN), **linearity(model, corner.directory / "model_static")}
 
 
 def model_cells_bench():

@@ -7,8 +7,8 @@ import numpy as np
 
 from nansteer import simlog
 from nansteer.linearity import code_error_lsb, endpoint_linearity, full_scale_ma, levels_by_code
-from nansteer.spectrum import record_figures, sfdr_dbc
-from nansteer.stimulus import BAND_TOP_BIN, SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, read_codes
+from nansteer.spectrum import sfdr_dbc
+from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, read_codes
 from nansteer.transient import glitch_area, hold_margin, settling_time, setup_margin
 from nansteer.waveform import clock_edges, output_mean, read_table, settled, window_mean
 
@@ -79,11 +79,6 @@ def sfdr(directory):
     return {"sfdr_dbc": sfdr_dbc(sfdr_record(directory), SFDR_BIN)}
 
 
-def sfdr_30mhz(directory):
-    codes = read_codes(STIMULI / f"sfdr_bin{BAND_TOP_BIN}.codes")
-    return record_figures(sfdr_record(directory), codes, SFDR_LEAD_IN, BAND_TOP_BIN)
-
-
 def substrate(directory):
     ripple, quiet, bias = [], [], []
     for code in SUBSTRATE_CODES:
@@ -127,7 +122,7 @@ def counts_only(directory):
 
 
 POSTS = {"function": function, "static": static, "step": step, "glitch": glitch, "sfdr": sfdr,
-         "sfdr_30mhz": sfdr_30mhz, "substrate": substrate, "startup": startup, "array_glitch": array_glitch,
+         "substrate": substrate, "startup": startup, "array_glitch": array_glitch,
          "power": counts_only, "headroom": counts_only}
 
 
