@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout figure rtl model stimuli sim check test blocks crossings flow budget sweep curves clean
+.PHONY: all setup netlists layout figure rtl model stimuli sim check test blocks crossings flow budget sweep switchpath curves clean
 
 all: netlists layout rtl model stimuli
 
@@ -128,6 +128,22 @@ sweep: setup all
 	  'signoff sim sweep/sweep.toml sweep_binBIN --corner tt --out build/sweep/transistor_binBIN > build/sweep/transistor_binBIN.log 2>&1; test $$? -le 1'
 	$(PYTHON) -m nansteer.sweep table build/sweep build/sweep/sweep.json
 	@$(call CPU_SUM,build/sweep/*/spec/*/*/command.log,sweep)
+
+# SWITCHING PATH AT 29.7 MHZ
+# Outside CI. signoff sim exits 0 when a command bench fails, so each run must leave its point file.
+SWITCHPATH_MECHANISMS := baseline s_node triode gate_edge delay_spread output_cap rails mismatch
+SWITCHPATH_RUNS := $(foreach mechanism,$(SWITCHPATH_MECHANISMS),$(mechanism)_tt $(mechanism)_slow)
+
+switchpath: setup all
+	rm -rf build/switchpath
+	@mkdir -p build/switchpath
+	printf '%s\n' $(SWITCHPATH_RUNS) | xargs -P 3 -n 1 sh -c \
+	  'mechanism=$${1%_*}; corner=$${1##*_}; \
+	  signoff sim switchpath/switchpath.toml switchpath_$$mechanism --corner $$corner --out build/switchpath/$$1 \
+	    > build/switchpath/$$1.log 2>&1; \
+	  test -s build/switchpath/$$1/spec/switchpath_$$mechanism/$$corner/switchpath.json || \
+	    { echo "switchpath: run $$1 failed, see build/switchpath/$$1.log" >&2; exit 1; }' sh
+	$(PYTHON) -m nansteer.switchpath table build/switchpath build/switchpath/switchpath.json
 
 # The figures are committed, so they are remade only on request, each from the run folder named here.
 STEP_RUN ?= build/signoff/nansteer.sim.step/spec/step/tt
