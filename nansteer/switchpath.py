@@ -201,12 +201,16 @@ def remove_output_load(lines):
 
 
 def ideal_rails(lines, vlow, vhigh):
-    """vlow and vhigh held by sources against vssl, with the vlow buffer left on nets of its own."""
+    """vlow and vhigh held by sources to ground, with the vlow buffer left on nets of its own.
+
+    Sources referred to vssl stopped the record at its first step (timestep too small at 2e-18 s),
+    while sources to ground ran.
+    """
     if not 0 < vlow < vhigh:
         raise ValueError(f"rail levels {vlow} V and {vhigh} V are not a low and a high level")
     return replace_line(lines, "xvlow ivlow vlow vddl vssl avdd vhigh vlow_buffer",
                         ["xvlow ivlow vlow_unused vddl vssl avdd vhigh_unused vlow_buffer",
-                         f"vvlow_ideal vlow vssl dc {vlow:.5f}", f"vvhigh_ideal vhigh vssl dc {vhigh:.5f}"])
+                         f"vvlow_ideal vlow 0 dc {vlow:.5f}", f"vvhigh_ideal vhigh 0 dc {vhigh:.5f}"])
 
 
 def faster_off_edge(text):

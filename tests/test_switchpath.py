@@ -196,7 +196,7 @@ def test_output_load_and_rails():
     assert switchpath.remove_output_load(DECK) == [line for line in DECK if not line.startswith("cload")]
     lines = switchpath.ideal_rails(DECK, 0.106, 1.8)
     assert lines[1:4] == ["xvlow ivlow vlow_unused vddl vssl avdd vhigh_unused vlow_buffer",
-                          "vvlow_ideal vlow vssl dc 0.10600", "vvhigh_ideal vhigh vssl dc 1.80000"]
+                          "vvlow_ideal vlow 0 dc 0.10600", "vvhigh_ideal vhigh 0 dc 1.80000"]
     with pytest.raises(ValueError, match="not a low and a high"):
         switchpath.ideal_rails(DECK, 1.8, 0.1)
 
