@@ -269,7 +269,7 @@ def work_counts(log_text):
     return found
 
 
-def gate_edges(path, gates=WATCHED_GATES, start=SFDR_LEAD_IN * 5e-9):
+def gate_edges(path, gates=WATCHED_GATES, start=FIRST_EDGE + SFDR_LEAD_IN * PERIOD):
     """Median and slowest 10 to 90 % rise and fall of the watched gates, in s."""
     table = read_table(path, ["time", *gates])
     keep = table["time"] >= start
@@ -289,8 +289,8 @@ def gate_edges(path, gates=WATCHED_GATES, start=SFDR_LEAD_IN * 5e-9):
     for direction, found in spans.items():
         if len(found) < 8:
             raise ValueError(f"{path}: {len(found)} {'rising' if direction > 0 else 'falling'} gate edges, 8 needed")
-    return {"gate_rise_ps": float(np.median(spans[+1])) * 1e12, "gate_rise_worst_ps": max(spans[+1]) * 1e12,
-            "gate_fall_ps": float(np.median(spans[-1])) * 1e12, "gate_fall_worst_ps": max(spans[-1]) * 1e12}
+    return {"gate_rise_ps": float(np.median(spans[+1])) * 1e12, "gate_rise_worst_ps": float(max(spans[+1])) * 1e12,
+            "gate_fall_ps": float(np.median(spans[-1])) * 1e12, "gate_fall_worst_ps": float(max(spans[-1])) * 1e12}
 
 
 # HEADROOM
@@ -442,7 +442,8 @@ def bench(mechanism):
         return blockruns.simulate(folder / deck, deck, blockruns.deck(title, deck_header, cells, body))
 
     # HEADROOM
-    # Referred to the top of the output range to first order, since the s node doesn't follow the drain.
+    # The margin is referred to the top of the output range as if the s node stood still. It moves by
+    # under 2 % of the drain: outputs 0.3 V lower gave 295 mV more margin at tt and 296 mV at slow.
     figures = {"mismatch_on": float(mismatch_switch(header))}
     figures.update(headroom(run, root, edited))
     top = OUTPUT_LIMIT - (LOAD_DROP if mechanism == "triode" else 0)
