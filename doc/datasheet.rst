@@ -533,6 +533,100 @@ With every term, the SFDR of the record reads 59.0 / 63.7 / 66.2 dBc at tt, 57.0
 
 The output impedance of the cells (about 34 nS for a unary cell, 30 MΩ, at tt) costs nothing that can be seen. In the difference of the two outputs its error is a loss of gain to first order, and what is left is of second order in R Σg, which is about 1e-4 here. Mismatch sets the INL at every corner.
 
+Switching path at 29.7 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the top of the band the converter's own spur comes from its switching path. On the 128-point record with a full-scale sine in bin 19 (29.69 MHz) it reads −61.5 dBc at tt and −58.9 dBc at slow. To find which mechanism sets it, we ran the same record once as drawn and once with each mechanism removed alone. Each removal is made on a copy of the netlists inside the bench, so the product's netlists and benches are unchanged. Every run is the whole circuit with the extracted array and every other block on its schematic, on the corner header's own mismatch setting, which draws no mismatch at tt or slow. The mismatch row therefore adds mismatch at the header's seed, and its improvement is what removing it again would give. The rows are ranked by the mean of their improvements at the two corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 29 9 9 10 14 14
+
+   * - Mechanism
+     - Removed in the copy by
+     - Own spur, tt, dBc
+     - Own spur, slow, dBc
+     - Improvement, tt / slow, dB
+     - Budget
+     - As drawn, tt / slow
+   * - none (as drawn)
+     -
+     - −61.5
+     - −58.9
+     -
+     -
+     -
+   * - switch triode
+     - both loads returned to a node 0.3 V below agnd, so both outputs sit 0.3 V lower with the same differential signal
+     - −63.9
+     - −62.1
+     - +2.5 / +3.2
+     - on switch ≥ 100 mV out of triode at outp = 0.50 V
+     - 133 / 339 mV (428 / 634 mV in the copy)
+   * - s-node capacitance
+     - every extracted capacitor on s_t0 to s_t14 and s_b0 to s_b3 removed
+     - −64.8
+     - −61.2
+     - +3.4 / +2.3
+     - ≤ 20 fF a unary cell, equal within 10 %
+     - 59.1 fF mean, 47.6 to 71.4 fF (40 %)
+   * - output capacitance
+     - the bench's 1 pF a side and every extracted capacitor on outp and outn removed
+     - −63.3
+     - −60.9
+     - +1.8 / +2.0
+     -
+     -
+   * - off-going gate edge
+     - latch_driver with M15 and M17 at W = 12 µm (2 drawn), M11 and M13 at 4 µm (1.5) and M12 and M14 at 1 µm (0.75)
+     - −62.7
+     - −58.8
+     - +1.2 / −0.1
+     - ≤ 150 ps at slow
+     - 193 / 319 ps (107 / 143 ps in the copy)
+   * - cell-to-cell delay spread
+     - the extracted s-node, gp and gn capacitance of every unary cell scaled to the unary cells' mean
+     - −61.8
+     - −58.7
+     - +0.4 / −0.2
+     - ≤ 5 ps
+     - 1.3 / 2.1 ps
+   * - vlow and vhigh rails
+     - the vlow buffer's outputs moved off the rails, which ideal sources to ground hold at the buffer's levels at code 255
+     - −60.5
+     - −59.5
+     - −0.9 / +0.5
+     -
+     -
+   * - device mismatch, added
+     - MC_MM_SWITCH set to 1 in the corner header, seed 1 as given
+     - −60.7
+     - −60.3
+     - +0.8 / −1.4
+     -
+     -
+
+From ``make switchpath`` on commit c3cc3aa (2026-12-25), extracted array and every other block on its schematic. The 16 runs went three at a time and took 4389 CPU seconds of simulation in all (195 to 313 s a run, with two other jobs on the machine), and each record took 85,200 to 88,600 iterations and 25,700 to 26,800 time points. The 14 runs that an earlier run of the target (commit 696b73d) also finished gave the same figures and the same iteration counts.
+
+The figures beside the budget were made as follows:
+
+- The switch margin is the headroom bench's operating point at code 255 (probe copy of t14's on switch), run inside each bench on the same copies. outp sits at 0.403 V at tt and 0.446 V at slow there, so the table gives the margin less the distance to 0.50 V (230 and 393 mV before that step). The fast corner, where the switch is within 10 mV of triode, was not run.
+- The edge is the 10 to 90 % rise of gp_t7 and gn_t7 in the record itself, the median over the record's edges. The on-going edge takes 71 and 90 ps at tt and slow (75 and 99 ps in the copy). The latch_driver block testbench, run on the copy's subcircuit outside ``make blocks``, gives 82 and 109 ps with the gate crossing at 0.117 and 0.102 V, against 208 and 327 ps and 0.134 and 0.107 V as drawn.
+- The delay spread is the largest difference, over both directions, in the equal-area delay of 15 unary cells, each a latch driver, source, cascode and switch pair carrying its own cell's extracted s-node and gate capacitance to avdd, outputs held at 0.2 V, as the model's switching run builds them. The coupling between neighbouring s nodes (15 fF between s_t0 and s_t1) is lumped to avdd there.
+- The s-node figure is the total of the extracted capacitors on each unary cell's s net, without the devices' junctions, from the array's extracted netlist.
+
+What the table shows:
+
+- The s-node capacitance and the triode row each take 2.3 to 3.4 dB, and the output capacitance about 2 dB. These three set the spur at both corners.
+- The triode row gains although the on switch is 133 and 339 mV out of triode at the top of the range. The s node follows the switch's drain a little (Design failures, model own spur 7 dB low at fast), so part of its charge moves with the output. The s-node and triode rows most likely act on that charge from its two sides, and we have not separated them.
+- The output-capacitance copy also loses the s nodes' capacitance to the buses, 3.1 fF of the 59.1 fF a unary cell.
+- The off-going edge brought within its budget at slow gains 1.2 dB at tt and nothing at slow.
+- The cells' unequal wiring costs under 0.4 dB. Their s-node capacitance differs by 40 %, but the delay spread that it makes is 1.3 and 2.1 ps, within its budget.
+- Ideal rails and mismatch move the spur by up to 1.4 dB either way, with opposite signs at the two corners, so they add to the switching spur by phase rather than limit it. One mismatch sample says nothing of the spread over samples.
+- Changes of a few tenths of a dB are of the order of the solver's own: halving the sfdr deck's tolerance moved the own spur by 0.11 dB at bin 7 (Design failures).
+
+The budget for the s node is missed by a factor of three and that for the off-going edge at slow by a factor of two. The switch margin and delay spread budgets hold at tt and slow (Open items).
+
 Curves
 ------
 
@@ -565,3 +659,4 @@ Open items
 - The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054 to 0.059 mV), while the substrate row it serves holds with twice its margin. Three attempts are recorded in Design failures.
 - The on switch sits within 10 mV of triode at fast at code 255, and 32 mV inside it at the fast and hot crossing at low supply. No row judges the switch, and the glitch and settling rows hold there.
 - The model has one set of timing figures for each cell size, so the skew between unary cells from their wiring is not in it.
+- The design review's budget for the switching path is missed in two lines: the unary s nodes carry 47.6 to 71.4 fF of wiring (at most 20 fF, equal within 10 %), and the off-going switch gate rises in 319 ps at slow (at most 150 ps). The spur at 29.7 MHz is −61.5 dBc at tt and −58.9 dBc at slow (Error budget, Switching path at 29.7 MHz).

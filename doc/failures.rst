@@ -305,3 +305,23 @@ Model own spur flat where the transistors' rises with frequency
 
 The sweep's transistor records at tt (whole circuit, extracted array, the model benches' fixed mismatch sample, 128 points) gave own spurs of -70.3, -65.3 and -60.7 dBc in bins 7, 13 and 19 (10.9, 20.3 and 29.7 MHz). The model, from the same corner's block runs, gave -72.8, -73.3 and -72.7 dBc on the same records, so it is within 2.6 dB at bin 7, where the model_own_spur row judges it, and 8.0 and 12.0 dB optimistic at 20 and 30 MHz. Its SFDR stays within 0.18 dB of the transistors' in all three bins, since the largest spur of the 128-point record (57.6 to 59.3 dBc below the tone) is quantisation, which stands above either own spur, by only 2.9 dB on the transistors at bin 19.
 These figures come from `make sweep` on commit 20cc648 with the sweep code added, run on 2026-12-25, with the first model, which held one delay for each cell size and direction. The cause is the one found at fast (Model own spur 7 dB low at fast): a move between outputs at different voltages also moves the charge of the switch's source node, so the delay follows the voltage that the move climbs, and the larger steps of a higher tone make more of it. With the slopes in the model, `make sweep` on commit d2d1164 gives −70.0, −63.0 and −59.2 dBc from the model against −70.3, −65.3 and −60.7 dBc from the transistors, within 2.3 dB at every point.
+
+Switch triode row gains with the switch out of triode
+-----------------------------------------------------
+
+The switching-path table at 29.7 MHz (datasheet, Error budget) takes the on switch out of triode by returning both loads to a node 0.3 V below agnd in a copy. We expected little from it at tt and slow, where the headroom operating point puts the on switch 230 and 393 mV above triode at code 255 (133 and 339 mV referred to outp = 0.50 V). The own spur improved by 2.5 dB at tt and 3.2 dB at slow, more than any other row at slow. The kit's res_high_po model has its voltage coefficients commented out, so the loads are linear and the gain comes from the array. The copy moves the switch's drain-source voltage and the reverse bias of every switch drain on the buses together. A move between outputs at different voltages also moves the charge of the s node (Model own spur 7 dB low at fast), and removing the s-node capacitance gained 3.4 and 2.3 dB, so both rows most likely act on that charge. We have not separated them, and the row keeps its name in the table with this note.
+
+Faster off-going edge leaves the slow spur where it was
+-------------------------------------------------------
+
+For the same table, a copy of latch_driver with only its drivers' pull-ups widened (M15 and M17 from 2 to 8 µm) rose in 91 ps at tt in the block testbench, but the gate crossing rose from 0.134 to 0.297 V (0.205 V at slow), so both switches would have turned partly off at every move. With the pre-driver widened as well (M11 and M13 to 4 µm, M12 and M14 to 1 µm) and the pull-ups at 12 µm, the rise took 82 and 109 ps at tt and slow with the crossing at 0.117 and 0.102 V. In the record the off-going edge then took 107 ps at tt and 143 ps at slow, inside the 150 ps budget, but the own spur moved from −61.5 to −62.7 dBc at tt and not at all at slow (−58.8 against −58.9 dBc). The slow off-going edge is not what sets the spur at slow, and the drawn driver is unchanged.
+
+Ideal rails referred to vssl stop the record
+-------------------------------------------
+
+The first `make switchpath` (commit 696b73d) failed at its rails rows. With vlow and vhigh held by ideal sources from vssl, ngspice stopped the record at its first step, timestep too small at 2.6e-18 s, at tt and slow. A 20 ns cut of the same deck ran with the sources to ground and stopped again with them on vssl. The copy now holds both rails to ground (commit c3cc3aa). With them ideal, the own spur reads 0.9 dB worse at tt and 0.5 dB better at slow, so the rails' own movement partly cancels the switching spur at tt.
+
+Corner header without mismatch
+------------------------------
+
+The switching-path table was planned with a row that removes device mismatch. The header that signoff gives a run without samples sets MC_MM_SWITCH=0 at tt and slow, so the baseline record has no mismatch to remove. The row adds it instead, at the header's seed 1. It reads −60.7 dBc at tt, as the sweep's bin-19 record on the same sample did (commit d2d1164), and −60.3 dBc at slow, 1.4 dB better than without mismatch. One sample can't tell whether mismatch adds to the spur or cancels part of it over the samples.

@@ -177,6 +177,7 @@ These commands install the Python packages that they need:
 - `make blocks` and `make crossings` run the block testbenches and the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). `make figure` redraws the layout picture.
 - `make flow` runs the decoder's flow and its timing at both corners, outside `make all`. CI reaches it through the `flow` bench.
 - `make budget` and `make sweep` run the model's error budget over mismatch samples and its own spur and SFDR against tone frequency, with three transistor records at tt, outside CI (`doc/budget.rst`). `make curves` redraws the figures in `doc/figures/` from their run folders.
+- `make switchpath` runs the whole circuit's record at 29.7 MHz at tt and slow, once as drawn and once with each mechanism of the switching path taken out of copies of the netlists, three at a time, and prints the ranked table of own spurs with each run's folder, CPU time and iteration counts, outside CI (datasheet, Error budget).
 
 The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending` holds only the project's own budget for Δ(avdd − vbp), which no signoff row judges.
 
@@ -189,7 +190,7 @@ All figures from the run in build/signoff/nansteer.
 
 The spec check of the converter took 955 s and its three planted faults 112 s of wall time. The array's checks took 12 s (DRC), 8 s (LVS), 8 s (extraction), 53 s (array_glitch) and 10 s (its layout fault). The bias replica fault reruns function at tt, the vlow replica fault reruns model_cells at the three corners, and the decoder fault reruns the logic bench, which prints no CPU figure. The whole `.ci/run`, from the Python packages to the last verdict, took 69.9 CPU-minutes (user and system time of the process tree, from `/usr/bin/time`), within the budget of 90, and 19.4 minutes of wall time. The longest run (model at slow) used 186 s of CPU, within the limit of 10 minutes a run. The same commit's design, after three refactors of the Python and of the model's testbench, ran through `.ci/run` again as commit ae93562 with every figure equal and took 85.3 CPU-minutes and 23.3 minutes of wall time: the spec check 1171 s, its faults 122 s, the sum over its runs 4607 s, and its longest run the model bench at slow with 260 s. The CPU time of one deck varied by up to 40 % between the two runs (sfdr 387 and 530 s over three corners), so the 90 CPU-minute budget held with 5 minutes to spare in that run. A third run, on commit 7031459 after one more refactor of the Python, again gave every figure equal, but took 101.6 CPU-minutes and 27.9 minutes of wall time, with every bench 30 to 70 % slower than in the first run (static 1191 s, substrate 1168 s, the model bench 297 s at slow). The same work has taken 69.9, 85.3 and 101.6 CPU-minutes on this machine, so the run does not hold the 90 CPU-minute budget with certainty, and the budget is on `signoff/pending`. The sfdr, function and glitch decks set `xtrtol=7`, because XSPICE otherwise lowers trtol to 1: without it the sfdr deck ran past 10 minutes, and function and glitch took about twice their CPU time for the same figures (Design failures, and the decks' comments).
 
-Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164).
+Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164). `make switchpath` took 4389 CPU seconds of simulation in 16 runs, 195 to 313 s each with two other jobs on the machine, and 30 minutes of wall time (run of 2026-12-25 on commit c3cc3aa). Its records took 85,200 to 88,600 iterations and 25,700 to 26,800 time points each.
 
 ## Files
 
@@ -202,10 +203,11 @@ Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 66
 | `model/` | real-number SystemVerilog model of the converter and its testbench |
 | `flow/` | the decoder's flow script, its ORFS configuration, SDC, clock tree hook, timing script and figure reader |
 | `benches/` | ngspice decks of the whole circuit and of the array alone; `benches/block/` holds the block testbenches of latch_driver and clock_buffer |
-| `nansteer/` | stimuli and measurement (INL, DNL, FFT, own spur, glitch, settling, start-up), the model's block runs, benches and runner, error budget, sweep, plots |
+| `nansteer/` | stimuli and measurement (INL, DNL, FFT, own spur, glitch, settling, start-up), the model's block runs, benches and runner, error budget, sweep, switching-path budget, plots |
 | `tests/` | tests of the measurement code, the decoder testbench and the planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `crossings/` | configuration and runner of the crossings, outside CI |
 | `sweep/` | configuration of the sweep's transistor records, outside CI |
+| `switchpath/` | configuration of the switching path's records at 29.7 MHz, outside CI |
 | `tools/` | set-up, CPU account of a deck, block testbench runner, results tables |
 | `doc/` | datasheet, design review, design failures, crossings, model, error budget, figures |
