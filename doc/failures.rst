@@ -319,3 +319,23 @@ The function bench at tt read 2.017 mA of full scale on the extracted array, 1.2
 
 The bias reference Mrs is one pfet_01v8 of W/L 64/2 for eight units, while the array's units sit in devices of W = 8 to 32 µm. The kit's model does not scale the current with the width at L = 2 µm. In a deck of single devices at the array's vbp and a VDS of 0.3 to 0.4 V, a W = 32 µm device carries 0.68 % more current per µm than the W = 64 µm reference, W = 16 µm 2.0 % more and W = 8 µm 4.8 % more, and W = 128 µm 0.34 % less. The first cut's unary sources of W = 128 µm therefore ran low, and the drawn quarter sources run high. The extraction adds 0.22 %, because Magic writes no nrd or nrs, and the kit's subcircuit then takes 0.14/W squares where `array_gen.py` and the bias schematic write 0.29/W. With the kit's sheet resistance of about 1.5 kΩ per square for these devices, a quarter source keeps about 7 Ω of its 14 Ω of degeneration.
 On a copy of the bias with Mrs and Mrc split into two pairs of the array's quarter devices (W/L 32/2 and 24/0.5), the same operating points gave 1.9986 mA with the schematic array and 2.0031 mA with the extracted one, against 2.0002 mA for 255 units of iref/8. We left the bias as it is, since full_scale holds at 2.017 mA within 1.96 to 2.04 mA, and a new reference would need the full-scale, model and start-up rows run again.
+
+Switch triode row gains with the switch out of triode
+-----------------------------------------------------
+
+The switching-path table at 29.7 MHz (datasheet, Error budget) takes the on switch out of triode by returning both loads to a node 0.3 V below agnd in a copy. We expected little from it at tt and slow, where the headroom operating point puts the on switch 230 and 393 mV above triode at code 255 (133 and 339 mV referred to outp = 0.50 V). The own spur improved by 2.5 dB at tt and 3.2 dB at slow, more than any other row at slow. The kit's res_high_po model has its voltage coefficients commented out, so the loads are linear and the gain comes from the array. The copy moves the switch's drain-source voltage and the reverse bias of every switch drain on the buses together. A move between outputs at different voltages also moves the charge of the s node (Model own spur 7 dB low at fast), and removing the s-node capacitance gained 3.4 and 2.3 dB, so both rows most likely act on that charge. We have not separated them, and the row keeps its name in the table with this note.
+
+Faster off-going edge leaves the slow spur where it was
+-------------------------------------------------------
+
+For the same table, a copy of latch_driver with only its drivers' pull-ups widened (M15 and M17 from 2 to 8 µm) rose in 91 ps at tt in the block testbench, but the gate crossing rose from 0.134 to 0.297 V (0.205 V at slow), so both switches would have turned partly off at every move. With the pre-driver widened as well (M11 and M13 to 4 µm, M12 and M14 to 1 µm) and the pull-ups at 12 µm, the rise took 82 and 109 ps at tt and slow with the crossing at 0.117 and 0.102 V. In the record the off-going edge then took 107 ps at tt and 143 ps at slow, inside the 150 ps budget, but the own spur moved from −61.5 to −62.7 dBc at tt and not at all at slow (−58.8 against −58.9 dBc). The slow off-going edge is not what sets the spur at slow, and the drawn driver is unchanged.
+
+Ideal rails referred to vssl stop the record
+-------------------------------------------
+
+The first `make switchpath` (commit 696b73d) failed at its rails rows. With vlow and vhigh held by ideal sources from vssl, ngspice stopped the record at its first step, timestep too small at 2.6e-18 s, at tt and slow. A 20 ns cut of the same deck ran with the sources to ground and stopped again with them on vssl. The copy now holds both rails to ground (commit c3cc3aa). With them ideal, the own spur reads 0.9 dB worse at tt and 0.5 dB better at slow, so the rails' own movement partly cancels the switching spur at tt.
+
+Corner header without mismatch
+------------------------------
+
+The switching-path table was planned with a row that removes device mismatch. The header that signoff gives a run without samples sets MC_MM_SWITCH=0 at tt and slow, so the baseline record has no mismatch to remove. The row adds it instead, at the header's seed 1. It reads −60.7 dBc at tt, as the sweep's bin-19 record on the same sample did (commit d2d1164), and −60.3 dBc at slow, 1.4 dB better than without mismatch. One sample can't tell whether mismatch adds to the spur or cancels part of it over the samples.

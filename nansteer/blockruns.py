@@ -221,9 +221,10 @@ def _cell_of_size(units):
     return next(name for name, size in CELLS if size == units)
 
 
-def _replica(netlist, units, outputs):
-    """Latch driver, switch pair, source and cascode of one cell size, outputs held."""
-    cell, tag = _cell_of_size(units), f"u{units}_{outputs}"
+def replica(netlist, cell, tag, held):
+    """Latch driver, switch pair, source and cascode of one cell, with its extracted s-node and gate
+    wiring lumped to avdd, and its outputs held at the two voltages given."""
+    units = CELL_UNITS[cell]
     source, cascode = ARRAY.UNIT_SOURCE_W * units, ARRAY.UNIT_CASCODE_W * units
 
     def pmos(name, drain, gate, source_node, model, width, length):
@@ -235,20 +236,19 @@ def _replica(netlist, units, outputs):
              pmos("s", f"a_{tag}", "iref", "avdd", "sky130_fd_pr__pfet_01v8", source, ARRAY.SOURCE_L),
              pmos("c", f"s_{tag}", "vbc", f"a_{tag}", "sky130_fd_pr__pfet_01v8_lvt", cascode, ARRAY.CASCODE_L),
              f"cs_{tag} s_{tag} avdd {net_capacitance(netlist, f's_{cell}'):.4e}"]
-    for side, held in zip(("p", "n"), OUTPUTS[outputs]):
+    for side, voltage in zip(("p", "n"), held):
         lines += [pmos(f"sw{side}", f"out{side}_{tag}", f"g{side}_{tag}", f"s_{tag}", "sky130_fd_pr__pfet_01v8_lvt",
                        ARRAY.SWITCH_W, ARRAY.SWITCH_L),
                   f"cg{side}_{tag} g{side}_{tag} avdd {GATE_WIRE + net_capacitance(netlist, f'g{side}_{cell}'):.4e}",
-                  f"vout{side}_{tag} out{side}_{tag} 0 {held}"]
+                  f"vout{side}_{tag} out{side}_{tag} 0 {voltage}"]
     return lines
 
 
-def switch_columns():
-    return [f"i{side}_u{units}_{outputs}" for outputs in OUTPUTS for units in SIZES for side in "pn"]
-
-
-def switch_deck(header, netlist, root):
-    body = [
+def driver_fixture(root):
+    """Supplies, bias, vlow buffer, clock buffer and the data input of the replica runs. The clock
+    buffer is loaded as in the core, and d changes in the clock's low half, where the register would."""
+    rise, fall = [FIRST_EDGE + (SWITCH_EDGES[side] - 1) * PERIOD + 3.5e-9 for side in ("to_p", "to_n")]
+    return [
         "vavdd avdd 0 {vdd}", "vvddl vddl 0 {vddl}", "vvddd vddd 0 {vddd}",
         "vvssl vssl 0 0", "vvssb vssb 0 0", "vvssd vssd 0 0", "vagnd agnd 0 0",
         *flatten(BENCHES / "iref_sink.sp", root, top=False),
@@ -259,17 +259,27 @@ def switch_deck(header, netlist, root):
         "xclock clk ck clkd vddl vssl clock_buffer",
         "cw_ck ck vddl 75f", "rw_ck ck ck_tree 20", "cw_ck_tree ck_tree vddl 75f", "cw_clkd clkd 0 20f",
         "cdecoder_clk clkd 0 9.4f",    # the decoder's clk pin from its flow
+        f"vdata data_s 0 pwl(0 0 {rise:.4e} 0 {rise + 100e-12:.4e} {{vddd}} {fall:.4e} {{vddd}} {fall + 100e-12:.4e} 0)",
+        "xdatabuf data_s vssd vssd vddd vddd data sky130_fd_sc_hd__buf_2",
     ]
-    # d changes in the clock's low half, where the register would change it
-    rise, fall = [FIRST_EDGE + (SWITCH_EDGES[side] - 1) * PERIOD + 3.5e-9 for side in ("to_p", "to_n")]
-    body.append(f"vdata data_s 0 pwl(0 0 {rise:.4e} 0 {rise + 100e-12:.4e} {{vddd}} {fall:.4e} {{vddd}} "
-                f"{fall + 100e-12:.4e} 0)")
-    body.append("xdatabuf data_s vssd vssd vddd vddd data sky130_fd_sc_hd__buf_2")
-    for outputs in OUTPUTS:
+
+
+def idle_latches(used):
+    """Latch drivers that fill the clock buffer's load up to the core's 19."""
+    return [f"xl_idle{index} vssd ck_tree gp_idle{index} gn_idle{index} vddl vssl vlow vhigh latch_driver"
+            for index in range(19 - used)]
+
+
+def switch_columns():
+    return [f"i{side}_u{units}_{outputs}" for outputs in OUTPUTS for units in SIZES for side in "pn"]
+
+
+def switch_deck(header, netlist, root):
+    body = driver_fixture(root)
+    for outputs, held in OUTPUTS.items():
         for units in SIZES:
-            body += _replica(netlist, units, outputs)
-    for index in range(19 - len(OUTPUTS) * len(SIZES)):
-        body.append(f"xl_idle{index} vssd ck_tree gp_idle{index} gn_idle{index} vddl vssl vlow vhigh latch_driver")
+            body += replica(netlist, _cell_of_size(units), f"u{units}_{outputs}", held)
+    body += idle_latches(len(OUTPUTS) * len(SIZES))
 
     # a source's branch current flows into its positive end, so this is the current into the output
     columns = switch_columns()
