@@ -13,8 +13,8 @@ status=$?
 # A missed row makes signoff sim exit 1. That is a result to record, so the run fails only when
 # the command could not judge: another exit code, a row not measured, or a 1 with no row missed.
 rows=$(grep -c '^row ' "$log")
-judged=$(grep -cE '^row [a-z_]+, (met|missed) on the schematic: ' "$log")
-missed=$(grep -c '^row [a-z_]*, missed ' "$log")
+judged=$(grep -cE '^row [a-z0-9_]+, (met|missed) on the schematic: ' "$log")
+missed=$(grep -cE '^row [a-z0-9_]+, missed ' "$log")
 problem=""
 if [ "$status" -gt 1 ]; then
   problem="signoff sim exited $status"
