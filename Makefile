@@ -100,9 +100,10 @@ check: setup all
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j 4 || status=1; done; exit $$status
 
 # CROSSINGS
-# Run outside CI, two at a time. The sfdr_30mhz and function runs go first because they are the longest.
+# Run outside CI, two at a time. The model runs, which hold the whole circuit's record at bin 19, and
+# the function runs go first because they are the longest.
 CROSSING_CORNERS := slow_cold_high fast_hot_low fast_passives_high slow_passives_low split_avdd_low split_avdd_high slow_hot_low
-CROSSING_RUNS := slow_cold_high.sfdr_30mhz fast_hot_low.sfdr_30mhz fast_passives_high.function split_avdd_low.function \
+CROSSING_RUNS := slow_cold_high.model fast_hot_low.model fast_passives_high.function split_avdd_low.function \
 	$(foreach corner,$(CROSSING_CORNERS),$(corner:%=%.glitch) $(corner:%=%.step) $(corner:%=%.startup) $(corner:%=%.headroom))
 
 # The counts are summed from the run folders, since signoff's summary line rounds them to five digits.
@@ -111,12 +112,13 @@ crossings: setup all
 	printf '%s\n' $(CROSSING_RUNS) | xargs -P 2 -n 1 crossings/run.sh
 	@grep -h '^row ' $(CROSSING_RUNS:%=build/crossings/%.log)
 	@runs=$$(ls -d build/crossings/*/*/spec/*/*/ | wc -l); \
-	cat build/crossings/*/*/spec/*/*/run.log build/crossings/*/*/spec/*/*/post.log | awk -v runs=$$runs ' \
+	cat $$(ls build/crossings/*/*/spec/*/*/run.log build/crossings/*/*/spec/*/*/post.log \
+	  build/crossings/*/*/spec/*/*/command.log 2>/dev/null) | awk -v runs=$$runs ' \
 	  /^cpu_seconds = / { timed++; cpu += $$3 } \
 	  /^iterations = / { counted++; iterations += $$3 } \
 	  /^time_points = / { points += $$3 } \
 	  END { if (timed != runs || counted != runs) { printf "crossings: %d runs, but %d printed cpu_seconds and %d iterations\n", runs, timed, counted; exit 1 } \
-	        printf "crossings: %d ngspice runs, %.0f CPU seconds, %d iterations, %d time points\n", runs, cpu, iterations, points }'
+	        printf "crossings: %d runs, %.0f CPU seconds, %d iterations, %d time points\n", runs, cpu, iterations, points }'
 
 # ERROR BUDGET AND FREQUENCY SWEEP
 # Outside CI. model_mc draws its 8 mismatch samples at each corner. signoff sim exits 1 when the
