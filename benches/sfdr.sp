@@ -13,7 +13,9 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 
 .control
 set num_threads=1
-tran 50p 692n
+* The step of 100 ps bounds each period by 50 time points. At tt it read SFDR 59.39 dBc against 59.54
+* with 50 ps, in 83 % of the iterations (own spur -70.19 against -70.79 dBc).
+tran 100p 692n
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)
 set wr_singlescale

@@ -47,19 +47,32 @@ class Corner:
         return sfdr_record(self.run("sfdr", record_deck(self.root, tone_bin)))
 
 
+# A record of a higher tone runs at half the sfdr bench's tolerance. At bin 19, tt, on the fixed
+# mismatch sample, the own spur read -60.10, -61.37 and -60.55 dBc at reltol 4e-3, 2e-3 and 1e-3
+# with a 50 ps step, and -60.96 and -60.50 dBc at 2e-3 and 1e-3 with the bench's 100 ps step, so
+# halving 2e-3 moves it by 0.46 dB where halving 4e-3 moved it by 1.27 dB (Design failures,
+# Tolerance of the record at the top of the band).
+SFDR_OPTIONS = ".options klu reltol=4e-3 vntol=1e-5 xtrtol=7"
+HIGH_TONE_OPTIONS = ".options klu reltol=2e-3 vntol=1e-5 xtrtol=7"
+
+
 def record_deck(root, tone_bin):
-    """The sfdr bench, with the stimulus of another tone in place of its own."""
+    """The sfdr bench, with the stimulus of another tone and, for it, the tighter tolerance."""
     lines = blockruns.flatten(blockruns.BENCHES / "sfdr.sp", root)
     if tone_bin == SFDR_BIN:
         return lines
     own = "build/stimuli/sfdr.dsrc"
-    found = [index for index, line in enumerate(lines) if own in line]
-    if len(found) != 1:
-        raise ValueError(f"sfdr bench names its stimulus {len(found)} times, once expected")
+    swaps = ((own, f"build/stimuli/sfdr_bin{tone_bin}.dsrc"), (SFDR_OPTIONS, HIGH_TONE_OPTIONS))
+    found = [[index for index, line in enumerate(lines) if old in line] for old, _ in swaps]
+    if len(found[0]) != 1:
+        raise ValueError(f"sfdr bench names its stimulus {len(found[0])} times, once expected")
+    if len(found[1]) != 1:
+        raise ValueError(f"sfdr bench sets its options {len(found[1])} times as '{SFDR_OPTIONS}', once expected")
     stimulus = Path(root) / f"build/stimuli/sfdr_bin{tone_bin}.dsrc"
     if not stimulus.is_file():
         raise ValueError(f"{stimulus}: no stimulus for bin {tone_bin}; run make stimuli")
-    lines[found[0]] = lines[found[0]].replace(own, f"build/stimuli/sfdr_bin{tone_bin}.dsrc")
+    for (old, new), (index,) in zip(swaps, found):
+        lines[index] = lines[index].replace(old, new)
     return lines
 
 
