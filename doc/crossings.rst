@@ -16,7 +16,7 @@ Every row that the crossings judged with their own copy of the configuration is 
 Cases
 -----
 
-The junction multipliers of each case are those of the locked corner with the same process. Every case runs headroom (bias, array and load), startup (bias start-up), step (decap, vlow_buffer, latch_driver and clock_buffer) and glitch (latch timing and midscale glitch). Cases 3 and 5 add the function bench, for the latch hold margin, and cases 1 and 2 add sfdr_30mhz, the full-scale record in bin 19 (29.69 MHz) at the top of the band.
+The junction multipliers of each case are those of the locked corner with the same process. Every case runs headroom (bias, array and load), startup (bias start-up), step (decap, vlow_buffer, latch_driver and clock_buffer) and glitch (latch timing and midscale glitch). Cases 3 and 5 add the function bench, for the latch hold margin, and cases 1 and 2 add the model bench, whose full-scale record of the whole circuit in bin 19 (29.69 MHz), at the top of the band, gives sfdr_30mhz and own_spur_30mhz as it does for the converter. Since commit fc83975 the glitch bench, which every case runs, reads latch_hold in place of the function bench.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ Results
 
 The figures below come from one ``make crossings`` run on 2026-12-25 of commit 1471b5d, on the whole circuit with the array extracted by Magic and every other block on its schematic. The ``cells.spice`` of each of the 46 run folders begins with "array, extracted by Magic". signoff still prints each row as "met on the schematic" or "missed on the schematic", because the other blocks are schematics. Misses are in bold.
 
-Every row holds in every case except own_spur_30mhz, which misses in both cases that run it (see Own spur at 29.69 MHz below). full_scale, source_headroom_hot and cascode_headroom_hot are the converter's rows that the crossings take along, and the two hot rows give each case at 125 C.
+Every row holds in every case except own_spur_30mhz, which misses in both cases that run it (see Own spur at 29.69 MHz below). The two rows at 29.69 MHz come from a later run, the model bench in cases 1 and 2 on commit 25a1a25 (``crossings/run.sh slow_cold_high.model`` and ``fast_hot_low.model``), since the record moved into the model bench and took a tighter tolerance after commit 1471b5d. The model bench draws its fixed mismatch sample (seed 1), where the first record drew none. full_scale, source_headroom_hot and cascode_headroom_hot are the converter's rows that the crossings take along, and the two hot rows give each case at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -190,24 +190,24 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - function
    * - sfdr_30mhz, dBc
      - ≥ 50
-     - 57.21
-     - 57.17
+     - 57.84
+     - 57.68
      -
      -
      -
      -
      -
-     - sfdr_30mhz
+     - model
    * - own_spur_30mhz, dBc
      - ≤ -66
-     - **-61.9**
-     - **-57.6**
+     - **-61.3**
+     - **-56.8**
      -
      -
      -
      -
      -
-     - sfdr_30mhz
+     - model
    * - source_headroom, mV
      - ≥ 50
      - 141.1
@@ -396,14 +396,14 @@ The 46 ngspice runs used 2893 CPU seconds, 1 005 017 Newton iterations and 348 2
      - 1 005 017
      - 348 233
 
-The longest runs were function in case 3 (177 s) and sfdr_30mhz in case 2 (174 s). headroom is an operating point, so it has no time points.
+The longest runs were function in case 3 (177 s) and sfdr_30mhz in case 2 (174 s). headroom is an operating point, so it has no time points. The two model runs of commit 25a1a25, which replace the sfdr_30mhz rows, took 154,579 and 130,653 iterations (45,795 and 41,398 time points) and 347 and 300 CPU seconds in cases 1 and 2, beside a ``make check`` on the same machine.
 
 Own spur at 29.69 MHz
 ---------------------
 
-own_spur_30mhz misses its budget of -66 dBc in both cases that run the bin-19 record, with -61.9 dBc in case 1 and -57.6 dBc in case 2. The same deck at tt on the same commit (``signoff sim crossings/crossings.toml sfdr_30mhz --corner tt``, extracted array, 241 CPU seconds and 87 878 iterations) gives -62.1 dBc, so the budget is missed at the typical corner as well, and the crossings add 4.5 dB in case 2. The records draw no mismatch. sfdr_30mhz holds at 57.2 dBc in both cases and 57.3 dBc at tt, near the 57.44 dBc ceiling that the record's own quantisation sets, because that quantisation spur stands above the own spur.
+own_spur_30mhz misses its budget of -66 dBc in both cases that run the bin-19 record, with -61.3 dBc in case 1 and -56.8 dBc in case 2 (model bench, commit 25a1a25, the model benches' fixed mismatch sample, reltol 2e-3). The converter's own model bench on the same commit gives -60.96, -59.75 and -58.27 dBc at tt, slow and fast, so the budget is missed at every locked corner as well, and case 2 adds 4.2 dB to tt. sfdr_30mhz holds at 57.8 and 57.7 dBc, near the 57.44 dBc ceiling that the record's own quantisation sets, because that quantisation spur stands above the own spur. The model's rows hold in both cases: its own spur lies 1.95 and 0.14 dB from the transistors' (model_own_spur, at most 3 dB), and its SFDR 0.10 and 1.21 dB (model_sfdr). The first run on commit 1471b5d, at reltol 4e-3 and without mismatch, read -61.9 and -57.6 dBc.
 
-Design failures (Model own spur flat where the transistors' rises with frequency) traces the rise of the own spur with the tone frequency at tt to the timing of the moves. The delay of a move follows the voltage that the move climbs, through the charge of the switch's source node, and the larger steps of a higher tone make more of it. We have not traced the extra 4.5 dB of case 2. Case 2 is the one case whose on switch sits inside triode at code 255, which could make the output current depend on the output voltage, but no run here separates that from the faster switching at ff and 125 C. The design is unchanged, and the miss stands as a result of the crossings.
+Design failures (Model own spur flat where the transistors' rises with frequency) traces the rise of the own spur with the tone frequency at tt to the timing of the moves. The delay of a move follows the voltage that the move climbs, through the charge of the switch's source node, and the larger steps of a higher tone make more of it. We have not traced the extra 4.2 dB of case 2. Case 2 is the one case whose on switch sits inside triode at code 255, which could make the output current depend on the output voltage, but no run here separates that from the faster switching at ff and 125 C. The design is unchanged, and the miss stands as a result of the crossings.
 
 Against the schematic array
 ---------------------------

@@ -116,9 +116,9 @@ Characteristics
      - transistors, extracted array
      - function
    * - code_error
-     - 0.07298
-     - 0.07298
-     - 0.08376
+     - 0.07269
+     - 0.07269
+     - 0.08327
      - ≤ 1
      - LSB
      - transistors, extracted array
@@ -148,49 +148,49 @@ Characteristics
      - transistors, extracted array
      - step
    * - glitch
-     - 0.3641
-     - 0.5337
-     - 0.8591
+     - 0.3629
+     - 0.5301
+     - 0.8568
      - ≤ 10
      - pV·s
      - transistors, extracted array
      - glitch
    * - sfdr
-     - 57.16
-     - 57.42
-     - 57.42
+     - 56.88
+     - 57.43
+     - 57.43
      - ≥ 50 (codes' ceiling 57.44)
      - dBc
      - transistors, extracted array
      - sfdr
    * - substrate
-     - 0.1884
-     - 0.2152
-     - 0.3132
+     - 0.1758
+     - 0.2191
+     - 0.3056
      - ≤ 0.5
      - mV
      - transistors, extracted array
      - substrate
    * - power
-     - 6.525
-     - 6.525
-     - 6.525
+     - 6.531
+     - 6.531
+     - 6.531
      - ≤ 12
      - mW
      - transistors, extracted array
      - power
    * - model_sfdr
-     - 1.166
-     - 1.166
-     - 1.574
+     - 0.01987
+     - 0.01987
+     - 0.04068
      - ≤ 3
      - dB
      - model
      - model
    * - model_sfdr_4096
-     - 59
-     - 64.26
-     - 66.19
+     - 59.01
+     - 64.27
+     - 66.18
      - ≥ 56, stretch (codes' ceiling 67.40)
      - dBc
      - model
@@ -220,25 +220,25 @@ Characteristics
      - decoder's flow, routed
      - flow
    * - flow_setup
-     - 0.4404
-     - 0.4404
-     - 0.4404
+     - 0.372
+     - 0.372
+     - 0.372
      - ≥ 0
      - ns
      - decoder's flow, routed
      - flow
    * - flow_hold
-     - 0.4854
-     - 0.4854
-     - 0.4854
+     - 0.5275
+     - 0.5275
+     - 0.5275
      - ≥ 0
      - ns
      - decoder's flow, routed
      - flow
    * - model_own_spur
-     - 0.2767
-     - 0.2767
-     - 0.2767
+     - 1.768
+     - 1.768
+     - 1.768
      - ≤ 3
      - dB
      - model
@@ -259,50 +259,66 @@ Characteristics
      - LSB
      - model
      - model_cells
+   * - sfdr_30mhz
+     - 57.56
+     - 57.72
+     - 57.72
+     - ≥ 50 (codes' ceiling 57.44)
+     - dBc
+     - transistors, extracted array
+     - model
+   * - own_spur_30mhz
+     - -60.96
+     - -60.96
+     - -58.27
+     - ≤ -66
+     - dBc
+     - transistors, extracted array
+     - model
    * - latch_hold
-     - 244.4
-     - 288.8
-     - 387.4
+     - 276.9
+     - 325.5
+     - 420.5
      - ≥ 100
      - ps
      - transistors, extracted array
-     - function
+     - glitch
    * - late_data_setup
-     - 473.3
-     - 643.4
-     - 706.5
+     - 433
+     - 613.7
+     - 681
      - ≥ 100
      - ps
      - transistors, extracted array
      - glitch
    * - late_data_glitch
-     - 0.3634
-     - 0.5328
-     - 0.8616
+     - 0.3637
+     - 0.5348
+     - 0.8562
      - ≤ 10
      - pV·s
      - transistors, extracted array
      - glitch
    * - vddl_droop
-     - 1.974
-     - 2.475
-     - 3.664
+     - 2.002
+     - 2.473
+     - 3.735
      - ≤ 10
      - mV
      - transistors, extracted array
      - step
    * - vlow_step_droop
-     - 3.437
-     - 4.064
-     - 4.523
+     - 3.436
+     - 4.065
+     - 4.528
      - ≤ 20
      - mV
      - transistors, extracted array
      - step
    * - vlow_power_droop
-     - 12.66
-     - 12.66
-     - 12.66
+     - 12.67
+     - 12.67
+     - 12.67
      - ≤ 20
      - mV
      - transistors, extracted array
@@ -316,25 +332,25 @@ Characteristics
      - transistors, extracted array
      - headroom
    * - cascode_headroom
-     - 73.14
+     - 73.66
      - 301.5
-     - 535.2
+     - 536
      - ≥ 50
      - mV
      - transistors, extracted array
      - headroom
    * - source_headroom_hot
-     - 73.56
+     - 73.59
      -
-     - 73.56
+     - 73.59
      - ≥ 50
      - mV
      - transistors, extracted array
      - headroom
    * - cascode_headroom_hot
-     - 100.6
+     - 99.79
      -
-     - 100.6
+     - 99.79
      - ≥ 50
      - mV
      - transistors, extracted array
@@ -364,9 +380,9 @@ Characteristics
      - extracted array alone
      - array_glitch (array configuration)
 
-From the CI run of commit 148ceb7 on 2026-12-25 (``.ci/run`` in a fresh clone), written out by ``tools/results.py`` from its run folders. Both configurations ended SIGNOFF PASS.
+From ``make check`` on commit 25a1a25 on 2026-12-25, the command that CI runs, in the working clone, written out by ``tools/results.py`` from its run folders and set here as a list. The array's configuration ended SIGNOFF PASS and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which stands on the pending list.
 
-Every figure is the minimum, typical and maximum over the three corners and, where the row draws mismatch, over its samples (12 for inl and dnl, 6 for substrate, 8 for model_sfdr_4096), with the typical figure at tt. "Transistors, extracted array" means the whole circuit in ngspice with the drawn array extracted by Magic (capacitance only) and every other block on its schematic. "Model" means the real-number model, whose parameters come from block runs on the extracted array at the same corner. model_own_spur, model_inl and model_dnl are the project's own rows, judged at tt, and at every corner for the last two.
+Every figure is the minimum, typical and maximum over the three corners and, where the row draws mismatch, over its samples (12 for inl and dnl, 6 for substrate, 8 for model_sfdr_4096), with the typical figure at tt. "Transistors, extracted array" means the whole circuit in ngspice with the drawn array extracted by Magic (capacitance only) and every other block on its schematic. "Model" means the real-number model, whose parameters come from block runs on the extracted array at the same corner. model_own_spur, model_inl and model_dnl are the project's own rows, judged at tt, and at every corner for the last two. sfdr_30mhz and own_spur_30mhz are the project's rows at the top of the band, from the whole circuit's record at bin 19 that the model bench runs on its fixed mismatch sample (Spur-free range against frequency, At the top of the band).
 
 The static bench and model_mc draw the array's mismatch from the same seeds, because the model's cell run is built from the same fixture as the whole-circuit benches. Over samples 1 to 8 at tt the model's INL lies within 0.0004 LSB of the transistors' static INL, sample by sample (0.1839 against 0.1837 LSB for sample 1, 0.2316 against 0.2319 LSB for sample 8).
 
@@ -450,7 +466,49 @@ Model, 4096-point records, dBc, ceiling 67.40 dBc. Below 10 MHz the own spur sta
      - 57.70
      - 57.44
 
-Transistors with the extracted array, and the model on the same records, both in dBc. The model lies within 2.3 dB of the transistors' own spur at these three points, on the side of more spur above 10 MHz.
+Transistors with the extracted array, and the model on the same records, both in dBc. The model lies within 2.3 dB of the transistors' own spur at these three points, on the side of more spur above 10 MHz. These records ran at the sfdr deck's reltol of 4e-3 and 50 ps step bound, where the own spur at bin 19 scatters by about a dB with the tolerance (Design failures, Tolerance of the record at the top of the band).
+
+At the top of the band
+~~~~~~~~~~~~~~~~~~~~~~
+
+The rows sfdr_30mhz and own_spur_30mhz come from the 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on the whole circuit at each corner on its fixed mismatch sample (seed 1) at reltol 2e-3. The same record gives the model's figures for model_sfdr and model_own_spur. The crossings run the same bench in two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Own spur, transistors
+     - Own spur, model
+     - SFDR, transistors
+     - SFDR, model
+   * - tt
+     - −60.96
+     - −59.20
+     - 57.72
+     - 57.70
+   * - slow
+     - −59.75
+     - −57.99
+     - 57.56
+     - 57.52
+   * - fast
+     - −58.27
+     - −58.20
+     - 57.68
+     - 57.65
+   * - slow, −40 °C, 1.98 V (crossing)
+     - −61.32
+     - −59.36
+     - 57.84
+     - 57.74
+   * - fast, 125 °C, 1.62 V (crossing)
+     - −56.76
+     - −56.89
+     - 57.68
+     - 56.47
+
+In dBc. The locked corners are from ``make check`` on commit 25a1a25, the crossings from ``crossings/run.sh slow_cold_high.model`` and ``fast_hot_low.model`` on the same commit, whole circuit with the extracted array. The own spur misses the plan's −66 dBc everywhere, by 5.0 dB at tt and 9.2 dB in the fast, hot crossing at low supply, while the SFDR stays at the ceiling of the record's codes (57.44 dBc), which the quantisation spur sets. Halving the record's tolerance to 1e-3 moved the own spur at tt from −60.96 to −60.50 dBc.
 
 Error budget
 ------------
@@ -536,7 +594,7 @@ The output impedance of the cells (about 34 nS for a unary cell, 30 MΩ, at tt) 
 Switching path at 29.7 MHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the top of the band the converter's own spur comes from its switching path. On the 128-point record with a full-scale sine in bin 19 (29.69 MHz) it reads −61.5 dBc at tt and −58.9 dBc at slow. To find which mechanism sets it, we ran the same record once as drawn and once with each mechanism removed alone. Each removal is made on a copy of the netlists inside the bench, so the product's netlists and benches are unchanged. Every run is the whole circuit with the extracted array and every other block on its schematic, on the corner header's own mismatch setting, which draws no mismatch at tt or slow. The mismatch row therefore adds mismatch at the header's seed, and its improvement is what removing it again would give. The rows are ranked by the mean of their improvements at the two corners.
+At the top of the band the converter's own spur comes from its switching path. On the 128-point record with a full-scale sine in bin 19 (29.69 MHz), without mismatch, it read −61.5 dBc at tt and −58.9 dBc at slow in these runs. To find which mechanism sets it, we ran the same record once as drawn and once with each mechanism removed alone. Each removal is made on a copy of the netlists inside the bench, so the product's netlists and benches are unchanged. Every run is the whole circuit with the extracted array and every other block on its schematic, on the corner header's own mismatch setting, which draws no mismatch at tt or slow. The mismatch row therefore adds mismatch at the header's seed, and its improvement is what removing it again would give. The rows are ranked by the mean of their improvements at the two corners.
 
 .. list-table::
    :header-rows: 1
@@ -623,14 +681,14 @@ What the table shows:
 - The off-going edge brought within its budget at slow gains 1.2 dB at tt and nothing at slow.
 - The cells' unequal wiring costs under 0.4 dB. Their s-node capacitance differs by 40 %, but the delay spread that it makes is 1.3 and 2.1 ps, within its budget.
 - Ideal rails and mismatch move the spur by up to 1.4 dB either way, with opposite signs at the two corners, so they add to the switching spur by phase rather than limit it. One mismatch sample says nothing of the spread over samples.
-- Changes of a few tenths of a dB are of the order of the solver's own: halving the sfdr deck's tolerance moved the own spur by 0.11 dB at bin 7 (Design failures).
+- Changes of under a dB are of the order of the solver's own at this tone. The table's records ran at the sfdr deck's reltol of 4e-3 with a 50 ps step bound, and on the model bench's record at tt the own spur read −60.10, −61.37 and −60.55 dBc at 4e-3, 2e-3 and 1e-3 (Design failures, Tolerance of the record at the top of the band). The rows at the top of the band now run at 2e-3, and this table has not been taken again on that deck.
 
 The budget for the s node is missed by a factor of three and that for the off-going edge at slow by a factor of two. The switch margin and delay spread budgets hold at tt and slow (Open items).
 
 Curves
 ------
 
-The spectrum of the sfdr bench's 128-point record at tt, whole circuit with the extracted array (``make sim``, commit 618629a):
+The spectrum of the sfdr bench's 128-point record at tt, whole circuit with the extracted array (``make sim``, commit 25a1a25):
 
 .. image:: figures/spectrum_tt.png
 
@@ -646,7 +704,7 @@ The drawn current-cell array (``make figure``):
 
 .. image:: figures/array_layout.png
 
-The INL and DNL (sample 10 of 12, INL 0.317 LSB and DNL 0.254 LSB) and the step and glitch were drawn by ``nansteer.plot`` from the static, step and glitch run folders of the same CI run. The spectrum is from the sfdr deck as it stands, whose figures the CI run repeats (57.42 dBc).
+The INL and DNL (sample 10 of 12, INL 0.317 LSB and DNL 0.254 LSB) and the step and glitch were drawn by ``nansteer.plot`` from the static, step and glitch run folders of ``make check`` on commit 25a1a25. The spectrum's run gave the same 57.43 dBc and the same iteration count as the sfdr bench at tt in that run.
 
 Noise
 -----
@@ -656,7 +714,7 @@ No noise figure is given. ngspice has no periodic noise analysis and its devices
 Open items
 ----------
 
-- The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054 to 0.059 mV), while the substrate row it serves holds with twice its margin. Three attempts are recorded in Design failures.
+- The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.055 to 0.059 mV), while the substrate row it serves holds with twice its margin. Three attempts are recorded in Design failures.
 - The on switch sits within 10 mV of triode at fast at code 255, and 32 mV inside it at the fast and hot crossing at low supply. No row judges the switch, and the glitch and settling rows hold there.
 - The model has one set of timing figures for each cell size, so the skew between unary cells from their wiring is not in it.
-- The design review's budget for the switching path is missed in two lines: the unary s nodes carry 47.6 to 71.4 fF of wiring (at most 20 fF, equal within 10 %), and the off-going switch gate rises in 319 ps at slow (at most 150 ps). The spur at 29.7 MHz is −61.5 dBc at tt and −58.9 dBc at slow (Error budget, Switching path at 29.7 MHz).
+- The design review's budget for the switching path is missed in two lines: the unary s nodes carry 47.6 to 71.4 fF of wiring (at most 20 fF, equal within 10 %), and the off-going switch gate rises in 319 ps at slow (at most 150 ps). own_spur_30mhz reads −60.96, −59.75 and −58.27 dBc at tt, slow and fast against the plan's −66 dBc, and stands on the pending list (Spur-free range against frequency, At the top of the band, and Error budget, Switching path at 29.7 MHz).

@@ -339,3 +339,72 @@ Corner header without mismatch
 ------------------------------
 
 The switching-path table was planned with a row that removes device mismatch. The header that signoff gives a run without samples sets MC_MM_SWITCH=0 at tt and slow, so the baseline record has no mismatch to remove. The row adds it instead, at the header's seed 1. It reads −60.7 dBc at tt, as the sweep's bin-19 record on the same sample did (commit d2d1164), and −60.3 dBc at slow, 1.4 dB better than without mismatch. One sample can't tell whether mismatch adds to the spur or cancels part of it over the samples.
+
+Tolerance of the record at the top of the band (model_own_spur)
+---------------------------------------------------------------
+
+When the model bench took the whole circuit's record from bin 7 to bin 19, the record kept the sfdr deck's reltol of 4e-3. The design review asks that halving a deck's tolerance move the transistors' own spur by under 1 dB before a 3 dB row judges the model on it. At bin 19 it moved by 1.27 dB. The runs below are copies of the model bench's record deck at tt on its fixed mismatch sample, run by hand under signoff's simulator set-up (the run's SPICE_USERINIT_DIR), seven of them side by side, so their CPU times are loaded ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Step bound
+     - Own spur, dBc
+     - SFDR, dBc
+     - Iterations
+     - Time points
+     - CPU s
+   * - 4e-3
+     - 50 ps
+     - −60.10
+     - 58.15
+     - 87,955
+     - 26,618
+     - 165
+   * - 2e-3
+     - 50 ps
+     - −61.37
+     - 57.68
+     - 139,920
+     - 44,533
+     - 292
+   * - 1e-3
+     - 50 ps
+     - −60.55
+     - 57.68
+     - 191,098
+     - 61,480
+     - 368
+   * - 2e-3
+     - 100 ps
+     - −60.96
+     - 57.72
+     - 130,458
+     - 41,334
+     - 275
+   * - 1e-3
+     - 100 ps
+     - −60.50
+     - 57.65
+     - 181,052
+     - 58,216
+     - 354
+   * - 4e-3, xtrtol 2
+     - 50 ps
+     - −60.62
+     - 57.67
+     - 172,734
+     - 57,743
+     - 340
+
+The two runs at 1e-3 agree within 0.05 dB, and the others lie within 0.9 dB of them, so at bin 19 the solver's scatter is of the order of a dB at 4e-3 and 2e-3, where at bin 7 halving 4e-3 moved the own spur by 0.11 dB. A record above bin 7 now runs at reltol 2e-3 (``nansteer/modelbench.py``, ``record_deck``) with the sfdr deck's step bound, which went to 100 ps at the same time. Halving its tolerance then moves the own spur by 0.46 dB, at 49 % more iterations than the record at 4e-3 with a 50 ps bound. The sfdr bench's own record at bin 7 keeps 4e-3. The figures of the switching path's error budget (datasheet) were taken at 4e-3 with a 50 ps bound, before this change, so their terms of under a dB lie within this scatter.
+
+Whole run over its iteration budget (ci_cpu_budget, attempts 1 and 2)
+---------------------------------------------------------------------
+
+The whole ``signoff run`` of commit 23ff4ef, both configurations with their planted faults, took 2,919,900 simulator iterations (ngspice's ``Total iterations``, summed over every deck and block run), with the bin-19 record then a bench of its own. The target is at most 1,751,940, 40 % fewer. The largest decks were static (602,000 over its 12 samples), substrate (454,100), the model bench (356,900 with its record at bin 7), sfdr_30mhz (262,400) and sfdr (255,500).
+
+Attempt 1 (commit fc83975). Every code change of the static bench flips a latch, from which the Newton step off the last operating point almost never converges, so ngspice fell back on gmin stepping at every code after a full round of failed iterations. ``noopiter`` goes there at once and ``gminfactor=1000`` takes fewer steps: 71 % fewer iterations with the same levels within 0.01 µV. The model's cell runs took the same options. The substrate deck left its step to the error control with a 50 ps bound in place of the 20 ps of its print step (38 % fewer, ripple 0.2 % higher), the function deck took a 100 ps bound in place of 20 ps and saved only the outputs, its latch hold row moved to the glitch bench, which reads the latch clock on a 10 ps bound where the function deck's 100 ps read the hold 4 ps long, and the switching run of the model's block runs took 10 ps in place of 5 ps (every delay 7 ps shorter, their differences kept). The bin-19 record moved into the model bench, which needs no second run of the same deck. The whole run then took 1,716,400 iterations, 41.2 % fewer, but its record at bin 19 failed the tolerance test above.
+
+Attempt 2 (commit 25a1a25). The record at bin 19 at reltol 2e-3 adds about 42,500 iterations at each corner. To pay for it, the sfdr deck took a 100 ps bound (SFDR 59.39 against 59.54 dBc and own spur −70.19 against −70.79 dBc, run by hand at tt on the model's sample, 17 % fewer), the function deck 200 ps (code error 0.0727 against 0.0731 LSB, 7 % fewer), the step deck 20 ps (the same figures, 11 % fewer) and the substrate deck 100 ps (ripple 1.9 % and the bias difference 3.3 % higher, 20 % fewer). The glitch deck with a 20 ps bound took 22 % fewer iterations but read the latch hold 3 ps longer, on the optimistic side, and it keeps 10 ps. The whole run, ``make check`` on commit 25a1a25, took 1,726,512 iterations, 40.9 % fewer than that of commit 23ff4ef, in 16.5 minutes of wall time, and its longest run took 260 s of CPU (README, Run time).

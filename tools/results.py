@@ -72,7 +72,8 @@ def datasheet_table(config, folder, run_name):
             continue
         typical = found[row["name"]].get("tt")
         typical = f"{sorted(typical)[len(typical) // 2]:.4g}" if typical else ""
-        source = SOURCES.get(row["figure"].split(".")[0], WHOLE_CIRCUIT)
+        bench, figure = row["figure"].split(".")
+        source = WHOLE_CIRCUIT if figure.startswith("transistor_") else SOURCES.get(bench, WHOLE_CIRCUIT)
         bound = limit(row) + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {row['name']} | {min(values):.4g} | {typical} | {max(values):.4g} | {bound} | "
                      f"{row.get('unit', '')} | {source} |")
@@ -97,6 +98,7 @@ def printed(folder):
 
 
 COST = ("cpu_seconds", "iterations", "time_points")
+NO_SIMULATOR = {"flow": "OpenROAD"}   # CPU seconds only, since no ngspice run counts its work
 
 
 def cpu_table(figures):
@@ -107,6 +109,12 @@ def cpu_table(figures):
     for bench, runs in sorted(figures.items()):
         costed = [values for values in runs.values() if "cpu_seconds" in values]
         if not costed:
+            continue
+        if bench in NO_SIMULATOR:
+            if len(costed) != len(runs):
+                raise SystemExit(f"{bench}: {len(runs) - len(costed)} of {len(runs)} runs printed no cpu_seconds")
+            seconds = sum(values["cpu_seconds"] for values in costed)
+            lines.append(f"| {bench} ({NO_SIMULATOR[bench]}, not in the sums) | {len(costed)} | | | {seconds:.0f} | | |")
             continue
         for name in COST:
             missing = [run for run, values in runs.items() if name not in values]

@@ -34,38 +34,40 @@ The array is drawn by `layout/array.tcl`, a short Magic script on the kit's devi
 
 ## Results
 
-Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 148ceb7 on 2026-12-25 (`.ci/run` in a fresh clone), which ended SIGNOFF PASS for both configurations. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. The stretch row model_sfdr_4096 read 59.0 to 66.2 dBc over its 8 samples at tt (at least 56). The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from `make check` on commit 25a1a25 on 2026-12-25, the command that CI runs, in the working clone. The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.0 to 66.2 dBc over its 8 samples at tt (at least 56). The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
 | full_scale | 1.96 to 2.04 | mA | 2.017 |  |  | function |
-| code_error | ≤ 1 | LSB | 0.07298 | 0.08376 | 0.07388 | function |
+| code_error | ≤ 1 | LSB | 0.07269 | 0.08327 | 0.07422 | function |
 | inl | ≤ 1 | LSB | 0.317 |  |  | static |
 | dnl | ≤ 0.5 | LSB | 0.2543 |  |  | static |
 | settling | ≤ 4 | ns | 2.161 | 2.54 | 2.026 | step |
-| glitch | ≤ 10 | pV s | 0.5337 | 0.3641 | 0.8591 | glitch |
-| sfdr | ≥ 50 | dBc | 57.42 | 57.16 | 57.25 | sfdr |
-| substrate | ≤ 0.5 | mV | 0.2159 | 0.3132 | 0.1937 | substrate |
-| power | ≤ 12 | mW | 6.525 |  |  | power |
-| model_sfdr | ≤ 3 | dB | 1.166 | 1.462 | 1.574 | model |
+| glitch | ≤ 10 | pV s | 0.5301 | 0.3629 | 0.8568 | glitch |
+| sfdr | ≥ 50 | dBc | 57.43 | 56.88 | 57.23 | sfdr |
+| substrate | ≤ 0.5 | mV | 0.2206 | 0.3056 | 0.1802 | substrate |
+| power | ≤ 12 | mW | 6.531 |  |  | power |
+| model_sfdr | ≤ 3 | dB | 0.01987 | 0.04068 | 0.03019 | model |
 | logic_bench | ≤ 0 | count | 0 |  |  | logic |
 | logic_reset | ≤ 0 | count | 0 |  |  | logic |
 | flow_routing | ≤ 0 | count | 0 |  |  | flow |
-| flow_setup | ≥ 0 | ns | 0.4404 |  |  | flow |
-| flow_hold | ≥ 0 | ns | 0.4854 |  |  | flow |
-| model_own_spur | ≤ 3 | dB | 0.2767 |  |  | model |
+| flow_setup | ≥ 0 | ns | 0.372 |  |  | flow |
+| flow_hold | ≥ 0 | ns | 0.5275 |  |  | flow |
+| model_own_spur | ≤ 3 | dB | 1.768 |  |  | model |
 | model_inl | ≤ 1 | LSB | 0.1839 | 0.2043 | 0.1628 | model_cells |
 | model_dnl | ≤ 0.5 | LSB | 0.1245 | 0.1321 | 0.1175 | model_cells |
-| latch_hold | ≥ 100 | ps | 288.8 | 387.4 | 244.4 | function |
-| late_data_setup | ≥ 100 | ps | 643.4 | 473.3 | 706.5 | glitch |
-| late_data_glitch | ≤ 10 | pV s | 0.5328 | 0.3634 | 0.8616 | glitch |
-| vddl_droop | ≤ 10 | mV | 2.475 | 1.974 | 3.664 | step |
-| vlow_step_droop | ≤ 20 | mV | 4.064 | 3.437 | 4.523 | step |
-| vlow_power_droop | ≤ 20 | mV | 12.66 |  |  | power |
+| sfdr_30mhz | ≥ 50 | dBc | 57.72 | 57.56 | 57.68 | model |
+| own_spur_30mhz | ≤ -66 | dBc | -60.96 | -59.75 | -58.27 | model |
+| latch_hold | ≥ 100 | ps | 325.5 | 420.5 | 276.9 | glitch |
+| late_data_setup | ≥ 100 | ps | 613.7 | 433 | 681 | glitch |
+| late_data_glitch | ≤ 10 | pV s | 0.5348 | 0.3637 | 0.8562 | glitch |
+| vddl_droop | ≤ 10 | mV | 2.473 | 2.002 | 3.735 | step |
+| vlow_step_droop | ≤ 20 | mV | 4.065 | 3.436 | 4.528 | step |
+| vlow_power_droop | ≤ 20 | mV | 12.67 |  |  | power |
 | source_headroom | ≥ 50 | mV | 149.1 | 122.4 | 158.3 | headroom |
-| cascode_headroom | ≥ 50 | mV | 301.5 | 73.14 | 535.2 | headroom |
-| source_headroom_hot | ≥ 50 | mV |  | 73.56 |  | headroom |
-| cascode_headroom_hot | ≥ 50 | mV |  | 100.6 |  | headroom |
+| cascode_headroom | ≥ 50 | mV | 301.5 | 73.66 | 536 | headroom |
+| source_headroom_hot | ≥ 50 | mV |  | 73.59 |  | headroom |
+| cascode_headroom_hot | ≥ 50 | mV |  | 99.79 |  | headroom |
 | startup_current | ≥ 1.9 | mA | 1.999 | 1.951 | 2.028 | startup |
 | startup_delay | ≤ 500 | ns | 150 | 286.5 | 68.08 | startup |
 
@@ -73,9 +75,11 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 |---|---|---|---|---|---|---|
 | array_glitch | ≤ 10 | pV s | 0.5333 | 0.3647 | 0.861 | array_glitch |
 
-source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The full scale of 2.017 mA at tt is 1.2 % above the 1.993 mA that the function bench gave on commit d057d38 with the 19-device schematic array of the first cut. Operating points of the whole circuit at tt with codes 0 and 255 held (commit cfd7a41) read 1.9926 mA with the first-cut array, 2.0120 mA with the schematic of the drawn array and 2.0165 mA with the extracted array, so 1.0 % comes from the schematic and 0.2 % from the extraction. The bias reference is one pfet_01v8 of W/L 64/2, and at L = 2 µm the kit's model gives a W = 32 µm source 0.68 % more current per µm than that reference and a W = 128 µm source 0.34 % less, so the drawn quarter sources run high where the first cut's whole unary sources ran low. Magic writes no nrs, and the extracted sources then take the kit's default of 0.14/W squares in place of the 0.29/W of the schematics, which halves their source resistance. With nrs = 0.29/W on its sources the extracted array gives 2.0121 mA (Design failures, Full scale set by the width of the bias reference). The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.054, 0.058 and 0.059 mV at tt, slow and fast), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
+source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The full scale of 2.017 mA at tt is 1.2 % above the 1.993 mA that the function bench gave on commit d057d38 with the 19-device schematic array of the first cut. Operating points of the whole circuit at tt with codes 0 and 255 held (commit cfd7a41) read 1.9926 mA with the first-cut array, 2.0120 mA with the schematic of the drawn array and 2.0165 mA with the extracted array, so 1.0 % comes from the schematic and 0.2 % from the extraction. The bias reference is one pfet_01v8 of W/L 64/2, and at L = 2 µm the kit's model gives a W = 32 µm source 0.68 % more current per µm than that reference and a W = 128 µm source 0.34 % less, so the drawn quarter sources run high where the first cut's whole unary sources ran low. Magic writes no nrs, and the extracted sources then take the kit's default of 0.14/W squares in place of the 0.29/W of the schematics, which halves their source resistance. With nrs = 0.29/W on its sources the extracted array gives 2.0121 mA (Design failures, Full scale set by the width of the bias reference). The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.056, 0.059 and 0.055 mV at tt, slow and fast), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
 
-The spectrum below was written by `make sim` (sfdr bench at tt, extracted array, commit 618629a), which gave the same 57.42 dBc as the CI run, in 186 s of CPU.
+own_spur_30mhz misses the plan's −66 dBc at every corner, with −60.96, −59.75 and −58.27 dBc at tt, slow and fast, while sfdr_30mhz holds at 57.72, 57.56 and 57.68 dBc, near the 57.44 dBc ceiling of the record's own codes. At 10.94 MHz (bin 7) the sfdr deck on the same sample, run by hand at tt, read −70.2 dBc (Design failures, Whole run over its iteration budget). The datasheet's error budget of the switching path (Switching path at 29.7 MHz) ranks what sets it, and the row stays on `signoff/pending` until the path is redesigned. The record at bin 19 runs at reltol 2e-3, half the sfdr bench's, since halving 4e-3 moved its own spur by 1.27 dB (Design failures, Tolerance of the record at the top of the band).
+
+The spectrum below was written by `make sim` (sfdr bench at tt, extracted array, commit 25a1a25), which gave the same 57.43 dBc and the same 71,344 iterations as that bench in `make check`, in 99 s of CPU.
 
 ![Spectrum of the 128-point full-scale record at tt](doc/figures/spectrum_tt.png)
 
@@ -98,9 +102,9 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 
 ## Model
 
-`model/nansteer_model.sv` is a real-number SystemVerilog model of the converter, run in Icarus: the decoder's register, the 19 cells and the two loaded outputs, solved exactly from event to event (`doc/model.rst`). Its parameters come from block runs that each model bench makes at its corner on the extracted array: the cells' currents and output conductances from the whole circuit with its outputs held, and each cell size's delay, ramp and delay slope from a latch driver driving a copy of its switch pair. The delay slope carries the charge of the switch's source node, which follows its drain. The benches are `model` (the model against the whole circuit's sfdr record), `model_cells` (the model's INL and DNL) and `model_mc` (8 mismatch samples, 4096-point record at 19.97 MHz). `make budget` and `make sweep` run the error budget and the sweep of tone frequency that the datasheet quotes (`doc/budget.rst`).
+`model/nansteer_model.sv` is a real-number SystemVerilog model of the converter, run in Icarus: the decoder's register, the 19 cells and the two loaded outputs, solved exactly from event to event (`doc/model.rst`). Its parameters come from block runs that each model bench makes at its corner on the extracted array: the cells' currents and output conductances from the whole circuit with its outputs held, and each cell size's delay, ramp and delay slope from a latch driver driving a copy of its switch pair. The delay slope carries the charge of the switch's source node, which follows its drain. The benches are `model` (the model against the whole circuit's record at bin 19), `model_cells` (the model's INL and DNL) and `model_mc` (8 mismatch samples, 4096-point record at 19.97 MHz). `make budget` and `make sweep` run the error budget and the sweep of tone frequency that the datasheet quotes (`doc/budget.rst`).
 
-On the model's fixed mismatch sample (CI run of commit 148ceb7), the record's own spur from the model and from the transistors lie 0.28, 0.97 and 1.21 dB apart at tt, slow and fast (−69.99 against −70.27 dBc at tt), and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 1.17, 1.46 and 1.57 dB. Over the 8 mismatch samples of model_mc, the model's INL lies within 0.0004 LSB of the static bench's INL on the same seeds. Above 10 MHz the model's own spur rises with the tone frequency, as the transistors' does: at tt it reads −63.0 and −59.2 dBc at 20.3 and 29.7 MHz against −65.3 and −60.7 dBc from the whole circuit (`make sweep`, commit d2d1164).
+The model bench compares the model with the whole circuit on the 128-point record at bin 19 (29.69 MHz), where the switching path sets the spur. On the model's fixed mismatch sample (`make check` on commit 25a1a25), the record's own spur from the model and from the transistors lie 1.77, 1.76 and 0.08 dB apart at tt, slow and fast (−59.20 against −60.96 dBc at tt), and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 0.02, 0.04 and 0.03 dB. Halving the record's tolerance from 2e-3 moved the transistors' own spur at tt by 0.46 dB (Design failures, Tolerance of the record at the top of the band). Over the 8 mismatch samples of model_mc, the model's INL lies within 0.0004 LSB of the static bench's INL on the same seeds. Below bin 19 the model's own spur rises with the tone frequency as the transistors' does: at tt it read −63.0 and −59.2 dBc at 20.3 and 29.7 MHz against −65.3 and −60.7 dBc from the whole circuit (`make sweep`, commit d2d1164, records at reltol 4e-3).
 
 ## Decoder flow
 
@@ -125,7 +129,7 @@ The SDC (`flow/decoder.sdc`) times the register against the converter's clocks w
 |---|---|---|
 | `clk_dsp` | virtual, the sample clock at the bench | 0 |
 | `ck` | virtual, the latch clock at the latches | 0.345 / 0.207 ns rising, 0.345 / 0.208 ns falling |
-| `clkd` | the decoder's `clk` port, falling edge | 0.545 / 0.323 ns (ck fall plus 0.200 / 0.115 ns), edge 0.172 / 0.133 ns |
+| `clkd` | the decoder's `clk` port, falling edge | 0.585 / 0.352 ns (ck fall plus 0.240 / 0.144 ns), edge 0.244 / 0.189 ns |
 
 | Ports | Constraint |
 |---|---|
@@ -134,20 +138,20 @@ The SDC (`flow/decoder.sdc`) times the register against the converter's clocks w
 | `t`, `b`, hold | no change before the fall of `ck`, with the buf_2 delay left out |
 | `t`, `b`, load | 6 fF (4 fF of wire and the buf_2 input) |
 
-At slow this leaves 1.88 ns from the clkd fall at the decoder's clock pin for its clock tree, clock to output and wire. The glitch bench at slow agrees. In the CI run of commit 148ceb7 it left 473 ps of setup margin with 1.5 ns of register delay, so 1.86 ns would still have left the 100 ps of the late_data_setup row.
+At slow this leaves 1.84 ns from the clkd fall at the decoder's clock pin for its clock tree, clock to output and wire. The glitch bench at slow agrees. In the run of commit 25a1a25 it left 433 ps of setup margin with 1.5 ns of register delay, so 1.83 ns would still have left the 100 ps of the late_data_setup row.
 
-The figures below are from `signoff sim signoff/nansteer.toml flow` on commit e546fe3, on the routed layout with the parasitics that the flow extracts with OpenRCX. The platform has one set of OpenRCX rules, so both corners are timed on the same nominal parasitics, not on the maximum and minimum RC of the slow and fast corners.
+The figures below are from the flow bench in `make check` on commit 25a1a25, on the routed layout with the parasitics that the flow extracts with OpenRCX. The platform has one set of OpenRCX rules, so both corners are timed on the same nominal parasitics, not on the maximum and minimum RC of the slow and fast corners.
 
 | Figure | slow | fast |
 |---|---|---|
-| Setup slack, ns | 0.440 | 1.673 |
-| Hold slack, ns | 1.309 | 0.485 |
-| Clock to output, clkd fall at `clk` to the slowest output, ns | 1.439 | |
+| Setup slack, ns | 0.372 | 1.630 |
+| Hold slack, ns | 1.278 | 0.528 |
+| Clock to output, clkd fall at `clk` to the slowest output, ns | 1.467 | |
 | Slew and load violations | 0 | 0 |
 
-The detailed router left 0 violations. The block holds 88 cells in 713 µm² (19 dfrtn_1, 19 gates, 10 inverters, 9 input buffers, one clkbuf_8 and 30 taps), at 29 % of the core. Its `clk` port loads clkd with 9.4 fF (the clkbuf_8 input and 5.6 fF of wire at slow). The clock buffer's testbench, the model's switching run and the decoder's stand-in in the whole-circuit benches (`benches/frontend.sp`) carry this load beside the 20 fF of clkd wire. With it the clock buffer's testbench puts the clkd fall 239.9 and 143.8 ps after the latch clock fall at slow and fast, with fall times of 243.5 and 188.5 ps (commit 4410afa). The SDC still holds the figures without it (0.200 / 0.115 ns, edges 0.172 / 0.133 ns), and the flow has not been run with the new ones, so the flow figures here are without the pin load. In the whole circuit with the extracted array, on the same commit, the load took late_data_setup at slow from 473.3 to 433.0 ps (glitch bench) and latch_hold at tt from 288.8 to 320.8 ps (function bench). The worst setup path is the register of t[6] with its output inverter, and the worst hold path is an output against the latch clock fall at fast. The flow's own session reads 0.302 ns of setup slack and 0.341 ns of hold slack, since it mixes the corners' clock figures. One run of the flow used 74.9 CPU seconds (62.6 s user and 12.3 s system from `/usr/bin/time`, two threads) in 66 s of wall time, and each timing run about 0.5 s.
+The detailed router left 0 violations. The block holds 88 cells in 713 µm² (19 flip-flops, 19 gates, 10 inverters, 9 buffers, one clock buffer and 30 taps, from the flow's cell type report), at 29 % of the core. Its `clk` port loads clkd with 9.4 fF (the clkbuf_8 input and 5.6 fF of wire at slow). The clock buffer's testbench, the model's switching run and the decoder's stand-in in the whole-circuit benches (`benches/frontend.sp`) carry this load beside the 20 fF of clkd wire. With it the clock buffer's testbench puts the clkd fall 239.9 and 143.8 ps after the latch clock fall at slow and fast, with fall times of 243.5 and 188.5 ps (commit 4410afa), and the SDC holds these figures. Against the figures without the load (commit e546fe3), the setup slack at slow fell from 0.440 to 0.372 ns and the hold slack at fast rose from 0.485 to 0.528 ns. The worst setup check is now the recovery of the t[6] register from rst_n at slow, and the worst hold check the removal of the t[8] register at fast. One run of the flow used 62.1 CPU seconds (52.0 s user and 10.1 s system from `/usr/bin/time`, two threads) in 56 s of wall time.
 
-The late-data rows hold the register's output 1.5 ns after the clkd fall at every corner. The flow's 1.439 ns at slow, with the clock tree and the 5 % derate, is covered by that estimate.
+The late-data rows hold the register's output 1.5 ns after the clkd fall at every corner. The flow's 1.467 ns at slow, with the clock tree and the 5 % derate, is covered by that estimate.
 
 ## Ports
 
@@ -179,18 +183,39 @@ The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, 
 - `make budget` and `make sweep` run the model's error budget over mismatch samples and its own spur and SFDR against tone frequency, with three transistor records at tt, outside CI (`doc/budget.rst`). `make curves` redraws the figures in `doc/figures/` from their run folders.
 - `make switchpath` runs the whole circuit's record at 29.7 MHz at tt and slow, once as drawn and once with each mechanism of the switching path taken out of copies of the netlists, three at a time, and prints the ranked table of own spurs with each run's folder, CPU time and iteration counts, outside CI (datasheet, Error budget).
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog 13 (`iverilog`, `vvp`, since version 12 cannot compile the model), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending` holds only the project's own budget for Δ(avdd − vbp), which no signoff row judges.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog 13 (`iverilog`, `vvp`, since version 12 cannot compile the model), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. The array's configuration ends SIGNOFF PASS and the converter's SIGNOFF OPEN, because own_spur_30mhz, a project row at the top of the band, misses and stands on `signoff/pending`, which signoff reads. The list also holds the project's own budget for Δ(avdd − vbp), which no signoff row judges.
 
 ## Run time
 
-CPU time of every run in the CI run of commit 148ceb7 on 2026-12-25, summed over corners and samples. Each deck prints it from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time), and each command bench prints that of the processes it started. The model, model_cells and model_mc figures hold their block runs, their model runs and, for model, the whole circuit's sfdr record. `make check` runs four simulations side by side.
+The cost of a run is counted in simulator iterations, since CPU time moves with the load on the machine and the same work has taken 69.9 to 101.6 CPU-minutes in three CI runs. Each deck ends with ngspice's `rusage totiter traniter tranpoints` and prints its CPU time from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time). The post-processing prints the iterations and time points as figures beside the deck's own, and each command bench sums them over the block runs and the record that it started. The static, headroom and cell runs are operating points and have no time points.
 
-All figures from the run in build/signoff/nansteer.
-| array_glitch, in the array's configuration | 3 | 117 | 45 |
+The table gives every bench of the converter's configuration in `make check` on commit 25a1a25 (2026-12-25, working clone), summed over corners and samples, beside the same bench in the whole `signoff run` of commit 23ff4ef, the count before the cut, rounded to the nearest hundred. In that run the record at bin 19 was a bench of its own, sfdr_30mhz. The CPU seconds are those of a run with four simulations side by side, and for the first half of it two crossing runs beside them.
 
-The spec check of the converter took 955 s and its three planted faults 112 s of wall time. The array's checks took 12 s (DRC), 8 s (LVS), 8 s (extraction), 53 s (array_glitch) and 10 s (its layout fault). The bias replica fault reruns function at tt, the vlow replica fault reruns model_cells at the three corners, and the decoder fault reruns the logic bench, which prints no CPU figure. The whole `.ci/run`, from the Python packages to the last verdict, took 69.9 CPU-minutes (user and system time of the process tree, from `/usr/bin/time`), within the budget of 90, and 19.4 minutes of wall time. The longest run (model at slow) used 186 s of CPU, within the limit of 10 minutes a run. The same commit's design, after three refactors of the Python and of the model's testbench, ran through `.ci/run` again as commit ae93562 with every figure equal and took 85.3 CPU-minutes and 23.3 minutes of wall time: the spec check 1171 s, its faults 122 s, the sum over its runs 4607 s, and its longest run the model bench at slow with 260 s. The CPU time of one deck varied by up to 40 % between the two runs (sfdr 387 and 530 s over three corners), so the 90 CPU-minute budget held with 5 minutes to spare in that run. A third run, on commit 7031459 after one more refactor of the Python, again gave every figure equal, but took 101.6 CPU-minutes and 27.9 minutes of wall time, with every bench 30 to 70 % slower than in the first run (static 1191 s, substrate 1168 s, the model bench 297 s at slow). The same work has taken 69.9, 85.3 and 101.6 CPU-minutes on this machine, so the run does not hold the 90 CPU-minute budget with certainty, and the budget is on `signoff/pending`. The sfdr, function and glitch decks set `xtrtol=7`, because XSPICE otherwise lowers trtol to 1: without it the sfdr deck ran past 10 minutes, and function and glitch took about twice their CPU time for the same figures (Design failures, and the decks' comments).
+| Bench | Runs | Iterations, 23ff4ef | Iterations, 25a1a25 | Time points | CPU s | Longest run, s |
+|---|---|---|---|---|---|---|
+| function | 3 | 191,700 | 101,890 | 30,191 | 268 | 92 |
+| glitch | 6 | 139,600 | 143,898 | 51,254 | 314 | 60 |
+| headroom | 4 | 1,400 | 1,360 | 0 | 9 | 3 |
+| model | 3 | 356,900 | 430,149 | 130,896 | 748 | 260 |
+| model_cells | 3 | 98,800 | 41,898 | 7,737 | 46 | 21 |
+| model_mc | 8 | 173,100 | 81,891 | 20,632 | 106 | 15 |
+| power | 1 | 31,000 | 33,571 | 11,896 | 69 | 69 |
+| sfdr | 3 | 255,500 | 218,313 | 64,943 | 474 | 163 |
+| sfdr_30mhz | | 262,400 | | | | |
+| startup | 3 | 26,400 | 26,403 | 12,486 | 43 | 19 |
+| static | 12 | 602,000 | 174,756 | 0 | 316 | 31 |
+| step | 3 | 114,700 | 110,884 | 38,129 | 251 | 86 |
+| substrate | 18 | 454,100 | 228,707 | 66,382 | 424 | 32 |
+| spec check of the converter | 67 | 2,707,400 | 1,593,720 | 434,546 | 3068 | |
+| its planted faults | 4 | 145,100 | 65,393 | | | |
+| array_glitch, in the array's configuration | 3 | 67,400 | 67,399 | | | |
+| whole run | | 2,919,900 | 1,726,512 | | | |
 
-Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164). `make switchpath` took 4389 CPU seconds of simulation in 16 runs, 195 to 313 s each with two other jobs on the machine, and 30 minutes of wall time (run of 2026-12-25 on commit c3cc3aa). Its records took 85,200 to 88,600 iterations and 25,700 to 26,800 time points each.
+The whole run took 40.9 % fewer iterations than that of commit 23ff4ef. The cut, in two attempts (Design failures, Whole run over its iteration budget), sends the static bench and the model's cell runs straight to gmin stepping, which each code change needs, leaves the step of the substrate, function, sfdr and step decks to the error control within a wider bound, reads the latch hold in the glitch bench, and runs the record at bin 19 once, inside the model bench. That record runs at half the sfdr bench's tolerance, which costs about 42,500 iterations at each corner. The bias replica fault reruns function at tt (32,917 iterations), the vlow replica fault reruns model_cells at the three corners (32,476), and the decoder fault reruns the logic bench, which runs no simulator. The flow bench ran OpenROAD for 63 CPU seconds.
+
+`make check` took 16.5 minutes of wall time and 3531 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), including the Python tests. The converter's spec check took 816 s and its faults 57 s, and the array's checks 14 s (DRC), 8 s (LVS), 8 s (extraction), 75 s (array_glitch) and 10 s (its layout fault). The longest run, the model bench at tt, used 260 s of CPU, within the limit of 10 minutes a run.
+
+Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164). `make switchpath` took 4389 CPU seconds of simulation in 16 runs, 195 to 313 s each with two other jobs on the machine, and 30 minutes of wall time (run of 2026-12-25 on commit c3cc3aa), with the records then at reltol 4e-3 and a 50 ps step bound. Its records took 85,200 to 88,600 iterations and 25,700 to 26,800 time points each. On the present deck the record at bin 19 takes about 130,000 iterations at tt.
 
 ## Files
 
