@@ -403,8 +403,8 @@ The two runs at 1e-3 agree within 0.05 dB, and the others lie within 0.9 dB of t
 Whole run over its iteration budget (ci_cpu_budget, attempts 1 and 2)
 ---------------------------------------------------------------------
 
-The whole ``signoff run`` of commit 23ff4ef, both configurations with their planted faults, took 2,919,900 simulator iterations (ngspice's ``Total iterations``, summed over every deck and block run), with the bin-19 record then a bench of its own. The target is at most 1,751,940, 40 % fewer. The largest decks were static (602,000 over its 12 samples), substrate (454,100), the model bench (356,900 with its record at bin 7), sfdr_30mhz (262,400) and sfdr (255,500).
+The whole ``signoff run`` of commit 23ff4ef, both configurations with their planted faults, took 2,919,900 simulator iterations (ngspice's ``Total iterations``, summed over every deck and block run), with the bin-19 record then a bench of its own. The target is at most 1,751,940, 40 % fewer. That count run shared the machine with other simulations (load average above 12), and runs of the model, model_cells and sfdr benches passed signoff's limit of minutes a run, which counts wall time. Those runs were made again separately and their counts taken from the second runs, since the iterations do not move with the load. The largest decks were static (602,000 over its 12 samples), substrate (454,100), the model bench (356,900 with its record at bin 7), sfdr_30mhz (262,400) and sfdr (255,500).
 
 Attempt 1 (commit fc83975). Every code change of the static bench flips a latch, from which the Newton step off the last operating point almost never converges, so ngspice fell back on gmin stepping at every code after a full round of failed iterations. ``noopiter`` goes there at once and ``gminfactor=1000`` takes fewer steps: 71 % fewer iterations with the same levels within 0.01 µV. The model's cell runs took the same options. The substrate deck left its step to the error control with a 50 ps bound in place of the 20 ps of its print step (38 % fewer, ripple 0.2 % higher), the function deck took a 100 ps bound in place of 20 ps and saved only the outputs, its latch hold row moved to the glitch bench, which reads the latch clock on a 10 ps bound where the function deck's 100 ps read the hold 4 ps long, and the switching run of the model's block runs took 10 ps in place of 5 ps (every delay 7 ps shorter, their differences kept). The bin-19 record moved into the model bench, which needs no second run of the same deck. The whole run then took 1,716,400 iterations, 41.2 % fewer, but its record at bin 19 failed the tolerance test above.
 
-Attempt 2 (commit 25a1a25). The record at bin 19 at reltol 2e-3 adds about 42,500 iterations at each corner. To pay for it, the sfdr deck took a 100 ps bound (SFDR 59.39 against 59.54 dBc and own spur −70.19 against −70.79 dBc, run by hand at tt on the model's sample, 17 % fewer), the function deck 200 ps (code error 0.0727 against 0.0731 LSB, 7 % fewer), the step deck 20 ps (the same figures, 11 % fewer) and the substrate deck 100 ps (ripple 1.9 % and the bias difference 3.3 % higher, 20 % fewer). The glitch deck with a 20 ps bound took 22 % fewer iterations but read the latch hold 3 ps longer, on the optimistic side, and it keeps 10 ps. The whole run, ``make check`` on commit 25a1a25, took 1,726,512 iterations, 40.9 % fewer than that of commit 23ff4ef, in 16.5 minutes of wall time, and its longest run took 260 s of CPU (README, Run time).
+Attempt 2 (commit 25a1a25). The record at bin 19 at reltol 2e-3 adds about 42,500 iterations at each corner. To pay for it, the sfdr deck took a 100 ps bound (SFDR 59.39 against 59.54 dBc and own spur −70.19 against −70.79 dBc, run by hand at tt on the model's sample, 17 % fewer), the function deck 200 ps (code error 0.0727 against 0.0731 LSB, 7 % fewer), the step deck 20 ps (the same figures, 11 % fewer) and the substrate deck 100 ps (ripple 1.9 % and the bias difference 3.3 % higher, 20 % fewer). The glitch deck with a 20 ps bound took 22 % fewer iterations but read the latch hold 3 ps longer, on the optimistic side, and it keeps 10 ps. Two more changes were tried at tt and not kept. The static deck with ``gminfactor=10000`` took 67,739 iterations for one sample against 14,424 with 1000, since the coarser gmin steps failed and were retried. The power deck with a 100 ps bound took 32,717 iterations against 33,571, too little to pay for a change of its droop figures. The whole run, ``make check`` on commit 25a1a25, took 1,726,512 iterations, 40.9 % fewer than that of commit 23ff4ef, in 16.5 minutes of wall time, and its longest run took 260 s of CPU (README, Run time).

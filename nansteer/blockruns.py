@@ -31,6 +31,16 @@ CELL_CODES = [0, 1, 2, 4, 8] + [16 * count for count in range(1, 16)]
 
 # DECKS
 
+def substitute_once(lines, pattern, replacement):
+    """Deck lines with the one line that matches pattern (a regular expression) substituted."""
+    found = [index for index, line in enumerate(lines) if re.search(pattern, line)]
+    if len(found) != 1:
+        raise ValueError(f"deck matches '{pattern}' on {len(found)} lines, once expected")
+    lines = list(lines)
+    lines[found[0]] = re.sub(pattern, replacement, lines[found[0]])
+    return lines
+
+
 def flatten(path, root, top=True):
     """Lines of a bench file with its includes inlined and $ROOT filled in, as signoff runs it."""
     path = Path(path)

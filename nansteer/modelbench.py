@@ -52,8 +52,7 @@ class Corner:
 # with a 50 ps step, and -60.96 and -60.50 dBc at 2e-3 and 1e-3 with the bench's 100 ps step, so
 # halving 2e-3 moves it by 0.46 dB where halving 4e-3 moved it by 1.27 dB (Design failures,
 # Tolerance of the record at the top of the band).
-SFDR_OPTIONS = ".options klu reltol=4e-3 vntol=1e-5 xtrtol=7"
-HIGH_TONE_OPTIONS = ".options klu reltol=2e-3 vntol=1e-5 xtrtol=7"
+HIGH_TONE_RELTOL = "2e-3"
 
 
 def record_deck(root, tone_bin):
@@ -61,19 +60,11 @@ def record_deck(root, tone_bin):
     lines = blockruns.flatten(blockruns.BENCHES / "sfdr.sp", root)
     if tone_bin == SFDR_BIN:
         return lines
-    own = "build/stimuli/sfdr.dsrc"
-    swaps = ((own, f"build/stimuli/sfdr_bin{tone_bin}.dsrc"), (SFDR_OPTIONS, HIGH_TONE_OPTIONS))
-    found = [[index for index, line in enumerate(lines) if old in line] for old, _ in swaps]
-    if len(found[0]) != 1:
-        raise ValueError(f"sfdr bench names its stimulus {len(found[0])} times, once expected")
-    if len(found[1]) != 1:
-        raise ValueError(f"sfdr bench sets its options {len(found[1])} times as '{SFDR_OPTIONS}', once expected")
     stimulus = Path(root) / f"build/stimuli/sfdr_bin{tone_bin}.dsrc"
     if not stimulus.is_file():
         raise ValueError(f"{stimulus}: no stimulus for bin {tone_bin}; run make stimuli")
-    for (old, new), (index,) in zip(swaps, found):
-        lines[index] = lines[index].replace(old, new)
-    return lines
+    lines = blockruns.substitute_once(lines, r"build/stimuli/sfdr\.dsrc", f"build/stimuli/sfdr_bin{tone_bin}.dsrc")
+    return blockruns.substitute_once(lines, r"^(\.options .*)reltol=\S+", rf"\g<1>reltol={HIGH_TONE_RELTOL}")
 
 
 def parameters(cells, switching):
@@ -124,7 +115,7 @@ def model_bench():
     mismatch sample. The transistors' figures of that record are the converter's rows at 30 MHz."""
     corner = Corner(seed=blockruns.MODEL_SEED)
     model = parameters(corner.cells(), corner.switching())
-    return {**compare(corner, model, BAND_TOP_BIN), **linearity(model, corner.directory / "model_static")}
+    return compare(corner, model, BAND_TOP_BIN)
 
 
 def model_cells_bench():

@@ -207,20 +207,13 @@ def test_glitch(project):
     assert figures["setup_margin_ps"] == pytest.approx(PERIOD / 2 * 1e12 - 400, abs=0.01)
 
 
-def test_glitch_needs_the_latch_clock(project):
+@pytest.mark.parametrize("missing", ["ck", "b3"])    # the latch clock, and the last latch input
+def test_glitch_needs_the_latch_clock_and_every_input(project, missing):
     columns = glitch_columns()
-    del columns["ck"]
+    del columns[missing]
     write(project / "run" / "glitch.txt", columns)
     result, figures = run(project, "glitch")
-    assert result.returncode != 0 and not figures and "ck" in result.stderr
-
-
-def test_glitch_needs_every_latch_input(project):
-    columns = glitch_columns()
-    del columns["b3"]
-    write(project / "run" / "glitch.txt", columns)
-    result, figures = run(project, "glitch")
-    assert result.returncode != 0 and not figures and "b3" in result.stderr
+    assert result.returncode != 0 and not figures and missing in result.stderr
 
 
 def test_glitch_late_data_gives_negative_setup(project):

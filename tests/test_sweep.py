@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from nansteer import modelbench, rnm, sweep
+from nansteer import blockruns, modelbench, rnm, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,12 +27,13 @@ def test_record_deck_swaps_the_stimulus_and_halves_the_tolerance(tmp_path):
     assert "reltol=4e-3" in changed[1][0] and "reltol=2e-3" in changed[1][1]
 
 
-def test_record_deck_fails_when_the_bench_options_differ(tmp_path, monkeypatch):
-    (tmp_path / "build/stimuli").mkdir(parents=True)
-    (tmp_path / "build/stimuli/sfdr_bin13.dsrc").write_text("0 1s 0s 0s 0s 0s 0s 0s 0s\n")
-    monkeypatch.setattr(modelbench, "SFDR_OPTIONS", ".options klu reltol=1e-3")
-    with pytest.raises(ValueError, match="sets its options 0 times"):
-        modelbench.record_deck(tmp_path, 13)
+def test_substitute_once_fails_on_a_missing_or_doubled_line():
+    lines = [".options klu reltol=4e-3", "tran 100p 692n"]
+    assert blockruns.substitute_once(lines, r"reltol=\S+", "reltol=2e-3")[0] == ".options klu reltol=2e-3"
+    with pytest.raises(ValueError, match="on 0 lines"):
+        blockruns.substitute_once(lines, r"xtrtol=\S+", "xtrtol=7")
+    with pytest.raises(ValueError, match="on 2 lines"):
+        blockruns.substitute_once(lines + [".options reltol=1e-3"], r"reltol=\S+", "reltol=2e-3")
 
 
 def test_record_deck_fails_without_its_stimulus(tmp_path):
