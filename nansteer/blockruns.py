@@ -1,6 +1,7 @@
 import importlib.util
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -84,11 +85,28 @@ def deck(title, header, netlist, body):
     return "\n".join([f"* {title}", header.text, f".include {netlist}", *body, *header.params, ".end", ""])
 
 
+COSIM_IMAGE = re.compile(r'(sim_args=\[")([^"]+)("\])')
+
+
+def local_cosim(text, directory):
+    """The deck with each co-simulation image copied into its run folder under a lower-case name.
+    ngspice lowercases the deck, so an image whose path holds a capital would not load, and d_cosim
+    then only warns that the decoder has no ports. signoff copies the image for its own decks."""
+    def local(match):
+        image = Path(match.group(2))
+        if not image.is_file():
+            raise ValueError(f"{image}: no co-simulation image; run make")
+        copy = Path(directory) / f"cosim_{image.stem.lower()}"
+        shutil.copyfile(image, copy)
+        return f"{match.group(1)}./{copy.name}{match.group(3)}"
+    return COSIM_IMAGE.sub(local, text)
+
+
 def simulate(directory, name, text, timeout=None):
     """Runs one deck in its own folder and returns the folder. Any simulator failure raises."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    (directory / f"{name}.sp").write_text(text)
+    (directory / f"{name}.sp").write_text(local_cosim(text, directory))
     with open(directory / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=timeout).returncode

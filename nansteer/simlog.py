@@ -1,6 +1,7 @@
 import re
 
-FAILURES = ("transient op", "no convergence", "singular matrix", "timestep too small", "source stepping failed")
+FAILURES = ("transient op", "no convergence", "singular matrix", "timestep too small", "source stepping failed",
+            "mismatched xspice/co-simulator")     # d_cosim found no ports in its image, and only warns
 GENERAL = ("error", "fatal")     # also in harmless warnings, so a warning line is let through
 COUNTS = {"iterations": "Total iterations", "time_points": "Transient timepoints"}
 

@@ -8,7 +8,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "nansteer.limits.toml"
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from nansteer.blockruns import local_cosim     # noqa: E402, the project's modules sit beside tools/
+
+LIMITS = ROOT / "signoff" / "nansteer.limits.toml"
 CORNERS = {corner["name"]: (corner["process"], corner["temp"], corner["vdd"])
            for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 LIBRARY = re.compile(r"^\.lib (\S+)/sky130A/libs\.tech/combined/sky130\.lib\.spice tt$", re.M)
@@ -64,7 +68,7 @@ def main(arguments):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     folder.mkdir(parents=True, exist_ok=True)
     run = folder / f"{deck.stem}.sp"
-    run.write_text(corner_deck(deck.read_text(), corner, root, pdk_root))
+    run.write_text(local_cosim(corner_deck(deck.read_text(), corner, root, pdk_root), folder))
     result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{deck.stem}.log").write_text(log)
