@@ -408,3 +408,9 @@ The whole ``signoff run`` of commit 23ff4ef, both configurations with their plan
 Attempt 1 (commit fc83975). Every code change of the static bench flips a latch, from which the Newton step off the last operating point almost never converges, so ngspice fell back on gmin stepping at every code after a full round of failed iterations. ``noopiter`` goes there at once and ``gminfactor=1000`` takes fewer steps: 71 % fewer iterations with the same levels within 0.01 µV. The model's cell runs took the same options. The substrate deck left its step to the error control with a 50 ps bound in place of the 20 ps of its print step (38 % fewer, ripple 0.2 % higher), the function deck took a 100 ps bound in place of 20 ps and saved only the outputs, its latch hold row moved to the glitch bench, which reads the latch clock on a 10 ps bound where the function deck's 100 ps read the hold 4 ps long, and the switching run of the model's block runs took 10 ps in place of 5 ps (every delay 7 ps shorter, their differences kept). The bin-19 record moved into the model bench, which needs no second run of the same deck. The whole run then took 1,716,400 iterations, 41.2 % fewer, but its record at bin 19 failed the tolerance test above.
 
 Attempt 2 (commit 25a1a25). The record at bin 19 at reltol 2e-3 adds about 42,500 iterations at each corner. To pay for it, the sfdr deck took a 100 ps bound (SFDR 59.39 against 59.54 dBc and own spur −70.19 against −70.79 dBc, run by hand at tt on the model's sample, 17 % fewer), the function deck 200 ps (code error 0.0727 against 0.0731 LSB, 7 % fewer), the step deck 20 ps (the same figures, 11 % fewer) and the substrate deck 100 ps (ripple 1.9 % and the bias difference 3.3 % higher, 20 % fewer). The glitch deck with a 20 ps bound took 22 % fewer iterations but read the latch hold 3 ps longer, on the optimistic side, and it keeps 10 ps. Two more changes were tried at tt and not kept. The static deck with ``gminfactor=10000`` took 67,739 iterations for one sample against 14,424 with 1000, since the coarser gmin steps failed and were retried. The power deck with a 100 ps bound took 32,717 iterations against 33,571, too little to pay for a change of its droop figures. The whole run, ``make check`` on commit 25a1a25, took 1,726,512 iterations, 40.9 % fewer than that of commit 23ff4ef, in 16.5 minutes of wall time, and its longest run took 260 s of CPU (README, Run time).
+
+Decoder without ports in a clone whose path holds a capital
+-----------------------------------------------------------
+
+``.ci/run`` in a clone made by ``mktemp -d`` (``/tmp/tmp.tphhpqiORt``) ended SIGNOFF FAIL, while the same commit's ``make check`` in ``/work/main`` had passed with the same figures as a clean clone in ``/work/ci``. The model bench's record read +16.9 dBc of own spur at tt and fast, and stopped at slow with the time step too small at 223 ns. Its log held "mismatched XSPICE/co-simulator input counts: 10/0". ngspice lowercases the deck, so the absolute path of the decoder image that the record deck takes from ``benches/frontend.sp`` named a file that does not exist, and d_cosim ran with no decoder after only a warning. A copy of the same deck at tt, run by hand, failed with the image under ``/tmp/tmp.abcTdef`` and ran with it under ``/tmp/tmp.abcdefghij``. signoff's own decks were not hit, because signoff copies the image into each run folder under a lower-case name.
+The block runs and the block testbenches now do the same (``blockruns.local_cosim``), and the warning is a simulator failure (``nansteer/simlog.py``), so a decoder without ports stops the run.
