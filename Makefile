@@ -91,13 +91,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Four runs side by side: with eight, each run took about twice the CPU time on this machine's
-# shared cores, and the whole run came close to its budget of 90 CPU-minutes.
+# Four runs side by side at most, and no more than the machine has cores, so that every run keeps a
+# core to itself against signoff's limit of minutes a run, which counts wall time. With eight side by
+# side each run took about twice its CPU time on this machine's shared cores.
+JOBS := $(shell cores=$$(nproc); if [ $$cores -lt 4 ]; then echo $$cores; else echo 4; fi)
+
 check: setup all
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j 4 || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # CROSSINGS
 # Run outside CI, two at a time. The model runs, which hold the whole circuit's record at bin 19, and

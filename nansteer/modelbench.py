@@ -47,24 +47,15 @@ class Corner:
         return sfdr_record(self.run("sfdr", record_deck(self.root, tone_bin)))
 
 
-# A record of a higher tone runs at half the sfdr bench's tolerance. At bin 19, tt, on the fixed
-# mismatch sample, the own spur read -60.10, -61.37 and -60.55 dBc at reltol 4e-3, 2e-3 and 1e-3
-# with a 50 ps step, and -60.96 and -60.50 dBc at 2e-3 and 1e-3 with the bench's 100 ps step, so
-# halving 2e-3 moves it by 0.46 dB where halving 4e-3 moved it by 1.27 dB (Design failures,
-# Tolerance of the record at the top of the band).
-HIGH_TONE_RELTOL = "2e-3"
-
-
 def record_deck(root, tone_bin):
-    """The sfdr bench, with the stimulus of another tone and, for it, the tighter tolerance."""
+    """The sfdr bench, with the stimulus of another tone in place of its own."""
     lines = blockruns.flatten(blockruns.BENCHES / "sfdr.sp", root)
     if tone_bin == SFDR_BIN:
         return lines
     stimulus = Path(root) / f"build/stimuli/sfdr_bin{tone_bin}.dsrc"
     if not stimulus.is_file():
         raise ValueError(f"{stimulus}: no stimulus for bin {tone_bin}; run make stimuli")
-    lines = blockruns.substitute_once(lines, r"build/stimuli/sfdr\.dsrc", f"build/stimuli/sfdr_bin{tone_bin}.dsrc")
-    return blockruns.substitute_once(lines, r"^(\.options .*)reltol=\S+", rf"\g<1>reltol={HIGH_TONE_RELTOL}")
+    return blockruns.substitute_once(lines, r"build/stimuli/sfdr\.dsrc", f"build/stimuli/sfdr_bin{tone_bin}.dsrc")
 
 
 def parameters(cells, switching):

@@ -16,15 +16,14 @@ def test_sweep_bins_are_odd_and_span_one_to_thirty_megahertz():
     assert 409 in sweep.BINS
 
 
-def test_record_deck_swaps_the_stimulus_and_halves_the_tolerance(tmp_path):
+def test_record_deck_swaps_only_the_stimulus(tmp_path):
     (tmp_path / "build/stimuli").mkdir(parents=True)
     (tmp_path / "build/stimuli/sfdr_bin13.dsrc").write_text("0 1s 0s 0s 0s 0s 0s 0s 0s\n")
     own = modelbench.record_deck(tmp_path, 7)
     other = modelbench.record_deck(tmp_path, 13)
     changed = [(mine, theirs) for mine, theirs in zip(own, other) if mine != theirs]
-    assert len(own) == len(other) and len(changed) == 2
+    assert len(own) == len(other) and len(changed) == 1
     assert "sfdr.dsrc" in changed[0][0] and "sfdr_bin13.dsrc" in changed[0][1]
-    assert "reltol=4e-3" in changed[1][0] and "reltol=2e-3" in changed[1][1]
 
 
 def test_substitute_once_fails_on_a_missing_or_doubled_line():
