@@ -102,7 +102,7 @@ Results
 
 The figures below come from one ``make crossings`` run on 2026-12-25 of commit 1471b5d, on the whole circuit with the array extracted by Magic and every other block on its schematic. The ``cells.spice`` of each of the 46 run folders begins with "array, extracted by Magic". signoff still prints each row as "met on the schematic" or "missed on the schematic", because the other blocks are schematics. Misses are in bold.
 
-Every row holds in every case except own_spur_30mhz, which misses in both cases that run it (see Own spur at 29.69 MHz below). The two rows at 29.69 MHz come from a later run, the model bench in cases 1 and 2 on commit 25a1a25 (``crossings/run.sh slow_cold_high.model`` and ``fast_hot_low.model``), since the record moved into the model bench and took a tighter tolerance after commit 1471b5d. The model bench draws its fixed mismatch sample (seed 1), where the first record drew none. full_scale, source_headroom_hot and cascode_headroom_hot are the converter's rows that the crossings take along, and the two hot rows give each case at 125 C.
+Every row holds in every case except own_spur_30mhz, which misses in both cases that run it (see Own spur at 29.69 MHz below). The two rows at 29.69 MHz come from a later run, the model bench in cases 1 and 2 on commit 0d0dc3b (``crossings/run.sh slow_cold_high.model`` and ``fast_hot_low.model``), since the record moved into the model bench and took a 100 ps step bound after commit 1471b5d. The model bench draws its fixed mismatch sample (seed 1), where the first record drew none. full_scale, source_headroom_hot and cascode_headroom_hot are the converter's rows that the crossings take along, and the two hot rows give each case at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +190,8 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - function
    * - sfdr_30mhz, dBc
      - ≥ 50
-     - 57.84
-     - 57.68
+     - 58.04
+     - 57.88
      -
      -
      -
@@ -200,8 +200,8 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - model
    * - own_spur_30mhz, dBc
      - ≤ -66
-     - **-61.3**
-     - **-56.8**
+     - **-61.2**
+     - **-56.7**
      -
      -
      -
@@ -396,14 +396,14 @@ The 46 ngspice runs used 2893 CPU seconds, 1 005 017 Newton iterations and 348 2
      - 1 005 017
      - 348 233
 
-The longest runs were function in case 3 (177 s) and sfdr_30mhz in case 2 (174 s). headroom is an operating point, so it has no time points. The two model runs of commit 25a1a25, which replace the sfdr_30mhz rows, took 154,579 and 130,653 iterations (45,795 and 41,398 time points) and 347 and 300 CPU seconds in cases 1 and 2, beside a ``make check`` on the same machine.
+The longest runs were function in case 3 (177 s) and sfdr_30mhz in case 2 (174 s). headroom is an operating point, so it has no time points. The two model runs of commit 0d0dc3b, which replace the sfdr_30mhz rows, took 94,602 and 83,244 iterations (25,084 and 25,006 time points) and 196 and 173 CPU seconds in cases 1 and 2, beside a CI run on the same machine.
 
 Own spur at 29.69 MHz
 ---------------------
 
-own_spur_30mhz misses its budget of -66 dBc in both cases that run the bin-19 record, with -61.3 dBc in case 1 and -56.8 dBc in case 2 (model bench, commit 25a1a25, the model benches' fixed mismatch sample, reltol 2e-3). The converter's own model bench on the same commit gives -60.96, -59.75 and -58.27 dBc at tt, slow and fast, so the budget is missed at every locked corner as well, and case 2 adds 4.2 dB to tt. sfdr_30mhz holds at 57.8 and 57.7 dBc, near the 57.44 dBc ceiling that the record's own quantisation sets, because that quantisation spur stands above the own spur. The model's rows hold in both cases: its own spur lies 1.95 and 0.14 dB from the transistors' (model_own_spur, at most 3 dB), and its SFDR 0.10 and 1.21 dB (model_sfdr). The first run on commit 1471b5d, at reltol 4e-3 and without mismatch, read -61.9 and -57.6 dBc.
+own_spur_30mhz misses its budget of -66 dBc in both cases that run the bin-19 record, with -61.2 dBc in case 1 and -56.7 dBc in case 2 (model bench, commit 0d0dc3b, the model benches' fixed mismatch sample, reltol 4e-3 with a 100 ps step bound). The converter's own model bench on the same commit gives -60.44, -59.45 and -58.25 dBc at tt, slow and fast, so the budget is missed at every locked corner as well, and case 2 adds 3.7 dB to tt. sfdr_30mhz holds at 58.0 and 57.9 dBc, near the 57.44 dBc ceiling that the record's own quantisation sets, because that quantisation spur stands above the own spur. The model's rows hold in both cases: its own spur lies 1.81 and 0.15 dB from the transistors' (model_own_spur, at most 3 dB), and its SFDR 0.30 and 1.41 dB (model_sfdr). The first run on commit 1471b5d, at reltol 4e-3 with a 50 ps bound and without mismatch, read -61.9 and -57.6 dBc, and a run on commit 25a1a25 at reltol 2e-3 read -61.3 and -56.8 dBc.
 
-Design failures (Model own spur flat where the transistors' rises with frequency) traces the rise of the own spur with the tone frequency at tt to the timing of the moves. The delay of a move follows the voltage that the move climbs, through the charge of the switch's source node, and the larger steps of a higher tone make more of it. We have not traced the extra 4.2 dB of case 2. Case 2 is the one case whose on switch sits inside triode at code 255, which could make the output current depend on the output voltage, but no run here separates that from the faster switching at ff and 125 C. The design is unchanged, and the miss stands as a result of the crossings.
+Design failures (Model own spur flat where the transistors' rises with frequency) traces the rise of the own spur with the tone frequency at tt to the timing of the moves. The delay of a move follows the voltage that the move climbs, through the charge of the switch's source node, and the larger steps of a higher tone make more of it. We have not traced the extra 3.7 dB of case 2. Case 2 is the one case whose on switch sits inside triode at code 255, which could make the output current depend on the output voltage, but no run here separates that from the faster switching at ff and 125 C. The design is unchanged, and the miss stands as a result of the crossings.
 
 Against the schematic array
 ---------------------------

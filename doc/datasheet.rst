@@ -180,9 +180,9 @@ Characteristics
      - transistors, extracted array
      - power
    * - model_sfdr
-     - 0.01987
-     - 0.01987
-     - 0.04068
+     - 0.05487
+     - 0.05487
+     - 0.2962
      - ≤ 3
      - dB
      - model
@@ -236,9 +236,9 @@ Characteristics
      - decoder's flow, routed
      - flow
    * - model_own_spur
-     - 1.768
-     - 1.768
-     - 1.768
+     - 1.24
+     - 1.24
+     - 1.24
      - ≤ 3
      - dB
      - model
@@ -260,17 +260,17 @@ Characteristics
      - model
      - model_cells
    * - sfdr_30mhz
-     - 57.56
-     - 57.72
-     - 57.72
+     - 57.22
+     - 57.64
+     - 57.64
      - ≥ 50 (codes' ceiling 57.44)
      - dBc
      - transistors, extracted array
      - model
    * - own_spur_30mhz
-     - -60.96
-     - -60.96
-     - -58.27
+     - -60.44
+     - -60.44
+     - -58.25
      - ≤ -66
      - dBc
      - transistors, extracted array
@@ -380,7 +380,7 @@ Characteristics
      - extracted array alone
      - array_glitch (array configuration)
 
-From ``make check`` on commit 25a1a25 on 2026-12-25, the command that CI runs, in the working clone, written out by ``tools/results.py`` from its run folders and set here as a list. The array's configuration ended SIGNOFF PASS and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which stands on the pending list.
+From the CI run of commit 0d0dc3b on 2026-12-25 (``.ci/run`` in a fresh clone made by ``mktemp -d``), written out by ``tools/results.py`` from its run folders and set here as a list. The array's configuration ended SIGNOFF PASS and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which stands on the pending list.
 
 Every figure is the minimum, typical and maximum over the three corners and, where the row draws mismatch, over its samples (12 for inl and dnl, 6 for substrate, 8 for model_sfdr_4096), with the typical figure at tt. "Transistors, extracted array" means the whole circuit in ngspice with the drawn array extracted by Magic (capacitance only) and every other block on its schematic. "Model" means the real-number model, whose parameters come from block runs on the extracted array at the same corner. model_own_spur, model_inl and model_dnl are the project's own rows, judged at tt, and at every corner for the last two. sfdr_30mhz and own_spur_30mhz are the project's rows at the top of the band, from the whole circuit's record at bin 19 that the model bench runs on its fixed mismatch sample (Spur-free range against frequency, At the top of the band).
 
@@ -471,7 +471,7 @@ Transistors with the extracted array, and the model on the same records, both in
 At the top of the band
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The rows sfdr_30mhz and own_spur_30mhz come from the 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on the whole circuit at each corner on its fixed mismatch sample (seed 1) at reltol 2e-3. The same record gives the model's figures for model_sfdr and model_own_spur. The crossings run the same bench in two cases.
+The rows sfdr_30mhz and own_spur_30mhz come from the 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on the whole circuit at each corner on its fixed mismatch sample (seed 1), on the sfdr deck with its reltol of 4e-3 and 100 ps step bound. The same record gives the model's figures for model_sfdr and model_own_spur. The crossings run the same bench in two cases.
 
 .. list-table::
    :header-rows: 1
@@ -483,32 +483,32 @@ The rows sfdr_30mhz and own_spur_30mhz come from the 128-point record with a ful
      - SFDR, transistors
      - SFDR, model
    * - tt
-     - −60.96
+     - −60.44
      - −59.20
-     - 57.72
+     - 57.64
      - 57.70
    * - slow
-     - −59.75
+     - −59.45
      - −57.99
-     - 57.56
+     - 57.22
      - 57.52
    * - fast
-     - −58.27
+     - −58.25
      - −58.20
-     - 57.68
+     - 57.53
      - 57.65
    * - slow, −40 °C, 1.98 V (crossing)
-     - −61.32
+     - −61.18
      - −59.36
-     - 57.84
+     - 58.04
      - 57.74
    * - fast, 125 °C, 1.62 V (crossing)
-     - −56.76
+     - −56.75
      - −56.89
-     - 57.68
+     - 57.88
      - 56.47
 
-In dBc. The locked corners are from ``make check`` on commit 25a1a25, the crossings from ``crossings/run.sh slow_cold_high.model`` and ``fast_hot_low.model`` on the same commit, whole circuit with the extracted array. The own spur misses the plan's −66 dBc everywhere, by 5.0 dB at tt and 9.2 dB in the fast, hot crossing at low supply, while the SFDR stays at the ceiling of the record's codes (57.44 dBc), which the quantisation spur sets. Halving the record's tolerance to 1e-3 moved the own spur at tt from −60.96 to −60.50 dBc.
+In dBc. The locked corners are from the CI run of commit 0d0dc3b, the crossings from ``crossings/run.sh slow_cold_high.model`` and ``fast_hot_low.model`` on the same commit, whole circuit with the extracted array. The own spur misses the plan's −66 dBc everywhere, by 5.6 dB at tt and 9.3 dB in the fast, hot crossing at low supply, while the SFDR stays at the ceiling of the record's codes (57.44 dBc), which the quantisation spur sets. Halving the record's tolerance to 2e-3 moved the own spur at tt from −60.44 to −60.96 dBc, and 1e-3 gave −60.50 dBc.
 
 Error budget
 ------------
@@ -681,7 +681,7 @@ What the table shows:
 - The off-going edge brought within its budget at slow gains 1.2 dB at tt and nothing at slow.
 - The cells' unequal wiring costs under 0.4 dB. Their s-node capacitance differs by 40 %, but the delay spread that it makes is 1.3 and 2.1 ps, within its budget.
 - Ideal rails and mismatch move the spur by up to 1.4 dB either way, with opposite signs at the two corners, so they add to the switching spur by phase rather than limit it. One mismatch sample says nothing of the spread over samples.
-- Changes of under a dB are of the order of the solver's own at this tone. The table's records ran at the sfdr deck's reltol of 4e-3 with a 50 ps step bound, and on the model bench's record at tt the own spur read −60.10, −61.37 and −60.55 dBc at 4e-3, 2e-3 and 1e-3 (Design failures, Tolerance of the record at the top of the band). The rows at the top of the band now run at 2e-3, and this table has not been taken again on that deck.
+- Changes of under a dB are of the order of the solver's own at this tone. The table's records ran at the sfdr deck's reltol of 4e-3 with a 50 ps step bound, and on the model bench's record at tt the own spur read −60.10, −61.37 and −60.55 dBc at 4e-3, 2e-3 and 1e-3 (Design failures, Tolerance of the record at the top of the band). The rows at the top of the band now run with a 100 ps step bound, where halving 4e-3 moves the own spur by 0.52 dB, and this table has not been taken again on that deck.
 
 The budget for the s node is missed by a factor of three and that for the off-going edge at slow by a factor of two. The switch margin and delay spread budgets hold at tt and slow (Open items).
 
@@ -717,4 +717,4 @@ Open items
 - The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.055 to 0.059 mV), while the substrate row it serves holds with twice its margin. Three attempts are recorded in Design failures.
 - The on switch sits within 10 mV of triode at fast at code 255, and 32 mV inside it at the fast and hot crossing at low supply. No row judges the switch, and the glitch and settling rows hold there.
 - The model has one set of timing figures for each cell size, so the skew between unary cells from their wiring is not in it.
-- The design review's budget for the switching path is missed in two lines: the unary s nodes carry 47.6 to 71.4 fF of wiring (at most 20 fF, equal within 10 %), and the off-going switch gate rises in 319 ps at slow (at most 150 ps). own_spur_30mhz reads −60.96, −59.75 and −58.27 dBc at tt, slow and fast against the plan's −66 dBc, and stands on the pending list (Spur-free range against frequency, At the top of the band, and Error budget, Switching path at 29.7 MHz).
+- The design review's budget for the switching path is missed in two lines: the unary s nodes carry 47.6 to 71.4 fF of wiring (at most 20 fF, equal within 10 %), and the off-going switch gate rises in 319 ps at slow (at most 150 ps). own_spur_30mhz reads −60.44, −59.45 and −58.25 dBc at tt, slow and fast against the plan's −66 dBc, and stands on the pending list (Spur-free range against frequency, At the top of the band, and Error budget, Switching path at 29.7 MHz).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by working concrete cases through it. Each finding below was fixed in the plan, and no requirement was eased. The table names the bench that covers each finding and the figure that bench gave in the CI run of commit 148ceb7 (2026-12-25), with the extracted array and every other block on its schematic. R13 and R19 also give figures of ``make check`` on commit 25a1a25. A second review of the plan followed, whose cases are listed after the table, and a third review of the first cut, whose findings and cases close this note.
+The plan was reviewed against the specification before any design work, by working concrete cases through it. Each finding below was fixed in the plan, and no requirement was eased. The table names the bench that covers each finding and the figure that bench gave in the CI run of commit 148ceb7 (2026-12-25), with the extracted array and every other block on its schematic. R13 and R19 also give figures of the CI run of commit 0d0dc3b. A second review of the plan followed, whose cases are listed after the table, and a third review of the first cut, whose findings and cases close this note.
 
 Findings of the first review
 ----------------------------
@@ -105,7 +105,7 @@ After the first cut landed, one more reviewer read the plan of the layout, the m
      - serious
      - Both SFDRs of the 128-point record sit at its quantisation ceiling, so a model row on them can't tell a good model from a bad one.
      - The model is held to the transistors' own spur at tt on one fixed mismatch sample.
-     - model bench, project row model_own_spur at tt. On the record at bin 7 (CI run of commit 148ceb7): −69.99 dBc from the model against −70.27 dBc from the transistors, 0.28 dB, and halving the sfdr deck's tolerance moved the transistors' own spur by 0.11 dB. The bench now takes the record at bin 19 (``make check`` on commit 25a1a25): −59.20 against −60.96 dBc, 1.77 dB (1.76 and 0.08 dB at slow and fast). There halving 4e-3 moved the transistors' own spur by 1.27 dB, so the record runs at 2e-3, whose halving moves it by 0.46 dB (Design failures, Tolerance of the record at the top of the band). The first model, with one delay for each cell size, read 2.5 dB low at tt and 7.1 dB at fast, which the voltage-dependent delay mended.
+     - model bench, project row model_own_spur at tt. On the record at bin 7 (CI run of commit 148ceb7): −69.99 dBc from the model against −70.27 dBc from the transistors, 0.28 dB, and halving the sfdr deck's tolerance moved the transistors' own spur by 0.11 dB. The bench now takes the record at bin 19 (CI run of commit 0d0dc3b): −59.20 against −60.44 dBc, 1.24 dB (1.46 and 0.05 dB at slow and fast). There halving 4e-3 moved the transistors' own spur by 1.27 dB with a 50 ps step bound and moves it by 0.52 dB with the 100 ps bound that the deck now has (Design failures, Tolerance of the record at the top of the band). The first model, with one delay for each cell size, read 2.5 dB low at tt and 7.1 dB at fast, which the voltage-dependent delay mended.
    * - R14
      - serious
      - A slip in the drawn array's schematic breaks LVS rather than moving a figure, and a slip of a few femtofarads moves nothing.
@@ -147,4 +147,4 @@ Once every row of the specification stood, one reviewer read the plan for the sw
      - serious
      - The whole sign-off run took 69.9 to 101.6 CPU-minutes in three CI runs of the same design, and the stages ahead add decks at every corner. CPU time moves with the load on the machine, so it can't be budgeted.
      - The cost is counted in simulator iterations, which each deck prints beside its time points and CPU seconds. The whole run is first cut by at least 40 % in iterations, and each stage then adds at most 10 %. CI aims at 30 minutes of wall time on 8 cores, and no run may take over 10 minutes. Studies such as the switching path's table run as make targets outside CI.
-     - README, Run time, from ``make check`` on commit 25a1a25: 1,726,512 iterations for the whole run with its faults and the array's configuration, 40.9 % fewer than the 2,919,900 of commit 23ff4ef, with the record at bin 19 at half the sfdr tolerance included. 16.5 minutes of wall time on 8 cores, and 260 s of CPU for the longest run (the model bench at tt). The switching path's table, the sweep, the budget and the crossings run outside CI.
+     - README, Run time, from the CI run of commit 0d0dc3b: 1,568,032 iterations for the whole run with its faults and the array's configuration, 46.3 % fewer than the 2,919,900 of commit 23ff4ef, with the record at bin 19 included. 14.0 minutes of wall time on 8 cores, and 166 s of CPU for the longest run (the model bench at slow). One CI run of commit 9edae76, with the record then at half the tolerance, passed the 10 minutes of a run on a slowed machine (Design failures, Model bench past its time limit). The switching path's table, the sweep, the budget and the crossings run outside CI.

@@ -343,7 +343,7 @@ The switching-path table was planned with a row that removes device mismatch. Th
 Tolerance of the record at the top of the band (model_own_spur)
 ---------------------------------------------------------------
 
-When the model bench took the whole circuit's record from bin 7 to bin 19, the record kept the sfdr deck's reltol of 4e-3. The design review asks that halving a deck's tolerance move the transistors' own spur by under 1 dB before a 3 dB row judges the model on it. At bin 19 it moved by 1.27 dB. The runs below are copies of the model bench's record deck at tt on its fixed mismatch sample, run by hand under signoff's simulator set-up (the run's SPICE_USERINIT_DIR), seven of them side by side, so their CPU times are loaded ones.
+When the model bench took the whole circuit's record from bin 7 to bin 19, the record kept the sfdr deck's reltol of 4e-3. The design review asks that halving a deck's tolerance move the transistors' own spur by under 1 dB before a 3 dB row judges the model on it. At bin 19 it moved by 1.27 dB. The runs below are copies of the model bench's record deck at tt on its fixed mismatch sample, run by hand under signoff's simulator set-up (the run's SPICE_USERINIT_DIR), five to seven of them side by side, so their CPU times are loaded ones. xtrtol is 7 where the table gives none.
 
 .. list-table::
    :header-rows: 1
@@ -397,20 +397,64 @@ When the model bench took the whole circuit's record from bin 7 to bin 19, the r
      - 172,734
      - 57,743
      - 340
+   * - 4e-3
+     - 100 ps
+     - −60.44
+     - 57.64
+     - 75,687
+     - 22,326
+     - 138
+   * - 3e-3
+     - 100 ps
+     - −61.01
+     - 57.94
+     - 102,496
+     - 31,577
+     - 179
+   * - 1.5e-3
+     - 100 ps
+     - −60.76
+     - 57.72
+     - 149,264
+     - 47,745
+     - 283
+   * - 4e-3, xtrtol 4
+     - 100 ps
+     - −60.72
+     - 57.78
+     - 119,890
+     - 38,447
+     - 230
+   * - 2e-3, xtrtol 4
+     - 100 ps
+     - −60.51
+     - 57.62
+     - 168,045
+     - 54,831
+     - 302
 
-The two runs at 1e-3 agree within 0.05 dB, and the others lie within 0.9 dB of them, so at bin 19 the solver's scatter is of the order of a dB at 4e-3 and 2e-3, where at bin 7 halving 4e-3 moved the own spur by 0.11 dB. A record above bin 7 now runs at reltol 2e-3 (``nansteer/modelbench.py``, ``record_deck``) with the sfdr deck's step bound, which went to 100 ps at the same time. Halving its tolerance then moves the own spur by 0.46 dB, at 49 % more iterations than the record at 4e-3 with a 50 ps bound. The sfdr bench's own record at bin 7 keeps 4e-3. The figures of the switching path's error budget (datasheet) were taken at 4e-3 with a 50 ps bound, before this change, so their terms of under a dB lie within this scatter.
+The two runs at 1e-3 agree within 0.05 dB, and the others lie within 0.9 dB of them, so at bin 19 the solver's scatter is of the order of a dB, where at bin 7 halving 4e-3 moved the own spur by 0.11 dB. With the 50 ps bound halving 4e-3 moved it by 1.27 dB. With the 100 ps bound, which the sfdr deck took in the same change, halving 4e-3 moves it by 0.52 dB and halving 2e-3 by 0.46 dB, and the record at 4e-3 lies 0.06 dB from the one at 1e-3.
+The record first ran at reltol 2e-3 (commit 25a1a25), which made the model bench the longest run of the whole run at about 141,000 iterations a corner, and it then passed signoff's limit of 10 minutes a run (Model bench past its time limit, below). The record at bin 19 now runs on the sfdr deck as it stands, reltol 4e-3 with the 100 ps bound, which meets the design review's condition. The figures of the switching path's error budget (datasheet) were taken at 4e-3 with a 50 ps bound, before this change, so their terms of under a dB lie within this scatter.
 
-Whole run over its iteration budget (ci_cpu_budget, attempts 1 and 2)
----------------------------------------------------------------------
+Whole run over its iteration budget (ci_cpu_budget, attempts 1 to 3)
+--------------------------------------------------------------------
 
 The whole ``signoff run`` of commit 23ff4ef, both configurations with their planted faults, took 2,919,900 simulator iterations (ngspice's ``Total iterations``, summed over every deck and block run), with the bin-19 record then a bench of its own. The target is at most 1,751,940, 40 % fewer. That count run shared the machine with other simulations (load average above 12), and runs of the model, model_cells and sfdr benches passed signoff's limit of minutes a run, which counts wall time. Those runs were made again separately and their counts taken from the second runs, since the iterations do not move with the load. The largest decks were static (602,000 over its 12 samples), substrate (454,100), the model bench (356,900 with its record at bin 7), sfdr_30mhz (262,400) and sfdr (255,500).
 
 Attempt 1 (commit fc83975). Every code change of the static bench flips a latch, from which the Newton step off the last operating point almost never converges, so ngspice fell back on gmin stepping at every code after a full round of failed iterations. ``noopiter`` goes there at once and ``gminfactor=1000`` takes fewer steps: 71 % fewer iterations with the same levels within 0.01 µV. The model's cell runs took the same options. The substrate deck left its step to the error control with a 50 ps bound in place of the 20 ps of its print step (38 % fewer, ripple 0.2 % higher), the function deck took a 100 ps bound in place of 20 ps and saved only the outputs, its latch hold row moved to the glitch bench, which reads the latch clock on a 10 ps bound where the function deck's 100 ps read the hold 4 ps long, and the switching run of the model's block runs took 10 ps in place of 5 ps (every delay 7 ps shorter, their differences kept). The bin-19 record moved into the model bench, which needs no second run of the same deck. The whole run then took 1,716,400 iterations, 41.2 % fewer, but its record at bin 19 failed the tolerance test above.
 
-Attempt 2 (commit 25a1a25). The record at bin 19 at reltol 2e-3 adds about 42,500 iterations at each corner. To pay for it, the sfdr deck took a 100 ps bound (SFDR 59.39 against 59.54 dBc and own spur −70.19 against −70.79 dBc, run by hand at tt on the model's sample, 17 % fewer), the function deck 200 ps (code error 0.0727 against 0.0731 LSB, 7 % fewer), the step deck 20 ps (the same figures, 11 % fewer) and the substrate deck 100 ps (ripple 1.9 % and the bias difference 3.3 % higher, 20 % fewer). The glitch deck with a 20 ps bound took 22 % fewer iterations but read the latch hold 3 ps longer, on the optimistic side, and it keeps 10 ps. Two more changes were tried at tt and not kept. The static deck with ``gminfactor=10000`` took 67,739 iterations for one sample against 14,424 with 1000, since the coarser gmin steps failed and were retried. The power deck with a 100 ps bound took 32,717 iterations against 33,571, too little to pay for a change of its droop figures. The whole run, ``make check`` on commit 25a1a25, took 1,726,512 iterations, 40.9 % fewer than that of commit 23ff4ef, in 16.5 minutes of wall time, and its longest run took 260 s of CPU (README, Run time).
+Attempt 2 (commit 25a1a25). The record at bin 19 at reltol 2e-3 adds about 42,500 iterations at each corner. To pay for it, the sfdr deck took a 100 ps bound (SFDR 59.39 against 59.54 dBc and own spur −70.19 against −70.79 dBc, run by hand at tt on the model's sample, 17 % fewer), the function deck 200 ps (code error 0.0727 against 0.0731 LSB, 7 % fewer), the step deck 20 ps (the same figures, 11 % fewer) and the substrate deck 100 ps (ripple 1.9 % and the bias difference 3.3 % higher, 20 % fewer). The glitch deck with a 20 ps bound took 22 % fewer iterations but read the latch hold 3 ps longer, on the optimistic side, and it keeps 10 ps. Two more changes were tried at tt and not kept. The static deck with ``gminfactor=10000`` took 67,739 iterations for one sample against 14,424 with 1000, since the coarser gmin steps failed and were retried. The power deck with a 100 ps bound took 32,717 iterations against 33,571, too little to pay for a change of its droop figures. The whole run, ``make check`` on commit 25a1a25, took 1,726,512 iterations, 40.9 % fewer than that of commit 23ff4ef, in 16.5 minutes of wall time, and its longest run, the model bench at tt with 141,009 iterations, took 260 s of CPU (README, Run time).
+
+Attempt 3 (commit 0d0dc3b). The record at bin 19 went back to the sfdr deck's reltol of 4e-3 with its 100 ps bound, which passes the tolerance test above, and ``make check`` runs no more simulations at once than the machine has cores. The CI run of commit 0d0dc3b (``.ci/run`` in a fresh clone) took 1,568,032 iterations, 46.3 % fewer than commit 23ff4ef, in 14.0 minutes of wall time, and its longest run, the model bench at slow with 98,098 iterations, took 166 s of CPU.
 
 Decoder without ports in a clone whose path holds a capital
 -----------------------------------------------------------
 
 ``.ci/run`` in a clone made by ``mktemp -d`` (``/tmp/tmp.tphhpqiORt``) ended SIGNOFF FAIL, while the same commit's ``make check`` in ``/work/main`` had passed with the same figures as a clean clone in ``/work/ci``. The model bench's record read +16.9 dBc of own spur at tt and fast, and stopped at slow with the time step too small at 223 ns. Its log held "mismatched XSPICE/co-simulator input counts: 10/0". ngspice lowercases the deck, so the absolute path of the decoder image that the record deck takes from ``benches/frontend.sp`` named a file that does not exist, and d_cosim ran with no decoder after only a warning. A copy of the same deck at tt, run by hand, failed with the image under ``/tmp/tmp.abcTdef`` and ran with it under ``/tmp/tmp.abcdefghij``. signoff's own decks were not hit, because signoff copies the image into each run folder under a lower-case name.
 The block runs and the block testbenches now do the same (``blockruns.local_cosim``), and the warning is a simulator failure (``nansteer/simlog.py``), so a decoder without ports stops the run.
+
+Model bench past its time limit (ci_cpu_budget)
+-----------------------------------------------
+
+``.ci/run`` of commit 9edae76 in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at slow had not finished after 10 minutes of wall time, and took 27.8 minutes in all. The same work had taken 15.7 minutes in a clone of commit 94393c9, with the same iteration counts. In the failed run every deck took 13 to 57 % more CPU time for the same iterations (static 460 against 316 s, substrate 667 against 424 s, sfdr 656 against 474 s), and the model bench at fast 421 against 241 s. The machine's CPU time has moved by that much between runs before (README, Run time), and the kernel's count of stolen time stood at 1906 s after that run, while a load of four busy processes saw none a few minutes later. The model bench carried the record at bin 19 at reltol 2e-3, about 141,000 iterations at each corner, so it was the one run without the margin.
+The record now runs at the sfdr deck's 4e-3 (Tolerance of the record at the top of the band, above), about 86,000 iterations a corner with the block runs, and ``make check`` passes ``-j`` no larger than the core count, so that on a machine of 2 cores each run still keeps a core to itself.

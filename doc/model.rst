@@ -87,7 +87,7 @@ The cell run is built from the same fixture as the whole-circuit benches, so a s
    * - Bench
      - What it runs and prints
    * - model
-     - The block runs, the sfdr deck on the whole circuit with a full-scale sine in bin 19 (29.69 MHz) at reltol 2e-3, and the model on the same 136 codes. It prints both SFDRs and own spurs, sfdr_delta_db for the row model_sfdr, own_spur_delta_db for the project row model_own_spur, and the transistors' figures for the project rows sfdr_30mhz and own_spur_30mhz.
+     - The block runs, the sfdr deck on the whole circuit with a full-scale sine in bin 19 (29.69 MHz), and the model on the same 136 codes. It prints both SFDRs and own spurs, sfdr_delta_db for the row model_sfdr, own_spur_delta_db for the project row model_own_spur, and the transistors' figures for the project rows sfdr_30mhz and own_spur_30mhz.
    * - model_cells
      - The block runs and the model's static levels: inl_lsb and dnl_lsb for the project rows model_inl and model_dnl, which the planted model fault moves.
    * - model_mc
@@ -98,7 +98,7 @@ The own spur is the largest bin of the record less its least-squares fit on a co
 Agreement with the transistors
 ------------------------------
 
-From ``make check`` on commit 25a1a25, extracted array, mismatch seed 1, record in bin 19:
+From the CI run of commit 0d0dc3b, extracted array, mismatch seed 1, record in bin 19:
 
 .. list-table::
    :header-rows: 1
@@ -109,16 +109,16 @@ From ``make check`` on commit 25a1a25, extracted array, mismatch seed 1, record 
      - slow
      - fast
    * - SFDR, model / transistors, dBc
-     - 57.70 / 57.72
-     - 57.52 / 57.56
-     - 57.65 / 57.68
+     - 57.70 / 57.64
+     - 57.52 / 57.22
+     - 57.65 / 57.53
    * - own spur, model / transistors, dBc
-     - −59.20 / −60.96
-     - −57.99 / −59.75
-     - −58.20 / −58.27
+     - −59.20 / −60.44
+     - −57.99 / −59.45
+     - −58.20 / −58.25
    * - own spur apart, dB
-     - 1.77
-     - 1.76
-     - 0.08
+     - 1.24
+     - 1.46
+     - 0.05
 
-The bench first compared the record in bin 7 (10.94 MHz), where the model read −69.99, −68.25 and −68.40 dBc of own spur against −70.27, −69.22 and −67.19 dBc from the transistors (``signoff sim signoff/nansteer.toml model`` on commit abe5290). At bin 19 the switching path sets the spur, and the record there runs at half the sfdr deck's tolerance (Design failures, Tolerance of the record at the top of the band). Without the slopes the model read 2.46, 2.54 and 7.08 dB low at bin 7 (Design failures).
+The bench first compared the record in bin 7 (10.94 MHz), where the model read −69.99, −68.25 and −68.40 dBc of own spur against −70.27, −69.22 and −67.19 dBc from the transistors (``signoff sim signoff/nansteer.toml model`` on commit abe5290). At bin 19 the switching path sets the spur, and the record there passes the tolerance test only with the sfdr deck's 100 ps step bound (Design failures, Tolerance of the record at the top of the band). Without the slopes the model read 2.46, 2.54 and 7.08 dB low at bin 7 (Design failures).

@@ -34,7 +34,7 @@ The array is drawn by `layout/array.tcl`, a short Magic script on the kit's devi
 
 ## Results
 
-Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from `make check` on commit 25a1a25 on 2026-12-25, the command that CI runs, in the working clone. The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.0 to 66.2 dBc over its 8 samples at tt (at least 56). The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 0d0dc3b on 2026-12-25 (`.ci/run` in a fresh clone made by `mktemp -d`, with an empty HOME). The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. That clone had no lock beside it, so signoff compared none. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.0 to 66.2 dBc over its 8 samples at tt (at least 56). The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
@@ -47,17 +47,17 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 | sfdr | ≥ 50 | dBc | 57.43 | 56.88 | 57.23 | sfdr |
 | substrate | ≤ 0.5 | mV | 0.2206 | 0.3056 | 0.1802 | substrate |
 | power | ≤ 12 | mW | 6.531 |  |  | power |
-| model_sfdr | ≤ 3 | dB | 0.01987 | 0.04068 | 0.03019 | model |
+| model_sfdr | ≤ 3 | dB | 0.05487 | 0.2962 | 0.1219 | model |
 | logic_bench | ≤ 0 | count | 0 |  |  | logic |
 | logic_reset | ≤ 0 | count | 0 |  |  | logic |
 | flow_routing | ≤ 0 | count | 0 |  |  | flow |
 | flow_setup | ≥ 0 | ns | 0.372 |  |  | flow |
 | flow_hold | ≥ 0 | ns | 0.5275 |  |  | flow |
-| model_own_spur | ≤ 3 | dB | 1.768 |  |  | model |
+| model_own_spur | ≤ 3 | dB | 1.24 |  |  | model |
 | model_inl | ≤ 1 | LSB | 0.1839 | 0.2043 | 0.1628 | model_cells |
 | model_dnl | ≤ 0.5 | LSB | 0.1245 | 0.1321 | 0.1175 | model_cells |
-| sfdr_30mhz | ≥ 50 | dBc | 57.72 | 57.56 | 57.68 | model |
-| own_spur_30mhz | ≤ -66 | dBc | -60.96 | -59.75 | -58.27 | model |
+| sfdr_30mhz | ≥ 50 | dBc | 57.64 | 57.22 | 57.53 | model |
+| own_spur_30mhz | ≤ -66 | dBc | -60.44 | -59.45 | -58.25 | model |
 | latch_hold | ≥ 100 | ps | 325.5 | 420.5 | 276.9 | glitch |
 | late_data_setup | ≥ 100 | ps | 613.7 | 433 | 681 | glitch |
 | late_data_glitch | ≤ 10 | pV s | 0.5348 | 0.3637 | 0.8562 | glitch |
@@ -77,7 +77,7 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 
 source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The full scale of 2.017 mA at tt is 1.2 % above the 1.993 mA that the function bench gave on commit d057d38 with the 19-device schematic array of the first cut. Operating points of the whole circuit at tt with codes 0 and 255 held (commit cfd7a41) read 1.9926 mA with the first-cut array, 2.0120 mA with the schematic of the drawn array and 2.0165 mA with the extracted array, so 1.0 % comes from the schematic and 0.2 % from the extraction. The bias reference is one pfet_01v8 of W/L 64/2, and at L = 2 µm the kit's model gives a W = 32 µm source 0.68 % more current per µm than that reference and a W = 128 µm source 0.34 % less, so the drawn quarter sources run high where the first cut's whole unary sources ran low. Magic writes no nrs, and the extracted sources then take the kit's default of 0.14/W squares in place of the 0.29/W of the schematics, which halves their source resistance. With nrs = 0.29/W on its sources the extracted array gives 2.0121 mA (Design failures, Full scale set by the width of the bias reference). The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.056, 0.059 and 0.055 mV at tt, slow and fast), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
 
-own_spur_30mhz misses the plan's −66 dBc at every corner, with −60.96, −59.75 and −58.27 dBc at tt, slow and fast, while sfdr_30mhz holds at 57.72, 57.56 and 57.68 dBc, near the 57.44 dBc ceiling of the record's own codes. At 10.94 MHz (bin 7) the sfdr deck on the same sample, run by hand at tt, read −70.2 dBc (Design failures, Whole run over its iteration budget). The datasheet's error budget of the switching path (Switching path at 29.7 MHz) ranks what sets it, and the row stays on `signoff/pending` until the path is redesigned. The record at bin 19 runs at reltol 2e-3, half the sfdr bench's, since halving 4e-3 moved its own spur by 1.27 dB (Design failures, Tolerance of the record at the top of the band).
+own_spur_30mhz misses the plan's −66 dBc at every corner, with −60.44, −59.45 and −58.25 dBc at tt, slow and fast, while sfdr_30mhz holds at 57.64, 57.22 and 57.53 dBc, near the 57.44 dBc ceiling of the record's own codes. At 10.94 MHz (bin 7) the sfdr deck on the same sample, run by hand at tt, read −70.2 dBc (Design failures, Whole run over its iteration budget). The datasheet's error budget of the switching path (Switching path at 29.7 MHz) ranks what sets it, and the row stays on `signoff/pending` until the path is redesigned. The record at bin 19 runs on the sfdr deck as it stands, reltol 4e-3 with a 100 ps step bound, where halving the tolerance moves its own spur by 0.52 dB (Design failures, Tolerance of the record at the top of the band).
 
 The spectrum below was written by `make sim` (sfdr bench at tt, extracted array, commit 25a1a25), which gave the same 57.43 dBc and the same 71,344 iterations as that bench in `make check`, in 99 s of CPU.
 
@@ -104,7 +104,7 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 
 `model/nansteer_model.sv` is a real-number SystemVerilog model of the converter, run in Icarus: the decoder's register, the 19 cells and the two loaded outputs, solved exactly from event to event (`doc/model.rst`). Its parameters come from block runs that each model bench makes at its corner on the extracted array: the cells' currents and output conductances from the whole circuit with its outputs held, and each cell size's delay, ramp and delay slope from a latch driver driving a copy of its switch pair. The delay slope carries the charge of the switch's source node, which follows its drain. The benches are `model` (the model against the whole circuit's record at bin 19), `model_cells` (the model's INL and DNL) and `model_mc` (8 mismatch samples, 4096-point record at 19.97 MHz). `make budget` and `make sweep` run the error budget and the sweep of tone frequency that the datasheet quotes (`doc/budget.rst`).
 
-The model bench compares the model with the whole circuit on the 128-point record at bin 19 (29.69 MHz), where the switching path sets the spur. On the model's fixed mismatch sample (`make check` on commit 25a1a25), the record's own spur from the model and from the transistors lie 1.77, 1.76 and 0.08 dB apart at tt, slow and fast (−59.20 against −60.96 dBc at tt), and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 0.02, 0.04 and 0.03 dB. Halving the record's tolerance from 2e-3 moved the transistors' own spur at tt by 0.46 dB (Design failures, Tolerance of the record at the top of the band). Over the 8 mismatch samples of model_mc, the model's INL lies within 0.0004 LSB of the static bench's INL on the same seeds. Below bin 19 the model's own spur rises with the tone frequency as the transistors' does: at tt it read −63.0 and −59.2 dBc at 20.3 and 29.7 MHz against −65.3 and −60.7 dBc from the whole circuit (`make sweep`, commit d2d1164, records at reltol 4e-3).
+The model bench compares the model with the whole circuit on the 128-point record at bin 19 (29.69 MHz), where the switching path sets the spur. On the model's fixed mismatch sample (CI run of commit 0d0dc3b), the record's own spur from the model and from the transistors lie 1.24, 1.46 and 0.05 dB apart at tt, slow and fast (−59.20 against −60.44 dBc at tt), and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 0.05, 0.30 and 0.12 dB. Halving the record's tolerance from 4e-3 moved the transistors' own spur at tt by 0.52 dB (Design failures, Tolerance of the record at the top of the band). Over the 8 mismatch samples of model_mc, the model's INL lies within 0.0004 LSB of the static bench's INL on the same seeds. Below bin 19 the model's own spur rises with the tone frequency as the transistors' does: at tt it read −63.0 and −59.2 dBc at 20.3 and 29.7 MHz against −65.3 and −60.7 dBc from the whole circuit (`make sweep`, commit d2d1164, records at reltol 4e-3 with a 50 ps step bound).
 
 ## Decoder flow
 
@@ -140,7 +140,7 @@ The SDC (`flow/decoder.sdc`) times the register against the converter's clocks w
 
 At slow this leaves 1.84 ns from the clkd fall at the decoder's clock pin for its clock tree, clock to output and wire. The glitch bench at slow agrees. In the run of commit 25a1a25 it left 433 ps of setup margin with 1.5 ns of register delay, so 1.83 ns would still have left the 100 ps of the late_data_setup row.
 
-The figures below are from the flow bench in `make check` on commit 25a1a25, on the routed layout with the parasitics that the flow extracts with OpenRCX. The platform has one set of OpenRCX rules, so both corners are timed on the same nominal parasitics, not on the maximum and minimum RC of the slow and fast corners.
+The figures below are from the flow bench in `make check` on commit 25a1a25, and the CI run of commit 0d0dc3b gave the same slacks, on the routed layout with the parasitics that the flow extracts with OpenRCX. The platform has one set of OpenRCX rules, so both corners are timed on the same nominal parasitics, not on the maximum and minimum RC of the slow and fast corners.
 
 | Figure | slow | fast |
 |---|---|---|
@@ -189,33 +189,33 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog
 
 The cost of a run is counted in simulator iterations, since CPU time moves with the load on the machine and the same work has taken 69.9 to 101.6 CPU-minutes in three CI runs. Each deck ends with ngspice's `rusage totiter traniter tranpoints` and prints its CPU time from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time). The post-processing prints the iterations and time points as figures beside the deck's own, and each command bench sums them over the block runs and the record that it started. The static, headroom and cell runs are operating points and have no time points.
 
-The table gives every bench of the converter's configuration in `make check` on commit 25a1a25 (2026-12-25, working clone), summed over corners and samples, beside the same bench in the whole `signoff run` of commit 23ff4ef, the count before the cut, rounded to the nearest hundred. In that run the record at bin 19 was a bench of its own, sfdr_30mhz. The CPU seconds are those of a run with four simulations side by side, and for the first half of it two crossing runs beside them.
+The table gives every bench of the converter's configuration in the CI run of commit 0d0dc3b (2026-12-25, `.ci/run` in a fresh clone made by `mktemp -d`), summed over corners and samples, beside the same bench in the whole `signoff run` of commit 23ff4ef, the count before the cut, rounded to the nearest hundred. In that run the record at bin 19 was a bench of its own, sfdr_30mhz. The CPU seconds are those of a run with four simulations side by side, and for its first few minutes two crossing runs beside them.
 
-| Bench | Runs | Iterations, 23ff4ef | Iterations, 25a1a25 | Time points | CPU s | Longest run, s |
+| Bench | Runs | Iterations, 23ff4ef | Iterations, 0d0dc3b | Time points | CPU s | Longest run, s |
 |---|---|---|---|---|---|---|
-| function | 3 | 191,700 | 101,890 | 30,191 | 268 | 92 |
-| glitch | 6 | 139,600 | 143,898 | 51,254 | 314 | 60 |
+| function | 3 | 191,700 | 101,890 | 30,191 | 247 | 83 |
+| glitch | 6 | 139,600 | 143,898 | 51,254 | 271 | 49 |
 | headroom | 4 | 1,400 | 1,360 | 0 | 9 | 3 |
-| model | 3 | 356,900 | 430,149 | 130,896 | 748 | 260 |
-| model_cells | 3 | 98,800 | 41,898 | 7,737 | 46 | 21 |
-| model_mc | 8 | 173,100 | 81,891 | 20,632 | 106 | 15 |
+| model | 3 | 356,900 | 271,669 | 75,970 | 495 | 166 |
+| model_cells | 3 | 98,800 | 41,898 | 7,737 | 46 | 22 |
+| model_mc | 8 | 173,100 | 81,891 | 20,632 | 114 | 16 |
 | power | 1 | 31,000 | 33,571 | 11,896 | 69 | 69 |
-| sfdr | 3 | 255,500 | 218,313 | 64,943 | 474 | 163 |
+| sfdr | 3 | 255,500 | 218,313 | 64,943 | 366 | 133 |
 | sfdr_30mhz | | 262,400 | | | | |
-| startup | 3 | 26,400 | 26,403 | 12,486 | 43 | 19 |
-| static | 12 | 602,000 | 174,756 | 0 | 316 | 31 |
-| step | 3 | 114,700 | 110,884 | 38,129 | 251 | 86 |
-| substrate | 18 | 454,100 | 228,707 | 66,382 | 424 | 32 |
-| spec check of the converter | 67 | 2,707,400 | 1,593,720 | 434,546 | 3068 | |
+| startup | 3 | 26,400 | 26,403 | 12,486 | 57 | 22 |
+| static | 12 | 602,000 | 174,756 | 0 | 291 | 33 |
+| step | 3 | 114,700 | 110,884 | 38,129 | 244 | 88 |
+| substrate | 18 | 454,100 | 228,707 | 66,382 | 389 | 30 |
+| spec check of the converter | 67 | 2,707,400 | 1,435,240 | 379,620 | 2598 | |
 | its planted faults | 4 | 145,100 | 65,393 | | | |
 | array_glitch, in the array's configuration | 3 | 67,400 | 67,399 | | | |
-| whole run | | 2,919,900 | 1,726,512 | | | |
+| whole run | | 2,919,900 | 1,568,032 | | | |
 
-The whole run took 40.9 % fewer iterations than that of commit 23ff4ef. The cut, in two attempts (Design failures, Whole run over its iteration budget), sends the static bench and the model's cell runs straight to gmin stepping, which each code change needs, leaves the step of the substrate, function, sfdr and step decks to the error control within a wider bound, reads the latch hold in the glitch bench, and runs the record at bin 19 once, inside the model bench. That record runs at half the sfdr bench's tolerance, which costs about 42,500 iterations at each corner. The bias replica fault reruns function at tt (32,917 iterations), the vlow replica fault reruns model_cells at the three corners (32,476), and the decoder fault reruns the logic bench, which runs no simulator. The flow bench ran OpenROAD for 63 CPU seconds.
+The whole run took 46.3 % fewer iterations than that of commit 23ff4ef. The cut, in three attempts (Design failures, Whole run over its iteration budget), sends the static bench and the model's cell runs straight to gmin stepping, which each code change needs, leaves the step of the substrate, function, sfdr and step decks to the error control within a wider bound, reads the latch hold in the glitch bench, and runs the record at bin 19 once, inside the model bench, on the sfdr deck's own settings. With the record at half that tolerance (commit 25a1a25) the whole run took 1,726,512 iterations, and the model bench, then 141,000 iterations a corner, passed its 10 minutes in one CI run on a slowed machine (Design failures, Model bench past its time limit). The bias replica fault reruns function at tt (32,917 iterations), the vlow replica fault reruns model_cells at the three corners (32,476), and the decoder fault reruns the logic bench, which runs no simulator. The flow bench ran OpenROAD for 63 CPU seconds.
 
-`make check` took 16.5 minutes of wall time and 3531 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), including the Python tests. The converter's spec check took 816 s and its faults 57 s, and the array's checks 14 s (DRC), 8 s (LVS), 8 s (extraction), 75 s (array_glitch) and 10 s (its layout fault). The longest run, the model bench at tt, used 260 s of CPU, within the limit of 10 minutes a run.
+`.ci/run` took 14.0 minutes of wall time and 2989 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The converter's spec check took 687 s and its faults 61 s, and the array's checks 10 s (DRC), 6 s (LVS), 6 s (extraction), 50 s (array_glitch) and 10 s (its layout fault). The longest run, the model bench at slow with 98,098 iterations, used 166 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores.
 
-Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164). `make switchpath` took 4389 CPU seconds of simulation in 16 runs, 195 to 313 s each with two other jobs on the machine, and 30 minutes of wall time (run of 2026-12-25 on commit c3cc3aa), with the records then at reltol 4e-3 and a 50 ps step bound. Its records took 85,200 to 88,600 iterations and 25,700 to 26,800 time points each. On the present deck the record at bin 19 takes about 130,000 iterations at tt.
+Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164). `make switchpath` took 4389 CPU seconds of simulation in 16 runs, 195 to 313 s each with two other jobs on the machine, and 30 minutes of wall time (run of 2026-12-25 on commit c3cc3aa), with the records then at reltol 4e-3 and a 50 ps step bound. Its records took 85,200 to 88,600 iterations and 25,700 to 26,800 time points each. On the present deck the record at bin 19 takes about 75,700 iterations at tt.
 
 ## Files
 
