@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 # commands call python3. KLayout's module stays with PYTHON_EXE.
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all setup netlists layout figure rtl model stimuli sim check test blocks crossings flow budget sweep switchpath curves clean
+.PHONY: all setup netlists layout figure rtl model stimuli sim check test blocks crossings flow budget sweep switchpath reference curves clean
 
 all: setup netlists layout rtl model stimuli
 
@@ -164,6 +164,15 @@ switchpath: setup all
 	  test -s build/switchpath/$$1/spec/switchpath_$$mechanism/$$corner/switchpath.json || \
 	    { echo "switchpath: run $$1 failed, see build/switchpath/$$1.log" >&2; exit 1; }' sh
 	$(PYTHON) -m nansteer.switchpath table build/switchpath build/switchpath/switchpath.json
+
+# Outside CI: the row's bin-19 record and its two references at reltol 1e-3 (100 and 50 ps) at each corner.
+REFERENCE_CORNERS := tt slow fast
+
+reference: setup all
+	rm -rf build/reference
+	@mkdir -p build/reference
+	printf '%s\n' $(REFERENCE_CORNERS) | xargs -P 3 -I CORNER $(PYTHON) -m nansteer.reference corner CORNER build/reference/CORNER
+	$(PYTHON) -m nansteer.reference table build/reference
 
 # The figures are committed, so they are remade only on request, each from the run folder named here.
 STEP_RUN ?= build/signoff/nansteer.sim.step/spec/step/tt

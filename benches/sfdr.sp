@@ -15,8 +15,7 @@ a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim
 set num_threads=1
 * The step of 100 ps bounds each period by 50 time points. At tt it read SFDR 59.39 dBc against 59.54
 * with 50 ps, in 83 % of the iterations (own spur -70.19 against -70.79 dBc). The model bench runs this
-* deck at bin 19, where halving reltol moved the own spur by 0.52 dB with this bound and by 1.27 dB with
-* 50 ps (Design failures, Tolerance of the record at the top of the band).
+* deck at bin 19 with a tighter xtrtol of its own (Design failures, Record at the top of the band settled).
 tran 100p 692n
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)

@@ -11,8 +11,6 @@ Note that ``signoff sim --corner`` replaces the corners of every row of the benc
 - source_headroom_hot and cascode_headroom_hot carry ``at = { temp = 125 }``, so each headroom run simulates its case a second time at 125 C. In cases 2, 4 and 7, which are already at 125 C, the second run repeats the first.
 - late_data_setup and late_data_glitch carry ``at = { reg_delay = "1.5n" }``, so each glitch run is made with the register output at 10 ps and again at 1.5 ns, as before.
 
-Every row that the crossings judged with their own copy of the configuration is judged in the same cases.
-
 Cases
 -----
 
@@ -405,519 +403,18 @@ own_spur_30mhz misses its budget of -66 dBc in both cases that run the bin-19 re
 
 Design failures (Model own spur flat where the transistors' rises with frequency) traces the rise of the own spur with the tone frequency at tt to the timing of the moves. The delay of a move follows the voltage that the move climbs, through the charge of the switch's source node, and the larger steps of a higher tone make more of it. We have not traced the extra 3.7 dB of case 2. Case 2 is the one case whose on switch sits inside triode at code 255, which could make the output current depend on the output voltage, but no run here separates that from the faster switching at ff and 125 C. The design is unchanged, and the miss stands as a result of the crossings.
 
-Against the schematic array
----------------------------
+What changed since the last run
+-------------------------------
 
-The run before this one (below) simulated the schematic array, because the crossing configuration then kept its own copy of the converter's configuration and lacked the array's layout key. Between the two runs the circuits and decks changed as well. clkd now carries the 9.4 fF of the decoder's clk pin, the glitch and function decks set ``xtrtol=7``, and the headroom deck prints more nodes. To tell the extraction from those changes, we ran glitch and step in case 7 again at commit 1471b5d on the schematic array (``signoff sim crossings/crossings.toml BENCH --corner slow_hot_low --schematic`` for each bench, three ngspice runs, 230 CPU seconds and 85 191 iterations).
+Two earlier ``make crossings`` runs, both on 2026-12-25 and on the schematic of every block, came before this one. Their tables are in the project's history, in this note as it stands at commit 410b118.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
+- The first run (commit 2c63b33 with the circuits of commit ca21fa7) missed cascode_headroom in cases 4 and 7 (40.6 and -7.6 mV), startup_delay in case 1 (542.5 ns) and vddl_droop in every case (16.5 to 34.1 mV). Design failures holds each story and its mend under Cascode margin at the slow corner made hot (attempts 1 to 3), Slow bias start at power-up, and vddl and the analog supply ringing against each other. The mends gave the bias a standard-threshold vbc diode and a start-up circuit, lowered vlow from 0.15 to 0.10 V and put the drivers on their own rails, vhigh and vlow.
+- The schematic-array run (circuits of commit 90fe76e) came after those mends, and every row held in every case.
+- This run simulates the array as Magic extracts it, because the crossing configuration now includes the converter's configuration in place of its own copy, which lacked the array's layout key. Every row that the earlier runs judged is judged in the same cases. clkd now carries the 9.4 fF of the decoder's clk pin, the glitch and function decks set ``xtrtol=7``, and the headroom deck prints more nodes.
+- Against the schematic-array run, settling rose by 0.23 to 0.30 ns in every case, glitch fell in five cases and rose in cases 3 and 5, late_data_setup fell by 24 to 53 ps, and latch_hold and the glitch bench's hold margin rose by 25 to 47 ps. Glitch and step run again in case 7 on the schematic array at commit 1471b5d put the whole change of settling (2.580 to 2.880 ns) and of glitch (1.258 to 0.565 pV s) on the extraction, and the change of the timing margins on the other changes. Every row that held on the schematic array holds on the extracted array.
+- The own-spur misses at 29.69 MHz are new, since no earlier crossing ran the bin-19 record.
 
-   * - Case 7
-     - Schematic array, 90fe76e
-     - Schematic array, 1471b5d
-     - Extracted array, 1471b5d
-   * - settling, ns
-     - 2.580
-     - 2.580
-     - 2.880
-   * - glitch, pV s
-     - 1.258
-     - 1.258
-     - 0.565
-   * - late_data_setup, ps
-     - 548.3
-     - 495.7
-     - 495.6
-   * - hold margin in the glitch bench, ps
-     - 392.2
-     - 438.8
-     - 438.8
-   * - vddl_droop, mV
-     - 2.37
-     - 2.45
-     - 2.38
-   * - vlow_step_droop, mV
-     - 2.93
-     - 2.92
-     - 3.20
-
-What moved against the schematic-array run, in all seven cases:
-
-- settling rose by 0.23 to 0.30 ns (11 to 14 %) in every case. In case 7 all of it comes with the extraction.
-- glitch and late_data_glitch fell in five cases, most in case 7 (1.258 to 0.565 pV s) and case 6 (0.704 to 0.389 pV s), and rose in case 3 (0.694 to 0.715 pV s) and case 5 (0.634 to 0.723 pV s). In case 7 the whole change comes with the extraction.
-- late_data_setup fell by 24 to 53 ps, and latch_hold and the glitch bench's hold margin rose by 25 to 47 ps. In case 7 these margins moved with the other changes and not with the extraction. The direction fits a register that is launched later, as the load on clkd would make it, but we did not separate that load from ``xtrtol``.
-- vddl_droop rose from 3.21 to 4.25 mV in case 5 and moved by 0.21 mV or less elsewhere. vlow_step_droop rose by 0.25 to 0.37 mV in every case.
-- The headroom margins rose by 0.2 to 0.5 mV (source) and 2.7 to 4.7 mV (cascode), startup_delay by 2 to 9 ns, startup_current by 0.2 to 0.3 %, and code_error by 0.002 LSB at most.
-
-Every row that held on the schematic array holds on the extracted array. The two own-spur misses are new, since no earlier crossing ran the bin-19 record.
-
-Schematic-array run
--------------------
-
-These figures come from one ``make crossings`` run on 2026-12-25 of the circuits of commit 90fe76e, on the schematic of every block, the array included, after the mends listed under the first run below. Every row held in every case.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 19 10 10 9 9 9 9 9 9 9
-
-   * - Row
-     - Limit
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-     - Bench
-   * - settling, ns
-     - ≤ 4
-     - 2.007
-     - 1.980
-     - 1.915
-     - 2.113
-     - 1.909
-     - 1.998
-     - 2.580
-     - step
-   * - glitch, pV s
-     - ≤ 10
-     - 0.751
-     - 0.600
-     - 0.694
-     - 0.773
-     - 0.634
-     - 0.704
-     - 1.258
-     - glitch
-   * - late_data_setup, ps
-     - ≥ 100
-     - 633.5
-     - 642.2
-     - 719.7
-     - 548.7
-     - 684.1
-     - 587.6
-     - 548.3
-     - glitch
-   * - late_data_glitch, pV s
-     - ≤ 10
-     - 0.751
-     - 0.600
-     - 0.694
-     - 0.773
-     - 0.634
-     - 0.704
-     - 1.257
-     - glitch
-   * - code_error, LSB
-     - ≤ 1
-     -
-     -
-     - 0.091
-     -
-     - 0.074
-     -
-     -
-     - function
-   * - latch_hold, ps
-     - ≥ 100
-     -
-     -
-     - 224.2
-     -
-     - 261.2
-     -
-     -
-     - function
-   * - source_headroom, mV
-     - ≥ 50
-     - 140.8
-     - 142.5
-     - 199.1
-     - 75.7
-     - 139.5
-     - 156.4
-     - 73.1
-     - headroom
-   * - cascode_headroom, mV
-     - ≥ 50
-     - 390.5
-     - 202.3
-     - 492.6
-     - 135.4
-     - 135.1
-     - 461.8
-     - 97.1
-     - headroom
-   * - startup_current, mA
-     - ≥ 1.9
-     - 1.998
-     - 1.994
-     - 2.008
-     - 1.980
-     - 1.972
-     - 2.011
-     - 1.980
-     - startup
-   * - startup_delay, ns
-     - ≤ 500
-     - 306.5
-     - 385.0
-     - 292.2
-     - 403.7
-     - 333.1
-     - 285.0
-     - 405.0
-     - startup
-   * - vddl_droop, mV
-     - ≤ 10
-     - 2.53
-     - 2.51
-     - 3.54
-     - 2.10
-     - 3.21
-     - 2.09
-     - 2.37
-     - step
-   * - vlow_step_droop, mV
-     - ≤ 20
-     - 4.31
-     - 3.28
-     - 4.67
-     - 3.01
-     - 4.49
-     - 3.09
-     - 2.93
-     - step
-
-The same runs printed these figures, which no row judges.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 9 9 9 9 9 9 9
-
-   * - Figure
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - on switch above Vdsat at code 255, mV
-     - 438.1
-     - **-32.3**
-     - 235.8
-     - 163.5
-     - 210.6
-     - 251.4
-     - 74.0
-   * - outp at code 255, V
-     - 0.445
-     - 0.363
-     - 0.448
-     - 0.360
-     - 0.402
-     - 0.403
-     - 0.478
-   * - vlow, V
-     - 0.118
-     - 0.096
-     - 0.118
-     - 0.096
-     - 0.107
-     - 0.105
-     - 0.126
-   * - hold margin in the glitch bench, ps
-     - 288.5
-     - 296.2
-     - 227.8
-     - 392.4
-     - 266.5
-     - 327.4
-     - 392.2
-
-The 37 ngspice runs used 2510 CPU seconds by the decks' own count, two runs side by side, with other simulations on the machine for part of the time.
-
-First run, before the mends
----------------------------
-
-The first ``make crossings`` run, on 2026-12-25 of commit 2c63b33 with the circuits of commit ca21fa7, on the schematic of every block, gave the figures below. Misses are in bold.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 19 10 10 9 9 9 9 9 9 9
-
-   * - Row
-     - Limit
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-     - Bench
-   * - settling, ns
-     - ≤ 4
-     - 2.071
-     - 1.987
-     - 1.982
-     - 2.178
-     - 1.948
-     - 2.041
-     - 2.721
-     - step
-   * - glitch, pV s
-     - ≤ 10
-     - 0.648
-     - 0.475
-     - 0.586
-     - 0.657
-     - 0.535
-     - 0.608
-     - 1.075
-     - glitch
-   * - late_data_setup, ps
-     - ≥ 100
-     - 634.4
-     - 645.1
-     - 720.8
-     - 546.7
-     - 687.4
-     - 584.3
-     - 546.8
-     - glitch
-   * - late_data_glitch, pV s
-     - ≤ 10
-     - 0.646
-     - 0.474
-     - 0.585
-     - 0.657
-     - 0.534
-     - 0.608
-     - 1.075
-     - glitch
-   * - code_error, LSB
-     - ≤ 1
-     -
-     -
-     - 0.206
-     -
-     - 0.163
-     -
-     -
-     - function
-   * - latch_hold, ps
-     - ≥ 100
-     -
-     -
-     - 224.6
-     -
-     - 260.6
-     -
-     -
-     - function
-   * - source_headroom, mV
-     - ≥ 50
-     - 91.0
-     - 166.2
-     - 115.1
-     - 130.5
-     - 109.3
-     - 129.2
-     - 123.7
-     - headroom
-   * - cascode_headroom, mV
-     - ≥ 50
-     - 395.3
-     - 146.5
-     - 533.0
-     - **40.6**
-     - 126.1
-     - 449.2
-     - **-7.6**
-     - headroom
-   * - startup_current, mA
-     - ≥ 1.9
-     - 1.976
-     - 1.974
-     - 1.981
-     - 1.969
-     - 1.951
-     - 1.990
-     - 1.968
-     - startup
-   * - startup_delay, ns
-     - ≤ 500
-     - **542.5**
-     - 478.7
-     - 477.8
-     - 311.5
-     - 476.6
-     - 441.5
-     - 312.2
-     - startup
-   * - vddl_droop, mV
-     - ≤ 10
-     - **24.0**
-     - **23.0**
-     - **34.1**
-     - **16.5**
-     - **29.6**
-     - **17.0**
-     - **16.6**
-     - step
-   * - vlow_step_droop, mV
-     - ≤ 20
-     - 4.6
-     - 3.7
-     - 4.8
-     - 3.6
-     - 4.8
-     - 3.4
-     - 3.6
-     - step
-
-The same runs printed these figures, which no row judges.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 9 9 9 9 9 9 9
-
-   * - Figure
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - on switch above Vdsat at code 255, mV
-     - 480.2
-     - -1.4
-     - 279.3
-     - 193.6
-     - 247.0
-     - 288.0
-     - 117.2
-   * - outp at code 255, V
-     - 0.440
-     - 0.360
-     - 0.442
-     - 0.358
-     - 0.398
-     - 0.399
-     - 0.475
-   * - vlow, V
-     - 0.174
-     - 0.142
-     - 0.174
-     - 0.142
-     - 0.158
-     - 0.156
-     - 0.187
-   * - hold margin in the glitch bench, ps
-     - 287.9
-     - 293.2
-     - 228.5
-     - 390.2
-     - 263.0
-     - 327.2
-     - 391.0
-   * - full scale in the function bench, mA
-     -
-     -
-     - 1.991
-     -
-     - 1.990
-     -
-     -
-
-The 37 ngspice runs used 2517 CPU seconds by the decks' own count, and the whole ``make crossings`` took 2534 s of user and 43 s of system time (``/usr/bin/time``) in 21.7 minutes, while other simulations shared the machine. The longest run was the function bench at case 5, 271 s.
-
-Failures of the first run
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Cascode in triode when slow and hot
-...................................
-
-The unary cascode of t14 at code 255 is 40.6 mV above Vdsat in case 4 and 7.6 mV below it in case 7, against the 50 mV of the headroom row. The locked slow corner does not show this, because -40 C is where the margin is greatest. With the slow corner's own settings the margin passes 50 mV on the way down near 10 C (56.3 mV at 0 C, 41.8 mV at 27 C).
-
-We read the operating point from a copy of the headroom deck that prints more nodes, run like the exploratory runs below and not committed. In the array's names, a is the node between the t14 source and its cascode, and s the sources of its switches. All three columns are at ss and 1.62 V.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 12 12 12
-
-   * - Quantity
-     - -40 C, res low
-     - 125 C, res low
-     - 125 C, res high
-   * - vbc, V
-     - 0.534
-     - 0.657
-     - 0.657
-   * - a, V
-     - 1.356
-     - 1.237
-     - 1.244
-   * - vlow, V
-     - 0.130
-     - 0.142
-     - 0.187
-   * - s, V
-     - 1.115
-     - 0.999
-     - 1.048
-   * - cascode VDS (a - s), V
-     - 0.241
-     - 0.238
-     - 0.196
-   * - cascode Vdsat, V
-     - 0.119
-     - 0.196
-     - 0.202
-   * - source Vdsat, V
-     - 0.188
-     - 0.250
-     - 0.250
-   * - VSG of the vbc diode, V
-     - 1.077
-     - 0.954
-     - 0.954
-   * - VSG of the cascode, V
-     - 0.822
-     - 0.579
-     - 0.586
-
-The cause, as far as these runs show it:
-
-- From -40 to 125 C the cascode's Vdsat rises from 0.12 to 0.20 V, while its VDS stays at 0.24 V. The switch sources follow vlow plus the switch VSG and fall by 0.12 V. The cascode source falls by as much, because vbc comes from an lvt diode of W/L 3.6/0.5 at 63 uA, about 13 times the cascode's current density, whose overdrive grows with temperature far more than the cascode's. The source margin grows instead, from 73 to 131 mV.
-- vlow is a current times a poly resistance, so the high resistor corner raises it by 45 mV at 125 C. That comes straight off the cascode's VDS, and case 7 misses by 58 mV where case 4 misses by 9 mV.
-- At case 7 avdd less s leaves 0.571 V for source and cascode, against 0.452 V of Vdsat together. Both margins can reach 50 mV only with a near-even split, which the present vbc does not hold over temperature.
-
-The mend, after two attempts that fell short, is a standard-threshold vbc diode of W/L 9/0.18, whose VSG falls with temperature about as fast as the cascode's, and vlow at 0.10 V in place of 0.15 V (Design failures, the three entries on the slow corner made hot). Both margins stay at 73 mV or more in every case of the two later runs.
-
-Late start when slow and cold at 1.98 V
-.......................................
-
-In case 1 the output current is within 1 % of its final 1.976 mA only 542.5 ns after avdd passes 90 %, over the project's 500 ns. It stays below a tenth of its final value until 383 ns and then overshoots to 2.40 mA. This is the mechanism of the slow corner's pending row (iref alone slews vbp and its 12 pF decap before the vbc branch conducts), and the higher supply shortens it only from 563.7 to 542.5 ns. The hot slow cases 4 and 7 start in 312 ns, so the delay comes with the cold. The bias now has a start-up circuit that pulls vbp and vbc down until the vbc branch conducts (Design failures, slow bias start at power-up), and case 1 started in 306.5 ns on the schematic array and starts in 310 ns on the extracted one.
-
-vddl droop in every case
-........................
-
-vddl droops 16.5 to 34.1 mV against ground on the full-scale step, over the 10 mV row in every case, as it does at every locked corner. Across its decap it moves only 1.8 to 2.5 mV. The droop grows with vddl and with the fast process (34.1 mV in case 3, 29.6 mV in case 5), which fits the common ring of vddl and vssl against avdd and agnd on the bench's leads. The drivers now run on their own rails, vhigh and vlow, decoupled to each other (Design failures, vddl and the analog supply ringing against each other), and the droop is 2.1 to 3.5 mV in every case on the schematic array and 2.1 to 4.2 mV on the extracted one.
-
-Other observations of the first run
-...................................
-
-- In case 2 the on switch of t14 sits 1.4 mV inside triode at code 255, and in an exploratory run at ff, 125 C and 1.62 V with high passives 76 mV inside it. No row judges the switch, since the cascode sets the output impedance, and settling and glitch pass in case 2.
-- The startup bench's final current in case 5 (1.951 mA) is 2 % below the function bench's full scale at the same corner (1.990 mA). We did not look into the difference, which lies between the startup bench's nMOS sink and the function bench's ideal one.
-- The latch hold margin is least in case 3, 224.6 ps against 242.3 ps at the fast corner.
+The first run also found the startup bench's final current in case 5 (1.951 mA) 2 % below the function bench's full scale (1.990 mA). We have not looked into the difference, which lies between the startup bench's nMOS sink and the function bench's ideal one, and this run reads 1.976 against 2.015 mA.
 
 Exploratory runs
 ----------------
@@ -934,36 +431,16 @@ These runs chose the settings of cases 3 to 7. Each is ``signoff sim`` of one be
      - Figures
    * - ff, res and cap high
      - headroom
-     - -40 C, 1.62 V
-     - source 97.0 mV, cascode 208.3 mV
-   * - ff, res and cap high
-     - headroom
-     - -40 C, 1.98 V
-     - source 115.1 mV, cascode 534.4 mV
-   * - ff, res and cap high
-     - headroom
-     - 125 C, 1.62 V
-     - source 162.5 mV, cascode 89.4 mV, switch -76.5 mV
-   * - ff, res and cap high
-     - headroom
-     - 125 C, 1.98 V
-     - source 184.1 mV, cascode 416.8 mV
+     - -40, 125 C at 1.62, 1.98 V
+     - source 97.0 to 184.1 mV, cascode 89.4 to 534.4 mV
    * - ff, res and cap high
      - glitch
-     - -40 C, 1.62 V
-     - hold 280.0 ps, setup at 1.5 ns 635.1 ps, glitch 0.644 pV s
-   * - ff, res and cap high
-     - glitch
-     - 125 C, 1.62 V
-     - hold 293.0 ps, setup at 1.5 ns 645.3 ps, glitch 0.815 pV s
+     - -40, 125 C, 1.62 V
+     - hold 280.0, 293.0 ps, setup at 1.5 ns 635.1, 645.3 ps, glitch 0.644, 0.815 pV s
    * - ss, res and cap low, 1.62 V
      - headroom
      - -40, 27, 85, 100, 110, 125 C
      - cascode 121.0, 85.7, 58.2, 51.6, 47.2, 40.6 mV, source 73.3 to 130.5 mV
-   * - ss, res and cap low, 125 C
-     - headroom
-     - avdd 1.70, 1.80 V
-     - cascode 110.4, 198.3 mV
    * - ss, res and cap low, 1.62 V
      - startup
      - -40, 125 C
@@ -976,10 +453,6 @@ These runs chose the settings of cases 3 to 7. Each is ``signoff sim`` of one be
      - headroom
      - -40, 27, 125 C
      - source 83.6, 109.3, 145.4 mV, cascode 167.4, 126.1, 70.4 mV
-   * - case 6 settings
-     - headroom
-     - -40, 27, 125 C
-     - source 102.2, 129.2, 167.7 mV, cascode 491.5, 449.2, 393.2 mV
    * - slow corner
      - headroom
      - -40, 0, 27, 50, 85, 100, 125 C

@@ -458,3 +458,241 @@ Model bench past its time limit (ci_cpu_budget)
 
 ``.ci/run`` of commit 9edae76 in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at slow had not finished after 10 minutes of wall time, and took 27.8 minutes in all. The same work had taken 15.7 minutes in a clone of commit 94393c9, with the same iteration counts. In the failed run every deck took 13 to 57 % more CPU time for the same iterations (static 460 against 316 s, substrate 667 against 424 s, sfdr 656 against 474 s), and the model bench at fast 421 against 241 s. The machine's CPU time has moved by that much between runs before (README, Run time), and the kernel's count of stolen time stood at 1906 s after that run, while a load of four busy processes saw none a few minutes later. The model bench carried the record at bin 19 at reltol 2e-3, about 141,000 iterations at each corner, so it was the one run without the margin.
 The record now runs at the sfdr deck's 4e-3 (Tolerance of the record at the top of the band, above), about 86,000 iterations a corner with the block runs, and ``make check`` passes ``-j`` no larger than the core count, so that on a machine of 2 cores each run still keeps a core to itself.
+
+Record at the top of the band settled (own_spur_30mhz)
+------------------------------------------------------
+
+The design review (R21) found the own spur of the bin-19 record moving by up to 1.7 dB at slow between decks of equal tolerance. We ran the record again on the design of commit 410b118 (extracted array, the model benches' fixed mismatch sample), as copies of the model bench's record deck on the header and netlists of signoff's model runs and under their simulator set-up. The runs were made by hand, three side by side with other simulations on the machine, so their CPU times are loaded ones. Each run's folder is ``/tmp/record/exp/CORNER_NAME``, named in the tables. The reference is the record at reltol 1e-3 with the sfdr deck's xtrtol of 7, once with each step bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step bound
+     - Own spur, dBc
+     - Second spur, dBc
+     - SFDR, dBc
+     - Iterations
+     - Time points
+     - CPU s
+     - Run
+   * - tt
+     - 100 ps
+     - −60.50
+     - −70.96
+     - 57.65
+     - 181,052
+     - 58,216
+     - 278
+     - ``tt_r1e3_100``
+   * - tt
+     - 50 ps
+     - −60.55
+     - −71.28
+     - 57.68
+     - 191,098
+     - 61,480
+     - 354
+     - ``tt_r1e3_50``
+   * - slow
+     - 100 ps
+     - −60.32
+     - −69.42
+     - 57.84
+     - 180,081
+     - 56,999
+     - 357
+     - ``slow_r1e3_100``
+   * - slow
+     - 50 ps
+     - −60.35
+     - −68.59
+     - 57.71
+     - 187,020
+     - 59,332
+     - 302
+     - ``slow_r1e3_50``
+   * - fast
+     - 100 ps
+     - −58.36
+     - −70.20
+     - 57.69
+     - 178,732
+     - 57,802
+     - 316
+     - ``fast_r1e3_100``
+   * - fast
+     - 50 ps
+     - −58.32
+     - −70.32
+     - 57.69
+     - 187,746
+     - 60,729
+     - 353
+     - ``fast_r1e3_50``
+
+The two bounds agree within 0.05 dB at every corner, and the reference below is their mean (−60.53, −60.34 and −58.34 dBc at tt, slow and fast). The own spur is the third harmonic (bin 57) in every record. The second spur, the largest spur of the error outside that bin, is the fifth harmonic (bin 33) in every reference, 8 to 12 dB lower, and the second harmonic (bin 38) follows it. The error of the first 16 samples is no larger than that of the rest (301 against 352 µV rms at slow), so the lead-in of 8 samples is long enough.
+
+At slow the deck as it stood (reltol 4e-3, xtrtol 7, 100 ps) lay 0.88 dB from the reference, and the same deck with a 50 ps bound 2.15 dB on the other side. We took each record's error less the reference's error as the deck's own departure. It had 490 and 331 µV rms, and its largest spur reached −66.1 and −71.3 dBc, 6 to 11 dB under the spur that the deck is meant to measure. The cause is the timing of the switching. We saved the latch clock and the switch gates of cells t0, t7, b0 and b3 in repeats of both runs (``slow_i4e3_100`` and ``slow_i1e3_100``, the same iteration counts), and compared their crossings. With xtrtol 7 the latch clock crossed 6.1 ps rms away from the reference from one period to the next and the switch gates 7.0 to 9.3 ps rms, 4.6 to 11 ps late on average, and each output transition moved by 9 ps rms. A step of Δv that comes δ late moves its period mean by Δv·δ/T, so a 0.3 V step 9 ps late moves it by 0.5 mV, the size of the departure. The step through the edges of the clock buffer, the latches and the drivers is set by the truncation-error estimate of whichever node is largest at that instant, and which nodes those are depends on the codes that switch, so each period's edges carry a timing error of their own.
+
+What we tried at slow, each against the reference:
+
+- Windows on the nominal 5 ns grid, or on a line fitted through the simulated clock edges, in place of the interpolated edges moved the own spur by up to 0.2 dB and left the departure at 497 µV against 490 µV. The windows were not the cause, and the measurement is unchanged.
+- A charge tolerance of 1e-15 in place of the default 1e-14 left the departure at 417 µV and the latch clock at 6.7 ps rms.
+- reltol 2e-3 cut the departure to 190 µV in 130,388 iterations, 0.59 dB from the reference.
+- xtrtol 4 cut it to 277 µV, but its decks with the 100 and 50 ps bounds lay 1.03 dB apart.
+- xtrtol 3 cut it to 150 µV, with the latch clock at 2.0 ps rms and the gates at 1.8 to 2.8 ps rms, and its two bounds lay 0.10 dB apart.
+
+Most of the extra cost of a tighter tolerance goes into the 2 ns in which the register and the latch inputs switch while the latches are closed. With xtrtol 3 at slow, 47 of 241 time points a period fall in the first nanosecond after the clock edge and 145 from 2 to 4 ns after it, against 22 and 69 of 131 with xtrtol 7.
+
+The record at bin 19 now runs at xtrtol 3, with the sfdr deck's reltol of 4e-3 and its 100 ps bound (``modelbench.record_deck``). The sfdr bench at bin 7 keeps its settings. Distances are from the reference's mean, and the halved deck runs at reltol 2e-3 with xtrtol 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Own spur, dBc
+     - Distance, dB
+     - Departure, µV rms
+     - Its largest spur, dBc
+     - Iterations
+     - CPU s
+     - Run
+   * - xtrtol 7, as it stood
+     - tt
+     - −60.44
+     - +0.09
+     - 208
+     - −74.8
+     - 75,687
+     - 122
+     - ``tt_base``
+   * - xtrtol 7, as it stood
+     - slow
+     - −59.45
+     - +0.88
+     - 490
+     - −66.1
+     - 76,817
+     - 120
+     - ``slow_base``
+   * - xtrtol 7, as it stood
+     - fast
+     - −58.25
+     - +0.09
+     - 87
+     - −81.4
+     - 77,267
+     - 117
+     - ``fast_base``
+   * - xtrtol 7, 50 ps
+     - slow
+     - −62.49
+     - −2.15
+     - 331
+     - −71.3
+     - 87,040
+     - 134
+     - ``slow_i4e3_50``
+   * - xtrtol 4
+     - tt
+     - −60.72
+     - −0.19
+     - 66
+     - −83.0
+     - 119,890
+     - 214
+     - ``tt_x4``
+   * - xtrtol 4
+     - slow
+     - −60.56
+     - −0.23
+     - 277
+     - −73.8
+     - 117,350
+     - 201
+     - ``slow_x4``
+   * - xtrtol 4
+     - fast
+     - −58.30
+     - +0.04
+     - 26
+     - −87.7
+     - 115,865
+     - 191
+     - ``fast_x4``
+   * - xtrtol 4, 50 ps
+     - slow
+     - −59.53
+     - +0.80
+     - 204
+     - −75.2
+     - 125,383
+     - 209
+     - ``slow_x4_50``
+   * - xtrtol 3
+     - tt
+     - −60.67
+     - −0.14
+     - 52
+     - −78.5
+     - 136,351
+     - 235
+     - ``tt_x3``
+   * - xtrtol 3
+     - slow
+     - −60.30
+     - +0.04
+     - 150
+     - −78.0
+     - 136,998
+     - 226
+     - ``slow_x3``
+   * - xtrtol 3
+     - fast
+     - −58.37
+     - −0.02
+     - 19
+     - −91.9
+     - 134,448
+     - 233
+     - ``fast_x3``
+   * - xtrtol 3, 50 ps
+     - slow
+     - −60.40
+     - −0.06
+     - 132
+     - −79.1
+     - 144,940
+     - 243
+     - ``slow_x3_50``
+   * - xtrtol 3, halved
+     - tt
+     - −60.60
+     - −0.07
+     - 22
+     - −92.2
+     - 189,380
+     - 346
+     - ``tt_x3h``
+   * - xtrtol 3, halved
+     - slow
+     - −60.32
+     - +0.02
+     - 71
+     - −84.2
+     - 187,598
+     - 331
+     - ``slow_x3h``
+   * - xtrtol 3, halved
+     - fast
+     - −58.30
+     - +0.04
+     - 8
+     - −100.9
+     - 188,622
+     - 327
+     - ``fast_x3h``
+
+With xtrtol 3 the record lies within 0.14 dB of the reference at every corner, and halving reltol moves its own spur by 0.07 dB at tt and fast and 0.02 dB at slow. The deck as it stood also lay within 1 dB at each corner, but only by chance, since its twin with the 50 ps bound lay 2.15 dB away. xtrtol 4 is cheaper, but its two bounds lay 1.03 dB apart at slow, so xtrtol 3 is the cheapest of these decks that is settled. Its record takes 134,000 to 137,000 iterations a corner, about 59,000 more than before, so the whole run grows by about 178,000 iterations (11 %).

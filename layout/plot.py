@@ -4,6 +4,7 @@ import sys
 import klayout.lay as lay
 
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+WIDTH = 1100
 
 
 def main(arguments):
@@ -18,7 +19,10 @@ def main(arguments):
     view.load_layer_props(LAYERS)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(image, 1100, 660)
+
+    # image in the layout's own proportions
+    box = view.cellview(0).layout().top_cell().dbbox()
+    view.save_image(image, WIDTH, round(WIDTH * box.height() / box.width()))
     return 0
 
 

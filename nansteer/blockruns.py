@@ -19,6 +19,7 @@ ARRAY = importlib.util.module_from_spec(_GENERATOR)
 _GENERATOR.loader.exec_module(ARRAY)     # the array's sizes, from the generator of its schematic
 CELLS = list(CELL_UNITS.items())
 SIZES = (1, 2, 4, 8, 16)
+EXTRACTED_MARK = "extracted by Magic"
 GATE_WIRE = 12e-15                                     # core.sp's estimate from driver to switch gate
 HOLD_LOW, HOLD_HIGH, HOLD_MID = 0.1, 0.3, 0.2          # V on the held outputs
 MODEL_SEED = 1                                         # the one mismatch sample that the model benches read
@@ -236,12 +237,19 @@ OUTPUTS = {"level": (HOLD_MID, HOLD_MID), "up": (0.35, 0.05), "down": (0.05, 0.3
 
 
 def net_capacitance(netlist, net):
-    """Total extracted capacitance on a net of the array, to every other net."""
+    """Total extracted capacitance on a net of the array, to every other net.
+
+    A schematic array has no wiring capacitance, but an extracted one without any on a named net has
+    lost that net's name, so that fails.
+    """
+    text = Path(netlist).read_text()
     total = 0.0
-    for line in Path(netlist).read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if len(words) >= 4 and words[0][:1] in "Cc" and net in words[1:3]:
             total += float(words[3])
+    if total == 0 and EXTRACTED_MARK in text:
+        raise ValueError(f"{netlist}: the extracted array has no capacitance on net {net}")
     return total
 
 
@@ -250,8 +258,8 @@ def _cell_of_size(units):
 
 
 def replica(netlist, cell, tag, held):
-    """Latch driver, switch pair, source and cascode of one cell, with its extracted s-node and gate
-    wiring lumped to avdd, and its outputs held at the two voltages given."""
+    """Latch driver, switch pair, source and cascode of one cell, with its extracted source-track,
+    s-node and gate wiring lumped to avdd, and its outputs held at the two voltages given."""
     units = CELL_UNITS[cell]
     source, cascode = ARRAY.UNIT_SOURCE_W * units, ARRAY.UNIT_CASCODE_W * units
 
@@ -262,6 +270,7 @@ def replica(netlist, cell, tag, held):
 
     lines = [f"xl_{tag} data ck_tree gp_{tag} gn_{tag} vddl vssl vlow vhigh latch_driver",
              pmos("s", f"a_{tag}", "iref", "avdd", "sky130_fd_pr__pfet_01v8", source, ARRAY.SOURCE_L),
+             f"ca_{tag} a_{tag} avdd {net_capacitance(netlist, f'a_{cell}'):.4e}",
              pmos("c", f"s_{tag}", "vbc", f"a_{tag}", "sky130_fd_pr__pfet_01v8_lvt", cascode, ARRAY.CASCODE_L),
              f"cs_{tag} s_{tag} avdd {net_capacitance(netlist, f's_{cell}'):.4e}"]
     for side, voltage in zip(("p", "n"), held):

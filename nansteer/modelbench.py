@@ -47,15 +47,27 @@ class Corner:
         return sfdr_record(self.run("sfdr", record_deck(self.root, tone_bin)))
 
 
+# The record at the top of the band runs at under half the sfdr deck's truncation-error tolerance. With
+# the deck's own xtrtol of 7 the latch clock and the switch gates crossed 6 to 9 ps rms away from a
+# record at reltol 1e-3, which left an error floor near -66 dBc under the own spur at slow (Design
+# failures, Record at the top of the band settled).
+BAND_TOP_SETTINGS = ((r"xtrtol=\S+", "xtrtol=3"),)
+
+
 def record_deck(root, tone_bin):
-    """The sfdr bench, with the stimulus of another tone in place of its own."""
+    """The sfdr bench, with the stimulus of another tone in place of its own, and at the top of the band
+    with its own settings."""
     lines = blockruns.flatten(blockruns.BENCHES / "sfdr.sp", root)
     if tone_bin == SFDR_BIN:
         return lines
     stimulus = Path(root) / f"build/stimuli/sfdr_bin{tone_bin}.dsrc"
     if not stimulus.is_file():
         raise ValueError(f"{stimulus}: no stimulus for bin {tone_bin}; run make stimuli")
-    return blockruns.substitute_once(lines, r"build/stimuli/sfdr\.dsrc", f"build/stimuli/sfdr_bin{tone_bin}.dsrc")
+    lines = blockruns.substitute_once(lines, r"build/stimuli/sfdr\.dsrc", f"build/stimuli/sfdr_bin{tone_bin}.dsrc")
+    if tone_bin == BAND_TOP_BIN:
+        for pattern, replacement in BAND_TOP_SETTINGS:
+            lines = blockruns.substitute_once(lines, pattern, replacement)
+    return lines
 
 
 def parameters(cells, switching):

@@ -1,7 +1,8 @@
 import re
 
 FAILURES = ("transient op", "no convergence", "singular matrix", "timestep too small", "source stepping failed",
-            "mismatched xspice/co-simulator")     # d_cosim found no ports in its image, and only warns
+            "mismatched xspice/co-simulator",     # d_cosim found no ports in its image, and only warns
+            "failed to load simulation binary")     # d_cosim without its simulator library, a bare message
 GENERAL = ("error", "fatal")     # also in harmless warnings, so a warning line is let through
 COUNTS = {"iterations": "Total iterations", "time_points": "Transient timepoints"}
 

@@ -22,9 +22,9 @@ def sfdr_dbc(samples, tone_bin):
     return float(20 * np.log10(tone / spur))
 
 
-def own_spur_dbc(samples, codes, tone_bin):
-    """Largest spur of a record's own error: the record less its least-squares fit on the present and
-    previous codes and a constant, in dB against the record's tone.
+def error_spectrum_dbc(samples, codes, tone_bin):
+    """Spectrum of a record's own error, bins 1 to Nyquist, in dB against the record's tone. The error
+    is the record less its least-squares fit on the present and previous codes and a constant.
 
     The fit takes out quantisation, gain, offset and the part of each transition that is linear in
     the step, so what is left is the converter's nonlinearity. codes holds one more entry than the
@@ -46,12 +46,23 @@ def own_spur_dbc(samples, codes, tone_bin):
     fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     error = samples - basis @ fit
     tone = np.abs(np.fft.rfft(samples))[tone_bin]
-    spur = np.max(np.abs(np.fft.rfft(error))[1:top + 1])
+    spurs = np.abs(np.fft.rfft(error))[1:top + 1]
     if not tone > 0:
         raise ValueError("tone bin is empty")
-    if not spur > 0:
+    if not np.max(spurs) > 0:
         raise ValueError("record has no error at all, so the own spur is unbounded")
-    return float(20 * np.log10(spur / tone))
+    return 20 * np.log10(np.maximum(spurs, np.finfo(float).tiny) / tone)
+
+
+def own_spur_dbc(samples, codes, tone_bin):
+    """Largest spur of a record's own error (error_spectrum_dbc), in dB against the record's tone."""
+    return float(np.max(error_spectrum_dbc(samples, codes, tone_bin)))
+
+
+def second_spur_dbc(samples, codes, tone_bin):
+    """Largest spur of a record's own error outside the bin of its own spur, in dB against the tone."""
+    spectrum = error_spectrum_dbc(samples, codes, tone_bin)
+    return float(np.max(np.delete(spectrum, np.argmax(spectrum))))
 
 
 def record_figures(record, codes, lead_in, tone_bin):

@@ -61,3 +61,51 @@ def test_garbled_figure_fails():
 ])
 def test_failures(found, bad):
     assert block_bench.failures(found) == bad
+
+
+# RUNS ON A STAND-IN SIMULATOR
+CLEAN_LOG = "Circuit: bench\nNo. of Data Rows : 100\nRESULTS\ntpd_ps = 185.8\nhold_ok = 1\n"
+ECHO_DECK = DECK.replace(".end\n", ".control\necho bridge delay $&bridge_delay error $&delay_error, bridge edge $&edge\n"
+                         "echo RESULTS\necho frontend_errors = $&errors\n.endc\n.end\n")
+ECHO_LOG = "No. of Data Rows : 232\nbridge delay 6.34217E-11 error 2.42167E-12 bridge edge 8E-11\nRESULTS\nfrontend_errors = 0\n"
+
+
+def run_with_log(tmp_path, monkeypatch, log, status=0, deck_text=DECK):
+    deck = tmp_path / "bench_tb.sp"
+    deck.write_text(deck_text)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(block_bench.subprocess, "run",
+                        lambda command, **options: block_bench.subprocess.CompletedProcess(command, status, log, ""))
+    return block_bench.main([str(deck), "tt", str(tmp_path / "run")])
+
+
+def test_clean_log_passes(tmp_path, monkeypatch):
+    assert run_with_log(tmp_path, monkeypatch, CLEAN_LOG) == 0
+    assert (tmp_path / "run" / "bench_tb.txt").read_text() == "tpd_ps=185.8 hold_ok=1\n"
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small",
+                                  "Error: measure  t_cross  when(WHEN) : out of interval",
+                                  "Instance: adec   Message: d_cosim failed to load simulation binary ivlng."])
+def test_simulator_failure_fails(tmp_path, monkeypatch, capsys, line):
+    assert run_with_log(tmp_path, monkeypatch, CLEAN_LOG.replace("RESULTS\n", f"{line}\nRESULTS\n")) == 1
+    assert f"reported '{line.lower()}'" in capsys.readouterr().out
+    assert not (tmp_path / "run" / "bench_tb.txt").exists()
+
+
+def test_simulator_exit_status_fails(tmp_path, monkeypatch, capsys):
+    assert run_with_log(tmp_path, monkeypatch, CLEAN_LOG, status=1) == 1
+    assert "exited 1" in capsys.readouterr().out
+
+
+def test_deck_echoes_are_not_failures():
+    assert block_bench.simulator_output(ECHO_LOG, ECHO_DECK) == "No. of Data Rows : 232"
+
+
+def test_echo_deck_passes(tmp_path, monkeypatch):
+    assert run_with_log(tmp_path, monkeypatch, ECHO_LOG, deck_text=ECHO_DECK) == 0
+
+
+def test_echo_deck_with_simulator_error_fails(tmp_path, monkeypatch):
+    log = "Error: measure  bridge_delay  when(WHEN) : out of interval\n" + ECHO_LOG
+    assert run_with_log(tmp_path, monkeypatch, log, deck_text=ECHO_DECK) == 1

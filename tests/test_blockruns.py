@@ -178,3 +178,25 @@ def test_header_without_a_seed_line_fails(tmp_path):
     (tmp_path / "header.spice").write_text("* tt\n.param MC_MM_SWITCH=0\n")
     with pytest.raises(ValueError):
         blockruns.Header.read(tmp_path / "header.spice", seed=5)
+
+
+# EXTRACTED WIRING
+
+def test_net_capacitance_sums_both_ends(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* array, extracted by Magic\nC1 s_t3 avdd 4.0e-15\nC2 a_t3 s_t3 1.5e-15\nC3 a_t3 avdd 9e-15\n")
+    assert blockruns.net_capacitance(netlist, "s_t3") == pytest.approx(5.5e-15)
+    assert blockruns.net_capacitance(netlist, "a_t3") == pytest.approx(10.5e-15)
+
+
+def test_net_capacitance_of_a_lost_net_fails_on_an_extracted_array(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* array, extracted by Magic\nC1 s_t3 avdd 4.0e-15\n")
+    with pytest.raises(ValueError, match="a_t3"):
+        blockruns.net_capacitance(netlist, "a_t3")
+
+
+def test_net_capacitance_of_a_schematic_array_is_zero(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* array schematic\nXMs a_t3 vbp avdd avdd sky130_fd_pr__pfet_01v8 W=32 L=2\n")
+    assert blockruns.net_capacitance(netlist, "a_t3") == 0

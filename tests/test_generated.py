@@ -22,5 +22,5 @@ def test_probe_sizes_follow_the_generator():
     import array_gen
     params = dict(line.split()[1].split("=") for line in array_gen.size_params().splitlines()[1:])
     assert float(params["quarter_source_w"]) == 4 * array_gen.UNIT_SOURCE_W == 32
-    assert float(params["quarter_cascode_w"]) == 4 * array_gen.UNIT_CASCODE_W == 24
-    assert (float(params["switch_w"]), float(params["switch_l"])) == (8, 0.35)
+    assert float(params["cascode_finger_w"]) == 4 * array_gen.UNIT_CASCODE_W == 24
+    assert (float(params["switch_w"]), float(params["switch_l"])) == (array_gen.SWITCH_W, 0.35)

@@ -26,7 +26,9 @@ def test_counts_fail_without_both_lines(text):
 @pytest.mark.parametrize("line", ["Warning: TRANSIENT OP started", "doAnalyses: TRAN:  Timestep too small",
                                   "Error: singular matrix", "Fatal error: out of memory",
                                   "Note: source stepping failed",
-                                  "Message: Warning: mismatched XSPICE/co-simulator input counts: 10/0."])
+                                  "Message: Warning: mismatched XSPICE/co-simulator input counts: 10/0.",
+                                  "Instance: adec   Message: d_cosim failed to load simulation binary ivlng.",
+                                  "Error: Could not find include file /opt/pdk/missing.spice"])
 def test_failures_are_found(line):
     assert simlog.failure(f"Circuit: deck\n{line}\nTotal iterations = 5\n") == line.lower()
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nansteer.spectrum import own_spur_dbc, sfdr_dbc
+from nansteer.spectrum import error_spectrum_dbc, own_spur_dbc, second_spur_dbc, sfdr_dbc
 
 N = 128
 n = np.arange(N)
@@ -102,3 +102,37 @@ def test_quantised_record_has_no_own_spur_left():
 def test_own_spur_rejects_bad_input(record, codes):
     with pytest.raises(ValueError):
         own_spur_dbc(record, codes, 7)
+
+
+# SECOND SPUR
+
+def test_second_spur_is_the_next_largest_error_spur():
+    codes = sine_codes(19)
+    record = 2.0 * codes[1:] + 0.3 * codes[:-1] + tone(57, 0.2) + tone(33, 0.05) + tone(38, 0.02)
+    tone_magnitude = np.abs(np.fft.rfft(record))[19]
+    assert own_spur_dbc(record, codes, 19) == pytest.approx(20 * np.log10(0.2 * N / 2 / tone_magnitude), abs=0.05)
+    assert second_spur_dbc(record, codes, 19) == pytest.approx(20 * np.log10(0.05 * N / 2 / tone_magnitude), abs=0.05)
+
+
+def test_second_spur_follows_its_own_amplitude():
+    codes = sine_codes(19)
+    base = codes[1:] + tone(57, 0.2)
+    single = second_spur_dbc(base + tone(33, 0.02), codes, 19)
+    double = second_spur_dbc(base + tone(33, 0.04), codes, 19)
+    assert double - single == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+def test_error_spectrum_covers_every_bin_to_nyquist():
+    codes = sine_codes(19)
+    spectrum = error_spectrum_dbc(codes[1:] + tone(57, 0.2) + tone(5, 0.01), codes, 19)
+    assert spectrum.shape == (N // 2,)
+    assert np.argmax(spectrum) + 1 == 57
+
+
+@pytest.mark.parametrize("record, codes", [
+    (tone(19, 1.0), sine_codes(19)[1:]),
+    (np.where(n == 9, np.nan, tone(19, 1.0)), sine_codes(19)),
+])
+def test_second_spur_rejects_bad_input(record, codes):
+    with pytest.raises(ValueError):
+        second_spur_dbc(record, codes, 19)

@@ -26,6 +26,19 @@ def test_record_deck_swaps_only_the_stimulus(tmp_path):
     assert "sfdr.dsrc" in changed[0][0] and "sfdr_bin13.dsrc" in changed[0][1]
 
 
+def test_record_at_the_top_of_the_band_takes_its_own_settings(tmp_path):
+    (tmp_path / "build/stimuli").mkdir(parents=True)
+    for tone_bin in (13, 19):
+        (tmp_path / f"build/stimuli/sfdr_bin{tone_bin}.dsrc").write_text("0 1s 0s 0s 0s 0s 0s 0s 0s\n")
+    middle, top = modelbench.record_deck(tmp_path, 13), modelbench.record_deck(tmp_path, 19)
+    changed = [(mine, theirs) for mine, theirs in zip(middle, top) if mine != theirs]
+    assert len(middle) == len(top) and len(changed) == 2
+    assert "sfdr_bin13.dsrc" in changed[0][0] and "sfdr_bin19.dsrc" in changed[0][1]
+    options = changed[1][1].split()
+    assert options[0] == ".options" and "xtrtol=3" in options and "reltol=4e-3" in options
+    assert "xtrtol=7" in changed[1][0].split()
+
+
 def test_substitute_once_fails_on_a_missing_or_doubled_line():
     lines = [".options klu reltol=4e-3", "tran 100p 692n"]
     assert blockruns.substitute_once(lines, r"reltol=\S+", "reltol=2e-3")[0] == ".options klu reltol=2e-3"

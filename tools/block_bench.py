@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from nansteer.blockruns import local_cosim     # noqa: E402, the project's modules sit beside tools/
+from nansteer import simlog     # noqa: E402, the project's modules sit beside tools/
+from nansteer.blockruns import local_cosim     # noqa: E402
 
 LIMITS = ROOT / "signoff" / "nansteer.limits.toml"
 CORNERS = {corner["name"]: (corner["process"], corner["temp"], corner["vdd"])
@@ -55,6 +56,30 @@ def figures(log):
     return found
 
 
+def number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def literal_words(line):
+    words = (word.strip("(),;:") for word in line.lower().split())
+    return tuple(word for word in words if word and not word.startswith("$") and not number(word))
+
+
+def simulator_output(log, deck_text):
+    """The log without the lines that the deck prints itself.
+
+    The front-end check echoes words such as "error" beside its figures, which the failure list would take for
+    the simulator's, so a line is dropped when it is a figure or has the literal words of one of the deck's echoes.
+    """
+    echoes = {literal_words(line) for line in re.findall(r"^\s*echo\b(.*)$", deck_text, re.M)}
+    return "\n".join(line for line in log.splitlines()
+                     if not FIGURE.match(line.strip()) and literal_words(line) not in echoes)
+
+
 def failures(found):
     flags = {name: value for name, value in found.items() if name.endswith("_ok")}
     bad = [name for name, value in flags.items() if value != 1]
@@ -68,12 +93,15 @@ def main(arguments):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     folder.mkdir(parents=True, exist_ok=True)
     run = folder / f"{deck.stem}.sp"
-    run.write_text(local_cosim(corner_deck(deck.read_text(), corner, root, pdk_root), folder))
+    text = local_cosim(corner_deck(deck.read_text(), corner, root, pdk_root), folder)
+    run.write_text(text)
     result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{deck.stem}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error|failed|can't find", log, re.M | re.I):
-        print(f"{deck.stem} {corner}: ngspice failed, see {folder / (deck.stem + '.log')}")
+    failure = simlog.failure(simulator_output(log, text))
+    if result.returncode != 0 or failure:
+        reason = f"reported '{failure}'" if failure else f"exited {result.returncode}"
+        print(f"{deck.stem} {corner}: ngspice {reason}, see {folder / (deck.stem + '.log')}")
         return 1
     found = figures(log)
     if not found:

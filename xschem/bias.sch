@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {REPLICA OF 8 UNIT CELLS} -40 -340 0 0 0.3 0.3 {}
-T {8 unit sources, W 8 L 2 each} 40 -250 0 0 0.2 0.2 {}
-T {8 unit cascodes, lvt for headroom at slow} 40 -150 0 0 0.2 0.2 {}
+T {two of the array's quarter sources, W 32 L 2, so the mirror ratio holds over corners} 40 -250 0 0 0.2 0.2 {}
+T {two of the array's quarter cascodes, lvt W 24 L 0.5, for headroom at slow} 40 -150 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 360 -340 0 0 0.3 0.3 {}
 T {8 units, no cascode, so vbc can start from avdd. At 2 units vbc formed late and the start took 750 ns at slow} 440 -250 0 0 0.2 0.2 {}
 T {standard Vt at L 0.18: its VSG falls with temperature about as fast as the cascode VSG, so the source VDS stays near 0.32 V from -40 to 125 C at ss, where the lvt diode let it grow by 116 mV. W = 9 leaves source and cascode at least 71 mV above Vdsat at slow, from -40 to 125 C} 440 -150 0 0 0.2 0.2 {}
@@ -17,17 +17,17 @@ T {4 unit cascodes} 1040 -150 0 0 0.2 0.2 {}
 T {DECAPS TO AVDD} 1400 -340 0 0 0.3 0.3 {}
 T {12 pF gate cap, keeps avdd - vbp still under substrate bounce} 1480 -250 0 0 0.2 0.2 {}
 T {6 pF lvt gate cap, stays inverted at fast where vbc is near avdd - 0.8 V} 1480 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=Mrs L=2 W=64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=Mrs1 L=2 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -20 -250 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -280 0 0 {name=l2 lab=avdd}
 C {lab_pin.sym} 20 -250 0 0 {name=l3 lab=avdd}
 C {lab_pin.sym} 20 -220 0 0 {name=l4 lab=ra}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=Mrc L=0.5 W=48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=Mrc1 L=0.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -20 -150 0 0 {name=l5 lab=vbc}
 C {lab_pin.sym} 20 -180 0 0 {name=l6 lab=ra}
 C {lab_pin.sym} 20 -150 0 0 {name=l7 lab=avdd}
 C {lab_pin.sym} 20 -120 0 0 {name=l8 lab=vbp}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=Mcp L=2 W=64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=Mcp1 L=2 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 -250 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 420 -280 0 0 {name=l10 lab=avdd}
 C {lab_pin.sym} 420 -250 0 0 {name=l11 lab=avdd}
@@ -100,3 +100,18 @@ C {lab_pin.sym} 1900 120 0 0 {name=l54 lab=avdd}
 C {lab_pin.sym} 1900 150 0 0 {name=l55 lab=avdd}
 C {lab_pin.sym} 1900 180 0 0 {name=l56 lab=x}
 T {With no iref the start-up does not let go: the operating point at tt holds vbp at 0.60 V, where the vbc branch sits at the threshold of x, and the output near half of full scale} 1840 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -250 0 0 {name=Mrs2 L=2 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 140 -250 0 0 {name=l1000 lab=vbp}
+C {lab_pin.sym} 180 -280 0 0 {name=l1001 lab=avdd}
+C {lab_pin.sym} 180 -250 0 0 {name=l1002 lab=avdd}
+C {lab_pin.sym} 180 -220 0 0 {name=l1003 lab=ra}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -150 0 0 {name=Mrc2 L=0.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 140 -150 0 0 {name=l1004 lab=vbc}
+C {lab_pin.sym} 180 -180 0 0 {name=l1005 lab=ra}
+C {lab_pin.sym} 180 -150 0 0 {name=l1006 lab=avdd}
+C {lab_pin.sym} 180 -120 0 0 {name=l1007 lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -250 0 0 {name=Mcp2 L=2 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 -250 0 0 {name=l1008 lab=vbp}
+C {lab_pin.sym} 580 -280 0 0 {name=l1009 lab=avdd}
+C {lab_pin.sym} 580 -250 0 0 {name=l1010 lab=avdd}
+C {lab_pin.sym} 580 -220 0 0 {name=l1011 lab=nd}

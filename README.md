@@ -85,7 +85,7 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 
 ## Block testbenches
 
-`make blocks` runs the block testbenches of latch_driver and clock_buffer and the check of the bench front end (`benches/frontend_check.sp`) at the three locked corners, outside CI. Each prints its figures after a RESULTS mark, and the target fails on a run that breaks or a flag that reads 0. The figures below are from the run of 2026-12-25 on commit 11f5588 (schematic), except the clkd row. That row is from the clock buffer's testbench on commit 4410afa, which added the decoder's 9.4 fF pin load on clkd (144.1, 200.4 and 115.5 ps before it), and the other clock_buffer rows and the front-end check read the same in that run.
+`make blocks` runs the block testbenches of latch_driver and clock_buffer and the check of the bench front end (`benches/frontend_check.sp`) at the three locked corners, outside CI. Each prints its figures after a RESULTS mark, and the target fails on a run that breaks or a flag that reads 0. The figures below are from the run of 2026-12-25 on commit 11f5588 (schematic), where the latch_driver hold and logic flags read 1 and the front-end check found 0 errors at every corner. The clkd row is from the clock buffer's testbench on commit 4410afa, which added the decoder's 9.4 fF pin load on clkd (144.1, 200.4 and 115.5 ps before it). The other rows of clock_buffer and the front-end check read the same in that run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -93,12 +93,10 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 | latch_driver: rising less falling data delay, ps | 0.20 | 0.27 | 0.14 |
 | latch_driver: gate crossing level, V | 0.134 | 0.107 | 0.183 |
 | latch_driver: gate fall and rise, 90 to 10 %, ps | 54.6, 208.3 | 62.9, 327.2 | 55.0, 175.1 |
-| latch_driver: hold and logic flags | 1, 1 | 1, 1 | 1, 1 |
 | clock_buffer: clk to latch clock, ps | 246.6 | 345.0 | 206.9 |
 | clock_buffer: latch clock rise and fall, ps | 88.9, 81.8 | 116.8, 92.4 | 81.4, 85.1 |
 | clock_buffer: latch clock fall to clkd fall, ps | 176.4 | 239.9 | 143.8 |
 | clock_buffer: clk to switch-gate crossing, ps | 447.5 | 624.4 | 372.3 |
-| frontend_check: errors | 0 | 0 | 0 |
 
 ## Model
 
@@ -108,50 +106,7 @@ The model bench compares the model with the whole circuit on the 128-point recor
 
 ## Decoder flow
 
-`flow/run.sh` takes `rtl/decoder.sv` through the stock OpenROAD flow scripts in `$FLOW_HOME` on sky130hd and then times the routed block with OpenSTA, once with the slow Liberty alone and once with the fast. It is the command of the `flow` bench and of `make flow`, and it writes the flow's work folders to `build/flow/` and its reports to the bench's run folder. Yosys reads the SystemVerilog with its own reader. The script fails when a stage or a timing run stops, when a figure is missing, or when an output or register input lacks a setup or a hold check (`check_setup`, and a path search for every endpoint, since `check_setup` takes an endpoint with a hold check alone as constrained).
-
-The flow repairs timing at both corners in one session. Its settings are these:
-
-| Setting | Value | Reason |
-|---|---|---|
-| CORNERS | slow (ss, −40 °C, 1.60 V), fast (ff, 100 °C, 1.95 V) | the kit's views nearest the locked corners; it has none at 125 °C |
-| Derate | 5 %, early and late | |
-| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 50 ps | |
-| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the hook sources the SDC again with the tree built, then repairs timing and legalises |
-| Die and core | 60 × 60 µm and 50 × 50 µm | one met4 and one met5 strap of the kit's grid |
-| Flip-flops | no asynchronous-set flip-flops | dfstp_1 is 0.4 ns slower from clock to output than dfrtn_1 at slow, so the bits that reset to 1 are dfrtn_1 with inverters |
-| Port buffers | inputs only, buf_2 | every output already drives a kit buf_2 in the converter, which the benches simulate |
-| Clock tree | the root clkbuf_8 alone | TritonCTS always adds a leaf level (two clkbuf_8 in series, 0.68 ns at slow), so the hook removes the leaf buffers |
-
-The SDC (`flow/decoder.sdc`) times the register against the converter's clocks with the clock buffer's delays from its block testbench. With one corner loaded it takes that corner's figures. In the flow's own session it takes the slow figure for every late arrival and the fast one for every early arrival, which is harder than either corner.
-
-| Clock | Where | Source latency, slow / fast |
-|---|---|---|
-| `clk_dsp` | virtual, the sample clock at the bench | 0 |
-| `ck` | virtual, the latch clock at the latches | 0.345 / 0.207 ns rising, 0.345 / 0.208 ns falling |
-| `clkd` | the decoder's `clk` port, falling edge | 0.585 / 0.352 ns (ck fall plus 0.240 / 0.144 ns), edge 0.244 / 0.189 ns |
-
-| Ports | Constraint |
-|---|---|
-| `d`, `rst_n` | 0.5 ns after the rise of `clk_dsp`, driven by a buf_2 |
-| `t`, `b`, setup | settled 0.1 ns plus the buf_2 delay (0.321 / 0.124 ns into 10 fF) before the next rise of `ck` |
-| `t`, `b`, hold | no change before the fall of `ck`, with the buf_2 delay left out |
-| `t`, `b`, load | 6 fF (4 fF of wire and the buf_2 input) |
-
-At slow this leaves 1.84 ns from the clkd fall at the decoder's clock pin for its clock tree, clock to output and wire. The glitch bench at slow agrees. In the run of commit 25a1a25 it left 433 ps of setup margin with 1.5 ns of register delay, so 1.83 ns would still have left the 100 ps of the late_data_setup row.
-
-The figures below are from the flow bench in `make check` on commit 25a1a25, and the CI run of commit 0d0dc3b gave the same slacks, on the routed layout with the parasitics that the flow extracts with OpenRCX. The platform has one set of OpenRCX rules, so both corners are timed on the same nominal parasitics, not on the maximum and minimum RC of the slow and fast corners.
-
-| Figure | slow | fast |
-|---|---|---|
-| Setup slack, ns | 0.372 | 1.630 |
-| Hold slack, ns | 1.278 | 0.528 |
-| Clock to output, clkd fall at `clk` to the slowest output, ns | 1.467 | |
-| Slew and load violations | 0 | 0 |
-
-The detailed router left 0 violations. The block holds 88 cells in 713 µm² (19 flip-flops, 19 gates, 10 inverters, 9 buffers, one clock buffer and 30 taps, from the flow's cell type report), at 29 % of the core. Its `clk` port loads clkd with 9.4 fF (the clkbuf_8 input and 5.6 fF of wire at slow). The clock buffer's testbench, the model's switching run and the decoder's stand-in in the whole-circuit benches (`benches/frontend.sp`) carry this load beside the 20 fF of clkd wire. With it the clock buffer's testbench puts the clkd fall 239.9 and 143.8 ps after the latch clock fall at slow and fast, with fall times of 243.5 and 188.5 ps (commit 4410afa), and the SDC holds these figures. Against the figures without the load (commit e546fe3), the setup slack at slow fell from 0.440 to 0.372 ns and the hold slack at fast rose from 0.485 to 0.528 ns. The worst setup check is now the recovery of the t[6] register from rst_n at slow, and the worst hold check the removal of the t[8] register at fast. One run of the flow used 62.1 CPU seconds (52.0 s user and 10.1 s system from `/usr/bin/time`, two threads) in 56 s of wall time.
-
-The late-data rows hold the register's output 1.5 ns after the clkd fall at every corner. The flow's 1.467 ns at slow, with the clock tree and the 5 % derate, is covered by that estimate.
+`flow/run.sh` takes the decoder through the kit's stock OpenROAD flow on sky130hd and times the routed block with OpenSTA at the slow and fast corners, against the converter's clocks with the clock buffer's delays. On the routed layout with its OpenRCX parasitics the block leaves 0.372 ns of setup slack at slow and 0.528 ns of hold slack at fast, with no routing, slew or load violations (flow bench in `make check` on commit 25a1a25, the same slacks in the CI run of commit 0d0dc3b). The flow's settings, its SDC and the rest of its figures are in the note Decoder flow.
 
 ## Ports
 
@@ -187,7 +142,7 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog
 
 ## Run time
 
-The cost of a run is counted in simulator iterations, since CPU time moves with the load on the machine and the same work has taken 69.9 to 101.6 CPU-minutes in three CI runs. Each deck ends with ngspice's `rusage totiter traniter tranpoints` and prints its CPU time from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time). The post-processing prints the iterations and time points as figures beside the deck's own, and each command bench sums them over the block runs and the record that it started. The static, headroom and cell runs are operating points and have no time points.
+The cost of a run is counted in simulator iterations, since CPU time moves with the load on the machine and the same work has taken 69.9 to 101.6 CPU-minutes in three CI runs. Each deck ends with ngspice's `rusage totiter traniter tranpoints` and prints its CPU time from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time). Each command bench sums the iterations and time points over the block runs and the record that it started. The static, headroom and cell runs are operating points and have no time points.
 
 The table gives every bench of the converter's configuration in the CI run of commit 0d0dc3b (2026-12-25, `.ci/run` in a fresh clone made by `mktemp -d`), summed over corners and samples, beside the same bench in the whole `signoff run` of commit 23ff4ef, the count before the cut, rounded to the nearest hundred. In that run the record at bin 19 was a bench of its own, sfdr_30mhz. The CPU seconds are those of a run with four simulations side by side, and for its first few minutes two crossing runs beside them.
 
@@ -211,11 +166,11 @@ The table gives every bench of the converter's configuration in the CI run of co
 | array_glitch, in the array's configuration | 3 | 67,400 | 67,399 | | | |
 | whole run | | 2,919,900 | 1,568,032 | | | |
 
-The whole run took 46.3 % fewer iterations than that of commit 23ff4ef. The cut, in three attempts (Design failures, Whole run over its iteration budget), sends the static bench and the model's cell runs straight to gmin stepping, which each code change needs, leaves the step of the substrate, function, sfdr and step decks to the error control within a wider bound, reads the latch hold in the glitch bench, and runs the record at bin 19 once, inside the model bench, on the sfdr deck's own settings. With the record at half that tolerance (commit 25a1a25) the whole run took 1,726,512 iterations, and the model bench, then 141,000 iterations a corner, passed its 10 minutes in one CI run on a slowed machine (Design failures, Model bench past its time limit). The bias replica fault reruns function at tt (32,917 iterations), the vlow replica fault reruns model_cells at the three corners (32,476), and the decoder fault reruns the logic bench, which runs no simulator. The flow bench ran OpenROAD for 63 CPU seconds.
+The whole run took 46.3 % fewer iterations than that of commit 23ff4ef, after the three attempts recorded in Design failures (Whole run over its iteration budget). With the record at half that tolerance (commit 25a1a25) the whole run took 1,726,512 iterations, and the model bench, then 141,000 iterations a corner, passed its 10 minutes in one CI run on a slowed machine (Design failures, Model bench past its time limit). The bias replica fault reruns function at tt (32,917 iterations), the vlow replica fault reruns model_cells at the three corners (32,476), and the decoder fault reruns the logic bench, which runs no simulator. The flow bench ran OpenROAD for 63 CPU seconds.
 
-`.ci/run` took 14.0 minutes of wall time and 2989 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The converter's spec check took 687 s and its faults 61 s, and the array's checks 10 s (DRC), 6 s (LVS), 6 s (extraction), 50 s (array_glitch) and 10 s (its layout fault). The longest run, the model bench at slow with 98,098 iterations, used 166 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores.
+`.ci/run` took 14.0 minutes of wall time and 2989 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 98,098 iterations, used 166 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores.
 
-Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164). `make switchpath` took 4389 CPU seconds of simulation in 16 runs, 195 to 313 s each with two other jobs on the machine, and 30 minutes of wall time (run of 2026-12-25 on commit c3cc3aa), with the records then at reltol 4e-3 and a 50 ps step bound. Its records took 85,200 to 88,600 iterations and 25,700 to 26,800 time points each. On the present deck the record at bin 19 takes about 75,700 iterations at tt.
+Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164). `make switchpath` took 4389 CPU seconds of simulation in 16 runs and 30 minutes of wall time (run of 2026-12-25 on commit c3cc3aa), with the records then at reltol 4e-3 and a 50 ps step bound. On the present deck the record at bin 19 takes about 75,700 iterations at tt.
 
 ## Files
 
@@ -235,4 +190,4 @@ Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 66
 | `sweep/` | configuration of the sweep's transistor records, outside CI |
 | `switchpath/` | configuration of the switching path's records at 29.7 MHz, outside CI |
 | `tools/` | set-up, CPU account of a deck, block testbench runner, results tables |
-| `doc/` | datasheet, design review, design failures, crossings, model, error budget, figures |
+| `doc/` | datasheet, design review, design failures, crossings, model, error budget, decoder flow, figures |
