@@ -98,9 +98,9 @@ The slow corner made hot is also kept as the rows source_headroom_hot and cascod
 Results
 -------
 
-The figures below come from one ``make crossings`` run on 2026-12-25 of commit 1471b5d, on the whole circuit with the array extracted by Magic and every other block on its schematic. The ``cells.spice`` of each of the 46 run folders begins with "array, extracted by Magic". signoff still prints each row as "met on the schematic" or "missed on the schematic", because the other blocks are schematics. Misses are in bold.
+The figures below come from one ``make crossings`` run on 2026-12-25 of commit dba5ba4, on the whole circuit with the array extracted by Magic and every other block on its schematic. The ``cells.spice`` of each of the 46 run folders holds the array "extracted by Magic". signoff still prints each row as "met on the schematic" or "missed on the schematic", because the other blocks are schematics. Misses are in bold.
 
-Every row holds in every case except own_spur_30mhz, which misses in both cases that run it (see Own spur at 29.69 MHz below). The two rows at 29.69 MHz come from a later run, the model bench in cases 1 and 2 on commit 0d0dc3b (``crossings/run.sh slow_cold_high.model`` and ``fast_hot_low.model``), since the record moved into the model bench and took a 100 ps step bound after commit 1471b5d. The model bench draws its fixed mismatch sample (seed 1), where the first record drew none. full_scale, source_headroom_hot and cascode_headroom_hot are the converter's rows that the crossings take along, and the two hot rows give each case at 125 C.
+Every row holds in every case except own_spur_30mhz, which misses in both cases that run it (see Own spur at 29.69 MHz below). The two rows at 29.69 MHz come from the model bench of the same run, whose bin-19 record runs on the model benches' fixed mismatch sample (seed 1) at reltol 4e-3 and xtrtol 3 with a 100 ps step bound. latch_hold is read by the glitch bench in every case, and the function bench of cases 3 and 5 gives code_error and full_scale. full_scale, source_headroom_hot and cascode_headroom_hot are the converter's rows that the crossings take along, and the two hot rows give each case at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -118,49 +118,49 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - Bench
    * - settling, ns
      - ≤ 4
-     - 2.248
-     - 2.250
-     - 2.161
-     - 2.346
-     - 2.150
-     - 2.229
-     - 2.880
+     - 2.168
+     - 2.074
+     - 2.079
+     - 2.195
+     - 2.041
+     - 2.133
+     - 2.709
      - step
    * - glitch, pV s
      - ≤ 10
-     - 0.621
-     - 0.575
-     - 0.715
-     - 0.551
-     - 0.723
-     - 0.389
-     - 0.565
+     - 0.678
+     - 0.512
+     - 0.780
+     - 0.384
+     - 0.791
+     - 0.327
+     - 0.318
      - glitch
    * - late_data_setup, ps
      - ≥ 100
      - 602.2
-     - 612.3
-     - 695.5
-     - 495.7
-     - 649.7
-     - 545.4
-     - 495.6
+     - 613.0
+     - 695.9
+     - 503.1
+     - 649.8
+     - 545.8
+     - 503.1
      - glitch
    * - late_data_glitch, pV s
      - ≤ 10
-     - 0.622
-     - 0.575
-     - 0.714
-     - 0.550
-     - 0.728
-     - 0.389
-     - 0.564
+     - 0.677
+     - 0.511
+     - 0.775
+     - 0.385
+     - 0.781
+     - 0.324
+     - 0.320
      - glitch
    * - code_error, LSB
      - ≤ 1
      -
      -
-     - 0.092
+     - 0.091
      -
      - 0.076
      -
@@ -168,28 +168,28 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - function
    * - latch_hold, ps
      - ≥ 100
-     -
-     -
-     - 250.5
-     -
-     - 291.5
-     -
-     -
-     - function
+     - 321.2
+     - 326.9
+     - 252.9
+     - 438.7
+     - 292.6
+     - 365.9
+     - 438.6
+     - glitch
    * - full_scale, mA
      - 1.96 to 2.04
      -
      -
-     - 2.023
+     - 2.005
      -
-     - 2.015
+     - 2.002
      -
      -
      - function
    * - sfdr_30mhz, dBc
      - ≥ 50
-     - 58.04
-     - 57.88
+     - 56.99
+     - 57.13
      -
      -
      -
@@ -198,8 +198,8 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - model
    * - own_spur_30mhz, dBc
      - ≤ -66
-     - **-61.2**
-     - **-56.7**
+     - **-63.77**
+     - **-59.56**
      -
      -
      -
@@ -208,86 +208,86 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - model
    * - source_headroom, mV
      - ≥ 50
+     - 142.1
+     - 144.3
+     - 200.8
+     - 77.1
      - 141.1
-     - 142.8
-     - 199.4
-     - 76.1
-     - 139.8
-     - 156.6
-     - 73.6
+     - 157.9
+     - 74.7
      - headroom
    * - cascode_headroom, mV
      - ≥ 50
-     - 394.3
-     - 207.0
-     - 495.5
-     - 138.1
-     - 138.6
-     - 465.3
-     - 99.8
+     - 396.1
+     - 209.3
+     - 498.0
+     - 139.5
+     - 140.6
+     - 467.2
+     - 101.5
      - headroom
    * - source_headroom_hot, mV
      - ≥ 50
-     - 90.7
-     - 142.8
-     - 156.5
-     - 76.1
-     - 112.5
-     - 128.8
-     - 73.6
+     - 91.7
+     - 144.3
+     - 158.0
+     - 77.1
+     - 113.8
+     - 130.0
+     - 74.7
      - headroom
    * - cascode_headroom_hot, mV
      - ≥ 50
-     - 420.6
-     - 207.0
-     - 488.3
-     - 138.1
-     - 149.1
-     - 476.4
-     - 99.8
+     - 422.2
+     - 209.3
+     - 491.0
+     - 139.5
+     - 151.1
+     - 478.4
+     - 101.5
      - headroom
    * - startup_current, mA
      - ≥ 1.9
-     - 2.003
-     - 1.997
-     - 2.013
+     - 1.990
      - 1.984
-     - 1.976
-     - 2.015
-     - 1.983
+     - 1.996
+     - 1.975
+     - 1.963
+     - 2.002
+     - 1.974
      - startup
    * - startup_delay, ns
      - ≤ 500
      - 310.0
-     - 392.6
+     - 392.1
      - 296.5
-     - 412.2
+     - 411.6
      - 341.5
      - 287.2
      - 412.2
      - startup
    * - vddl_droop, mV
      - ≤ 10
-     - 2.62
-     - 2.31
-     - 3.54
-     - 2.13
-     - 4.25
-     - 2.27
-     - 2.38
+     - 2.56
+     - 2.24
+     - 4.26
+     - 2.12
+     - 4.31
+     - 2.21
+     - 2.37
      - step
    * - vlow_step_droop, mV
      - ≤ 20
-     - 4.67
+     - 4.69
      - 3.53
-     - 5.00
+     - 5.02
      - 3.28
-     - 4.81
-     - 3.37
+     - 4.83
+     - 3.38
      - 3.20
      - step
 
-The same runs printed these figures, which no row judges.
+The headroom runs also printed these figures, which no row judges. They give the on switch of t14, a unary cell on outp at code 255, at the run's own output voltage and again with its drain at 0.50 V, the top of the output range. A negative margin puts the switch inside triode and is in bold.
 
 .. list-table::
    :header-rows: 1
@@ -302,52 +302,60 @@ The same runs printed these figures, which no row judges.
      - 6
      - 7
    * - on switch above Vdsat at code 255, mV
-     - 436.3
-     - **-33.7**
-     - 233.9
-     - 162.2
-     - 209.0
-     - 249.8
-     - 72.4
+     - 438.3
+     - **-32.1**
+     - 236.6
+     - 163.4
+     - 210.8
+     - 251.6
+     - 74.0
    * - the same at 125 C, mV
-     - 119.6
-     - **-33.7**
-     - **-78.2**
-     - 162.2
-     - 19.7
-     - 63.1
-     - 72.4
+     - 121.2
+     - **-32.1**
+     - **-76.0**
+     - 163.4
+     - 21.3
+     - 64.7
+     - 74.0
+   * - the same with its drain at 0.50 V, mV
+     - 385.6
+     - **-167.1**
+     - 185.9
+     - 26.4
+     - 115.1
+     - 156.3
+     - 54.8
+   * - the same at 0.50 V and 125 C, mV
+     - 103.2
+     - **-167.1**
+     - **-91.7**
+     - 26.4
+     - **-53.7**
+     - **-9.6**
+     - 54.8
    * - outp at code 255, V
-     - 0.446
-     - 0.364
-     - 0.449
+     - 0.443
      - 0.361
-     - 0.403
-     - 0.404
-     - 0.479
+     - 0.445
+     - 0.359
+     - 0.400
+     - 0.401
+     - 0.477
    * - vlow, V
-     - 0.118
-     - 0.096
-     - 0.118
-     - 0.096
-     - 0.107
+     - 0.117
+     - 0.095
+     - 0.117
+     - 0.095
+     - 0.106
      - 0.105
      - 0.126
-   * - hold margin in the glitch bench, ps
-     - 321.2
-     - 326.5
-     - 253.3
-     - 438.8
-     - 297.9
-     - 367.5
-     - 438.8
 
-In case 2 (ff, 125 C, 1.62 V) the on switch of t14 is 33.7 mV inside triode at code 255 (1.4 mV in the first run, before the mends took vlow from 0.15 to 0.10 V), and case 3 made hot (ff, 125 C, 1.98 V, passives high) puts it 78.2 mV inside. No row judges the switch, since the cascode in saturation sets the output impedance. Settling and glitch hold in case 2, and it is the case with the larger own spur at 29.69 MHz. sfdr at bin 7 and static were not run in any case.
+In case 2 (ff, 125 C, 1.62 V) the on switch is 32.1 mV inside triode at code 255, against 33.7 mV in the previous run, and 167.1 mV inside with its drain at 0.50 V. Case 3 made hot (ff, 125 C, 1.98 V, passives high) puts it 76.0 mV inside. With the drain at 0.50 V and 125 C, the switch is also inside triode in cases 3, 5 and 6. No row judges the switch. Settling and glitch hold in case 2, which is the case with the larger own spur at 29.69 MHz. sfdr at bin 7 and static were not run in any case.
 
 Run time
 ~~~~~~~~
 
-The 46 ngspice runs used 2893 CPU seconds, 1 005 017 Newton iterations and 348 233 transient time points by the decks' own count, which ``make crossings`` sums at its end. The whole target took 3241 s of user and 40 s of system time (``/usr/bin/time``), which includes signoff's extraction of the array for each run, in 28.0 minutes of wall time. Other simulations shared the machine's 8 cores throughout (load average 11 to 20 where we looked), so the CPU seconds are high by an unknown share, while the iteration counts do not depend on the load.
+The 46 ngspice runs used 1834 CPU seconds, 1 049 373 Newton iterations and 357 408 transient time points by the decks' own count, which ``make crossings`` sums at its end. The whole target took 2054 s of user and 35 s of system time (``/usr/bin/time``), which includes signoff's extraction of the array for each bench and case, in 17 min 27 s of wall time. Other simulations shared the machine's 8 cores during the run (load average 4 to 7), so the CPU seconds are high by an unknown share, while the iteration counts do not depend on the load.
 
 .. list-table::
    :header-rows: 1
@@ -360,61 +368,76 @@ The 46 ngspice runs used 2893 CPU seconds, 1 005 017 Newton iterations and 348 2
      - Time points
    * - glitch
      - 14
-     - 1046
-     - 340 277
-     - 120 167
+     - 605.9
+     - 341 675
+     - 120 317
+   * - model
+     - 2
+     - 521.0
+     - 305 823
+     - 95 852
    * - step
      - 7
-     - 908
-     - 292 989
-     - 103 846
-   * - sfdr_30mhz
-     - 2
-     - 343
-     - 175 809
-     - 53 615
-   * - function
-     - 2
-     - 341
-     - 131 899
-     - 41 490
+     - 448.0
+     - 264 145
+     - 90 676
    * - startup
      - 7
-     - 219
-     - 62 058
-     - 29 115
+     - 117.3
+     - 62 108
+     - 29 099
+   * - function
+     - 2
+     - 113.5
+     - 73 276
+     - 21 464
    * - headroom
      - 14
-     - 36
-     - 1 985
+     - 28.3
+     - 2 346
      - 0
    * - all
      - 46
-     - 2893
-     - 1 005 017
-     - 348 233
+     - 1834.0
+     - 1 049 373
+     - 357 408
 
-The longest runs were function in case 3 (177 s) and sfdr_30mhz in case 2 (174 s). headroom is an operating point, so it has no time points. The two model runs of commit 0d0dc3b, which replace the sfdr_30mhz rows, took 94,602 and 83,244 iterations (25,084 and 25,006 time points) and 196 and 173 CPU seconds in cases 1 and 2, beside a CI run on the same machine.
+The longest runs were the model bench in case 1 (283.4 s, 167 317 iterations) and in case 2 (237.6 s, 138 506 iterations), of which the bin-19 record took 258.7 and 224.6 s. The model bench's count also holds its operating point and its switch run. The longest of the other runs was step in case 1 (69.6 s). headroom is an operating point, so it has no time points.
+
+The iterations rose by 4.4 % against the previous run. The two model runs took 305 823 iterations, against 177 846 for the two model runs of commit 0d0dc3b at the deck's xtrtol of 7. The function runs took 73 276 against 131 899, and the step runs 264 145 against 292 989. The CPU seconds of the two runs cannot be compared, since the previous run shared the machine at a load average of 11 to 20.
 
 Own spur at 29.69 MHz
 ---------------------
 
-own_spur_30mhz misses its budget of -66 dBc in both cases that run the bin-19 record, with -61.2 dBc in case 1 and -56.7 dBc in case 2 (model bench, commit 0d0dc3b, the model benches' fixed mismatch sample, reltol 4e-3 with a 100 ps step bound). The converter's own model bench on the same commit gives -60.44, -59.45 and -58.25 dBc at tt, slow and fast, so the budget is missed at every locked corner as well, and case 2 adds 3.7 dB to tt. sfdr_30mhz holds at 58.0 and 57.9 dBc, near the 57.44 dBc ceiling that the record's own quantisation sets, because that quantisation spur stands above the own spur. The model's rows hold in both cases: its own spur lies 1.81 and 0.15 dB from the transistors' (model_own_spur, at most 3 dB), and its SFDR 0.30 and 1.41 dB (model_sfdr). The first run on commit 1471b5d, at reltol 4e-3 with a 50 ps bound and without mismatch, read -61.9 and -57.6 dBc, and a run on commit 25a1a25 at reltol 2e-3 read -61.3 and -56.8 dBc.
+own_spur_30mhz misses its budget of -66 dBc in both cases that run the bin-19 record, with -63.77 dBc in case 1 and -59.56 dBc in case 2 (model bench of this run, the model benches' fixed mismatch sample, reltol 4e-3 and xtrtol 3 with a 100 ps step bound). The converter's model bench on the same commit, run by hand with ``signoff sim signoff/nansteer.toml model --corner CORNER``, gives -64.04, -62.26 and -61.57 dBc at tt, slow and fast, so the budget is missed at every locked corner as well. Case 1 is 0.27 dB worse than tt and 1.51 dB better than slow. Case 2 is 2.01 dB worse than fast and 4.48 dB worse than tt. The previous run, on commit 0d0dc3b, read -61.18 and -56.75 dBc in the two cases, so case 1 gained 2.59 dB and case 2 gained 2.81 dB.
 
-Design failures (Model own spur flat where the transistors' rises with frequency) traces the rise of the own spur with the tone frequency at tt to the timing of the moves. The delay of a move follows the voltage that the move climbs, through the charge of the switch's source node, and the larger steps of a higher tone make more of it. We have not traced the extra 3.7 dB of case 2. Case 2 is the one case whose on switch sits inside triode at code 255, which could make the output current depend on the output voltage, but no run here separates that from the faster switching at ff and 125 C. The design is unchanged, and the miss stands as a result of the crossings.
+sfdr_30mhz holds at 56.99 and 57.13 dBc, near the 57.44 dBc ceiling of the record's own codes. The model's rows hold in both cases. Its own spur lies 1.02 and 1.37 dB from the transistors' (model_own_spur, at most 3 dB), and its SFDR 0.09 and 0.04 dB (model_sfdr). own_spur_30mhz stays on the pending list (Design failures, Own spur at the top of the band).
 
 What changed since the last run
 -------------------------------
 
-Two earlier ``make crossings`` runs, both on 2026-12-25 and on the schematic of every block, came before this one. Their tables are in the project's history, in this note as it stands at commit 410b118.
+The previous run was ``make crossings`` on commit 1471b5d, with the rows at 29.69 MHz from the model bench in cases 1 and 2 on commit 0d0dc3b. Since then the current-cell array has been redrawn. Each cell has one cascode (pfet_01v8_lvt, L 0.5, 6 µm a unit) directly above its own switch pair, so the common source of the pair (s node) is a short strap of 17.7 fF in every unary cell of the extracted array, against 47.6 to 71.4 fF before. The long tracks from the quarter sources now load the node between the sources and the cascode (a node). The bias reference is two of the array's quarter sources (W/L 32/2) and two cascode fingers of 24/0.5, in place of one 64/2 source and one 48/0.5 cascode. The bin-19 record runs at xtrtol 3 (Design failures, Record at the top of the band settled), and the model's block runs carry the capacitance of each cell's source track. vlow_buffer, latch_driver, clock_buffer, load and decap are as before. The headroom deck now also reads the on switch with its drain at 0.50 V, and its cascode probe is one finger of the cell's cascode.
+
+Every row that held in the previous run holds in this one. These figures moved most:
+
+- own_spur_30mhz gained 2.59 dB in case 1 and 2.81 dB in case 2, while sfdr_30mhz fell by 1.05 and 0.75 dB, to 56.99 and 57.13 dBc.
+- glitch and late_data_glitch fell most in the two slow cases at 125 C and 1.62 V, from 0.565 to 0.318 pV s in case 7 (44 %) and from 0.551 to 0.384 pV s in case 4 (30 %). They fell by 11 to 17 % in cases 2 and 6 and rose by 7 to 10 % in cases 1, 3 and 5.
+- settling fell by 0.08 to 0.18 ns (4 to 8 %) in every case, most in cases 2 and 7 (2.250 to 2.074 ns and 2.880 to 2.709 ns).
+- full_scale fell from 2.023 to 2.005 mA in case 3 and from 2.015 to 2.002 mA in case 5, and startup_current by 0.4 to 0.9 % in every case. Operating points of the whole circuit at tt, on a copy whose reference was made of the same quarter devices, gave a similar fall of 0.7 % (Design failures, Full scale set by the width of the bias reference).
+- vddl_droop rose from 3.54 to 4.26 mV in case 3 and moved by 0.07 mV or less elsewhere.
+- late_data_setup rose by 7.4 and 7.5 ps in cases 4 and 7 and by under 1 ps elsewhere. The glitch bench's hold margin fell from 297.9 to 292.6 ps in case 5 and moved by 1.6 ps or less elsewhere.
+- The headroom margins rose by 1.0 to 1.5 mV (source) and 1.4 to 2.7 mV (cascode), and the on switch's margin by 1.2 to 2.7 mV. startup_delay and vlow_step_droop moved by 0.6 ns and 0.03 mV at most.
+
+No run here separates the redrawn array from the new bias reference, and the rows at 29.69 MHz also carry the record's new xtrtol.
+
+Three earlier ``make crossings`` runs, all on 2026-12-25, came before this one. Their tables are in the project's history, in this note as it stands at commit 410b118.
 
 - The first run (commit 2c63b33 with the circuits of commit ca21fa7) missed cascode_headroom in cases 4 and 7 (40.6 and -7.6 mV), startup_delay in case 1 (542.5 ns) and vddl_droop in every case (16.5 to 34.1 mV). Design failures holds each story and its mend under Cascode margin at the slow corner made hot (attempts 1 to 3), Slow bias start at power-up, and vddl and the analog supply ringing against each other. The mends gave the bias a standard-threshold vbc diode and a start-up circuit, lowered vlow from 0.15 to 0.10 V and put the drivers on their own rails, vhigh and vlow.
 - The schematic-array run (circuits of commit 90fe76e) came after those mends, and every row held in every case.
-- This run simulates the array as Magic extracts it, because the crossing configuration now includes the converter's configuration in place of its own copy, which lacked the array's layout key. Every row that the earlier runs judged is judged in the same cases. clkd now carries the 9.4 fF of the decoder's clk pin, the glitch and function decks set ``xtrtol=7``, and the headroom deck prints more nodes.
-- Against the schematic-array run, settling rose by 0.23 to 0.30 ns in every case, glitch fell in five cases and rose in cases 3 and 5, late_data_setup fell by 24 to 53 ps, and latch_hold and the glitch bench's hold margin rose by 25 to 47 ps. Glitch and step run again in case 7 on the schematic array at commit 1471b5d put the whole change of settling (2.580 to 2.880 ns) and of glitch (1.258 to 0.565 pV s) on the extraction, and the change of the timing margins on the other changes. Every row that held on the schematic array holds on the extracted array.
-- The own-spur misses at 29.69 MHz are new, since no earlier crossing ran the bin-19 record.
+- The run of commit 1471b5d was the first on the array as Magic extracts it, because the crossing configuration had come to include the converter's configuration in place of its own copy, which lacked the array's layout key. From then on clkd carried the 9.4 fF of the decoder's clk pin, the glitch and function decks set ``xtrtol=7``, and the headroom deck printed more nodes. Its rows at 29.69 MHz were run again with the model bench on commit 0d0dc3b, and those are the previous figures above.
+- Against the schematic-array run, that run's settling rose by 0.23 to 0.30 ns in every case, glitch fell in five cases and rose in cases 3 and 5, late_data_setup fell by 24 to 53 ps, and latch_hold and the glitch bench's hold margin rose by 25 to 47 ps. Glitch and step run again in case 7 on the schematic array at commit 1471b5d put the whole change of settling (2.580 to 2.880 ns) and of glitch (1.258 to 0.565 pV s) on the extraction, and the change of the timing margins on the other changes. Every row that held on the schematic array held on the extracted array. The own-spur misses at 29.69 MHz were new, since no earlier crossing had run the bin-19 record.
 
-The first run also found the startup bench's final current in case 5 (1.951 mA) 2 % below the function bench's full scale (1.990 mA). We have not looked into the difference, which lies between the startup bench's nMOS sink and the function bench's ideal one, and this run reads 1.976 against 2.015 mA.
+The first run also found the startup bench's final current in case 5 (1.951 mA) 2 % below the function bench's full scale (1.990 mA). We have not looked into the difference, which lies between the startup bench's nMOS sink and the function bench's ideal one, and this run reads 1.963 against 2.002 mA.
 
 Exploratory runs
 ----------------

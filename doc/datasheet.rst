@@ -391,7 +391,7 @@ The SFDR of a coherent record is limited by its own quantisation. The code seque
 Spur-free range against frequency
 ---------------------------------
 
-The product's main figure is the spur-free range across the band to 30 MHz. ``make sweep`` (commit d2d1164) runs the model on 4096-point records at 16 tone frequencies from 1 to 30 MHz at each corner, on the model benches' fixed mismatch sample, and the whole circuit's 128-point record at three frequencies at tt on the same sample.
+The product's main figure is the spur-free range across the band to 30 MHz. ``make sweep`` (commit dba5ba4, 2026-12-25) runs the model on 4096-point records at 16 tone frequencies from 1 to 30 MHz at each corner, on the model benches' fixed mismatch sample, and the whole circuit's 128-point record at three frequencies at tt on the same sample. The model's parameters come from block runs on the extracted array at each corner. The six runs took 635 CPU seconds of simulation and 8.7 minutes of wall time.
 
 .. image:: figures/own_spur_sweep.png
 
@@ -407,35 +407,35 @@ The product's main figure is the spur-free range across the band to 30 MHz. ``ma
      - own spur, fast
      - SFDR, fast
    * - 1.03 MHz (bin 21)
-     - −71.2
+     - −75.9
      - 67.5
-     - −70.2
-     - 67.5
-     - −72.4
+     - −74.7
+     - 67.6
+     - −75.3
      - 67.5
    * - 10.01 MHz (bin 205)
-     - −70.2
-     - 68.2
-     - −68.5
-     - 68.5
-     - −70.2
-     - 68.1
+     - −69.7
+     - 67.9
+     - −68.0
+     - 66.6
+     - −68.9
+     - 67.3
    * - 19.97 MHz (bin 409)
-     - −63.4
-     - 63.1
-     - −62.3
-     - 62.0
-     - −62.1
-     - 61.8
+     - −66.1
+     - 65.3
+     - −64.4
+     - 63.8
+     - −65.2
+     - 64.5
    * - 29.93 MHz (bin 613)
-     - −59.4
-     - 59.6
-     - −58.2
-     - 58.3
-     - −58.5
-     - 58.7
+     - −64.4
+     - 64.4
+     - −62.6
+     - 62.6
+     - −63.4
+     - 63.5
 
-Model, 4096-point records, dBc, ceiling 67.40 dBc. Below 10 MHz the own spur stays near the error spur of the cells' current mismatch alone (−72.4 dBc typical at tt in the error budget). Above it the spurs rise with the tone frequency, as the timing term does with the size of each step.
+Model, 4096-point records, dBc, ceiling 67.40 dBc. Below 10 MHz the own spur stays near the error spur of the cells' current mismatch. Above it the spurs rise with the tone frequency, as the timing term does with the size of each step.
 
 .. list-table::
    :header-rows: 1
@@ -448,25 +448,25 @@ Model, 4096-point records, dBc, ceiling 67.40 dBc. Below 10 MHz the own spur sta
      - SFDR, model
      - SFDR ceiling of the codes
    * - 10.94 MHz (bin 7)
-     - −70.3
-     - −70.0
-     - 59.31
-     - 58.15
+     - −69.3
+     - −67.8
+     - 57.83
+     - 56.97
      - 57.44
    * - 20.31 MHz (bin 13)
+     - −64.1
      - −65.3
-     - −63.0
-     - 58.81
-     - 57.19
+     - 57.90
+     - 57.18
      - 57.41
    * - 29.69 MHz (bin 19)
-     - −60.7
-     - −59.2
-     - 57.75
-     - 57.70
+     - −64.0
+     - −64.0
+     - 57.16
+     - 57.12
      - 57.44
 
-Transistors with the extracted array, and the model on the same records, both in dBc. The model lies within 2.3 dB of the transistors' own spur at these three points, on the side of more spur above 10 MHz. These records ran at the sfdr deck's reltol of 4e-3 and 50 ps step bound, where the own spur at bin 19 scatters by about a dB with the tolerance (Design failures, Tolerance of the record at the top of the band).
+Transistors with the extracted array, and the model on the same records, both in dBc. The model lies within 1.5 dB of the transistors' own spur at these three points. The records at bins 7 and 13 ran on the sfdr deck (reltol 4e-3, 100 ps step bound, xtrtol 7), and the one at bin 19 on the row's own deck with xtrtol 3 (Design failures, Record at the top of the band settled). Against the sweep of commit d2d1164, before the array was redrawn, the transistors' own spur at 20.3 and 29.7 MHz fell from −65.3 and −60.7 dBc to −64.1 and −64.0 dBc (the earlier records at reltol 4e-3 with a 50 ps bound).
 
 At the top of the band
 ~~~~~~~~~~~~~~~~~~~~~~

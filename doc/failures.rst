@@ -696,3 +696,82 @@ The record at bin 19 now runs at xtrtol 3, with the sfdr deck's reltol of 4e-3 a
      - ``fast_x3h``
 
 With xtrtol 3 the record lies within 0.14 dB of the reference at every corner, and halving reltol moves its own spur by 0.07 dB at tt and fast and 0.02 dB at slow. The deck as it stood also lay within 1 dB at each corner, but only by chance, since its twin with the 50 ps bound lay 2.15 dB away. xtrtol 4 is cheaper, but its two bounds lay 1.03 dB apart at slow, so xtrtol 3 is the cheapest of these decks that is settled. Its record takes 134,000 to 137,000 iterations a corner, about 59,000 more than before, so the whole run grows by about 178,000 iterations (11 %).
+
+``make reference`` runs the model bench at each corner through signoff, whose record is the row's, and the two reference records on that run's header, netlists and simulator set-up, three corners at a time, and prints the table (``nansteer/reference.py``). Run on the design of commit 410b118 with this change (2026-12-25, ``build/reference`` of that copy, kept as ``/tmp/record/make_reference_run``), it gave the same records as the runs above, iteration for iteration, with the reference bounds 0.05, 0.02 and 0.04 dB apart and the row's record 0.14 dB below, 0.04 dB above and 0.02 dB below the reference at tt, slow and fast. The model bench with its block runs took 146,902, 158,279 and 144,514 iterations at tt, slow and fast, in 287, 297 and 250 s of CPU with other simulations on the machine (load average 6 to 9 on 8 cores), and 225 to 235 s in an earlier run of the same three benches. At the rate of the CI run of commit 0d0dc3b (166 s for the 98,098 iterations of the model bench at slow) the bench at slow would take about 270 s.
+
+We retook the baseline of the switching-path table and its three largest terms on this deck (``signoff sim switchpath/switchpath.toml``, the same copy of commit 410b118, folders ``/tmp/record/switchpath/MECHANISM_CORNER``). These records carry no mismatch, as the table's do. The counts are the record's own, and the CPU time is the whole bench's, headroom and spread runs included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mechanism removed
+     - Own spur, tt, dBc
+     - Own spur, slow, dBc
+     - Improvement, tt / slow, dB
+     - Iterations, tt / slow
+     - CPU s, tt / slow
+   * - none (baseline)
+     - −61.73
+     - −61.02
+     -
+     - 135,116 / 136,776
+     - 229 / 255
+   * - switch triode
+     - −63.47
+     - −63.52
+     - +1.74 / +2.50
+     - 134,014 / 137,055
+     - 209 / 248
+   * - s-node capacitance
+     - −63.75
+     - −63.12
+     - +2.02 / +2.10
+     - 134,786 / 135,909
+     - 201 / 231
+   * - output capacitance
+     - −62.83
+     - −61.80
+     - +1.10 / +0.78
+     - 134,774 / 136,675
+     - 218 / 224
+
+The baseline at slow reads 2.1 dB better than the −58.9 dBc of the table's run (commit c3cc3aa, reltol 4e-3 with a 50 ps bound, before the decoder's clk pin load was put on clkd), a difference of the size of the scatter found above. The switch triode and the s-node capacitance now improve the spur by about the same amount, 2.1 dB on the mean of the two corners, and the output capacitance by 0.9 dB. The second spur of these records lies at −73.7 to −78.1 dBc.
+
+``make reference`` on commit dba5ba4, with the array redrawn (2026-12-25, ``build/reference`` of a copy of that commit, kept as ``/tmp/record/new/build/reference``), gave references of −63.60 and −63.66 dBc at tt, −61.50 and −61.72 dBc at slow and −61.51 and −61.59 dBc at fast, at most 0.22 dB apart. The row's record read −64.04, −62.26 and −61.57 dBc, 0.40, 0.65 and 0.02 dB below the reference, so it still holds within 1 dB, but with less margin at slow, since the spur has come closer to the deck's own floor. The model bench took 162,519, 161,994 and 147,265 iterations at tt, slow and fast, in 248, 258 and 241 s of CPU.
+
+Own spur at the top of the band (own_spur_30mhz, attempts 1 to 3)
+-------------------------------------------------------------------
+
+The plan's budget for the switching path (s node at most 20 fF a unary cell, on switch 100 mV out of triode with its drain at 0.50 V at every corner, off-going gate edge at most 150 ps at slow) was built in three attempts on the extracted array. Each figure below is the model bench's record at bin 19 on its fixed mismatch sample, run with ``signoff sim signoff/nansteer.toml model --corner CORNER``, on the row's deck (xtrtol 3, Record at the top of the band settled, above) unless named otherwise. The run folders were ``/tmp/me/model3_CORNER`` and ``/tmp/me/modelB_CORNER`` (not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - Own spur tt / slow / fast, dBc
+     - Model against transistors at tt
+   * - before (commit 410b118)
+     - four cascodes a cell in the tiles, s track to the switch row, switch 8 µm, vlow fixed at 0.10 V
+     - −60.50 / −60.32 / −58.36 (reference at reltol 1e-3)
+     - 1.24 dB (CI of 0d0dc3b)
+   * - 1
+     - one cascode a cell beside its switch pair, switch 24 µm, vlow a replica switch's VSG below 0.65 avdd, drivers of 12 µm
+     - −59.99 at tt (reltol 1e-3, xtrtol 7, both bounds within 0.01 dB)
+     - 6.4 dB
+   * - 2
+     - as 1, drivers back to 4 µm pull-up and pull-down
+     - −62.44 / −61.68 / −62.98
+     - 3.97 dB
+   * - 3 (as built)
+     - one cascode a cell beside its switch pair, switch 8 µm, vlow and drivers as before
+     - −64.04 / −62.26 / −61.57
+     - 2.62 dB with a curvature term in the model, 1.17 dB without it (the same run's parameters)
+
+Attempt 1 took the unary s nodes to 21.3 fF, and the headroom bench gave the on switch at least 129 mV out of triode at 0.50 V in every locked corner and the crossings that it ran, with the cascode at least 83 mV above Vdsat. The own spur did not move. It stayed the third harmonic, and copies of the reltol 1e-3 deck at tt that each took one mechanism out (run by hand in ``/tmp/me/e*``, not kept) all read within 0.4 dB of it: ideal supplies (−59.82 dBc), vlow and vhigh held by ideal sources (−59.62), the latch clock buffered by an ideal source (−59.83), vbp and vbc held at their operating point (−60.05), ideal 400 Ω loads (−58.87) and no 1 pF loads (−59.89). Only the drivers moved it: 24 µm pull-ups read −58.50 dBc and 4 µm ones −62.23 dBc, so faster gate edges made it worse. A fit of the error on products of the present level and the step explained 75 % of it with the step times the square of the level, which a delay that grows with the square of the voltage that the cell climbs would give. The block runs did show such a curve (about −96 and +73 ps/V² for a unary cell towards outp and outn at tt), but a model with it read 1.45 dB further from the transistors at tt, so the model keeps its straight slope.
+A design review of attempts 1 and 2 (Design review, R23 to R28) showed on the schematic array what the extracted runs had hidden. The 24 µm switch adds about 32 fF of its own capacitance to each s node, about what moving the cascodes took off, and it cost 1.5, 4.3 and 2.8 dB at tt, slow and fast. The tracking vlow gained 5 dB at fast but left the model 4 dB from the transistors at tt, where its row allows 3 dB. We therefore built attempt 3, which keeps only the cascodes beside the switches. The on switch then sits within 12 mV of triode at fast at code 255 (−122 mV at 0.50 V), and the off-going edge takes 327 ps at slow, so two lines of the plan's budget stay missed. own_spur_30mhz stays on the pending list with the best figure at each corner.
+The tracking vlow buffer met three failures of its own on the way, each fixed in attempt 1 and gone with it:
+
+- With the follower's sink mirrored from ivlow, nothing held vlow while avdd ramped, since the bias had not formed. The 200 pF from vlow to avdd carried vlow above 2 V, and the startup bench read 494 ns at slow against 500 ns. A sink biased from vddl brought it to 279 ns.
+- A bleed of W/L 0.42/20 on the follower's gate, meant to keep it off until the bias formed, left the startup deck's operating point singular at slow ("timestep too small"), and it was taken out.
+- With 2.0 mA standing in the follower, vlow rose 21.1 mV in the power bench against 20 mV, and 3.0 mA brought it to 16.4 mV at 10.0 mW.

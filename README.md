@@ -14,7 +14,7 @@ The converter is built at transistor level. Every block is a schematic, the curr
  iref ◄─ bias (avdd, vssb) ─► vbp, vbc, ivlow ─► vlow_buffer ─► vlow, vhigh
 ```
 
-The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 units, with I_LSB = 7.843 µA. The bias mirrors iref (62.75 µA, eight units) into vbp and a cascode bias vbc, and a start-up circuit pulls vbp and vbc down until the vbc branch conducts. vlow_buffer is an nMOS follower in deep n-well that holds the low level of the switch gates near 0.10 V and sinks the charge that the drivers dump into it. The pre-drivers and drivers run between vlow and vhigh, a rail fed from vddl through 10 Ω with 200 pF to vlow, so the gate charge of a step circulates on chip instead of crossing from vddl to agnd through the supply leads. The decoder register runs on the falling edge of clkd, which the clock buffer takes after the latch clock, so the register launches only after the latches have closed.
+The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 units, with I_LSB = 7.843 µA. The bias mirrors iref (62.75 µA, eight units) into vbp through a replica made of two of the array's quarter sources and two fingers of its cascode, so the mirror ratio is a device count, and sets a cascode bias vbc. A start-up circuit pulls vbp and vbc down until the vbc branch conducts. vlow_buffer is an nMOS follower in deep n-well that holds the low level of the switch gates near 0.10 V and sinks the charge that the drivers dump into it. The pre-drivers and drivers run between vlow and vhigh, a rail fed from vddl through 10 Ω with 200 pF to vlow, so the gate charge of a step circulates on chip instead of crossing from vddl to agnd through the supply leads. The decoder register runs on the falling edge of clkd, which the clock buffer takes after the latch clock, so the register launches only after the latches have closed.
 
 The switch gates swing between vlow and vhigh, as the headroom bench reads them at code 255 on the extracted array:
 
@@ -28,7 +28,7 @@ vlow is set by a replica in vlow_buffer, low enough that the on switch leaves th
 
 ## Layout
 
-The array is drawn by `layout/array.tcl`, a short Magic script on the kit's device generator, and `make` writes `build/layout/array.gds`. Each unary cell is four quarter cells (a source pfet_01v8 W/L 32/2 and a cascode pfet_01v8_lvt W/L 24/0.5) in two rows of 33 tiles. Unary cell t<j> takes columns j and 32 − j in both rows, so its quarters are centred on the array, and b3 takes a diagonal pair about the centre. Dummies close each row end. The 38 switches sit in one row, outp and outn branches shifted copies of each other, and every drain stub crosses both buses. The array has 180 devices with the dummies, covers 22483 µm² and sits in one n-well on avdd inside a p-tap ring on vsub. The schematic `xschem/array.sch`, typed out by `xschem/array_gen.py`, holds the same devices and is the LVS reference.
+The array is drawn by `layout/array.tcl`, a short Magic script on the kit's device generator, and `make` writes `build/layout/array.gds`. The sources are quarter cells, each a pfet_01v8 of W/L 32/2 (four units), in two rows of 33 tiles at a 4.0 µm pitch. Unary cell t<j> takes columns j and 32 − j in both rows, so its quarters are centred on the array, and b3 takes a diagonal pair about the centre. Dummies close each row end. The drains of a cell's sources join on its own metal3 track (a_t<j>) in the channel between the rows, which drops in metal4 to the cell's one cascode, a pfet_01v8_lvt of L 0.5 and 6 µm a unit (four fingers of 24 µm in a unary cell). The 19 cascodes sit in a row at a 4.8 µm pitch directly above their switch pairs, so the common source of each pair (s_t<j>) is a short metal1 strap. In the extracted array it carries 17.7 fF in every unary cell, within 0.1 % from cell to cell, against 47.6 to 71.4 fF when the cascodes sat in the tiles. The long tracks now load the a nodes (60 to 80 fF a unary cell), whose swing the cascode divides by its gain. The 38 switches (pfet_01v8_lvt 8/0.35) sit in one row at a 2.4 µm pitch, the outn branch a shifted copy of the outp branch, and every drain stub crosses both buses. An n-tap band runs between the cascode and switch rows. The array has 175 extracted devices with the dummies, covers 21,797 µm² and sits in one n-well on avdd inside a p-tap ring on vsub. The schematic `xschem/array.sch`, typed out by `xschem/array_gen.py`, holds the same devices and is the LVS reference.
 
 ![Layout of the current-cell array](doc/figures/array_layout.png)
 
