@@ -4,9 +4,10 @@
 .include iref_sink.sp
 .include held_code.sp
 * Every code change flips at least one latch, from which the Newton step off the last point almost
-* never converges, and ngspice then falls back on gmin stepping. noopiter goes there at once, and the
-* larger gmin factor takes fewer steps: 71 % fewer iterations, the same levels within 0.01 uV.
-.options klu noopiter gminfactor=1000
+* never converges, and ngspice then falls back on gmin stepping. noopiter goes there at once. The
+* gmin factor stays at its default: with the cascodes beside the switches a factor of 1000 took 97,655
+* iterations a sample against 50,167, for the same levels to the last digit printed.
+.options klu noopiter
 
 * clock held high, so every latch passes its input
 vclk clk_s 0 {vddd}

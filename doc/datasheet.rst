@@ -471,7 +471,7 @@ Transistors with the extracted array, and the model on the same records, both in
 At the top of the band
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The rows sfdr_30mhz and own_spur_30mhz come from the 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on the whole circuit at each corner on its fixed mismatch sample (seed 1), on the sfdr deck with its reltol of 4e-3 and 100 ps step bound. The same record gives the model's figures for model_sfdr and model_own_spur. The crossings run the same bench in two cases.
+The rows sfdr_30mhz and own_spur_30mhz come from the 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on the whole circuit at each corner on its fixed mismatch sample (seed 1). The same record gives the model's figures for model_sfdr and model_own_spur. The crossings run the same bench in two cases.
 
 .. list-table::
    :header-rows: 1
@@ -483,32 +483,65 @@ The rows sfdr_30mhz and own_spur_30mhz come from the 128-point record with a ful
      - SFDR, transistors
      - SFDR, model
    * - tt
-     - −60.44
-     - −59.20
-     - 57.64
-     - 57.70
+     - −64.04
+     - −64.03
+     - 57.16
+     - 57.12
    * - slow
-     - −59.45
-     - −57.99
-     - 57.22
-     - 57.52
+     - −62.26
+     - −62.27
+     - 57.13
+     - 56.99
    * - fast
-     - −58.25
-     - −58.20
-     - 57.53
-     - 57.65
+     - −61.57
+     - −62.95
+     - 57.01
+     - 57.21
    * - slow, −40 °C, 1.98 V (crossing)
-     - −61.18
-     - −59.36
-     - 58.04
-     - 57.74
+     - −63.77
+     - −64.79
+     - 56.99
+     - 57.08
    * - fast, 125 °C, 1.62 V (crossing)
-     - −56.75
-     - −56.89
-     - 57.88
-     - 56.47
+     - −59.56
+     - −60.93
+     - 57.13
+     - 57.17
 
-In dBc. The locked corners are from the CI run of commit 0d0dc3b, the crossings from ``crossings/run.sh slow_cold_high.model`` and ``fast_hot_low.model`` on the same commit, whole circuit with the extracted array. The own spur misses the plan's −66 dBc everywhere, by 5.6 dB at tt and 9.3 dB in the fast, hot crossing at low supply, while the SFDR stays at the ceiling of the record's codes (57.44 dBc), which the quantisation spur sets. Halving the record's tolerance to 2e-3 moved the own spur at tt from −60.44 to −60.96 dBc, and 1e-3 gave −60.50 dBc.
+In dBc, whole circuit with the extracted array, from the row's runs of ``make reference`` on commit dba5ba4 and from ``make crossings`` on the same commit. The CI run repeats the locked corners with the same iteration counts (README, Results). The own spur misses the plan's −66 dBc everywhere, by 2.0 dB at tt and 6.4 dB in the fast, hot crossing at low supply, and stays on the pending list after three recorded attempts (Design failures, Own spur at the top of the band). The SFDR stays at the ceiling of the record's codes (57.44 dBc), which the quantisation spur sets. Before the array was redrawn the same rows read −60.44, −59.45 and −58.25 dBc (CI run of commit 0d0dc3b).
+
+The record runs on the sfdr deck (reltol 4e-3, 100 ps step bound) with xtrtol 3 in place of the deck's 7, because at 7 the switching instants scattered by 6 to 9 ps rms and the own spur moved by up to 3 dB between decks of equal tolerance (Design failures, Record at the top of the band settled). ``make reference`` holds the row's deck against a reference at reltol 1e-3 with two step bounds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - Reference, 100 ps
+     - Reference, 50 ps
+     - Bounds apart, dB
+     - Row's deck
+     - Distance, dB
+   * - tt
+     - −63.60
+     - −63.66
+     - 0.06
+     - −64.04
+     - −0.40
+   * - slow
+     - −61.50
+     - −61.72
+     - 0.22
+     - −62.26
+     - −0.65
+   * - fast
+     - −61.51
+     - −61.59
+     - 0.08
+     - −61.57
+     - −0.02
+
+Own spur in dBc, extracted array, ``make reference`` on commit dba5ba4 (2026-12-25). The references took 181,000 to 194,000 iterations and 291 to 336 CPU seconds each, and the row's record 137,500 to 139,300 iterations. On the design before (commit 410b118) the references read −60.50, −60.32 and −58.36 dBc, and the row's deck at xtrtol 3 lay within 0.14 dB of them, with halving reltol moving it by at most 0.07 dB.
 
 Error budget
 ------------
@@ -594,96 +627,75 @@ The output impedance of the cells (about 34 nS for a unary cell, 30 MΩ, at tt) 
 Switching path at 29.7 MHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the top of the band the converter's own spur comes from its switching path. On the 128-point record with a full-scale sine in bin 19 (29.69 MHz), without mismatch, it read −61.5 dBc at tt and −58.9 dBc at slow in these runs. To find which mechanism sets it, we ran the same record once as drawn and once with each mechanism removed alone. Each removal is made on a copy of the netlists inside the bench, so the product's netlists and benches are unchanged. Every run is the whole circuit with the extracted array and every other block on its schematic, on the corner header's own mismatch setting, which draws no mismatch at tt or slow. The mismatch row therefore adds mismatch at the header's seed, and its improvement is what removing it again would give. The rows are ranked by the mean of their improvements at the two corners.
+At the top of the band the converter's own spur comes from its switching path. To find which mechanism sets it, we run the 128-point record in bin 19 (29.69 MHz) once as drawn and once with each mechanism removed alone, in copies of the netlists inside the bench (``switchpath/switchpath.toml``, one bench a mechanism), so the product's netlists and benches are unchanged. Every run is the whole circuit with the extracted array and every other block on its schematic, without mismatch, on the row's settled deck (xtrtol 3). The table gives the baseline and the three largest terms of the earlier table, on the design before the array was redrawn and on the design as built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 29 9 9 10 14 14
+   :widths: 16 30 9 9 9 9
 
    * - Mechanism
      - Removed in the copy by
-     - Own spur, tt, dBc
-     - Own spur, slow, dBc
-     - Improvement, tt / slow, dB
-     - Budget
-     - As drawn, tt / slow
+     - Before, tt
+     - Before, slow
+     - As built, tt
+     - As built, slow
    * - none (as drawn)
      -
-     - −61.5
-     - −58.9
-     -
-     -
-     -
+     - −61.73
+     - −61.02
+     - −64.40
+     - −64.83
    * - switch triode
      - both loads returned to a node 0.3 V below agnd, so both outputs sit 0.3 V lower with the same differential signal
-     - −63.9
-     - −62.1
-     - +2.5 / +3.2
-     - on switch ≥ 100 mV out of triode at outp = 0.50 V
-     - 133 / 339 mV (428 / 634 mV in the copy)
+     - −63.47 (+1.74)
+     - −63.52 (+2.50)
+     - −66.19 (+1.79)
+     - −64.89 (+0.06)
    * - s-node capacitance
      - every extracted capacitor on s_t0 to s_t14 and s_b0 to s_b3 removed
-     - −64.8
-     - −61.2
-     - +3.4 / +2.3
-     - ≤ 20 fF a unary cell, equal within 10 %
-     - 59.1 fF mean, 47.6 to 71.4 fF (40 %)
+     - −63.75 (+2.02)
+     - −63.12 (+2.10)
+     - −65.04 (+0.64)
+     - −64.47 (−0.36)
    * - output capacitance
      - the bench's 1 pF a side and every extracted capacitor on outp and outn removed
-     - −63.3
-     - −60.9
-     - +1.8 / +2.0
-     -
-     -
-   * - off-going gate edge
-     - latch_driver with M15 and M17 at W = 12 µm (2 drawn), M11 and M13 at 4 µm (1.5) and M12 and M14 at 1 µm (0.75)
-     - −62.7
-     - −58.8
-     - +1.2 / −0.1
-     - ≤ 150 ps at slow
-     - 193 / 319 ps (107 / 143 ps in the copy)
-   * - cell-to-cell delay spread
-     - the extracted s-node, gp and gn capacitance of every unary cell scaled to the unary cells' mean
-     - −61.8
-     - −58.7
-     - +0.4 / −0.2
-     - ≤ 5 ps
-     - 1.3 / 2.1 ps
-   * - vlow and vhigh rails
-     - the vlow buffer's outputs moved off the rails, which ideal sources to ground hold at the buffer's levels at code 255
-     - −60.5
-     - −59.5
-     - −0.9 / +0.5
-     -
-     -
-   * - device mismatch, added
-     - MC_MM_SWITCH set to 1 in the corner header, seed 1 as given
-     - −60.7
-     - −60.3
-     - +0.8 / −1.4
-     -
-     -
+     - −62.83 (+1.10)
+     - −61.80 (+0.78)
+     - −65.95 (+1.55)
+     - −66.38 (+1.55)
 
-From ``make switchpath`` on commit c3cc3aa (2026-12-25), extracted array and every other block on its schematic. The 16 runs went three at a time and took 4389 CPU seconds of simulation in all (195 to 313 s a run, with two other jobs on the machine), and each record took 85,200 to 88,600 iterations and 25,700 to 26,800 time points. The 14 runs that an earlier run of the target (commit 696b73d) also finished gave the same figures and the same iteration counts.
-
-The figures beside the budget were made as follows:
-
-- The switch margin is the headroom bench's operating point at code 255 (probe copy of t14's on switch), run inside each bench on the same copies. outp sits at 0.403 V at tt and 0.446 V at slow there, so the table gives the margin less the distance to 0.50 V (230 and 393 mV before that step). The fast corner, where the switch is within 10 mV of triode, was not run.
-- The edge is the 10 to 90 % rise of gp_t7 and gn_t7 in the record itself, the median over the record's edges. The on-going edge takes 71 and 90 ps at tt and slow (75 and 99 ps in the copy). The latch_driver block testbench, run on the copy's subcircuit outside ``make blocks``, gives 82 and 109 ps with the gate crossing at 0.117 and 0.102 V, against 208 and 327 ps and 0.134 and 0.107 V as drawn.
-- The delay spread is the largest difference, over both directions, in the equal-area delay of 15 unary cells, each a latch driver, source, cascode and switch pair carrying its own cell's extracted s-node and gate capacitance to avdd, outputs held at 0.2 V, as the model's switching run builds them. The coupling between neighbouring s nodes (15 fF between s_t0 and s_t1) is lumped to avdd there.
-- The s-node figure is the total of the extracted capacitors on each unary cell's s net, without the devices' junctions, from the array's extracted netlist.
+Own spur in dBc, with the gain over the baseline in dB. "Before" is commit 410b118 with the row's deck of xtrtol 3, run as ``signoff sim switchpath/switchpath.toml switchpath_MECHANISM --corner CORNER`` on a copy of that commit (runs of 2026-12-25, 201 to 255 CPU seconds and 134,000 to 137,100 iterations each). "As built" is commit dba5ba4, the same eight runs into ``build/switchpath_new/`` (218 to 249 CPU seconds, 136,600 to 138,700 iterations each). On that deck the baseline before read 2.1 dB less spur at slow than the −58.9 dBc of the earlier table, which ran at xtrtol 7 with a 50 ps bound (``make switchpath`` on commit c3cc3aa; the table is in the project's history), so that figure lay within the solver's scatter.
 
 What the table shows:
 
-- The s-node capacitance and the triode row each take 2.3 to 3.4 dB, and the output capacitance about 2 dB. These three set the spur at both corners.
-- The triode row gains although the on switch is 133 and 339 mV out of triode at the top of the range. The s node follows the switch's drain a little (Design failures, model own spur 7 dB low at fast), so part of its charge moves with the output. The s-node and triode rows most likely act on that charge from its two sides, and we have not separated them.
-- The output-capacitance copy also loses the s nodes' capacitance to the buses, 3.1 fF of the 59.1 fF a unary cell.
-- The off-going edge brought within its budget at slow gains 1.2 dB at tt and nothing at slow.
-- The cells' unequal wiring costs under 0.4 dB. Their s-node capacitance differs by 40 %, but the delay spread that it makes is 1.3 and 2.1 ps, within its budget.
-- Ideal rails and mismatch move the spur by up to 1.4 dB either way, with opposite signs at the two corners, so they add to the switching spur by phase rather than limit it. One mismatch sample says nothing of the spread over samples.
-- Changes of under a dB are of the order of the solver's own at this tone. The table's records ran at the sfdr deck's reltol of 4e-3 with a 50 ps step bound, and on the model bench's record at tt the own spur read −60.10, −61.37 and −60.55 dBc at 4e-3, 2e-3 and 1e-3 (Design failures, Tolerance of the record at the top of the band). The rows at the top of the band now run with a 100 ps step bound, where halving 4e-3 moves the own spur by 0.52 dB, and this table has not been taken again on that deck.
+- With the cascodes beside the switches the s node lost two thirds of its wiring (17.7 fF a unary cell against 59.1 fF), and the term fell from about 2 dB to under 0.7 dB.
+- The on switch is still 132 mV out of triode at tt and 338 mV at slow with its drain at 0.50 V, and the triode copy gains 1.8 dB at tt and nothing at slow.
+- The output-capacitance copy gains 1.55 dB at both corners. It also takes the s nodes' capacitance to the buses (2.5 fF of the 17.7 fF).
+- No term alone takes the record to −66 dBc, and the terms do not add in dB. The spur is the third harmonic in every run, and copies that made the supplies, rails, latch clock, bias lines, load resistors or load capacitors ideal did not move it (Design failures, Own spur at the top of the band).
 
-The budget for the s node is missed by a factor of three and that for the off-going edge at slow by a factor of two. The switch margin and delay spread budgets hold at tt and slow (Open items).
+The plan's budget for the switching path, on the design as built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 28 36
+
+   * - Budget
+     - Figure
+     - Met
+   * - s node at most 20 fF a unary cell, equal within 10 %
+     - 17.7 fF, within 0.1 %
+     - yes
+   * - on switch at least 100 mV out of triode at outp = 0.50 V, every corner
+     - 132, 338 and −122 mV at tt, slow and fast; 55 mV at slow and 125 °C
+     - no, at fast and at slow and hot
+   * - off-going gate edge at most 150 ps at slow
+     - 321 ps (188 ps at tt)
+     - no
+   * - cell-to-cell delay spread at most 5 ps
+     - 0.03 and 0.05 ps at tt and slow
+     - yes
+
+The s-node and delay-spread figures are from the extracted array (baseline runs above), the switch margins from the headroom bench's probe switch with its drain at 0.50 V (``signoff sim signoff/nansteer.toml headroom``, dba5ba4), and the gate edge is the mean 10 to 90 % rise of the unary cells' gates in the baseline runs. A vlow that tracks the switch's VSG below 0.65 avdd met the switch line at every corner and crossing (attempt 1), and 24 µm switches with 12 µm pull-ups met the edge line, but neither lowered the own spur, and the tracking vlow took the model 4 dB from the transistors (Design review, R23 and R24).
 
 Curves
 ------
@@ -715,6 +727,6 @@ Open items
 ----------
 
 - The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.055 to 0.059 mV), while the substrate row it serves holds with twice its margin. Three attempts are recorded in Design failures.
-- The on switch sits within 10 mV of triode at fast at code 255, and 32 mV inside it at the fast and hot crossing at low supply. No row judges the switch, and the glitch and settling rows hold there.
+- The on switch sits within 12 mV of triode at fast at code 255, and 32 mV inside it at the fast and hot crossing at low supply. No row judges the switch, and the glitch and settling rows hold there.
 - The model has one set of timing figures for each cell size, so the skew between unary cells from their wiring is not in it.
-- The design review's budget for the switching path is missed in two lines: the unary s nodes carry 47.6 to 71.4 fF of wiring (at most 20 fF, equal within 10 %), and the off-going switch gate rises in 319 ps at slow (at most 150 ps). own_spur_30mhz reads −60.44, −59.45 and −58.25 dBc at tt, slow and fast against the plan's −66 dBc, and stands on the pending list (Spur-free range against frequency, At the top of the band, and Error budget, Switching path at 29.7 MHz).
+- The plan's budget for the switching path is missed in two lines: the on switch with its drain at 0.50 V is 122 mV inside triode at fast, and the off-going switch gate rises in 321 ps at slow (at most 150 ps). own_spur_30mhz reads −64.04, −62.26 and −61.57 dBc at tt, slow and fast against the plan's −66 dBc, and stands on the pending list after three recorded attempts (Spur-free range against frequency, At the top of the band, and Error budget, Switching path at 29.7 MHz).

@@ -76,7 +76,7 @@ Block runs
 The model benches of ``signoff/nansteer.toml`` (``nansteer/modelbench.py``) make the parameters at their corner from two block runs, written by ``nansteer/blockruns.py`` on the netlists that signoff gives them, with the array extracted:
 
 - The cell run is the whole circuit with its latches transparent and both outputs held by sources. Codes 0, 1, 2, 4, 8 and each step of the thermometer put one more cell on outp, at outp 0.1 and 0.3 V with outn at 0.2 V. Each cell's current is the difference of two codes at one held voltage, so the loads drop out, and its conductance is the change between the two voltages. An AC point at 100 MHz on the held outp at code 0 gives the load's R and the node's C (1.12 pF at tt, with the bench's 1 pF).
-- The switching run has one latch driver for each cell size, with a copy of that size's switch pair, source and cascode, the extracted capacitance of its source node and gate wires, and its outputs held at three pairs of voltages (both at 0.2 V, and 0.35 V against 0.05 V either way round). The clock comes through the clock buffer with 19 latches on it. Each move is read on the differential current: its delay is that of the step with the same area, its ramp the 20 to 80 % time over 0.6, and the slope a fit of the delay against the voltage that the move climbs.
+- The switching run has one latch driver for each cell size, with a copy of that size's source, cascode and switch pair, the extracted capacitance of its source track (the a node between sources and cascode), of its switches' common source (the s node) and of its gate wires, and its outputs held at three pairs of voltages (both at 0.2 V, and 0.35 V against 0.05 V either way round). The clock comes through the clock buffer with 19 latches on it. Each move is read on the differential current: its delay is that of the step with the same area, its ramp the 20 to 80 % time over 0.6, and the slope a fit of the delay against the voltage that the move climbs.
 
 The cell run is built from the same fixture as the whole-circuit benches, so a seed gives the array the same mismatch as in the sfdr record. The ``model`` and ``model_cells`` benches draw one fixed sample (seed 1) at every corner, and ``model_mc`` takes signoff's eight samples at tt.
 
@@ -98,7 +98,7 @@ The own spur is the largest bin of the record less its least-squares fit on a co
 Agreement with the transistors
 ------------------------------
 
-From the CI run of commit 0d0dc3b, extracted array, mismatch seed 1, record in bin 19:
+From the model bench on commit dba5ba4, with the cascodes beside the switches (the row's runs of ``make reference``, which the CI run repeats with the same iteration counts), extracted array, mismatch seed 1, record in bin 19 on its deck of xtrtol 3:
 
 .. list-table::
    :header-rows: 1
@@ -109,16 +109,20 @@ From the CI run of commit 0d0dc3b, extracted array, mismatch seed 1, record in b
      - slow
      - fast
    * - SFDR, model / transistors, dBc
-     - 57.70 / 57.64
-     - 57.52 / 57.22
-     - 57.65 / 57.53
+     - 57.12 / 57.16
+     - 56.99 / 57.13
+     - 57.21 / 57.01
    * - own spur, model / transistors, dBc
-     - −59.20 / −60.44
-     - −57.99 / −59.45
-     - −58.20 / −58.25
+     - −64.03 / −64.04
+     - −62.27 / −62.26
+     - −62.95 / −61.57
    * - own spur apart, dB
-     - 1.24
-     - 1.46
-     - 0.05
+     - 0.01
+     - 0.01
+     - 1.38
+
+Before the array was redrawn (CI run of commit 0d0dc3b, the record then at xtrtol 7) the own spurs lay 1.24, 1.46 and 0.05 dB apart at −59.20 / −60.44, −57.99 / −59.45 and −58.20 / −58.25 dBc. ``make sweep`` on commit dba5ba4 put the model's own spur at tt at −67.8, −65.3 and −64.0 dBc at 10.9, 20.3 and 29.7 MHz against −69.3, −64.1 and −64.0 dBc from the transistors (Datasheet, Spur-free range against frequency), where the sweep of commit d2d1164 had read −63.0 and −59.2 dBc against −65.3 and −60.7 dBc at 20.3 and 29.7 MHz.
+
+Two attempts on the switching path (Design failures, Own spur at the top of the band) showed what the model leaves out. With a vlow that tracked the switch's VSG the transistors' own spur at tt stayed 4.0 to 6.4 dB above the model's, and neither a curve of the delay in the square of the climbed voltage, fitted on the three output pairs of the switching run, nor any single mechanism taken out of the transistor record closed that gap. The model keeps its straight slope, which agrees with the design as built.
 
 The bench first compared the record in bin 7 (10.94 MHz), where the model read −69.99, −68.25 and −68.40 dBc of own spur against −70.27, −69.22 and −67.19 dBc from the transistors (``signoff sim signoff/nansteer.toml model`` on commit abe5290). At bin 19 the switching path sets the spur, and the record there passes the tolerance test only with the sfdr deck's 100 ps step bound (Design failures, Tolerance of the record at the top of the band). Without the slopes the model read 2.46, 2.54 and 7.08 dB low at bin 7 (Design failures).

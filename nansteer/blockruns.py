@@ -137,7 +137,7 @@ def cell_deck(header, netlist, root):
         f"vhold_p outp 0 dc {HOLD_MID} ac 1",
         f"vhold_n outn 0 dc {HOLD_MID} ac 0",
         # Each code flips latches, as in the static bench, so gmin stepping starts at once.
-        ".options klu reltol=1e-5 noopiter gminfactor=1000",
+        ".options klu reltol=1e-5 noopiter",
         ".save vhold_p#branch vhold_n#branch",
         ".control",
         "set num_threads=1",

@@ -137,6 +137,7 @@ The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, 
 - `make flow` runs the decoder's flow and its timing at both corners, outside `make all`. CI reaches it through the `flow` bench.
 - `make budget` and `make sweep` run the model's error budget over mismatch samples and its own spur and SFDR against tone frequency, with three transistor records at tt, outside CI (`doc/budget.rst`). `make curves` redraws the figures in `doc/figures/` from their run folders.
 - `make switchpath` runs the whole circuit's record at 29.7 MHz at tt and slow, once as drawn and once with each mechanism of the switching path taken out of copies of the netlists, three at a time, and prints the ranked table of own spurs with each run's folder, CPU time and iteration counts, outside CI (datasheet, Error budget).
+- `make reference` runs the record at 29.7 MHz on the row's own deck and twice at reltol 1e-3, with a 100 ps and a 50 ps step bound, at tt, slow and fast, and prints the row's distance from that reference, outside CI (datasheet, At the top of the band).
 
 The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog 13 (`iverilog`, `vvp`, since version 12 cannot compile the model), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. The array's configuration ends SIGNOFF PASS and the converter's SIGNOFF OPEN, because own_spur_30mhz, a project row at the top of the band, misses and stands on `signoff/pending`, which signoff reads. The list also holds the project's own budget for Δ(avdd − vbp), which no signoff row judges.
 
@@ -183,7 +184,7 @@ Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 66
 | `model/` | real-number SystemVerilog model of the converter and its testbench |
 | `flow/` | the decoder's flow script, its ORFS configuration, SDC, clock tree hook, timing script and figure reader |
 | `benches/` | ngspice decks of the whole circuit and of the array alone; `benches/block/` holds the block testbenches of latch_driver and clock_buffer |
-| `nansteer/` | stimuli and measurement (INL, DNL, FFT, own spur, glitch, settling, start-up), the model's block runs, benches and runner, error budget, sweep, switching-path budget, plots |
+| `nansteer/` | stimuli and measurement (INL, DNL, FFT, own spur, glitch, settling, start-up), the model's block runs, benches and runner, error budget, sweep, switching-path budget, reference of the record at 29.7 MHz, plots |
 | `tests/` | tests of the measurement code, the decoder testbench and the planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `crossings/` | configuration and runner of the crossings, outside CI |
