@@ -108,90 +108,90 @@ Characteristics
      - Source
      - Bench
    * - full_scale
-     - 2.017
-     - 2.017
-     - 2.017
+     - 2.003
+     - 2.003
+     - 2.003
      - 1.96 to 2.04
      - mA
      - transistors, extracted array
      - function
    * - code_error
-     - 0.07269
-     - 0.07269
-     - 0.08327
+     - 0.07313
+     - 0.07313
+     - 0.08357
      - ≤ 1
      - LSB
      - transistors, extracted array
      - function
    * - inl
-     - 0.1425
-     - 0.1863
-     - 0.317
+     - 0.09752
+     - 0.1851
+     - 0.3409
      - ≤ 1
      - LSB
      - transistors, extracted array
      - static
    * - dnl
-     - 0.1017
-     - 0.1564
-     - 0.2543
+     - 0.125
+     - 0.1642
+     - 0.223
      - ≤ 0.5
      - LSB
      - transistors, extracted array
      - static
    * - settling
-     - 2.026
-     - 2.161
-     - 2.54
+     - 1.886
+     - 2.061
+     - 2.44
      - ≤ 4
      - ns
      - transistors, extracted array
      - step
    * - glitch
-     - 0.3629
-     - 0.5301
-     - 0.8568
+     - 0.2262
+     - 0.5603
+     - 0.9272
      - ≤ 10
-     - pV·s
+     - pV s
      - transistors, extracted array
      - glitch
    * - sfdr
-     - 56.88
-     - 57.43
-     - 57.43
-     - ≥ 50 (codes' ceiling 57.44)
+     - 58.26
+     - 58.28
+     - 58.41
+     - ≥ 50
      - dBc
      - transistors, extracted array
      - sfdr
    * - substrate
-     - 0.1758
-     - 0.2191
-     - 0.3056
+     - 0.1574
+     - 0.2259
+     - 0.2966
      - ≤ 0.5
      - mV
      - transistors, extracted array
      - substrate
    * - power
-     - 6.531
-     - 6.531
-     - 6.531
+     - 6.494
+     - 6.494
+     - 6.494
      - ≤ 12
      - mW
      - transistors, extracted array
      - power
    * - model_sfdr
-     - 0.05487
-     - 0.05487
-     - 0.2962
+     - 0.0408
+     - 0.0408
+     - 0.2064
      - ≤ 3
      - dB
      - model
      - model
    * - model_sfdr_4096
-     - 59.01
-     - 64.27
-     - 66.18
-     - ≥ 56, stretch (codes' ceiling 67.40)
+     - 59.55
+     - 64.29
+     - 69.14
+     - ≥ 56 (stretch)
      - dBc
      - model
      - model_mc
@@ -236,155 +236,155 @@ Characteristics
      - decoder's flow, routed
      - flow
    * - model_own_spur
-     - 1.24
-     - 1.24
-     - 1.24
+     - 0.009659
+     - 0.009659
+     - 0.009659
      - ≤ 3
      - dB
      - model
      - model
    * - model_inl
-     - 0.1628
-     - 0.1839
-     - 0.2043
+     - 0.09127
+     - 0.09733
+     - 0.1053
      - ≤ 1
      - LSB
      - model
      - model_cells
    * - model_dnl
-     - 0.1175
-     - 0.1245
-     - 0.1321
+     - 0.1299
+     - 0.1381
+     - 0.1493
      - ≤ 0.5
      - LSB
      - model
      - model_cells
    * - sfdr_30mhz
-     - 57.22
-     - 57.64
-     - 57.64
-     - ≥ 50 (codes' ceiling 57.44)
+     - 57.01
+     - 57.16
+     - 57.16
+     - ≥ 50
      - dBc
      - transistors, extracted array
      - model
    * - own_spur_30mhz
-     - -60.44
-     - -60.44
-     - -58.25
+     - -64.04
+     - -64.04
+     - -61.57
      - ≤ -66
      - dBc
      - transistors, extracted array
      - model
    * - latch_hold
-     - 276.9
+     - 274.2
      - 325.5
-     - 420.5
+     - 420
      - ≥ 100
      - ps
      - transistors, extracted array
      - glitch
    * - late_data_setup
-     - 433
-     - 613.7
-     - 681
+     - 424.9
+     - 614.8
+     - 682.4
      - ≥ 100
      - ps
      - transistors, extracted array
      - glitch
    * - late_data_glitch
-     - 0.3637
-     - 0.5348
-     - 0.8562
+     - 0.2282
+     - 0.5587
+     - 0.9264
      - ≤ 10
-     - pV·s
+     - pV s
      - transistors, extracted array
      - glitch
    * - vddl_droop
-     - 2.002
-     - 2.473
-     - 3.735
+     - 1.999
+     - 2.434
+     - 3.881
      - ≤ 10
      - mV
      - transistors, extracted array
      - step
    * - vlow_step_droop
-     - 3.436
-     - 4.065
-     - 4.528
+     - 3.454
+     - 4.078
+     - 4.536
      - ≤ 20
      - mV
      - transistors, extracted array
      - step
    * - vlow_power_droop
-     - 12.67
-     - 12.67
-     - 12.67
+     - 12.66
+     - 12.66
+     - 12.66
      - ≤ 20
      - mV
      - transistors, extracted array
      - power
    * - source_headroom
-     - 122.4
-     - 149.1
-     - 158.3
+     - 123.5
+     - 150.4
+     - 159.7
      - ≥ 50
      - mV
      - transistors, extracted array
      - headroom
    * - cascode_headroom
-     - 73.66
-     - 301.5
-     - 536
+     - 75.46
+     - 303.4
+     - 538.3
      - ≥ 50
      - mV
      - transistors, extracted array
      - headroom
    * - source_headroom_hot
-     - 73.59
-     -
-     - 73.59
+     - 74.66
+     - 
+     - 74.66
      - ≥ 50
      - mV
      - transistors, extracted array
      - headroom
    * - cascode_headroom_hot
-     - 99.79
-     -
-     - 99.79
+     - 101.5
+     - 
+     - 101.5
      - ≥ 50
      - mV
      - transistors, extracted array
      - headroom
    * - startup_current
-     - 1.951
-     - 1.999
-     - 2.028
+     - 1.938
+     - 1.986
+     - 2.014
      - ≥ 1.9
      - mA
      - transistors, extracted array
      - startup
    * - startup_delay
-     - 68.08
-     - 150
+     - 67.76
+     - 147.2
      - 286.5
      - ≤ 500
      - ns
      - transistors, extracted array
      - startup
    * - array_glitch
-     - 0.3647
-     - 0.5333
-     - 0.861
+     - 0.2259
+     - 0.5576
+     - 0.9272
      - ≤ 10
-     - pV·s
+     - pV s
      - extracted array alone
-     - array_glitch (array configuration)
+     - array_glitch
 
-From the CI run of commit 0d0dc3b on 2026-12-25 (``.ci/run`` in a fresh clone made by ``mktemp -d``), written out by ``tools/results.py`` from its run folders and set here as a list. The array's configuration ended SIGNOFF PASS and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which stands on the pending list.
+From the CI run of commit 383d559 on 2026-12-25 (``.ci/run`` in a fresh clone beside the lock, with an empty HOME), written out by ``tools/results.py`` from its run folders and set here as a list. The array's configuration ended SIGNOFF PASS and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which stands on the pending list.
 
 Every figure is the minimum, typical and maximum over the three corners and, where the row draws mismatch, over its samples (12 for inl and dnl, 6 for substrate, 8 for model_sfdr_4096), with the typical figure at tt. "Transistors, extracted array" means the whole circuit in ngspice with the drawn array extracted by Magic (capacitance only) and every other block on its schematic. "Model" means the real-number model, whose parameters come from block runs on the extracted array at the same corner. model_own_spur, model_inl and model_dnl are the project's own rows, judged at tt, and at every corner for the last two. sfdr_30mhz and own_spur_30mhz are the project's rows at the top of the band, from the whole circuit's record at bin 19 that the model bench runs on its fixed mismatch sample (Spur-free range against frequency, At the top of the band).
 
-The static bench and model_mc draw the array's mismatch from the same seeds, because the model's cell run is built from the same fixture as the whole-circuit benches. Over samples 1 to 8 at tt the model's INL lies within 0.0004 LSB of the transistors' static INL, sample by sample (0.1839 against 0.1837 LSB for sample 1, 0.2316 against 0.2319 LSB for sample 8).
+The static bench and model_mc draw the array's mismatch from the same seeds, because the model's cell run is built from the same fixture as the whole-circuit benches. Over samples 1 to 8 at tt the model's INL lies within 0.0005 LSB of the transistors' static INL, sample by sample (0.0973 against 0.0975 LSB for sample 1, 0.1834 against 0.1836 LSB for sample 8).
 
 The SFDR of a coherent record is limited by its own quantisation. The code sequence of the 128-point record in bin 7 has an SFDR of 57.44 dBc, and that of the 4096-point record in bin 409 (19.97 MHz) 67.40 dBc. Each sample of our records is the mean of the output over its clock period, which weights each code and the one before it, so a record can stand a little above the ceiling of its codes (the ideal model's 4096-point record reads 69.2 to 69.5 dBc). The sfdr row at 57.2 to 57.4 dBc therefore says that the converter is at the ceiling of that record. The own spur says more: the largest spur of the record less its least-squares fit on the present and previous codes and a constant, which takes out quantisation, gain, offset and the linear part of each transition.
 
@@ -508,7 +508,7 @@ The rows sfdr_30mhz and own_spur_30mhz come from the 128-point record with a ful
      - 57.13
      - 57.17
 
-In dBc, whole circuit with the extracted array, from the row's runs of ``make reference`` on commit dba5ba4 and from ``make crossings`` on the same commit. The CI run repeats the locked corners with the same iteration counts (README, Results). The own spur misses the plan's −66 dBc everywhere, by 2.0 dB at tt and 6.4 dB in the fast, hot crossing at low supply, and stays on the pending list after three recorded attempts (Design failures, Own spur at the top of the band). The SFDR stays at the ceiling of the record's codes (57.44 dBc), which the quantisation spur sets. Before the array was redrawn the same rows read −60.44, −59.45 and −58.25 dBc (CI run of commit 0d0dc3b).
+In dBc, whole circuit with the extracted array, from the row's runs of ``make reference`` on commit dba5ba4 and from ``make crossings`` on the same commit. The CI run of commit 383d559 gives the same figures at the locked corners (README, Results). The own spur misses the plan's −66 dBc everywhere, by 2.0 dB at tt and 6.4 dB in the fast, hot crossing at low supply, and stays on the pending list after three recorded attempts (Design failures, Own spur at the top of the band). The SFDR stays at the ceiling of the record's codes (57.44 dBc), which the quantisation spur sets. Before the array was redrawn the same rows read −60.44, −59.45 and −58.25 dBc (CI run of commit 0d0dc3b).
 
 The record runs on the sfdr deck (reltol 4e-3, 100 ps step bound) with xtrtol 3 in place of the deck's 7, because at 7 the switching instants scattered by 6 to 9 ps rms and the own spur moved by up to 3 dB between decks of equal tolerance (Design failures, Record at the top of the band settled). ``make reference`` holds the row's deck against a reference at reltol 1e-3 with two step bounds:
 
@@ -546,7 +546,7 @@ Own spur in dBc, extracted array, ``make reference`` on commit dba5ba4 (2026-12-
 Error budget
 ------------
 
-``make budget`` (commit d2d1164, ``doc/budget.rst``) splits the model's error into its three sources on the 4096-point record at 19.97 MHz, over 8 mismatch samples at each corner. Each term is the model with that error alone, less the ideal model of the same full scale, and its figures are the INL of its static levels and the largest spur of its error signal. A change of gain or of mean delay falls in the tone's own bin and limits nothing, so the spur is quoted with that bin left out.
+``make budget`` (commit d2d1164, before the array was redrawn, and not run again since, ``doc/budget.rst``) splits the model's error into its three sources on the 4096-point record at 19.97 MHz, over 8 mismatch samples at each corner. Each term is the model with that error alone, less the ideal model of the same full scale, and its figures are the INL of its static levels and the largest spur of its error signal. A change of gain or of mean delay falls in the tone's own bin and limits nothing, so the spur is quoted with that bin left out.
 
 .. image:: figures/budget.png
 

@@ -172,7 +172,7 @@ Once the rows at the top of the band stood, the record that judges them and the 
      - minor
      - The bias reference was one pfet_01v8 of W/L 64/2 against quarter sources of 32/2, so the mirror ratio moved with the width effect and full scale read 2.017 mA at tt.
      - The replica is two of the array's quarter sources and two 24/0.5 fingers of its cascode, and the vbc branch's copy two quarter sources.
-     - full_scale at tt, CI run (README, Results). 2.005 and 2.002 mA in the two crossings that run the function bench (make crossings on dba5ba4).
+     - full_scale 2.003 mA at tt in the CI run of commit 383d559, against 2.017 mA before. 2.005 and 2.002 mA in the two crossings that run the function bench (make crossings on dba5ba4).
    * - R23
      - serious
      - The 24 µm switch adds about 32 fF of its own gate and junction capacitance to each s node, about what moving the cascodes takes off. On the schematic array it cost 1.5, 4.3 and 2.8 dB of own spur at tt, slow and fast, and the plan's terms, added in dB, would not reach −66 dBc even if they held.
@@ -182,17 +182,17 @@ Once the rows at the top of the band stood, the record that judges them and the 
      - serious
      - With the tracking vlow the model read 4.0 dB less own spur than the transistors at tt, against the 3 dB of model_own_spur, a row already met.
      - The tracking vlow is not built. vlow stays the fixed replica level, and the model was held to the row before anything landed.
-     - model_own_spur at tt, CI run (README, Results). 1.02 and 1.37 dB in the crossings slow_cold_high and fast_hot_low.
+     - model_own_spur 0.01 dB at tt in the CI run of commit 383d559. 1.02 and 1.37 dB in the crossings slow_cold_high and fast_hot_low.
    * - R25
      - serious
      - The planted model fault moved to the tracking vlow buffer (the divider's top leg ending after two units) left model_dnl at 0.21 LSB at slow, so the fault check would fail.
      - With the tracking vlow not built, the model fault stays the vlow replica drawn in the wrong resistor, which moves model_dnl past 0.5 LSB at slow.
-     - faults check of the CI run.
+     - The faults check of the CI run of commit 383d559 passed, so the fault was caught. model_dnl read 1.84 LSB at slow with it, in a run by hand on commit dba5ba4.
    * - R26
      - minor
      - A stage may add 10 % to the whole run's iterations after the cut of R19, while the record alone at a settled tolerance adds about 11 %.
      - This stage was allowed 20 % with its settled record. It is counted in iterations, and no run may take over 10 minutes.
-     - README, Run time, from the CI run.
+     - The CI run of commit 383d559 took 2,385,756 iterations, 52 % more than commit 0d0dc3b, with its longest run at 270 CPU seconds and 18.7 minutes of wall time. The budget is missed and stands on the pending list (Design failures, Whole run over the stage's iteration budget).
    * - R27
      - minor
      - The off-going edge was budgeted at slow, but the drivers run from vddl while vlow followed avdd, so the edge was slowest with the supplies split (160 to 173 ps with avdd at 1.98 V and vddl at 1.62 V).

@@ -331,7 +331,7 @@ Faster off-going edge leaves the slow spur where it was
 For the same table, a copy of latch_driver with only its drivers' pull-ups widened (M15 and M17 from 2 to 8 µm) rose in 91 ps at tt in the block testbench, but the gate crossing rose from 0.134 to 0.297 V (0.205 V at slow), so both switches would have turned partly off at every move. With the pre-driver widened as well (M11 and M13 to 4 µm, M12 and M14 to 1 µm) and the pull-ups at 12 µm, the rise took 82 and 109 ps at tt and slow with the crossing at 0.117 and 0.102 V. In the record the off-going edge then took 107 ps at tt and 143 ps at slow, inside the 150 ps budget, but the own spur moved from −61.5 to −62.7 dBc at tt and not at all at slow (−58.8 against −58.9 dBc). The slow off-going edge is not what sets the spur at slow, and the drawn driver is unchanged.
 
 Ideal rails referred to vssl stop the record
--------------------------------------------
+--------------------------------------------
 
 The first `make switchpath` (commit 696b73d) failed at its rails rows. With vlow and vhigh held by ideal sources from vssl, ngspice stopped the record at its first step, timestep too small at 2.6e-18 s, at tt and slow. A 20 ns cut of the same deck ran with the sources to ground and stopped again with them on vssl. The copy now holds both rails to ground (commit c3cc3aa). With them ideal, the own spur reads 0.9 dB worse at tt and 0.5 dB better at slow, so the rails' own movement partly cancels the switching spur at tt.
 
@@ -775,3 +775,14 @@ The tracking vlow buffer met three failures of its own on the way, each fixed in
 - With the follower's sink mirrored from ivlow, nothing held vlow while avdd ramped, since the bias had not formed. The 200 pF from vlow to avdd carried vlow above 2 V, and the startup bench read 494 ns at slow against 500 ns. A sink biased from vddl brought it to 279 ns.
 - A bleed of W/L 0.42/20 on the follower's gate, meant to keep it off until the bias formed, left the startup deck's operating point singular at slow ("timestep too small"), and it was taken out.
 - With 2.0 mA standing in the follower, vlow rose 21.1 mV in the power bench against 20 mV, and 3.0 mA brought it to 16.4 mV at 10.0 mW.
+
+Whole run over the stage's iteration budget (stage1_iteration_budget, attempts 1 to 3)
+--------------------------------------------------------------------------------------
+
+The switching-path stage, its settled record included, may add 20 % to the 1,568,032 iterations of the CI run of commit 0d0dc3b. The CI run of commit eb64007 (``.ci/run`` in a fresh clone beside the lock, empty HOME) took 2,687,337 iterations in the spec check alone. The record at xtrtol 3 accounts for about 180,000 of the growth. The static bench went from 174,756 to 1,134,396 iterations, and the model's cell runs grew as well, because every operating point of the redrawn array takes longer to find. Each code of the static bench flips a latch and goes to gmin stepping, as before, but that now takes about 380 iterations a code against 56. On one static sample at tt (run by hand as copies of the CI run's deck, ``/tmp/me/sopt_*``, not kept) the new netlists took 85,058 iterations with the old bias and the old netlists 14,755 with the new bias, so the array and not the bias reference sets it. The schematic of the new array took 26,792.
+
+- Attempt 1 (commit 383d559). The static bench and the model's cell runs leave the gmin factor at ngspice's default in place of 1000, with the same levels to the last printed digit and cell currents within 2 fA. One static sample took 50,167 iterations (factors of 3, 30 and 100 took 69,751, 76,244 and 75,265). In the CI run of commit 383d559 the static bench took 611,394 iterations, but the cell runs moved both ways (model_cells at slow 47,855 against 24,188, at tt 16,272 against 23,210).
+- Attempt 2. The extracted cascodes have their source and drain named in either order, finger by finger. Copies of the static deck with every finger turned the same way, and with the four fingers of each cell merged into one device, took 50,231 and 49,372 iterations.
+- Attempt 3. A gmin of 1e-10 in place of 1e-12, and a shunt of 1e12 Ω on every node, took 47,386 and 49,520 iterations.
+
+The CI run of commit 383d559 took 2,385,756 iterations in all (spec check 2,175,907, planted faults 142,873, array_glitch 66,976), 52 % more than commit 0d0dc3b, in 18.7 minutes of wall time on 8 cores, and its longest run, the model bench at slow, took 270 s of CPU. The time limits hold, and the iteration budget stays on the pending list with this figure.

@@ -98,7 +98,7 @@ The own spur is the largest bin of the record less its least-squares fit on a co
 Agreement with the transistors
 ------------------------------
 
-From the model bench on commit dba5ba4, with the cascodes beside the switches (the row's runs of ``make reference``, which the CI run repeats with the same iteration counts), extracted array, mismatch seed 1, record in bin 19 on its deck of xtrtol 3:
+From the model bench on commit dba5ba4, with the cascodes beside the switches (the row's runs of ``make reference``, whose figures the CI run of commit 383d559 repeats), extracted array, mismatch seed 1, record in bin 19 on its deck of xtrtol 3:
 
 .. list-table::
    :header-rows: 1

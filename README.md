@@ -16,15 +16,15 @@ The converter is built at transistor level. Every block is a schematic, the curr
 
 The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 units, with I_LSB = 7.843 µA. The bias mirrors iref (62.75 µA, eight units) into vbp through a replica made of two of the array's quarter sources and two fingers of its cascode, so the mirror ratio is a device count, and sets a cascode bias vbc. A start-up circuit pulls vbp and vbc down until the vbc branch conducts. vlow_buffer is an nMOS follower in deep n-well that holds the low level of the switch gates near 0.10 V and sinks the charge that the drivers dump into it. The pre-drivers and drivers run between vlow and vhigh, a rail fed from vddl through 10 Ω with 200 pF to vlow, so the gate charge of a step circulates on chip instead of crossing from vddl to agnd through the supply leads. The decoder register runs on the falling edge of clkd, which the clock buffer takes after the latch clock, so the register launches only after the latches have closed.
 
-The switch gates swing between vlow and vhigh, as the headroom bench reads them at code 255 on the extracted array:
+The switch gates swing between vlow and vhigh, as the headroom bench reads them at code 255 on the extracted array (CI run of commit 383d559):
 
 | | tt | slow | fast |
 |---|---|---|---|
-| low level, vlow | 0.106 V | 0.116 V | 0.097 V |
-| high level, vhigh | 1.800 V | 1.620 V | 1.979 V |
+| low level, vlow | 0.105 V | 0.116 V | 0.097 V |
+| high level, vhigh | 1.799 V | 1.619 V | 1.979 V |
 | switch sources | 0.98 V | 1.11 V | 0.84 V |
 
-vlow is set by a replica in vlow_buffer, low enough that the on switch leaves the cascode its 50 mV above Vdsat at the slow corner, cold or hot. The high level stays at vddl less a few millivolts. A follower that lowered it sat only 0.15 V above the switch sources at tt, which is too little to keep the off switch off with margin. The swing is therefore not reduced, and what the low-swing driver of the specification buys here is that its charge stays on chip.
+vlow is set by a replica in vlow_buffer, low enough that the on switch leaves the cascode its 50 mV above Vdsat at the slow corner, cold or hot. At fast the on switch then sits 12 mV out of triode at code 255, a line of the switching path's budget that stays missed. A vlow that tracked the switch's VSG cleared it at every corner but did not lower the own spur at 29.7 MHz and took the model 4 dB from the transistors (datasheet, Switching path at 29.7 MHz). The high level stays at vddl less a few millivolts. A follower that lowered it sat only 0.15 V above the switch sources at tt, which is too little to keep the off switch off with margin. The swing is therefore not reduced, and what the low-swing driver of the specification buys here is that its charge stays on chip.
 
 ## Layout
 
@@ -34,50 +34,50 @@ The array is drawn by `layout/array.tcl`, a short Magic script on the kit's devi
 
 ## Results
 
-Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 0d0dc3b on 2026-12-25 (`.ci/run` in a fresh clone made by `mktemp -d`, with an empty HOME). The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. That clone had no lock beside it, so signoff compared none. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.0 to 66.2 dBc over its 8 samples at tt (at least 56). The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 383d559 on 2026-12-25 (`.ci/run` in a fresh clone beside the lock, with an empty HOME). The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. signoff compared the lock and found it equal. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.0 to 66.2 dBc over its 8 samples at tt (at least 56). The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
-| full_scale | 1.96 to 2.04 | mA | 2.017 |  |  | function |
-| code_error | ≤ 1 | LSB | 0.07269 | 0.08327 | 0.07422 | function |
-| inl | ≤ 1 | LSB | 0.317 |  |  | static |
-| dnl | ≤ 0.5 | LSB | 0.2543 |  |  | static |
-| settling | ≤ 4 | ns | 2.161 | 2.54 | 2.026 | step |
-| glitch | ≤ 10 | pV s | 0.5301 | 0.3629 | 0.8568 | glitch |
-| sfdr | ≥ 50 | dBc | 57.43 | 56.88 | 57.23 | sfdr |
-| substrate | ≤ 0.5 | mV | 0.2206 | 0.3056 | 0.1802 | substrate |
-| power | ≤ 12 | mW | 6.531 |  |  | power |
-| model_sfdr | ≤ 3 | dB | 0.05487 | 0.2962 | 0.1219 | model |
+| full_scale | 1.96 to 2.04 | mA | 2.003 |  |  | function |
+| code_error | ≤ 1 | LSB | 0.07313 | 0.08357 | 0.0744 | function |
+| inl | ≤ 1 | LSB | 0.3409 |  |  | static |
+| dnl | ≤ 0.5 | LSB | 0.223 |  |  | static |
+| settling | ≤ 4 | ns | 2.061 | 2.44 | 1.886 | step |
+| glitch | ≤ 10 | pV s | 0.5603 | 0.2262 | 0.9272 | glitch |
+| sfdr | ≥ 50 | dBc | 58.28 | 58.41 | 58.26 | sfdr |
+| substrate | ≤ 0.5 | mV | 0.2262 | 0.2966 | 0.1585 | substrate |
+| power | ≤ 12 | mW | 6.494 |  |  | power |
+| model_sfdr | ≤ 3 | dB | 0.0408 | 0.1421 | 0.2064 | model |
 | logic_bench | ≤ 0 | count | 0 |  |  | logic |
 | logic_reset | ≤ 0 | count | 0 |  |  | logic |
 | flow_routing | ≤ 0 | count | 0 |  |  | flow |
 | flow_setup | ≥ 0 | ns | 0.372 |  |  | flow |
 | flow_hold | ≥ 0 | ns | 0.5275 |  |  | flow |
-| model_own_spur | ≤ 3 | dB | 1.24 |  |  | model |
-| model_inl | ≤ 1 | LSB | 0.1839 | 0.2043 | 0.1628 | model_cells |
-| model_dnl | ≤ 0.5 | LSB | 0.1245 | 0.1321 | 0.1175 | model_cells |
-| sfdr_30mhz | ≥ 50 | dBc | 57.64 | 57.22 | 57.53 | model |
-| own_spur_30mhz | ≤ -66 | dBc | -60.44 | -59.45 | -58.25 | model |
-| latch_hold | ≥ 100 | ps | 325.5 | 420.5 | 276.9 | glitch |
-| late_data_setup | ≥ 100 | ps | 613.7 | 433 | 681 | glitch |
-| late_data_glitch | ≤ 10 | pV s | 0.5348 | 0.3637 | 0.8562 | glitch |
-| vddl_droop | ≤ 10 | mV | 2.473 | 2.002 | 3.735 | step |
-| vlow_step_droop | ≤ 20 | mV | 4.065 | 3.436 | 4.528 | step |
-| vlow_power_droop | ≤ 20 | mV | 12.67 |  |  | power |
-| source_headroom | ≥ 50 | mV | 149.1 | 122.4 | 158.3 | headroom |
-| cascode_headroom | ≥ 50 | mV | 301.5 | 73.66 | 536 | headroom |
-| source_headroom_hot | ≥ 50 | mV |  | 73.59 |  | headroom |
-| cascode_headroom_hot | ≥ 50 | mV |  | 99.79 |  | headroom |
-| startup_current | ≥ 1.9 | mA | 1.999 | 1.951 | 2.028 | startup |
-| startup_delay | ≤ 500 | ns | 150 | 286.5 | 68.08 | startup |
+| model_own_spur | ≤ 3 | dB | 0.009659 |  |  | model |
+| model_inl | ≤ 1 | LSB | 0.09733 | 0.1053 | 0.09127 | model_cells |
+| model_dnl | ≤ 0.5 | LSB | 0.1381 | 0.1493 | 0.1299 | model_cells |
+| sfdr_30mhz | ≥ 50 | dBc | 57.16 | 57.13 | 57.01 | model |
+| own_spur_30mhz | ≤ -66 | dBc | -64.04 | -62.26 | -61.57 | model |
+| latch_hold | ≥ 100 | ps | 325.5 | 420 | 274.2 | glitch |
+| late_data_setup | ≥ 100 | ps | 614.8 | 424.9 | 682.4 | glitch |
+| late_data_glitch | ≤ 10 | pV s | 0.5587 | 0.2282 | 0.9264 | glitch |
+| vddl_droop | ≤ 10 | mV | 2.434 | 1.999 | 3.881 | step |
+| vlow_step_droop | ≤ 20 | mV | 4.078 | 3.454 | 4.536 | step |
+| vlow_power_droop | ≤ 20 | mV | 12.66 |  |  | power |
+| source_headroom | ≥ 50 | mV | 150.4 | 123.5 | 159.7 | headroom |
+| cascode_headroom | ≥ 50 | mV | 303.4 | 75.46 | 538.3 | headroom |
+| source_headroom_hot | ≥ 50 | mV |  | 74.66 |  | headroom |
+| cascode_headroom_hot | ≥ 50 | mV |  | 101.5 |  | headroom |
+| startup_current | ≥ 1.9 | mA | 1.986 | 1.938 | 2.014 | startup |
+| startup_delay | ≤ 500 | ns | 147.2 | 286.5 | 67.76 | startup |
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
-| array_glitch | ≤ 10 | pV s | 0.5333 | 0.3647 | 0.861 | array_glitch |
+| array_glitch | ≤ 10 | pV s | 0.5576 | 0.2259 | 0.9272 | array_glitch |
 
-source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. The full scale of 2.017 mA at tt is 1.2 % above the 1.993 mA that the function bench gave on commit d057d38 with the 19-device schematic array of the first cut. Operating points of the whole circuit at tt with codes 0 and 255 held (commit cfd7a41) read 1.9926 mA with the first-cut array, 2.0120 mA with the schematic of the drawn array and 2.0165 mA with the extracted array, so 1.0 % comes from the schematic and 0.2 % from the extraction. The bias reference is one pfet_01v8 of W/L 64/2, and at L = 2 µm the kit's model gives a W = 32 µm source 0.68 % more current per µm than that reference and a W = 128 µm source 0.34 % less, so the drawn quarter sources run high where the first cut's whole unary sources ran low. Magic writes no nrs, and the extracted sources then take the kit's default of 0.14/W squares in place of the 0.29/W of the schematics, which halves their source resistance. With nrs = 0.29/W on its sources the extracted array gives 2.0121 mA (Design failures, Full scale set by the width of the bias reference). The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.056, 0.059 and 0.055 mV at tt, slow and fast), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
+source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. Full scale reads 2.003 mA at tt, where it read 2.017 mA before the bias reference was made of the array's own quarter sources and cascode fingers. That reference had been one pfet_01v8 of W/L 64/2, and the kit's model gives a W = 32 µm source 0.68 % more current per µm, so the mirror ratio moved with the width effect (Design failures, Full scale set by the width of the bias reference). The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.056, 0.059 and 0.055 mV at tt, slow and fast in the run of commit 25a1a25), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
 
-own_spur_30mhz misses the plan's −66 dBc at every corner, with −60.44, −59.45 and −58.25 dBc at tt, slow and fast, while sfdr_30mhz holds at 57.64, 57.22 and 57.53 dBc, near the 57.44 dBc ceiling of the record's own codes. At 10.94 MHz (bin 7) the sfdr deck on the same sample, run by hand at tt, read −70.2 dBc (Design failures, Whole run over its iteration budget). The datasheet's error budget of the switching path (Switching path at 29.7 MHz) ranks what sets it, and the row stays on `signoff/pending` until the path is redesigned. The record at bin 19 runs on the sfdr deck as it stands, reltol 4e-3 with a 100 ps step bound, where halving the tolerance moves its own spur by 0.52 dB (Design failures, Tolerance of the record at the top of the band).
+own_spur_30mhz misses the plan's −66 dBc at every corner, with −64.04, −62.26 and −61.57 dBc at tt, slow and fast, against −60.44, −59.45 and −58.25 dBc before the array was redrawn, while sfdr_30mhz holds at 57.16, 57.13 and 57.01 dBc, near the 57.44 dBc ceiling of the record's own codes. The record at bin 19 runs on the sfdr deck with xtrtol 3 in place of 7, and lies within 0.65 dB of a reference at reltol 1e-3 with two step bounds at every corner (datasheet, At the top of the band). The switching path was redesigned in three recorded attempts (Design failures, Own spur at the top of the band), of which the third is built: one cascode a cell beside its switch pair. The row stays on `signoff/pending` with its best figures, and so does the stage's iteration budget (Run time).
 
 The spectrum below was written by `make sim` (sfdr bench at tt, extracted array, commit 25a1a25), which gave the same 57.43 dBc and the same 71,344 iterations as that bench in `make check`, in 99 s of CPU.
 
@@ -100,9 +100,9 @@ The spectrum below was written by `make sim` (sfdr bench at tt, extracted array,
 
 ## Model
 
-`model/nansteer_model.sv` is a real-number SystemVerilog model of the converter, run in Icarus: the decoder's register, the 19 cells and the two loaded outputs, solved exactly from event to event (`doc/model.rst`). Its parameters come from block runs that each model bench makes at its corner on the extracted array: the cells' currents and output conductances from the whole circuit with its outputs held, and each cell size's delay, ramp and delay slope from a latch driver driving a copy of its switch pair. The delay slope carries the charge of the switch's source node, which follows its drain. The benches are `model` (the model against the whole circuit's record at bin 19), `model_cells` (the model's INL and DNL) and `model_mc` (8 mismatch samples, 4096-point record at 19.97 MHz). `make budget` and `make sweep` run the error budget and the sweep of tone frequency that the datasheet quotes (`doc/budget.rst`).
+`model/nansteer_model.sv` is a real-number SystemVerilog model of the converter, run in Icarus: the decoder's register, the 19 cells and the two loaded outputs, solved exactly from event to event (`doc/model.rst`). Its parameters come from block runs that each model bench makes at its corner on the extracted array: the cells' currents and output conductances from the whole circuit with its outputs held, and each cell size's delay, ramp and delay slope from a latch driver driving a copy of its source, cascode and switch pair with the extracted capacitance of its nodes. The benches are `model` (the model against the whole circuit's record at bin 19), `model_cells` (the model's INL and DNL) and `model_mc` (8 mismatch samples, 4096-point record at 19.97 MHz). `make budget` and `make sweep` run the error budget and the sweep of tone frequency that the datasheet quotes (`doc/budget.rst`).
 
-The model bench compares the model with the whole circuit on the 128-point record at bin 19 (29.69 MHz), where the switching path sets the spur. On the model's fixed mismatch sample (CI run of commit 0d0dc3b), the record's own spur from the model and from the transistors lie 1.24, 1.46 and 0.05 dB apart at tt, slow and fast (−59.20 against −60.44 dBc at tt), and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 0.05, 0.30 and 0.12 dB. Halving the record's tolerance from 4e-3 moved the transistors' own spur at tt by 0.52 dB (Design failures, Tolerance of the record at the top of the band). Over the 8 mismatch samples of model_mc, the model's INL lies within 0.0004 LSB of the static bench's INL on the same seeds. Below bin 19 the model's own spur rises with the tone frequency as the transistors' does: at tt it read −63.0 and −59.2 dBc at 20.3 and 29.7 MHz against −65.3 and −60.7 dBc from the whole circuit (`make sweep`, commit d2d1164, records at reltol 4e-3 with a 50 ps step bound).
+The model bench compares the model with the whole circuit on the 128-point record at bin 19 (29.69 MHz), where the switching path sets the spur. On the model's fixed mismatch sample (CI run of commit 383d559), the record's own spur from the model and from the transistors lie 0.01, 0.01 and 1.38 dB apart at tt, slow and fast (−64.03 against −64.04 dBc at tt), and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 0.04, 0.14 and 0.21 dB. Over the 8 mismatch samples of model_mc, the model's INL lies within 0.0005 LSB of the static bench's INL on the same seeds. Below bin 19 the model's own spur rises with the tone frequency as the transistors' does: at tt it read −67.8, −65.3 and −64.0 dBc at 10.9, 20.3 and 29.7 MHz against −69.3, −64.1 and −64.0 dBc from the whole circuit (`make sweep`, commit dba5ba4).
 
 ## Decoder flow
 
@@ -145,33 +145,33 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog
 
 The cost of a run is counted in simulator iterations, since CPU time moves with the load on the machine and the same work has taken 69.9 to 101.6 CPU-minutes in three CI runs. Each deck ends with ngspice's `rusage totiter traniter tranpoints` and prints its CPU time from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time). Each command bench sums the iterations and time points over the block runs and the record that it started. The static, headroom and cell runs are operating points and have no time points.
 
-The table gives every bench of the converter's configuration in the CI run of commit 0d0dc3b (2026-12-25, `.ci/run` in a fresh clone made by `mktemp -d`), summed over corners and samples, beside the same bench in the whole `signoff run` of commit 23ff4ef, the count before the cut, rounded to the nearest hundred. In that run the record at bin 19 was a bench of its own, sfdr_30mhz. The CPU seconds are those of a run with four simulations side by side, and for its first few minutes two crossing runs beside them.
+The table gives every bench of the converter's configuration in the CI run of commit 383d559 (2026-12-25, `.ci/run` in a fresh clone beside the lock, with an empty HOME), summed over corners and samples, beside the same bench in the CI run of commit 0d0dc3b, before the array was redrawn, and in the whole `signoff run` of commit 23ff4ef, before the cut, rounded to the nearest hundred. The CPU seconds are those of a run with four simulations side by side.
 
-| Bench | Runs | Iterations, 23ff4ef | Iterations, 0d0dc3b | Time points | CPU s | Longest run, s |
-|---|---|---|---|---|---|---|
-| function | 3 | 191,700 | 101,890 | 30,191 | 247 | 83 |
-| glitch | 6 | 139,600 | 143,898 | 51,254 | 271 | 49 |
-| headroom | 4 | 1,400 | 1,360 | 0 | 9 | 3 |
-| model | 3 | 356,900 | 271,669 | 75,970 | 495 | 166 |
-| model_cells | 3 | 98,800 | 41,898 | 7,737 | 46 | 22 |
-| model_mc | 8 | 173,100 | 81,891 | 20,632 | 114 | 16 |
-| power | 1 | 31,000 | 33,571 | 11,896 | 69 | 69 |
-| sfdr | 3 | 255,500 | 218,313 | 64,943 | 366 | 133 |
-| sfdr_30mhz | | 262,400 | | | | |
-| startup | 3 | 26,400 | 26,403 | 12,486 | 57 | 22 |
-| static | 12 | 602,000 | 174,756 | 0 | 291 | 33 |
-| step | 3 | 114,700 | 110,884 | 38,129 | 244 | 88 |
-| substrate | 18 | 454,100 | 228,707 | 66,382 | 389 | 30 |
-| spec check of the converter | 67 | 2,707,400 | 1,435,240 | 379,620 | 2598 | |
-| its planted faults | 4 | 145,100 | 65,393 | | | |
-| array_glitch, in the array's configuration | 3 | 67,400 | 67,399 | | | |
-| whole run | | 2,919,900 | 1,568,032 | | | |
+| Bench | Runs | Iterations, 23ff4ef | Iterations, 0d0dc3b | Iterations, 383d559 | Time points | CPU s | Longest run, s |
+|---|---|---|---|---|---|---|---|
+| function | 3 | 191,700 | 101,890 | 102,695 | 30,486 | 176 | 59 |
+| glitch | 6 | 139,600 | 143,898 | 144,754 | 51,354 | 259 | 48 |
+| headroom | 4 | 1,400 | 1,360 | 681 | 0 | 8 | 3 |
+| model | 3 | 356,900 | 271,669 | 490,282 | 144,079 | 739 | 270 |
+| model_cells | 3 | 98,800 | 41,898 | 75,657 | 7,737 | 94 | 59 |
+| model_mc | 8 | 173,100 | 81,891 | 131,013 | 20,632 | 174 | 23 |
+| power | 1 | 31,000 | 33,571 | 34,375 | 12,203 | 58 | 58 |
+| sfdr | 3 | 255,500 | 218,313 | 217,370 | 64,631 | 354 | 122 |
+| sfdr_30mhz | | 262,400 | | | | | |
+| startup | 3 | 26,400 | 26,403 | 26,581 | 12,498 | 52 | 18 |
+| static | 12 | 602,000 | 174,756 | 611,394 | 0 | 878 | 82 |
+| step | 3 | 114,700 | 110,884 | 112,478 | 38,594 | 197 | 73 |
+| substrate | 18 | 454,100 | 228,707 | 228,627 | 66,260 | 409 | 28 |
+| spec check of the converter | 67 | 2,707,400 | 1,435,240 | 2,175,907 | 448,474 | 3398 | |
+| its planted faults | 4 | 145,100 | 65,393 | 142,873 | | | |
+| array_glitch, in the array's configuration | 3 | 67,400 | 67,399 | 66,976 | | | |
+| whole run | | 2,919,900 | 1,568,032 | 2,385,756 | | | |
 
-The whole run took 46.3 % fewer iterations than that of commit 23ff4ef, after the three attempts recorded in Design failures (Whole run over its iteration budget). With the record at half that tolerance (commit 25a1a25) the whole run took 1,726,512 iterations, and the model bench, then 141,000 iterations a corner, passed its 10 minutes in one CI run on a slowed machine (Design failures, Model bench past its time limit). The bias replica fault reruns function at tt (32,917 iterations), the vlow replica fault reruns model_cells at the three corners (32,476), and the decoder fault reruns the logic bench, which runs no simulator. The flow bench ran OpenROAD for 63 CPU seconds.
+The whole run took 52 % more iterations than that of commit 0d0dc3b, against the 20 % that the switching-path stage may add, and the figure stands on `signoff/pending`. The record at bin 19, now at xtrtol 3, adds about 180,000 iterations over the three corners of the model bench. The rest comes from the operating points of the redrawn array: every code of the static bench flips a latch and goes to gmin stepping, which takes about 196 iterations a code against 56 before, and the model's cell runs and the vlow replica fault (81,706 iterations at slow) grow the same way. Three attempts to cut it are recorded in Design failures (Whole run over the stage's iteration budget). The bias replica fault reruns function at tt (33,398 iterations), the vlow replica fault reruns model_cells at the three corners (109,475), and the decoder fault reruns the logic bench, which runs no simulator. The flow bench ran OpenROAD for 63 CPU seconds.
 
-`.ci/run` took 14.0 minutes of wall time and 2989 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 98,098 iterations, used 166 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores.
+`.ci/run` took 18.7 minutes of wall time and 3893 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 185,661 iterations, used 270 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores.
 
-Outside CI, `make budget` took 889 CPU seconds of simulation and `make sweep` 664 (runs of 2026-12-25 on commit d2d1164). `make switchpath` took 4389 CPU seconds of simulation in 16 runs and 30 minutes of wall time (run of 2026-12-25 on commit c3cc3aa), with the records then at reltol 4e-3 and a 50 ps step bound. On the present deck the record at bin 19 takes about 75,700 iterations at tt.
+Outside CI, on commit dba5ba4 (2026-12-25): `make sweep` took 635 CPU seconds of simulation in 8.7 minutes, `make crossings` 1834 CPU seconds and 1,049,373 iterations in 46 runs and 17.5 minutes, `make reference` 241 to 258 CPU seconds for each model bench and 291 to 336 for each reference record, and the eight switching-path runs of the datasheet 218 to 249 CPU seconds each. `make budget` was not run again on this design. Its figures in the datasheet are from commit d2d1164.
 
 ## Files
 
