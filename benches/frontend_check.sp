@@ -100,7 +100,7 @@ let high = 0.9*v(vddd_source)[0]
 meas tran bridge_edge trig v(x_frontend.l_b0) val=$&low rise=1 td=10n targ v(x_frontend.l_b0) val=$&high rise=1 td=10n
 let delay_error = bridge_delay - 1e-12 - reg_delay - reg_edge/2
 let edge_error = bridge_edge - 0.8*reg_edge
-echo bridge delay $&bridge_delay error $&delay_error, bridge edge $&bridge_edge error $&edge_error
+echo bridge delay $&bridge_delay off by $&delay_error, bridge edge $&bridge_edge off by $&edge_error
 if bridge_delay < 0 | bridge_edge < 0 | abs(delay_error) > 10e-12 | abs(edge_error) > 10e-12
   let errors = errors + 1
 end

@@ -700,7 +700,7 @@ The s-node and delay-spread figures are from the extracted array (baseline runs 
 Curves
 ------
 
-The spectrum of the sfdr bench's 128-point record at tt, whole circuit with the extracted array (``make sim``, commit 25a1a25):
+The spectrum of the sfdr bench's 128-point record at tt, whole circuit with the extracted array (CI run of commit a16df5e):
 
 .. image:: figures/spectrum_tt.png
 
@@ -716,7 +716,7 @@ The drawn current-cell array (``make figure``):
 
 .. image:: figures/array_layout.png
 
-The INL and DNL (sample 10 of 12, INL 0.317 LSB and DNL 0.254 LSB) and the step and glitch were drawn by ``nansteer.plot`` from the static, step and glitch run folders of ``make check`` on commit 25a1a25. The spectrum's run gave the same 57.43 dBc and the same iteration count as the sfdr bench at tt in that run.
+The spectrum, the INL and DNL (sample 3 of 12, INL 0.341 LSB and DNL 0.223 LSB) and the step and glitch were drawn by ``nansteer.plot`` from the sfdr, static, step and glitch run folders of the CI run of commit a16df5e, whose figures equal those of commit 383d559. The error budget's figure is from ``make budget`` on commit d2d1164, before the array was redrawn.
 
 Noise
 -----

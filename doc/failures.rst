@@ -775,6 +775,7 @@ The tracking vlow buffer met three failures of its own on the way, each fixed in
 - With the follower's sink mirrored from ivlow, nothing held vlow while avdd ramped, since the bias had not formed. The 200 pF from vlow to avdd carried vlow above 2 V, and the startup bench read 494 ns at slow against 500 ns. A sink biased from vddl brought it to 279 ns.
 - A bleed of W/L 0.42/20 on the follower's gate, meant to keep it off until the bias formed, left the startup deck's operating point singular at slow ("timestep too small"), and it was taken out.
 - With 2.0 mA standing in the follower, vlow rose 21.1 mV in the power bench against 20 mV, and 3.0 mA brought it to 16.4 mV at 10.0 mW.
+- The planted model fault had to move into the new buffer. With the divider's top leg ending after two units, model_dnl at slow read 0.27 against 0.22 LSB, not past 0.5, and with the replica switch's source on avdd the switching run stopped at slow ("1-unit cell moves before the clock edge"), which is no catch. The replica sink drawn 1.2 µm in place of 12 µm read 1.12 LSB at tt on the schematic array. With attempt 3 the buffer went back, and so did its fault, which still reads 1.84 LSB at slow.
 
 Whole run over the stage's iteration budget (stage1_iteration_budget, attempts 1 to 3)
 --------------------------------------------------------------------------------------

@@ -31,19 +31,19 @@ def reference_deck(root, bound):
     meaning whatever settings the row's deck takes.
     """
     bench = blockruns.flatten(blockruns.BENCHES / "sfdr.sp", root)
-    options = blockruns.substitute_once(single_line(bench, r"^\.options\s"), r"reltol=\S+", f"reltol={RELTOL}")
-    analysis = blockruns.substitute_once(single_line(bench, r"^tran\s"), r"^tran \S+", f"tran {bound}")
+    options = blockruns.substitute_once([single_line(bench, r"^\.options\s")], r"reltol=\S+", f"reltol={RELTOL}")[0]
+    analysis = blockruns.substitute_once([single_line(bench, r"^tran\s")], r"^tran \S+", f"tran {bound}")[0]
 
     lines = modelbench.record_deck(root, BAND_TOP_BIN)
-    lines = blockruns.substitute_once(lines, r"^\.options\s.*$", lambda match: options[0])
-    return blockruns.substitute_once(lines, r"^tran\s.*$", lambda match: analysis[0])
+    lines = blockruns.substitute_once(lines, r"^\.options\s.*$", lambda match: options)
+    return blockruns.substitute_once(lines, r"^tran\s.*$", lambda match: analysis)
 
 
 def single_line(lines, pattern):
     found = [line for line in lines if re.search(pattern, line, flags=re.I)]
     if len(found) != 1:
         raise ValueError(f"sfdr deck matches '{pattern}' on {len(found)} lines, once expected")
-    return found
+    return found[0]
 
 
 # RUNS

@@ -65,9 +65,9 @@ def test_failures(found, bad):
 
 # RUNS ON A STAND-IN SIMULATOR
 CLEAN_LOG = "Circuit: bench\nNo. of Data Rows : 100\nRESULTS\ntpd_ps = 185.8\nhold_ok = 1\n"
-ECHO_DECK = DECK.replace(".end\n", ".control\necho bridge delay $&bridge_delay error $&delay_error, bridge edge $&edge\n"
+ECHO_DECK = DECK.replace(".end\n", ".control\necho bridge delay $&bridge_delay off by $&delay_error, bridge edge $&edge\n"
                          "echo RESULTS\necho frontend_errors = $&errors\n.endc\n.end\n")
-ECHO_LOG = "No. of Data Rows : 232\nbridge delay 6.34217E-11 error 2.42167E-12 bridge edge 8E-11\nRESULTS\nfrontend_errors = 0\n"
+ECHO_LOG = "No. of Data Rows : 232\nbridge delay 6.34217E-11 off by 2.42167E-12 bridge edge 8E-11\nRESULTS\nfrontend_errors = 0\n"
 
 
 def run_with_log(tmp_path, monkeypatch, log, status=0, deck_text=DECK):
@@ -98,8 +98,9 @@ def test_simulator_exit_status_fails(tmp_path, monkeypatch, capsys):
     assert "exited 1" in capsys.readouterr().out
 
 
-def test_deck_echoes_are_not_failures():
-    assert block_bench.simulator_output(ECHO_LOG, ECHO_DECK) == "No. of Data Rows : 232"
+def test_deck_figures_are_not_failures():
+    assert block_bench.simulator_output(ECHO_LOG) == (
+        "No. of Data Rows : 232\nbridge delay 6.34217E-11 off by 2.42167E-12 bridge edge 8E-11\nRESULTS")
 
 
 def test_echo_deck_passes(tmp_path, monkeypatch):

@@ -56,28 +56,10 @@ def figures(log):
     return found
 
 
-def number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
-
-
-def literal_words(line):
-    words = (word.strip("(),;:") for word in line.lower().split())
-    return tuple(word for word in words if word and not word.startswith("$") and not number(word))
-
-
-def simulator_output(log, deck_text):
-    """The log without the lines that the deck prints itself.
-
-    The front-end check echoes words such as "error" beside its figures, which the failure list would take for
-    the simulator's, so a line is dropped when it is a figure or has the literal words of one of the deck's echoes.
-    """
-    echoes = {literal_words(line) for line in re.findall(r"^\s*echo\b(.*)$", deck_text, re.M)}
-    return "\n".join(line for line in log.splitlines()
-                     if not FIGURE.match(line.strip()) and literal_words(line) not in echoes)
+def simulator_output(log):
+    """The log without the figures that the deck prints, whose names (frontend_errors) the failure list
+    would take for the simulator's own words."""
+    return "\n".join(line for line in log.splitlines() if not FIGURE.match(line.strip()))
 
 
 def failures(found):
@@ -93,12 +75,11 @@ def main(arguments):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     folder.mkdir(parents=True, exist_ok=True)
     run = folder / f"{deck.stem}.sp"
-    text = local_cosim(corner_deck(deck.read_text(), corner, root, pdk_root), folder)
-    run.write_text(text)
+    run.write_text(local_cosim(corner_deck(deck.read_text(), corner, root, pdk_root), folder))
     result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{deck.stem}.log").write_text(log)
-    failure = simlog.failure(simulator_output(log, text))
+    failure = simlog.failure(simulator_output(log))
     if result.returncode != 0 or failure:
         reason = f"reported '{failure}'" if failure else f"exited {result.returncode}"
         print(f"{deck.stem} {corner}: ngspice {reason}, see {folder / (deck.stem + '.log')}")

@@ -79,7 +79,7 @@ source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, th
 
 own_spur_30mhz misses the plan's −66 dBc at every corner, with −64.04, −62.26 and −61.57 dBc at tt, slow and fast, against −60.44, −59.45 and −58.25 dBc before the array was redrawn, while sfdr_30mhz holds at 57.16, 57.13 and 57.01 dBc, near the 57.44 dBc ceiling of the record's own codes. The record at bin 19 runs on the sfdr deck with xtrtol 3 in place of 7, and lies within 0.65 dB of a reference at reltol 1e-3 with two step bounds at every corner (datasheet, At the top of the band). The switching path was redesigned in three recorded attempts (Design failures, Own spur at the top of the band), of which the third is built: one cascode a cell beside its switch pair. The row stays on `signoff/pending` with its best figures, and so does the stage's iteration budget (Run time).
 
-The spectrum below was written by `make sim` (sfdr bench at tt, extracted array, commit 25a1a25), which gave the same 57.43 dBc and the same 71,344 iterations as that bench in `make check`, in 99 s of CPU.
+The spectrum below was drawn by `nansteer.plot` from the sfdr bench's run folder at tt of the CI run of commit a16df5e (extracted array, 58.28 dBc).
 
 ![Spectrum of the 128-point full-scale record at tt](doc/figures/spectrum_tt.png)
 
