@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bias array latch_driver vlow_buffer clock_buffer load decap
+CELLS := bias array latch_driver vlow_buffer clock_buffer load decap pd_control
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 # commands call python3. KLayout's module stays with PYTHON_EXE.
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all setup netlists layout figure rtl model stimuli sim check test blocks crossings flow budget sweep switchpath reference curves clean
+.PHONY: all setup netlists layout figure rtl model stimuli sim check test blocks crossings flow budget sweep switchpath reference adjust curves clean
 
 all: setup netlists layout rtl model stimuli
 
@@ -103,16 +103,17 @@ check: setup all
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # CROSSINGS
-# Run outside CI, two at a time. The model runs, which hold the whole circuit's record at bin 19, and
+# Run outside CI, four at a time. The model runs, which hold the whole circuit's record at bin 19, and
 # the function runs go first because they are the longest.
 CROSSING_CORNERS := slow_cold_high fast_hot_low fast_passives_high slow_passives_low split_avdd_low split_avdd_high slow_hot_low
 CROSSING_RUNS := slow_cold_high.model fast_hot_low.model fast_passives_high.function split_avdd_low.function \
+	slow_cold_high.function fast_hot_low.function slow_cold_high.powerdown fast_hot_low.powerdown \
 	$(foreach corner,$(CROSSING_CORNERS),$(corner:%=%.glitch) $(corner:%=%.step) $(corner:%=%.startup) $(corner:%=%.headroom))
 
 # The counts are summed from the run folders, since signoff's summary line rounds them to five digits.
 crossings: setup all
 	rm -rf build/crossings
-	printf '%s\n' $(CROSSING_RUNS) | xargs -P 2 -n 1 crossings/run.sh
+	printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -n 1 crossings/run.sh
 	@grep -h '^row ' $(CROSSING_RUNS:%=build/crossings/%.log)
 	@runs=$$(ls -d build/crossings/*/*/spec/*/*/ | wc -l); \
 	cat $$(ls build/crossings/*/*/spec/*/*/run.log build/crossings/*/*/spec/*/*/post.log \
@@ -173,6 +174,19 @@ reference: setup all
 	@mkdir -p build/reference
 	printf '%s\n' $(REFERENCE_CORNERS) | xargs -P 3 -I CORNER $(PYTHON) -m nansteer.reference corner CORNER build/reference/CORNER
 	$(PYTHON) -m nansteer.reference table build/reference
+
+# Outside CI: INL and DNL over the static rows' 12 mismatch samples at 0.5, 1 and 2 mA full scale,
+# and the full scale against iref from operating points, all at tt, for the datasheet.
+ADJUST_IREF := 15.7u,31.4u,62.75u
+ADJUST_CURVE := 15.7u,23.5u,31.4u,39.2u,47.1u,54.9u,62.75u
+adjust: setup all
+	rm -rf build/adjust
+	@mkdir -p build/adjust
+	signoff sim signoff/nansteer.toml static --corner tt --at iref_dc=$(ADJUST_IREF) --out build/adjust/static -j 4 \
+	  > build/adjust/static.log 2>&1; test $$? -le 1
+	signoff sim signoff/nansteer.toml headroom --corner tt --at iref_dc=$(ADJUST_CURVE) --out build/adjust/headroom \
+	  > build/adjust/headroom.log 2>&1; test $$? -le 1
+	$(PYTHON) -m nansteer.adjust build/adjust doc/figures/full_scale_iref.png
 
 # The figures are committed, so they are remade only on request, each from the run folder named here.
 STEP_RUN ?= build/signoff/nansteer.sim.step/spec/step/tt

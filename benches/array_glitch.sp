@@ -12,6 +12,7 @@
 .include ../build/netlist/clock_buffer.spice
 .include ../build/netlist/load.spice
 .include ../build/netlist/decap.spice
+.include ../build/netlist/pd_control.spice
 
 * CLOCK
 * 200 MHz through a kit buffer on vddd, high at time 0 so that the latches are transparent in the

@@ -11,5 +11,5 @@ vclk clk_s 0 pulse({vddd} 0 2.45n 100p 100p 2.4n 5n)
 xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4
 
 * DECODER
-xdecoder clkd rst_n d7 d6 d5 d4 d3 d2 d1 d0
+xdecoder clkd rst_n pd d7 d6 d5 d4 d3 d2 d1 d0
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 vddd vssd frontend

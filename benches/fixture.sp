@@ -1,6 +1,9 @@
 * Bench fixture of the whole circuit: supplies, grounds and loads
 
 .param vddl=1.8 vddd=1.8 avdd_ramp=0
+* pd starts low, or high with pd_start = 1, falls at pd_leave and rises at pd_enter, in 1 ns edges;
+* the defaults lie past every run's end, so pd stays low
+.param pd_start=0 pd_leave=1 pd_enter=2
 .include ../spice/nansteer.sp
 .include ../spice/core.sp
 
@@ -16,6 +19,9 @@ vvddd vddd_s 0 {vddd}
 rvddd vddd_s vddd_l 0.5
 lvddd vddd_l vddd 1n
 
+* POWER-DOWN
+vpd pd 0 pwl(0 {pd_start * vddl} {pd_leave} {pd_start * vddl} {pd_leave + 1n} 0 {pd_enter} 0 {pd_enter + 1n} {vddl})
+
 * GROUNDS
 vagnd agnd_s 0 0
 ragnd agnd_s agnd_l 0.5
@@ -26,8 +32,10 @@ lvssl vssl_l vssl 1n
 vvssd vssd_s 0 0
 rvssd vssd_s vssd_l 0.5
 lvssd vssd_l vssd 1n
-* vssb and vsub come from one noisy node, where the substrate bench puts its square wave
-vnoise noise 0 pulse(0 0 2n 1n 1n 4n 10n)
+* vssb and vsub come from one noisy node, where the substrate bench puts its square wave. Its
+* period sets breakpoints even at zero amplitude, so a bench of microseconds may lengthen it.
+.param noise_period=10n
+vnoise noise 0 pulse(0 0 2n 1n 1n 4n {noise_period})
 rvssb noise vssb_l 0.5
 lvssb vssb_l vssb 1n
 rvsub noise vsub_l 0.5
@@ -36,6 +44,6 @@ lvsub vsub_l vsub 1n
 * DAC
 xdut outp outn iref clk clkd
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
-+ avdd agnd vddl vssl vssb vsub nansteer
++ avdd agnd vddl vssl vssb vsub pd nansteer
 cloadp outp agnd 1p
 cloadn outn agnd 1p

@@ -1,7 +1,7 @@
 .param reg_delay=10p
 .param reg_edge=100p
 
-.subckt frontend clkd rst_n d7 d6 d5 d4 d3 d2 d1 d0
+.subckt frontend clkd rst_n pd d7 d6 d5 d4 d3 d2 d1 d0
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + b3 b2 b1 b0 vddd vssd
 
@@ -12,9 +12,14 @@ a_clock [clkd] [clk] clock_bridge
 * 5.6 fF of wire at slow, as the decoder's flow reports it (flow bench, commit e546fe3).
 c_clk clkd vssd 9.4f
 
+* POWER-DOWN
+* pd comes in at vddl levels, which the decoder's input cells take at vddd levels
+a_pd [pd] [pd_d] pd_bridge
+.model pd_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
+
 * DECODER
 * Port vectors follow the module's declaration order, each bus MSB first.
-a_decoder [clk rst_n d7 d6 d5 d4 d3 d2 d1 d0]
+a_decoder [clk rst_n pd_d d7 d6 d5 d4 d3 d2 d1 d0]
 + [q_t14 q_t13 q_t12 q_t11 q_t10 q_t9 q_t8 q_t7 q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0 q_b3 q_b2 q_b1 q_b0]
 + null decoder_model
 .model decoder_model d_cosim(simulation="ivlng" sim_args=["$ROOT/build/decoder.vvp"]

@@ -18,8 +18,12 @@ r_clock clock_source clkd 50
 a_stim [rst_n d7 d6 d5 d4 d3 d2 d1 d0] stim_src
 .model stim_src d_source(input_file="$ROOT/tests/cases/frontend_codes.dsrc")
 
+* POWER-DOWN
+* held low: this deck checks the bridges and the register's timing
+v_pd pd 0 0
+
 * FRONT END
-x_frontend clkd rst_n d7 d6 d5 d4 d3 d2 d1 d0
+x_frontend clkd rst_n pd d7 d6 d5 d4 d3 d2 d1 d0
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + b3 b2 b1 b0 vddd 0 frontend
 

@@ -1,4 +1,5 @@
-* Nansteer headroom: saturation margins of the current cells at code 255, operating point
+* Nansteer headroom: saturation margins of the current cells at code 255, and the full scale, from
+* operating points
 
 .include fixture.sp
 .include iref_sink.sp
@@ -34,15 +35,15 @@ xprobe_top top_probe pw_g pw_s avdd sky130_fd_pr__pfet_01v8_lvt W={switch_w} L={
 vpt_d top_probe 0 0.5
 
 * SAVED NODES
-.save v(avdd) v(iref) v(outp) v(xdut.outp_a) v(xdut.xcore.vbc) v(xdut.xcore.vlow) v(xdut.xcore.vhigh) v(xdut.xcore.gp_t14)
-.save v(xdut.xcore.xarray.a_t14) v(xdut.xcore.xarray.s_t14)
+.save v(avdd) v(iref) v(outp) v(xdut.outp_a) v(xdut.vbc) v(xdut.xcore.vlow) v(xdut.xcore.vhigh) v(xdut.xcore.gp_t14)
+.save v(xdut.xcore.xarray.a_t14) v(xdut.xcore.xarray.s_t14) v(outn) v(xdut.outn_a)
 
 * t14 is a unary cell on outp at code 255, at the highest output voltage of the code range
 .control
 set num_threads=1
 op
 alter vps_d dc = v(xdut.xcore.xarray.a_t14)
-alter vpc_g dc = v(xdut.xcore.vbc)
+alter vpc_g dc = v(xdut.vbc)
 alter vpc_s dc = v(xdut.xcore.xarray.a_t14)
 alter vpc_d dc = v(xdut.xcore.xarray.s_t14)
 alter vpw_g dc = v(xdut.xcore.gp_t14)
@@ -63,6 +64,18 @@ let cascode_margin_mv = (cascode_vds - @m.xprobe_cascode.msky130_fd_pr__pfet_01v
 let switch_margin_mv = (switch_vds - @m.xprobe_switch.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
 let switch_top_margin_mv = (v(xdut.xcore.xarray.s_t14) - 0.5 - @m.xprobe_top.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
 print source_margin_mv cascode_margin_mv switch_margin_mv switch_top_margin_mv outp_v vlow_v vhigh_v switch_source_v
+
+* FULL SCALE
+* the output currents through the 2 ohm buses at code 255 and at code 0, as the function bench
+* takes them from its settled samples
+let top_diff = (v(xdut.outp_a) - v(outp) - v(xdut.outn_a) + v(outn)) / 2
+* a variable carries it into the next operating point's plot
+set top_value = $&top_diff
+alter vcode dc = 0
+op
+let bottom_diff = (v(xdut.outp_a) - v(outp) - v(xdut.outn_a) + v(outn)) / 2
+let full_scale_ma = ($top_value - bottom_diff) / 2 * 1000
+print full_scale_ma
 shell sh $ROOT/tools/cpu_seconds.sh
 rusage totiter traniter tranpoints
 .endc

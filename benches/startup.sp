@@ -3,13 +3,15 @@
 .include fixture.sp
 .include held_code.sp
 .param avdd_ramp=100n code=255
+* iref_dc sets the full scale: 62.75 uA for 2 mA, 15.7 uA for 0.5 mA
+.param iref_dc=62.75u
 .options klu
 
 * REFERENCE CURRENT
 * An nMOS mirror stands in for the iref sink here, because an ideal sink would drive iref far
 * below ground while avdd is low and so start the bias by force. It is wide for a Vdsat near
 * 0.1 V, since vbp settles at 0.26 V at slow.
-isink_ref vddd sink_g 62.75u
+isink_ref vddd sink_g {iref_dc}
 xsink_d sink_g sink_g agnd agnd sky130_fd_pr__nfet_01v8 W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xsink_m iref sink_g agnd agnd sky130_fd_pr__nfet_01v8 W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 cref iref agnd 1p

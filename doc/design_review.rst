@@ -132,7 +132,7 @@ Cases of the third review
 Findings of the review of the plan beyond the specification
 -----------------------------------------------------------
 
-Once every row of the specification stood, one reviewer read the plan for the switching path at 30 MHz, for power-down and full-scale adjust and for drawing the rest of the core, looking for faults between the parts. R16, R17 and R18 belong to power-down and full-scale adjust, which are not built yet, and come with them. R19 bears on every stage.
+Once every row of the specification stood, one reviewer read the plan for the switching path at 30 MHz, for power-down and full-scale adjust and for drawing the rest of the core, looking for faults between the parts. R16, R17 and R18 belong to power-down and full-scale adjust and came with them; their figures are from the CI run named in the README's Results. R19 bears on every stage.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +143,21 @@ Once every row of the specification stood, one reviewer read the plan for the sw
      - Failing case
      - Fix
      - Covered by, with its figure
+   * - R16
+     - serious
+     - Full-scale adjust at iref 15.7 µA (0.5 mA), tt. The start-up circuit releases only when the vbc branch pulls x harder than its pull-up (Mxp, W/L 0.42/8, about 1.6 µA), near 31 µA in that branch. With iref at zero it already holds outp at 0.21 V at tt, about half of full scale. At a quarter of the current it holds the bias, and full scale sits near 1 mA instead of 0.5 mA ± 2 %.
+     - Mxn, the copy of the vbc branch that pulls x down, is a whole copy of Mnd (16/2 in place of 0.84/2), so x falls once the branch carries Mxp's current. Rows at iref 15.7 µA: full scale at tt from operating points, code error and settling at slow, SFDR at tt, source and cascode headroom, wake and start-up at every corner.
+     - @R16@
+   * - R17
+     - serious
+     - Power-down, every corner, iref off. With vbp and vbc parked at avdd the vbc branch carries nothing, so x rises and the start-up devices pull both lines toward vssb. If the parks win, about 0.45 mA flows from avdd to vssb against 10 µA of standby; if the start-up wins, the outputs sit near half scale instead of at agnd. Mxp's own 1.6 µA is a sixth of the standby budget.
+     - pd disables the start-up: in pd_control, beside the bias, Mxh holds x at vssb and Mxd opens Mxp's path. pd reaches the parks and the start-up through two inverters on avdd, so on exit pdb rises and the parks let go one gate delay before pda falls and the start-up may act. The standby row counts the larger of what avdd, vddl and vddd deliver and what the grounds, vssb among them, return.
+     - @R17@
+   * - R18
+     - serious
+     - Wake from pd at slow and in the slow crossings, and at 0.5 mA at every corner. vbp carries about 37 pF (12 pF of decap and about 23 pF of array gates) and settles as C/gm of the replica: τ of 80 to 120 ns at slow, so 0.5 LSB needs about 420 to 600 ns at 2 mA after the parks release, and near 1 µs at 0.5 mA, against the 500 ns first planned. R1 keeps the decap.
+     - The wake row is 1 µs at 2 mA and at 0.5 mA, at every corner, from the parked bias (vbp and vbc at avdd), the state after any length of power-down, since the parks hold it. The decap stays. The powerdown deck starts from the operating point in power-down and steps at most 5 ns.
+     - @R18@
    * - R19
      - serious
      - The whole sign-off run took 69.9 to 101.6 CPU-minutes in three CI runs of the same design, and the stages ahead add decks at every corner. CPU time moves with the load on the machine, so it can't be budgeted.

@@ -65,6 +65,11 @@ The testbench takes ``+params=FILE +codes=FILE +out=FILE +mode=MODE`` and, in wa
 
 A record of 4104 codes (4096 and 8 of lead-in) took 1.3 to 3.8 s of CPU on this machine, through ``rnm.run`` in record mode: the least with a sine and the ideal parameters, the most with random codes and a different delay and ramp on every cell, where each period has up to 57 events.
 
+What the model does not cover
+-----------------------------
+
+The model is the converter in operation at its nominal full scale. It has no pd pin and no power-down: the parked bias, the stopped clock buffer, the standby current and the wake are judged by the transistors alone (powerdown bench). Its block runs are made at iref 62.75 µA, so every current, conductance and delay in it is that of the 2 mA full scale, and it says nothing at another iref. The rows at 0.5 mA (full_scale_0p5ma, code_error_0p5ma, settling_0p5ma, sfdr_0p5ma, the headroom rows and the wake and start-up rows at 0.5 mA) come from the whole circuit, and ``make adjust`` takes INL and DNL at 0.5, 1 and 2 mA from the static bench, not from the model.
+
 Tests
 -----
 

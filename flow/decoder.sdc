@@ -51,8 +51,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# The DSP puts d and rst_n out 0.5 ns after each rise of the sample clock.
-set dsp_inputs [get_ports {d[*] rst_n}]
+# The DSP puts d, rst_n and pd out 0.5 ns after each rise of the sample clock.
+set dsp_inputs [get_ports {d[*] rst_n pd}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $dsp_inputs
 set_input_delay 0.5 -clock clk_dsp $dsp_inputs
 

@@ -289,7 +289,7 @@ def driver_fixture(root):
         "vavdd avdd 0 {vdd}", "vvddl vddl 0 {vddl}", "vvddd vddd 0 {vddd}",
         "vvssl vssl 0 0", "vvssb vssb 0 0", "vvssd vssd 0 0", "vagnd agnd 0 0",
         *flatten(BENCHES / "iref_sink.sp", root, top=False),
-        "xbias iref vbc ivlow avdd vssb bias",
+        "xbias iref vbc ivlow avdd vssb x avdd bias",
         "xvlow ivlow vlow vddl vssl avdd vhigh vlow_buffer",
         "vclk clk_s 0 pulse({vddd} 0 2.45n 100p 100p 2.4n 5n)",
         "xclkbuf clk_s vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_4",

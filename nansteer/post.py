@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from nansteer import simlog
+from nansteer import powerdown as pdm
 from nansteer.linearity import code_error_lsb, endpoint_linearity, full_scale_ma, levels_by_code
 from nansteer.spectrum import sfdr_dbc
 from nansteer.stimulus import SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, read_codes
@@ -116,6 +117,20 @@ def startup(directory):
     return {"delay_ns": max(ready - supplied, 0.0) * 1e9, "current_ma": final * 1e3}
 
 
+def powerdown(directory):
+    table = read_table(directory / "powerdown.txt",
+                       ["time", "pd", "vdiff", "v(outp)", "v(outn)", "supply", "ground", "v(xdut.xcore.ck)"])
+    time = table["time"]
+    fall, rise = pdm.pd_edges(time, table["pd"])
+    final = pdm.full_scale(time, table["vdiff"], rise)
+    # the latch clock's swing in the last 150 ns of the record, where the clock runs at the pin
+    burst = time > time[-1] - 150e-9
+    return {"standby_ua": pdm.standby_current(time, table["supply"], table["ground"], rise) * 1e6,
+            "wake_ns": pdm.wake_time(time, table["vdiff"], final, fall, rise) * 1e9,
+            "lowest_output_mv": pdm.lowest_output(table["v(outp)"], table["v(outn)"]) * 1e3,
+            "latch_clock_swing_v": float(np.ptp(table["v(xdut.xcore.ck)"][burst]))}
+
+
 def counts_only(directory):
     """Benches whose deck prints its own figures; the post adds the simulator counts."""
     return {}
@@ -123,7 +138,7 @@ def counts_only(directory):
 
 POSTS = {"function": function, "static": static, "step": step, "glitch": glitch, "sfdr": sfdr,
          "substrate": substrate, "startup": startup, "array_glitch": array_glitch,
-         "power": counts_only, "headroom": counts_only}
+         "power": counts_only, "headroom": counts_only, "powerdown": powerdown}
 
 
 # HELPERS

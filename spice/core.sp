@@ -1,12 +1,13 @@
 * Nansteer core: bias, vlow buffer, clock buffer, 19 latch drivers and the current-cell array
+* vbc, the start-up's x and xs and the vlow reference ivlow are pins for the power-down control
 
 .subckt core outp outn iref clk clkd
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
-+ avdd vddl vssl vssb vsub
++ avdd vddl vssl vssb vsub vbc x xs ivlow
 
 * BIAS
 * iref is sunk from vbp, the gate line of every current source.
-xbias iref vbc ivlow avdd vssb bias
+xbias iref vbc ivlow avdd vssb x xs bias
 dbias_nw vsub avdd sky130_fd_pr__model__parasitic__diode_ps2nw area=2600 pj=210
 dbias_dn vsub avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=160 pj=52
 dbias_pw vssb avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=90 pj=42

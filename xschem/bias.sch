@@ -76,7 +76,7 @@ T {START-UP} 1840 -340 0 0 0.3 0.3 {}
 T {x is held high by a weak pull-up until the vbc branch conducts, then pulled to vssb by a copy of that branch} 1840 -320 0 0 0.2 0.2 {}
 T {pulls vbp down with iref while x is high, so iref no longer slews the 12 pF decap and the array gates alone} 1920 -250 0 0 0.2 0.2 {}
 T {pulls vbc down at the same time, so the replica cascode conducts as soon as vbp arrives} 1920 -150 0 0 0.2 0.2 {}
-T {1/19 of Mnd: W 1.2 turned x off earlier and gave 317 ns at slow against 277 ns} 1920 50 0 0 0.2 0.2 {}
+T {a copy of Mnd: x falls once the vbc branch carries what Mxp does, 0.7 to 2.0 uA at slow, tt and fast, at most 13 % of the 15.7 uA of the lowest full scale. At 1/19 of Mnd it let go near 31 uA, above that current} 1920 50 0 0 0.2 0.2 {}
 T {long and narrow, the only standing current of the start-up} 1920 150 0 0 0.2 0.2 {}
 T {Once the bias has formed, x rests 40 to 140 mV above vssb, where Msu and Msc are off: the full scale moved by 0.01 uA at fast} 1840 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 -250 0 0 {name=Msu L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
@@ -89,17 +89,17 @@ C {lab_pin.sym} 1860 -150 0 0 {name=l45 lab=x}
 C {lab_pin.sym} 1900 -180 0 0 {name=l46 lab=vbc}
 C {lab_pin.sym} 1900 -150 0 0 {name=l47 lab=vssb}
 C {lab_pin.sym} 1900 -120 0 0 {name=l48 lab=vssb}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 50 0 0 {name=Mxn L=2 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 50 0 0 {name=Mxn L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1860 50 0 0 {name=l49 lab=nd}
 C {lab_pin.sym} 1900 20 0 0 {name=l50 lab=x}
 C {lab_pin.sym} 1900 50 0 0 {name=l51 lab=vssb}
 C {lab_pin.sym} 1900 80 0 0 {name=l52 lab=vssb}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 150 0 0 {name=Mxp L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1860 150 0 0 {name=l53 lab=vssb}
-C {lab_pin.sym} 1900 120 0 0 {name=l54 lab=avdd}
+C {lab_pin.sym} 1900 120 0 0 {name=l54 lab=xs}
 C {lab_pin.sym} 1900 150 0 0 {name=l55 lab=avdd}
 C {lab_pin.sym} 1900 180 0 0 {name=l56 lab=x}
-T {With no iref the start-up does not let go: the operating point at tt holds vbp at 0.60 V, where the vbc branch sits at the threshold of x, and the output near half of full scale} 1840 250 0 0 0.2 0.2 {}
+T {With no iref the start-up does not let go: the vbc branch settles at the threshold of x, and the full scale reads 0.023, 0.042 and 0.065 mA at slow, tt and fast (headroom bench, iref_dc = 0)} 1840 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -250 0 0 {name=Mrs2 L=2 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 140 -250 0 0 {name=l1000 lab=vbp}
 C {lab_pin.sym} 180 -280 0 0 {name=l1001 lab=avdd}
@@ -115,3 +115,7 @@ C {lab_pin.sym} 540 -250 0 0 {name=l1008 lab=vbp}
 C {lab_pin.sym} 580 -280 0 0 {name=l1009 lab=avdd}
 C {lab_pin.sym} 580 -250 0 0 {name=l1010 lab=avdd}
 C {lab_pin.sym} 580 -220 0 0 {name=l1011 lab=nd}
+T {PINS FOR POWER-DOWN} 2400 -340 0 0 0.3 0.3 {}
+T {x and xs go out to pd_control, which holds x at vssb and opens Mxp's path in power-down} 2400 -320 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -250 0 0 {name=p6 lab=x}
+C {iopin.sym} -300 -220 0 0 {name=p7 lab=xs}

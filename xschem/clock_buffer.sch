@@ -12,8 +12,8 @@ C {iopin.sym} -260 60 0 0 {name=p4 lab=vddl}
 C {iopin.sym} -260 100 0 0 {name=p5 lab=vssl}
 
 T {CK CHAIN} -40 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0}
-T {small load on the clk buffer} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+T {small load on the clk buffer; off in power-down, when pd_control holds clk high, so L 0.18 at 1.2 times the width for the same W/L} 60 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vddl}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vddl}
@@ -36,8 +36,8 @@ C {lab_pin.sym} 380 200 0 0 {name=l13 lab=stage1}
 C {lab_pin.sym} 420 170 0 1 {name=l14 lab=stage2}
 C {lab_pin.sym} 420 200 0 1 {name=l15 lab=vssl}
 C {lab_pin.sym} 420 230 0 1 {name=l16 lab=vssl}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M5 L=0.15 W=10.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=3.045 as=3.045 pd=21.58 ps=21.58 nrd=0.0276 nrs=0.0276 sa=0 sb=0 sd=0}
-T {fanout of about 4 into M7 and M8} 860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M5 L=0.18 W=12.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=3.654 as=3.654 pd=25.78 ps=25.78 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0}
+T {fanout of about 4 into M7 and M8; off in power-down, so L 0.18 at 1.2 times the width for the same W/L: at ff and 125 C it leaked 2.3 uA at L 0.15} 860 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 0 0 0 {name=l17 lab=stage2}
 C {lab_pin.sym} 820 -30 0 1 {name=l18 lab=vddl}
 C {lab_pin.sym} 820 0 0 1 {name=l19 lab=vddl}
@@ -63,8 +63,8 @@ C {lab_pin.sym} 1220 230 0 1 {name=l32 lab=vssl}
 
 T {CLKD TAP} 1760 -120 0 0 0.3 0.3 {}
 T {clkd is taken from ck itself, so it always falls after ck has fallen and the latches have closed.} 1760 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0}
-T {small, adds little to the ck load} 1860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M9 L=0.18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+T {small, adds little to the ck load; off in power-down, L 0.18 as M5} 1860 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 0 0 0 {name=l33 lab=ck}
 C {lab_pin.sym} 1820 -30 0 1 {name=l34 lab=vddl}
 C {lab_pin.sym} 1820 0 0 1 {name=l35 lab=vddl}

@@ -4,11 +4,12 @@ module decoder_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
+    logic        pd = 1'b0;
     logic [7:0]  d = 8'd0;
     logic [14:0] t;
     logic [3:0]  b;
 
-    decoder dut (.clk(clk), .rst_n(rst_n), .d(d), .t(t), .b(b));
+    decoder dut (.clk(clk), .rst_n(rst_n), .pd(pd), .d(d), .t(t), .b(b));
 
     always #5 clk = ~clk;
 
@@ -20,6 +21,7 @@ module decoder_tb;
     int rises_checked = 0;
     int falls_checked = 0;
     int reset_checks = 0;
+    int pd_checks = 0;
     bit reset_seen = 1'b0;
     logic [7:0] held;  // code the register should hold
 
@@ -74,6 +76,29 @@ module decoder_tb;
         reset_checks++;
     endtask
 
+    // Power-down holds the register at midscale like reset, over two falling edges with another
+    // code on d, and the next falling edge after it loads d again.
+    task automatic pd_pulse(input logic [7:0] code, input realtime offset);
+        clock_in(code);
+        #(offset) pd = 1'b1;
+        #0.1 held = 8'd128;
+        check(held, "power-down asserted");
+        pd_checks++;
+        d = ~code;
+        repeat (2) begin
+            @(negedge clk);
+            #0.5 check(held, "power-down held over falling edge");
+            pd_checks++;
+        end
+        #2.3 pd = 1'b0;
+        #0.1 check(held, "power-down released");
+        pd_checks++;
+        @(negedge clk);
+        #0.5 held = ~code;
+        check(held, "first falling edge after power-down");
+        pd_checks++;
+    endtask
+
     initial begin
         // POWER-UP RESET
         #2.3 rst_n = 1'b0;
@@ -118,12 +143,18 @@ module decoder_tb;
         reset_pulse(8'd240, 2.6);
         clock_in(8'd15);
 
+        // POWER-DOWN FROM EXTREME CODES
+        pd_pulse(8'd255, 1.3);
+        clock_in(8'd0);
+        pd_pulse(8'd0, 6.1);
+        clock_in(8'd200);
+
         // COMPLETENESS
         if (checks == 0 || codes_checked != 256 || rises_checked != 255 ||
-            falls_checked != 255 || reset_checks == 0) begin
+            falls_checked != 255 || reset_checks == 0 || pd_checks != 10) begin
             failures++;
-            $display("incomplete run: %0d checks, %0d codes, %0d rising and %0d falling changes, %0d reset checks",
-                     checks, codes_checked, rises_checked, falls_checked, reset_checks);
+            $display("incomplete run: %0d checks, %0d codes, %0d rising and %0d falling changes, %0d reset checks, %0d power-down checks",
+                     checks, codes_checked, rises_checked, falls_checked, reset_checks, pd_checks);
         end
 
         $display("failures = %0d", failures);

@@ -12,9 +12,13 @@ The converter is built at transistor level. Every block is a schematic, the curr
  clk ─► clock_buffer ─► latch clocks ───────────────────┘ driver on vhigh,  switch pair (drawn)
                     └─► clkd (register clock)             vlow     ▲
  iref ◄─ bias (avdd, vssb) ─► vbp, vbc, ivlow ─► vlow_buffer ─► vlow, vhigh
+ pd ─► pd_control: parks vbp and vbc at avdd, holds the start-up and ivlow off, clk_g = clk or pd ─► clock_buffer
+        (decoder: reset held by pd)
 ```
 
 The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 units, with I_LSB = 7.843 µA. The bias mirrors iref (62.75 µA, eight units) into vbp through a replica made of two of the array's quarter sources and two fingers of its cascode, so the mirror ratio is a device count, and sets a cascode bias vbc. A start-up circuit pulls vbp and vbc down until the vbc branch conducts. vlow_buffer is an nMOS follower in deep n-well that holds the low level of the switch gates near 0.10 V and sinks the charge that the drivers dump into it. The pre-drivers and drivers run between vlow and vhigh, a rail fed from vddl through 10 Ω with 200 pF to vlow, so the gate charge of a step circulates on chip instead of crossing from vddl to agnd through the supply leads. The decoder register runs on the falling edge of clkd, which the clock buffer takes after the latch clock, so the register launches only after the latches have closed.
+
+Power-down and full-scale adjust. pd (vddl logic, active high) goes to pd_control, a block beside the bias. In power-down it parks vbp and vbc at avdd, so every source and cascode is off and the outputs sit at agnd through the loads, holds the start-up's node x at vssb and opens its pull-up, holds the vlow follower's gate at vssl, so its 1.0 mA stops, and holds the clock buffer's input high, so the clock buffer stops with the latches open on the decoder's reset code; the decoder is held in reset by pd. The chip's reference turns iref off with pd. On exit the parks let go one gate delay before the start-up may act, and the bias settles as C/gm of its replica. Full scale follows iref from 0.5 to 2 mA (15.7 to 62.75 µA); the start-up lets go once the vbc branch carries 0.7 to 2.0 µA over corners, under 13 % of the lowest iref. The off pMOS that leak in power-down (latch drivers, clock buffer, pd_control) are at L 0.18, where a pfet_01v8 leaks 8 nA a µm at ff and 125 °C against 224 nA at L 0.15.
 
 The switch gates swing between vlow and vhigh, as the headroom bench reads them at code 255 on the extracted array (CI run of commit 383d559):
 
@@ -113,8 +117,9 @@ The model bench compares the model with the whole circuit on the 128-point recor
 | Port | Direction | Range | Use |
 |---|---|---|---|
 | outp, outn | output | 0 to 0.50 V | differential output across the on-chip loads; code 255 puts all current on outp |
-| iref | input | | 62.75 µA sunk by the chip's reference (8 I_LSB) |
+| iref | input | 15.7 to 62.75 µA | sunk by the chip's reference, 8 I_LSB; sets the full scale from 0.5 to 2 mA; off in power-down |
 | clk | input | vddl logic | 200 MHz sample clock; latches are transparent while it is high |
+| pd | input | vddl logic | power-down, active high: bias parked, start-up, vlow follower and clock buffer stopped, outputs at agnd |
 | clkd | output | vddl logic | decoder register clock, taken after the latch clock |
 | t[14:0], b[3:0] | input | vddd logic | thermometer and binary bits from the decoder register |
 | avdd | supply | 1.62 to 1.98 V | array, bias pMOS, every signal n-well, load shield well |
@@ -124,7 +129,7 @@ The model bench compares the model with the whole circuit on the 128-point recor
 | vssb | ground | 0 V | sources and p-wells of the bias nMOS |
 | vsub | substrate | | p-substrate, reached by the well junction diodes and the array's p-tap ring |
 
-The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, resets to midscale), `d[7:0]` (offset binary), `t[14:0]` and `b[3:0]`.
+The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, resets to midscale), `pd` (holds the register in reset like rst_n), `d[7:0]` (offset binary), `t[14:0]` and `b[3:0]`.
 
 ## Use
 
@@ -137,6 +142,7 @@ The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, 
 - `make flow` runs the decoder's flow and its timing at both corners, outside `make all`. CI reaches it through the `flow` bench.
 - `make budget` and `make sweep` run the model's error budget over mismatch samples and its own spur and SFDR against tone frequency, with three transistor records at tt, outside CI (`doc/budget.rst`). `make curves` redraws the figures in `doc/figures/` from their run folders.
 - `make switchpath` runs the whole circuit's record at 29.7 MHz at tt and slow, once as drawn and once with each mechanism of the switching path taken out of copies of the netlists, three at a time, and prints the ranked table of own spurs with each run's folder, CPU time and iteration counts, outside CI (datasheet, Error budget).
+- `make adjust` runs the static bench over its 12 mismatch samples at iref 15.7, 31.4 and 62.75 µA (0.5, 1 and 2 mA) and the headroom bench's operating points at seven values of iref, all at tt, and prints INL, DNL and full scale against iref and draws `doc/figures/full_scale_iref.png`, outside CI (datasheet, Full-scale adjust).
 - `make reference` runs the record at 29.7 MHz on the row's own deck and twice at reltol 1e-3, with a 100 ps and a 50 ps step bound, at tt, slow and fast, and prints the row's distance from that reference, outside CI (datasheet, At the top of the band).
 
 The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog 13 (`iverilog`, `vvp`, since version 12 cannot compile the model), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. The array's configuration ends SIGNOFF PASS and the converter's SIGNOFF OPEN, because own_spur_30mhz, a project row at the top of the band, misses and stands on `signoff/pending`, which signoff reads. The list also holds the project's own budget for Δ(avdd − vbp), which no signoff row judges.
@@ -177,14 +183,14 @@ Outside CI, on commit dba5ba4 (2026-12-25): `make sweep` took 635 CPU seconds of
 
 | Folder | Content |
 |---|---|
-| `xschem/` | leaf schematics: bias, array (typed out by `array_gen.py`), latch_driver, vlow_buffer, clock_buffer, load, decap |
+| `xschem/` | leaf schematics: bias, array (typed out by `array_gen.py`), latch_driver, vlow_buffer, clock_buffer, load, decap, pd_control |
 | `layout/` | the array's Magic script and the script of its picture |
 | `spice/` | upper levels `core` and `nansteer`, with well diodes and the wire-load estimates outside the drawn array |
 | `rtl/` | decoder |
 | `model/` | real-number SystemVerilog model of the converter and its testbench |
 | `flow/` | the decoder's flow script, its ORFS configuration, SDC, clock tree hook, timing script and figure reader |
 | `benches/` | ngspice decks of the whole circuit and of the array alone; `benches/block/` holds the block testbenches of latch_driver and clock_buffer |
-| `nansteer/` | stimuli and measurement (INL, DNL, FFT, own spur, glitch, settling, start-up), the model's block runs, benches and runner, error budget, sweep, switching-path budget, reference of the record at 29.7 MHz, plots |
+| `nansteer/` | stimuli and measurement (INL, DNL, FFT, own spur, glitch, settling, start-up, standby and wake), the full-scale adjust table, the model's block runs, benches and runner, error budget, sweep, switching-path budget, reference of the record at 29.7 MHz, plots |
 | `tests/` | tests of the measurement code, the decoder testbench and the planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `crossings/` | configuration and runner of the crossings, outside CI |
