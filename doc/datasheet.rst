@@ -27,8 +27,12 @@ Ports
      - differential output across the on-chip loads; code 255 puts all current on outp
    * - iref
      - input
-     - 62.75 µA
-     - sunk by the chip's reference (8 I_LSB)
+     - 15.7 to 62.75 µA
+     - sunk by the chip's reference (8 I_LSB); sets the full scale from 0.5 to 2 mA; off in power-down
+   * - pd
+     - input
+     - vddl logic
+     - power-down, active high; the chip's reference turns iref off with it
    * - clk
      - input
      - vddl logic
@@ -40,7 +44,7 @@ Ports
    * - d[7:0], rst_n
      - input
      - vddd logic
-     - offset-binary code and asynchronous reset of the decoder (resets to midscale)
+     - offset-binary code and asynchronous reset of the decoder (resets to midscale); pd holds the same reset
    * - avdd
      - supply
      - 1.62 to 1.98 V
@@ -89,6 +93,10 @@ Operating range
      -
      - 1 pF
      -
+   * - Full scale, set by iref (15.7 to 62.75 µA)
+     - 0.5 mA
+     - 2 mA
+     - 2 mA
 
 The characteristics below hold over the three locked corners: tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, passives high) and fast (ff, 1.98 V, 125 °C, passives low). The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors) were run once outside CI and hold every row (``doc/crossings.rst``).
 
@@ -696,6 +704,87 @@ The plan's budget for the switching path, on the design as built:
      - yes
 
 The s-node and delay-spread figures are from the extracted array (baseline runs above), the switch margins from the headroom bench's probe switch with its drain at 0.50 V (``signoff sim signoff/nansteer.toml headroom``, dba5ba4), and the gate edge is the mean 10 to 90 % rise of the unary cells' gates in the baseline runs. A vlow that tracks the switch's VSG below 0.65 avdd met the switch line at every corner and crossing (attempt 1), and 24 µm switches with 12 µm pull-ups met the edge line, but neither lowered the own spur, and the tracking vlow took the model 4 dB from the transistors (Design review, R23 and R24).
+
+Power-down
+----------
+
+pd is vddl logic, high in power-down, and goes to the decoder and to pd_control, a block beside the bias. In power-down:
+
+- the bias parks vbp and vbc at avdd (pMOS of W/L 2/1), so every source, cascode and the vlow reference branch are off, and the outputs sit at agnd through the loads;
+- the start-up is held off: x at vssb, and its pull-up Mxp's path open;
+- the vlow follower's gate is held at vssl, so its 1.0 mA through the 16 resistors stops, and vlow falls to vssl;
+- the clock buffer's input is held high (clk_g = clk or pd), so the clock buffer stops with ck and clkd high and the latches open on the decoder's code, which pd holds at its reset (midscale);
+- the chip's reference turns iref off.
+
+Wake sequence. When pd falls, pdb rises one gate delay before pda falls, so the parks let go before the start-up may act. The clock buffer runs again on the next clk edge, and the decoder leaves reset and loads d on the next falling clkd. iref ramps back (50 ns on the bench). Mxp lifts x, the start-up pulls vbp and vbc down until the vbc branch carries Mxp's current (0.7 to 2.0 µA over corners), and then lets go; the replica settles vbp as its 37 pF against its gm. At 0.5 mA the start-up overshoots first and the wake ends on that tail, whose time constant read about 160 ns at fast (from the wake's waveform, 33 to 3.8 LSB in 350 ns).
+
+The powerdown bench starts in power-down from its operating point, which is the state that any length of power-down leaves, since the parks hold the bias lines and every other node has settled. pd falls at 100 ns with code 255 held at the latch inputs and the clock held high, and rises again at 1.9 µs to the end of the run at 3.25 µs. The standby current is the mean over the last microsecond, with the clock running at the macro's pin for the last 20 periods, and is the larger of what avdd, vddl and vddd deliver and what agnd, vssl, vssd and vssb with vsub return. The bench's clock buffer stands for the chip's clock tree and has its own supply. The wake runs from pd's fall to the output's last exit from 0.5 LSB of its full scale, which is read 15 to 5 ns before pd rises again and must have held for 300 ns before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Unit
+   * - standby_current
+     - @SB_TT@
+     - @SB_SL@
+     - @SB_FA@
+     - ≤ 10
+     - µA
+   * - wake_time (2 mA)
+     - @WK_TT@
+     - @WK_SL@
+     - @WK_FA@
+     - ≤ 1000
+     - ns
+   * - wake_time_0p5ma
+     - @WH_TT@
+     - @WH_SL@
+     - @WH_FA@
+     - ≤ 1000
+     - ns
+   * - pd_excursion
+     - @EX_TT@
+     - @EX_SL@
+     - @EX_FA@
+     - ≥ −100
+     - mV
+
+@PD_RUN@ Halving the deck's step bound at fast and 0.5 mA moved the wake from 945 to 944 ns, and halving reltol, abstol and chgtol with it to 940 ns (copies of the deck by hand). Before the leaking pMOS went to L 0.18 the standby current read 22.8 µA at fast (Design failures, Latch drivers leaking in power-down).
+
+Full-scale adjust
+-----------------
+
+The full scale is 2 mA × iref / 62.75 µA from 15.7 to 62.75 µA of iref, 0.5 to 2 mA. The start-up lets go at a fixed current of its own, 0.7 to 2.0 µA in the vbc branch over corners, at most 13 % of the lowest iref: with iref at zero it holds 0.023, 0.042 and 0.065 mA of full scale at slow, tt and fast (headroom bench at iref_dc = 0, by hand). vlow is a replica of the reference current through a resistor, so it falls with the current (0.028 V at 0.5 mA at tt), and the on switch and the cascode keep their margins.
+
+The rows at 0.5 mA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 16 14
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Unit
+@ADJ_ROWS@
+
+@ADJ_RUN@
+
+INL and DNL over the static bench's 12 mismatch samples at tt, worst of the samples, and the full scale from the headroom bench's operating points at codes 255 and 0 (``make adjust``; @ADJ_MAKE@):
+
+@ADJ_TABLE@
+
+The mismatch grows as the overdrive falls, and INL goes from @INL2@ LSB at 2 mA to @INL05@ LSB at 0.5 mA. The full scale lies within @FSOFF@ of the line through the origin and 2 mA at 62.75 µA.
+
+.. image:: figures/full_scale_iref.png
 
 Curves
 ------
