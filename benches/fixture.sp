@@ -8,8 +8,11 @@
 .include ../spice/core.sp
 
 * SUPPLIES
-* avdd_ramp > 0 brings avdd up from 0 V in that time
-vavdd avdd_s 0 pwl(0 {avdd_ramp > 0 ? 0 : vdd} {max(avdd_ramp, 1p)} {vdd})
+* avdd_ramp > 0 brings avdd up from 0 V in that time. Held at vdd, the source's corner sits at 1 ns:
+* a corner at 1 ps set a first time step near 10 fs, where the decaps' companion conductances
+* (about 450 pF / 10 fs) left the matrix too ill-conditioned, and some runs stopped there
+* (timestep too small).
+vavdd avdd_s 0 pwl(0 {avdd_ramp > 0 ? 0 : vdd} {max(avdd_ramp, 1n)} {vdd})
 ravdd avdd_s avdd_l 0.5
 lavdd avdd_l avdd 1n
 vvddl vddl_s 0 {vddl}

@@ -89,18 +89,18 @@ The spectrum below was drawn by `nansteer.plot` from the sfdr bench's run folder
 
 ## Block testbenches
 
-`make blocks` runs the block testbenches of latch_driver and clock_buffer and the check of the bench front end (`benches/frontend_check.sp`) at the three locked corners, outside CI. Each prints its figures after a RESULTS mark, and the target fails on a run that breaks or a flag that reads 0. The figures below are from the run of 2026-12-25 on commit 11f5588 (schematic), where the latch_driver hold and logic flags read 1 and the front-end check found 0 errors at every corner. The clkd row is from the clock buffer's testbench on commit 4410afa, which added the decoder's 9.4 fF pin load on clkd (144.1, 200.4 and 115.5 ps before it). The other rows of clock_buffer and the front-end check read the same in that run.
+`make blocks` runs the block testbenches of latch_driver and clock_buffer and the check of the bench front end (`benches/frontend_check.sp`) at the three locked corners, outside CI. Each prints its figures after a RESULTS mark, and the target fails on a run that breaks or a flag that reads 0. The figures below are from the run of 2026-12-26 on commit 03e9492 (schematic), after the latch driver's pMOS and the clock buffer's M1, M5 and M9 went to L 0.18: the latch_driver hold and logic flags read 1, clkd fell after the latch clock, and the front-end check found 0 errors at every corner. The clock buffer's testbench drives clk straight, without pd_control's clock gate ahead of it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| latch_driver: clock to gate crossing, rising data, ps | 189.3 | 251.4 | 159.7 |
-| latch_driver: rising less falling data delay, ps | 0.20 | 0.27 | 0.14 |
-| latch_driver: gate crossing level, V | 0.134 | 0.107 | 0.183 |
-| latch_driver: gate fall and rise, 90 to 10 %, ps | 54.6, 208.3 | 62.9, 327.2 | 55.0, 175.1 |
-| clock_buffer: clk to latch clock, ps | 246.6 | 345.0 | 206.9 |
-| clock_buffer: latch clock rise and fall, ps | 88.9, 81.8 | 116.8, 92.4 | 81.4, 85.1 |
-| clock_buffer: latch clock fall to clkd fall, ps | 176.4 | 239.9 | 143.8 |
-| clock_buffer: clk to switch-gate crossing, ps | 447.5 | 624.4 | 372.3 |
+| latch_driver: clock to gate crossing, rising data, ps | 218.1 | 291.8 | 181.8 |
+| latch_driver: rising less falling data delay, ps | 0.23 | 0.27 | 0.17 |
+| latch_driver: gate crossing level, V | 0.118 | 0.103 | 0.158 |
+| latch_driver: gate fall and rise, 90 to 10 %, ps | 55.3, 212.4 | 63.8, 344.8 | 55.9, 166.9 |
+| clock_buffer: clk to latch clock, ps | 267.6 | 374.3 | 225.4 |
+| clock_buffer: latch clock rise and fall, ps | 90.0, 82.4 | 117.3, 93.7 | 83.2, 85.1 |
+| clock_buffer: latch clock fall to clkd fall, ps | 183.2 | 247.4 | 148.7 |
+| clock_buffer: clk to switch-gate crossing, ps | 500.0 | 696.5 | 415.2 |
 
 ## Model
 
