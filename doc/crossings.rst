@@ -14,7 +14,7 @@ Note that ``signoff sim --corner`` replaces the corners of every row of the benc
 Cases
 -----
 
-The junction multipliers of each case are those of the locked corner with the same process. Every case runs headroom (bias, array and load), startup (bias start-up), step (decap, vlow_buffer, latch_driver and clock_buffer) and glitch (latch timing and midscale glitch). Cases 3 and 5 add the function bench, for full scale and the code error, and cases 1 and 2 add the model bench, whose full-scale record of the whole circuit in bin 19 (29.69 MHz), at the top of the band, gives sfdr_30mhz and own_spur_30mhz as it does for the converter. Since commit fc83975 the glitch bench, which every case runs, reads latch_hold in place of the function bench.
+The junction multipliers of each case are those of the locked corner with the same process. Every case runs headroom (bias, array and load), startup (bias start-up), step (decap, vlow_buffer, latch_driver and clock_buffer) and glitch (latch timing and midscale glitch). Cases 3 and 5 add the function bench, for full scale and the code error, and cases 1 and 2 add the model bench, whose full-scale record of the whole circuit in bin 19 (29.69 MHz), at the top of the band, gives sfdr_30mhz and own_spur_30mhz as it does for the converter. Cases 1 and 2 also run the function bench and the powerdown bench, for power-down and the full scale of 0.5 mA at the two extremes. The rows at 0.5 mA ride along in every bench that has one, each as a second run at iref 15.7 µA: full scale and the headroom rows in headroom, settling in step, the start-up delay in startup, the code error in function and the wake in powerdown. Since commit fc83975 the glitch bench, which every case runs, reads latch_hold in place of the function bench.
 
 .. list-table::
    :header-rows: 1
@@ -98,9 +98,9 @@ The slow corner made hot is also kept as the rows source_headroom_hot and cascod
 Results
 -------
 
-The figures below come from one ``make crossings`` run on 2026-12-25 of commit dba5ba4, on the whole circuit with the array extracted by Magic and every other block on its schematic. The ``cells.spice`` of each of the 46 run folders holds the array "extracted by Magic". signoff still prints each row as "met on the schematic" or "missed on the schematic", because the other blocks are schematics. Misses are in bold.
+The figures below come from the runs of ``make crossings`` on 2026-12-26, on commit 03e9492, on the whole circuit with the array extracted by Magic and every other block on its schematic. The recipe's runs were started by hand, two at a time, beside a CI run. Two runs, glitch and step in case 5, stopped at their first time step (Design failures, Runs that stopped at slow on the operating point or the first step) and were run again with ``crossings/run.sh`` on commit 1fcd893, whose fixture holds avdd's source corner at 1 ns; the figures of those two runs are from the second run. The tables were written by ``tools/crossings_table.py`` from the run folders. signoff prints each row as "met on the schematic" or "missed on the schematic", because the blocks other than the array are schematics. Misses are in bold.
 
-Every row holds in every case except own_spur_30mhz, which misses in both cases that run it (see Own spur at 29.69 MHz below). The two rows at 29.69 MHz come from the model bench of the same run, whose bin-19 record runs on the model benches' fixed mismatch sample (seed 1) at reltol 4e-3 and xtrtol 3 with a 100 ps step bound. latch_hold is read by the glitch bench in every case, and the function bench of cases 3 and 5 gives code_error and full_scale. full_scale, source_headroom_hot and cascode_headroom_hot are the converter's rows that the crossings take along, and the two hot rows give each case at 125 C.
+Every row holds in every case except own_spur_30mhz, which misses in both cases that run it (see Own spur at 29.69 MHz below). model_own_spur, which read 4.59 dB in case 1 in a run of an earlier state of this stage, before the power-down devices moved to the end of the netlist and the fixed mismatch sample came back (Design failures, Mismatch sample moved by the power-down devices), holds in both cases. The rows at 0.5 mA hold in every case that runs them; the wake at 0.5 mA reads 763.7 ns in case 2 and 811.6 ns in case 1 against 1000 ns, and the start-up delay at 2 mA 478.7 ns in case 7 against 500 ns, the least margins.
 
 .. list-table::
    :header-rows: 1
@@ -116,80 +116,70 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - 6
      - 7
      - Bench
-   * - settling, ns
-     - ≤ 4
-     - 2.168
-     - 2.074
-     - 2.079
-     - 2.195
-     - 2.041
-     - 2.133
-     - 2.709
-     - step
-   * - glitch, pV s
-     - ≤ 10
-     - 0.678
-     - 0.512
-     - 0.780
-     - 0.384
-     - 0.791
-     - 0.327
-     - 0.318
-     - glitch
-   * - late_data_setup, ps
-     - ≥ 100
-     - 602.2
-     - 613.0
-     - 695.9
-     - 503.1
-     - 649.8
-     - 545.8
-     - 503.1
-     - glitch
-   * - late_data_glitch, pV s
-     - ≤ 10
-     - 0.677
-     - 0.511
-     - 0.775
-     - 0.385
-     - 0.781
-     - 0.324
-     - 0.320
-     - glitch
-   * - code_error, LSB
-     - ≤ 1
-     -
-     -
-     - 0.091
-     -
-     - 0.076
-     -
-     -
-     - function
-   * - latch_hold, ps
-     - ≥ 100
-     - 321.2
-     - 326.9
-     - 252.9
-     - 438.7
-     - 292.6
-     - 365.9
-     - 438.6
-     - glitch
    * - full_scale, mA
      - 1.96 to 2.04
-     -
-     -
+     - 2.003
+     - 2.003
      - 2.005
      -
      - 2.002
      -
      -
      - function
+   * - code_error, LSB
+     - ≤ 1
+     - 0.07387
+     - 0.07906
+     - 0.09112
+     -
+     - 0.07635
+     -
+     -
+     - function
+   * - settling, ns
+     - ≤ 4
+     - 2.337
+     - 2.257
+     - 2.201
+     - 2.451
+     - 2.195
+     - 2.353
+     - 2.965
+     - step
+   * - glitch, pV s
+     - ≤ 10
+     - 0.6748
+     - 0.4943
+     - 0.8011
+     - 0.3611
+     - 0.7642
+     - 0.2875
+     - 0.3142
+     - glitch
+   * - model_sfdr, dB
+     - ≤ 3
+     - 0.2747
+     - 0.03959
+     -
+     -
+     -
+     -
+     -
+     - model
+   * - model_own_spur, dB
+     - ≤ 3
+     - 0.3383
+     - 0.9396
+     -
+     -
+     -
+     -
+     -
+     - model
    * - sfdr_30mhz, dBc
      - ≥ 50
-     - 56.99
-     - 57.13
+     - 56.79
+     - 57.1
      -
      -
      -
@@ -198,29 +188,79 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - model
    * - own_spur_30mhz, dBc
      - ≤ -66
-     - **-63.77**
-     - **-59.56**
+     - **-64.08**
+     - **-59.59**
      -
      -
      -
      -
      -
      - model
+   * - latch_hold, ps
+     - ≥ 100
+     - 329.5
+     - 335.4
+     - 255.9
+     - 455.1
+     - 300.4
+     - 383.2
+     - 454
+     - glitch
+   * - late_data_setup, ps
+     - ≥ 100
+     - 570.6
+     - 563.5
+     - 682.7
+     - 431.5
+     - 621
+     - 485.4
+     - 431
+     - glitch
+   * - late_data_glitch, pV s
+     - ≤ 10
+     - 0.6709
+     - 0.495
+     - 0.8017
+     - 0.3616
+     - 0.757
+     - 0.2935
+     - 0.3143
+     - glitch
+   * - vddl_droop, mV
+     - ≤ 10
+     - 3.658
+     - 2.955
+     - 5.238
+     - 2.468
+     - 5.132
+     - 2.896
+     - 2.805
+     - step
+   * - vlow_step_droop, mV
+     - ≤ 20
+     - 4.651
+     - 3.49
+     - 5.018
+     - 3.206
+     - 4.777
+     - 3.304
+     - 3.122
+     - step
    * - source_headroom, mV
      - ≥ 50
      - 142.1
      - 144.3
      - 200.8
-     - 77.1
+     - 77.14
      - 141.1
      - 157.9
-     - 74.7
+     - 74.66
      - headroom
    * - cascode_headroom, mV
      - ≥ 50
      - 396.1
-     - 209.3
-     - 498.0
+     - 209.5
+     - 498
      - 139.5
      - 140.6
      - 467.2
@@ -228,27 +268,117 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - headroom
    * - source_headroom_hot, mV
      - ≥ 50
-     - 91.7
+     - 91.68
      - 144.3
-     - 158.0
-     - 77.1
+     - 158
+     - 77.14
      - 113.8
-     - 130.0
-     - 74.7
+     - 130
+     - 74.66
      - headroom
    * - cascode_headroom_hot, mV
      - ≥ 50
-     - 422.2
-     - 209.3
-     - 491.0
+     - 422.3
+     - 209.5
+     - 491.4
      - 139.5
-     - 151.1
+     - 151.2
      - 478.4
      - 101.5
      - headroom
+   * - standby_current, uA
+     - ≤ 10
+     - 0.6833
+     - 2.374
+     -
+     -
+     -
+     -
+     -
+     - powerdown
+   * - wake_time, ns
+     - ≤ 1000
+     - 397.7
+     - 570.7
+     -
+     -
+     -
+     -
+     -
+     - powerdown
+   * - wake_time_0p5ma, ns
+     - ≤ 1000
+     - 811.6
+     - 763.7
+     -
+     -
+     -
+     -
+     -
+     - powerdown
+   * - pd_excursion, mV
+     - ≥ -100
+     - -2.024
+     - -1.108
+     -
+     -
+     -
+     -
+     -
+     - powerdown
+   * - full_scale_0p5ma, mA
+     - 0.49 to 0.51
+     - 0.5013
+     - 0.5014
+     - 0.5015
+     - 0.5011
+     - 0.5011
+     - 0.5015
+     - 0.5011
+     - headroom
+   * - code_error_0p5ma, LSB
+     - ≤ 1
+     - 0.1092
+     - 0.09987
+     - 0.1353
+     -
+     - 0.09999
+     -
+     -
+     - function
+   * - settling_0p5ma, ns
+     - ≤ 4
+     - 2.398
+     - 2.24
+     - 2.241
+     - 2.488
+     - 2.248
+     - 2.4
+     - 2.92
+     - step
+   * - source_headroom_0p5ma, mV
+     - ≥ 50
+     - 223.4
+     - 258.4
+     - 289.2
+     - 182.6
+     - 241
+     - 254.7
+     - 182.3
+     - headroom
+   * - cascode_headroom_0p5ma, mV
+     - ≥ 50
+     - 696.2
+     - 614
+     - 809
+     - 525.4
+     - 483
+     - 801.7
+     - 516.7
+     - headroom
    * - startup_current, mA
      - ≥ 1.9
-     - 1.990
+     - 1.99
      - 1.984
      - 1.996
      - 1.975
@@ -258,104 +388,29 @@ Every row holds in every case except own_spur_30mhz, which misses in both cases 
      - startup
    * - startup_delay, ns
      - ≤ 500
-     - 310.0
-     - 392.1
      - 296.5
-     - 411.6
-     - 341.5
-     - 287.2
-     - 412.2
+     - 452.6
+     - 270
+     - 478.1
+     - 415
+     - 346.5
+     - 478.7
      - startup
-   * - vddl_droop, mV
-     - ≤ 10
-     - 2.56
-     - 2.24
-     - 4.26
-     - 2.12
-     - 4.31
-     - 2.21
-     - 2.37
-     - step
-   * - vlow_step_droop, mV
-     - ≤ 20
-     - 4.69
-     - 3.53
-     - 5.02
-     - 3.28
-     - 4.83
-     - 3.38
-     - 3.20
-     - step
-
-The headroom runs also printed these figures, which no row judges. They give the on switch of t14, a unary cell on outp at code 255, at the run's own output voltage and again with its drain at 0.50 V, the top of the output range. A negative margin puts the switch inside triode and is in bold.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 9 9 9 9 9 9 9
-
-   * - Figure
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - on switch above Vdsat at code 255, mV
-     - 438.3
-     - **-32.1**
-     - 236.6
-     - 163.4
-     - 210.8
-     - 251.6
-     - 74.0
-   * - the same at 125 C, mV
-     - 121.2
-     - **-32.1**
-     - **-76.0**
-     - 163.4
-     - 21.3
-     - 64.7
-     - 74.0
-   * - the same with its drain at 0.50 V, mV
-     - 385.6
-     - **-167.1**
-     - 185.9
-     - 26.4
-     - 115.1
-     - 156.3
-     - 54.8
-   * - the same at 0.50 V and 125 C, mV
-     - 103.2
-     - **-167.1**
-     - **-91.7**
-     - 26.4
-     - **-53.7**
-     - **-9.6**
-     - 54.8
-   * - outp at code 255, V
-     - 0.443
-     - 0.361
-     - 0.445
-     - 0.359
-     - 0.400
-     - 0.401
-     - 0.477
-   * - vlow, V
-     - 0.117
-     - 0.095
-     - 0.117
-     - 0.095
-     - 0.106
-     - 0.105
-     - 0.126
-
-In case 2 (ff, 125 C, 1.62 V) the on switch is 32.1 mV inside triode at code 255, against 33.7 mV in the previous run, and 167.1 mV inside with its drain at 0.50 V. Case 3 made hot (ff, 125 C, 1.98 V, passives high) puts it 76.0 mV inside. With the drain at 0.50 V and 125 C, the switch is also inside triode in cases 3, 5 and 6. No row judges the switch. Settling and glitch hold in case 2, which is the case with the larger own spur at 29.69 MHz. sfdr at bin 7 and static were not run in any case.
+   * - startup_delay_0p5ma, ns
+     - ≤ 1000
+     - 673.7
+     - 135
+     - 665
+     - 538.7
+     - 607.5
+     - 701.5
+     - 538.7
+     - startup
 
 Run time
 ~~~~~~~~
 
-The 46 ngspice runs used 1834 CPU seconds, 1 049 373 Newton iterations and 357 408 transient time points by the decks' own count, which ``make crossings`` sums at its end. The whole target took 2054 s of user and 35 s of system time (``/usr/bin/time``), which includes signoff's extraction of the array for each bench and case, in 17 min 27 s of wall time. Other simulations shared the machine's 8 cores during the run (load average 4 to 7), so the CPU seconds are high by an unknown share, while the iteration counts do not depend on the load.
+The ngspice runs printed the CPU seconds, Newton iterations and time points below, summed by bench from the run folders (the two runs of case 5 counted once, from their second run). Other simulations shared the machine's 8 cores during the run, so the CPU seconds are high by an unknown share, while the iteration counts do not depend on the load.
 
 .. list-table::
    :header-rows: 1
@@ -366,59 +421,58 @@ The 46 ngspice runs used 1834 CPU seconds, 1 049 373 Newton iterations and 357 4
      - CPU seconds
      - Iterations
      - Time points
+   * - step
+     - 14
+     - 1467.1
+     - 841 884
+     - 291 433
    * - glitch
      - 14
-     - 605.9
-     - 341 675
-     - 120 317
+     - 823.6
+     - 451 823
+     - 148 874
    * - model
      - 2
-     - 521.0
-     - 305 823
-     - 95 852
-   * - step
-     - 7
-     - 448.0
-     - 264 145
-     - 90 676
-   * - startup
-     - 7
-     - 117.3
-     - 62 108
-     - 29 099
+     - 775.6
+     - 447 958
+     - 149 147
    * - function
-     - 2
-     - 113.5
-     - 73 276
-     - 21 464
-   * - headroom
+     - 8
+     - 723.2
+     - 362 420
+     - 107 257
+   * - startup
      - 14
-     - 28.3
-     - 2 346
+     - 244.5
+     - 127 778
+     - 58 602
+   * - headroom
+     - 21
+     - 53.4
+     - 6 364
      - 0
+   * - powerdown
+     - 4
+     - 37.1
+     - 11 325
+     - 3 996
    * - all
-     - 46
-     - 1834.0
-     - 1 049 373
-     - 357 408
-
-The longest runs were the model bench in case 1 (283.4 s, 167 317 iterations) and in case 2 (237.6 s, 138 506 iterations), of which the bin-19 record took 258.7 and 224.6 s. The model bench's count also holds its operating point and its switch run. The longest of the other runs was step in case 1 (69.6 s). headroom is an operating point, so it has no time points.
-
-The iterations rose by 4.4 % against the previous run. The two model runs took 305 823 iterations, against 177 846 for the two model runs of commit 0d0dc3b at the deck's xtrtol of 7. The function runs took 73 276 against 131 899, and the step runs 264 145 against 292 989. The CPU seconds of the two runs cannot be compared, since the previous run shared the machine at a load average of 11 to 20.
+     - 77
+     - 4124.5
+     - 2 249 552
+     - 759 309
 
 Own spur at 29.69 MHz
 ---------------------
 
-own_spur_30mhz misses its budget of -66 dBc in both cases that run the bin-19 record, with -63.77 dBc in case 1 and -59.56 dBc in case 2 (model bench of this run, the model benches' fixed mismatch sample, reltol 4e-3 and xtrtol 3 with a 100 ps step bound). The converter's model bench on the same commit, run by hand with ``signoff sim signoff/nansteer.toml model --corner CORNER``, gives -64.04, -62.26 and -61.57 dBc at tt, slow and fast, so the budget is missed at every locked corner as well. Case 1 is 0.27 dB worse than tt and 1.51 dB better than slow. Case 2 is 2.01 dB worse than fast and 4.48 dB worse than tt. The previous run, on commit 0d0dc3b, read -61.18 and -56.75 dBc in the two cases, so case 1 gained 2.59 dB and case 2 gained 2.81 dB.
-
-sfdr_30mhz holds at 56.99 and 57.13 dBc, near the 57.44 dBc ceiling of the record's own codes. The model's rows hold in both cases. Its own spur lies 1.02 and 1.37 dB from the transistors' (model_own_spur, at most 3 dB), and its SFDR 0.09 and 0.04 dB (model_sfdr). own_spur_30mhz stays on the pending list (Design failures, Own spur at the top of the band).
+own_spur_30mhz misses its budget of -66 dBc in both cases that run the bin-19 record, with -64.08 dBc in case 1 and -59.59 dBc in case 2 (model bench of this run, the model benches' fixed mismatch sample, reltol 4e-3 and xtrtol 3 with a 100 ps step bound), against -63.77 and -59.56 dBc in the run of commit dba5ba4. sfdr_30mhz holds at 56.79 and 57.10 dBc. The model's own spur lies 0.34 and 0.94 dB from the transistors' (model_own_spur, at most 3 dB), and its SFDR 0.27 and 0.04 dB. own_spur_30mhz stays on the pending list (Design failures, Own spur at the top of the band).
 
 What changed since the last run
 -------------------------------
 
-The previous run was ``make crossings`` on commit 1471b5d, with the rows at 29.69 MHz from the model bench in cases 1 and 2 on commit 0d0dc3b. Since then the current-cell array has been redrawn. Each cell has one cascode (pfet_01v8_lvt, L 0.5, 6 µm a unit) directly above its own switch pair, so the common source of the pair (s node) is a short strap of 17.7 fF in every unary cell of the extracted array, against 47.6 to 71.4 fF before. The long tracks from the quarter sources now load the node between the sources and the cascode (a node). The bias reference is two of the array's quarter sources (W/L 32/2) and two cascode fingers of 24/0.5, in place of one 64/2 source and one 48/0.5 cascode. The bin-19 record runs at xtrtol 3 (Design failures, Record at the top of the band settled), and the model's block runs carry the capacitance of each cell's source track. vlow_buffer, latch_driver, clock_buffer, load and decap are as before. The headroom deck now also reads the on switch with its drain at 0.50 V, and its cascode probe is one finger of the cell's cascode.
+The previous run was ``make crossings`` on commit dba5ba4. Since then power-down and full-scale adjust were added: pd_control (bias parks, start-up hold, the vlow follower's clamp and the clock gate ahead of the clock buffer) instanced last in the converter, the start-up's Mxn widened from 0.84 to 16 µm, so that it lets go at 0.7 to 2.0 µA, the latch driver's pMOS and the clock buffer's M1, M5 and M9 at L 0.18 with 1.2 times their widths, a 1 TΩ shunt on every node in every simulation, and the rows at 0.5 mA and of power-down. The cases run function and powerdown in cases 1 and 2 besides. Against the run of dba5ba4, every row that held still holds; startup_delay rose most, from 286.5 to 296.5 ns in case 1 and to 478.7 and 478.1 ns in cases 7 and 4, since the start-up now lets go at a smaller current, and settling, glitch and the latch margins moved by a few percent with the drivers' new lengths.
 
-Every row that held in the previous run holds in this one. These figures moved most:
+Against the run of commit 1471b5d before it, the run of commit dba5ba4 held every row that had held, and these figures moved most:
 
 - own_spur_30mhz gained 2.59 dB in case 1 and 2.81 dB in case 2, while sfdr_30mhz fell by 1.05 and 0.75 dB, to 56.99 and 57.13 dBc.
 - glitch and late_data_glitch fell most in the two slow cases at 125 C and 1.62 V, from 0.565 to 0.318 pV s in case 7 (44 %) and from 0.551 to 0.384 pV s in case 4 (30 %). They fell by 11 to 17 % in cases 2 and 6 and rose by 7 to 10 % in cases 1, 3 and 5.
@@ -430,7 +484,7 @@ Every row that held in the previous run holds in this one. These figures moved m
 
 No run here separates the redrawn array from the new bias reference, and the rows at 29.69 MHz also carry the record's new xtrtol.
 
-Three earlier ``make crossings`` runs, all on 2026-12-25, came before this one. Their tables are in the project's history, in this note as it stands at commit 410b118.
+Three earlier ``make crossings`` runs, all on 2026-12-25, came before the run of dba5ba4. Their tables are in the project's history, in this note as it stands at commit 410b118.
 
 - The first run (commit 2c63b33 with the circuits of commit ca21fa7) missed cascode_headroom in cases 4 and 7 (40.6 and -7.6 mV), startup_delay in case 1 (542.5 ns) and vddl_droop in every case (16.5 to 34.1 mV). Design failures holds each story and its mend under Cascode margin at the slow corner made hot (attempts 1 to 3), Slow bias start at power-up, and vddl and the analog supply ringing against each other. The mends gave the bias a standard-threshold vbc diode and a start-up circuit, lowered vlow from 0.15 to 0.10 V and put the drivers on their own rails, vhigh and vlow.
 - The schematic-array run (circuits of commit 90fe76e) came after those mends, and every row held in every case.

@@ -124,9 +124,9 @@ Characteristics
      - transistors, extracted array
      - function
    * - code_error
-     - 0.07313
-     - 0.07313
-     - 0.08357
+     - 0.07388
+     - 0.07388
+     - 0.08793
      - ≤ 1
      - LSB
      - transistors, extracted array
@@ -140,7 +140,7 @@ Characteristics
      - transistors, extracted array
      - static
    * - dnl
-     - 0.125
+     - 0.1249
      - 0.1642
      - 0.223
      - ≤ 0.5
@@ -148,57 +148,57 @@ Characteristics
      - transistors, extracted array
      - static
    * - settling
-     - 1.886
-     - 2.061
-     - 2.44
+     - 2.022
+     - 2.24
+     - 2.712
      - ≤ 4
      - ns
      - transistors, extracted array
      - step
    * - glitch
-     - 0.2262
-     - 0.5603
-     - 0.9272
+     - 0.2231
+     - 0.5362
+     - 0.9138
      - ≤ 10
      - pV s
      - transistors, extracted array
      - glitch
    * - sfdr
-     - 58.26
-     - 58.28
-     - 58.41
+     - 57.74
+     - 57.74
+     - 58.11
      - ≥ 50
      - dBc
      - transistors, extracted array
      - sfdr
    * - substrate
-     - 0.1574
-     - 0.2259
-     - 0.2966
+     - 0.1498
+     - 0.2177
+     - 0.2928
      - ≤ 0.5
      - mV
      - transistors, extracted array
      - substrate
    * - power
-     - 6.494
-     - 6.494
-     - 6.494
+     - 6.547
+     - 6.547
+     - 6.547
      - ≤ 12
      - mW
      - transistors, extracted array
      - power
    * - model_sfdr
-     - 0.0408
-     - 0.0408
-     - 0.2064
+     - 0.02227
+     - 0.02227
+     - 0.1119
      - ≤ 3
      - dB
      - model
      - model
    * - model_sfdr_4096
-     - 59.55
-     - 64.29
-     - 69.14
+     - 59.25
+     - 64.03
+     - 69.17
      - ≥ 56 (stretch)
      - dBc
      - model
@@ -228,25 +228,25 @@ Characteristics
      - decoder's flow, routed
      - flow
    * - flow_setup
-     - 0.372
-     - 0.372
-     - 0.372
+     - 0.369
+     - 0.369
+     - 0.369
      - ≥ 0
      - ns
      - decoder's flow, routed
      - flow
    * - flow_hold
-     - 0.5275
-     - 0.5275
-     - 0.5275
+     - 0.5265
+     - 0.5265
+     - 0.5265
      - ≥ 0
      - ns
      - decoder's flow, routed
      - flow
    * - model_own_spur
-     - 0.009659
-     - 0.009659
-     - 0.009659
+     - 0.08321
+     - 0.08321
+     - 0.08321
      - ≤ 3
      - dB
      - model
@@ -268,65 +268,65 @@ Characteristics
      - model
      - model_cells
    * - sfdr_30mhz
-     - 57.01
-     - 57.16
-     - 57.16
+     - 56.86
+     - 57.07
+     - 57.08
      - ≥ 50
      - dBc
      - transistors, extracted array
      - model
    * - own_spur_30mhz
-     - -64.04
-     - -64.04
-     - -61.57
+     - -63.56
+     - -63.56
+     - -60.2
      - ≤ -66
      - dBc
      - transistors, extracted array
      - model
    * - latch_hold
-     - 274.2
-     - 325.5
-     - 420
+     - 279.1
+     - 329
+     - 440.7
      - ≥ 100
      - ps
      - transistors, extracted array
      - glitch
    * - late_data_setup
-     - 424.9
-     - 614.8
-     - 682.4
+     - 377.5
+     - 568.4
+     - 654.3
      - ≥ 100
      - ps
      - transistors, extracted array
      - glitch
    * - late_data_glitch
-     - 0.2282
-     - 0.5587
-     - 0.9264
+     - 0.2234
+     - 0.5363
+     - 0.9111
      - ≤ 10
      - pV s
      - transistors, extracted array
      - glitch
    * - vddl_droop
-     - 1.999
-     - 2.434
-     - 3.881
+     - 2.42
+     - 4.001
+     - 6.159
      - ≤ 10
      - mV
      - transistors, extracted array
      - step
    * - vlow_step_droop
-     - 3.454
-     - 4.078
-     - 4.536
+     - 3.374
+     - 4.009
+     - 4.518
      - ≤ 20
      - mV
      - transistors, extracted array
      - step
    * - vlow_power_droop
-     - 12.66
-     - 12.66
-     - 12.66
+     - 12.95
+     - 12.95
+     - 12.95
      - ≤ 20
      - mV
      - transistors, extracted array
@@ -334,7 +334,7 @@ Characteristics
    * - source_headroom
      - 123.5
      - 150.4
-     - 159.7
+     - 159.8
      - ≥ 50
      - mV
      - transistors, extracted array
@@ -342,7 +342,7 @@ Characteristics
    * - cascode_headroom
      - 75.46
      - 303.4
-     - 538.3
+     - 538.7
      - ≥ 50
      - mV
      - transistors, extracted array
@@ -363,6 +363,86 @@ Characteristics
      - mV
      - transistors, extracted array
      - headroom
+   * - standby_current
+     - 1.22
+     - 1.261
+     - 1.87
+     - ≤ 10
+     - uA
+     - transistors, extracted array
+     - powerdown
+   * - wake_time
+     - 480.1
+     - 480.1
+     - 504.2
+     - ≤ 1000
+     - ns
+     - transistors, extracted array
+     - powerdown
+   * - wake_time_0p5ma
+     - 764.4
+     - 868.9
+     - 945.4
+     - ≤ 1000
+     - ns
+     - transistors, extracted array
+     - powerdown
+   * - pd_excursion
+     - -1.666
+     - -1.612
+     - -0.7349
+     - ≥ -100
+     - mV
+     - transistors, extracted array
+     - powerdown
+   * - full_scale_0p5ma
+     - 0.5013
+     - 0.5013
+     - 0.5013
+     - 0.49 to 0.51
+     - mA
+     - transistors, extracted array
+     - headroom
+   * - code_error_0p5ma
+     - 0.1235
+     - 
+     - 0.1235
+     - ≤ 1
+     - LSB
+     - transistors, extracted array
+     - function
+   * - settling_0p5ma
+     - 2.715
+     - 
+     - 2.715
+     - ≤ 4
+     - ns
+     - transistors, extracted array
+     - step
+   * - sfdr_0p5ma
+     - 58.12
+     - 58.12
+     - 58.12
+     - ≥ 50
+     - dBc
+     - transistors, extracted array
+     - sfdr
+   * - source_headroom_0p5ma
+     - 209.4
+     - 248.1
+     - 271.2
+     - ≥ 50
+     - mV
+     - transistors, extracted array
+     - headroom
+   * - cascode_headroom_0p5ma
+     - 381
+     - 641.9
+     - 932.8
+     - ≥ 50
+     - mV
+     - transistors, extracted array
+     - headroom
    * - startup_current
      - 1.938
      - 1.986
@@ -372,23 +452,31 @@ Characteristics
      - transistors, extracted array
      - startup
    * - startup_delay
-     - 67.76
-     - 147.2
-     - 286.5
+     - 378.1
+     - 378.1
+     - 402.6
      - ≤ 500
      - ns
      - transistors, extracted array
      - startup
+   * - startup_delay_0p5ma
+     - 642.2
+     - 678.7
+     - 678.7
+     - ≤ 1000
+     - ns
+     - transistors, extracted array
+     - startup
    * - array_glitch
-     - 0.2259
-     - 0.5576
-     - 0.9272
+     - 0.2229
+     - 0.5289
+     - 0.9132
      - ≤ 10
      - pV s
      - extracted array alone
      - array_glitch
 
-From the CI run of commit 383d559 on 2026-12-25 (``.ci/run`` in a fresh clone beside the lock, with an empty HOME), written out by ``tools/results.py`` from its run folders and set here as a list. The array's configuration ended SIGNOFF PASS and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which stands on the pending list.
+From the CI run of commit 1fcd893 on 2026-12-26 (``.ci/run`` in a fresh clone beside the lock, with an empty HOME), written out by ``tools/results.py`` from its run folders and set here as a list, with each row's bench added. The array's configuration ended SIGNOFF PASS and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which stands on the pending list.
 
 Every figure is the minimum, typical and maximum over the three corners and, where the row draws mismatch, over its samples (12 for inl and dnl, 6 for substrate, 8 for model_sfdr_4096), with the typical figure at tt. "Transistors, extracted array" means the whole circuit in ngspice with the drawn array extracted by Magic (capacitance only) and every other block on its schematic. "Model" means the real-number model, whose parameters come from block runs on the extracted array at the same corner. model_own_spur, model_inl and model_dnl are the project's own rows, judged at tt, and at every corner for the last two. sfdr_30mhz and own_spur_30mhz are the project's rows at the top of the band, from the whole circuit's record at bin 19 that the model bench runs on its fixed mismatch sample (Spur-free range against frequency, At the top of the band).
 
@@ -516,7 +604,7 @@ The rows sfdr_30mhz and own_spur_30mhz come from the 128-point record with a ful
      - 57.13
      - 57.17
 
-In dBc, whole circuit with the extracted array, from the row's runs of ``make reference`` on commit dba5ba4 and from ``make crossings`` on the same commit. The CI run of commit 383d559 gives the same figures at the locked corners (README, Results). The own spur misses the plan's −66 dBc everywhere, by 2.0 dB at tt and 6.4 dB in the fast, hot crossing at low supply, and stays on the pending list after three recorded attempts (Design failures, Own spur at the top of the band). The SFDR stays at the ceiling of the record's codes (57.44 dBc), which the quantisation spur sets. Before the array was redrawn the same rows read −60.44, −59.45 and −58.25 dBc (CI run of commit 0d0dc3b).
+In dBc, whole circuit with the extracted array, from the row's runs of ``make reference`` on commit dba5ba4 and from ``make crossings`` on the same commit. The CI run of commit 383d559 gave the same figures at the locked corners. Since then the latch drivers' pMOS went to L 0.18 for power-down leakage: the CI run of commit 1fcd893 reads own spur −63.56, −60.20 and −61.52 dBc and SFDR 57.07, 56.86 and 57.08 dBc at tt, slow and fast, and ``make crossings`` on commit 03e9492 −64.08 and −59.59 dBc own spur in the two crossings (README, Results; Crossings of the corners). The reference runs were not repeated on this design. The own spur misses the plan's −66 dBc everywhere, by 2.0 dB at tt and 6.4 dB in the fast, hot crossing at low supply, and stays on the pending list after three recorded attempts (Design failures, Own spur at the top of the band). The SFDR stays at the ceiling of the record's codes (57.44 dBc), which the quantisation spur sets. Before the array was redrawn the same rows read −60.44, −59.45 and −58.25 dBc (CI run of commit 0d0dc3b).
 
 The record runs on the sfdr deck (reltol 4e-3, 100 ps step bound) with xtrtol 3 in place of the deck's 7, because at 7 the switching instants scattered by 6 to 9 ps rms and the own spur moved by up to 3 dB between decks of equal tolerance (Design failures, Record at the top of the band settled). ``make reference`` holds the row's deck against a reference at reltol 1e-3 with two step bounds:
 
@@ -731,31 +819,31 @@ The powerdown bench starts in power-down from its operating point, which is the 
      - Limit
      - Unit
    * - standby_current
-     - @SB_TT@
-     - @SB_SL@
-     - @SB_FA@
+     - 1.261
+     - 1.22
+     - 1.87
      - ≤ 10
      - µA
    * - wake_time (2 mA)
-     - @WK_TT@
-     - @WK_SL@
-     - @WK_FA@
+     - 480.1
+     - 490.9
+     - 504.2
      - ≤ 1000
      - ns
    * - wake_time_0p5ma
-     - @WH_TT@
-     - @WH_SL@
-     - @WH_FA@
+     - 868.9
+     - 764.4
+     - 945.4
      - ≤ 1000
      - ns
    * - pd_excursion
-     - @EX_TT@
-     - @EX_SL@
-     - @EX_FA@
+     - -1.612
+     - -0.7349
+     - -1.666
      - ≥ −100
      - mV
 
-@PD_RUN@ Halving the deck's step bound at fast and 0.5 mA moved the wake from 945 to 944 ns, and halving reltol, abstol and chgtol with it to 940 ns (copies of the deck by hand). Before the leaking pMOS went to L 0.18 the standby current read 22.8 µA at fast (Design failures, Latch drivers leaking in power-down).
+From the CI run of commit 1fcd893 (2026-12-26, ``.ci/run`` in a fresh clone beside the lock, with an empty HOME), whole circuit with the extracted array and every other block on its schematic. On the same deck and circuits before the power-down devices moved into pd_control, halving the step bound at fast and 0.5 mA moved the wake from 946 to 944 ns, and halving reltol, abstol and chgtol with it to 940 ns (copies of the deck by hand). Before the leaking pMOS went to L 0.18 the standby current read 22.8 µA at fast (Design failures, Latch drivers leaking in power-down).
 
 Full-scale adjust
 -----------------
@@ -774,22 +862,88 @@ The rows at 0.5 mA:
      - fast
      - Limit
      - Unit
-@ADJ_ROWS@
+   * - full_scale_0p5ma
+     - 0.5013
+     - 
+     - 
+     - 0.49 to 0.51
+     - mA
+   * - code_error_0p5ma
+     - 
+     - 0.1235
+     - 
+     - ≤ 1
+     - LSB
+   * - settling_0p5ma
+     - 
+     - 2.715
+     - 
+     - ≤ 4
+     - ns
+   * - sfdr_0p5ma
+     - 58.12
+     - 
+     - 
+     - ≥ 50
+     - dBc
+   * - source_headroom_0p5ma
+     - 248.1
+     - 209.4
+     - 271.2
+     - ≥ 50
+     - mV
+   * - cascode_headroom_0p5ma
+     - 641.9
+     - 381
+     - 932.8
+     - ≥ 50
+     - mV
+   * - startup_delay_0p5ma
+     - 678.7
+     - 642.2
+     - 678.1
+     - ≤ 1000
+     - ns
+   * - wake_time_0p5ma
+     - 868.9
+     - 764.4
+     - 945.4
+     - ≤ 1000
+     - ns
 
-@ADJ_RUN@
+From the CI run of commit 1fcd893 (2026-12-26, ``.ci/run`` in a fresh clone beside the lock, with an empty HOME), whole circuit with the extracted array and every other block on its schematic. A blank cell is a corner at which the row is not judged: the plan holds full scale and SFDR at 0.5 mA at tt and code error and settling at slow.
 
-INL and DNL over the static bench's 12 mismatch samples at tt, worst of the samples, and the full scale from the headroom bench's operating points at codes 255 and 0 (``make adjust``; @ADJ_MAKE@):
+INL and DNL over the static bench's 12 mismatch samples at tt, worst of the samples, and the full scale from the headroom bench's operating points at codes 255 and 0 (``make adjust``; on commit 58630d5, whose circuits and mismatch sample are those of 1fcd893 but which lacks the 1 TΩ shunt and avdd's 1 ns corner; the static runs took the recipe's settings two at a time):
 
-@ADJ_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
 
-The mismatch grows as the overdrive falls, and INL goes from @INL2@ LSB at 2 mA to @INL05@ LSB at 0.5 mA. The full scale lies within @FSOFF@ of the line through the origin and 2 mA at 62.75 µA.
+   * - iref, uA
+     - full scale, mA
+     - INL, LSB (worst of 12)
+     - DNL, LSB (worst of 12)
+   * - 15.7
+     - 0.5013
+     - 0.561
+     - 0.363
+   * - 31.4
+     - 1.0026
+     - 0.450
+     - 0.292
+   * - 62.75
+     - 2.0031
+     - 0.341
+     - 0.223
+
+The mismatch grows as the overdrive falls, and INL goes from 0.341 LSB at 2 mA to 0.561 LSB at 0.5 mA. The full scale lies within +0.15 to +0.18 % of the line through the origin and 2 mA at 62.75 µA.
 
 .. image:: figures/full_scale_iref.png
 
 Curves
 ------
 
-The spectrum of the sfdr bench's 128-point record at tt, whole circuit with the extracted array (CI run of commit a16df5e):
+The spectrum of the sfdr bench's 128-point record at tt, whole circuit with the extracted array (CI run of commit 1fcd893, 57.74 dBc):
 
 .. image:: figures/spectrum_tt.png
 
@@ -805,7 +959,11 @@ The drawn current-cell array (``make figure``):
 
 .. image:: figures/array_layout.png
 
-The spectrum, the INL and DNL (sample 3 of 12, INL 0.341 LSB and DNL 0.223 LSB) and the step and glitch were drawn by ``nansteer.plot`` from the sfdr, static, step and glitch run folders of the CI run of commit a16df5e, whose figures equal those of commit 383d559. The error budget's figure is from ``make budget`` on commit d2d1164, before the array was redrawn.
+Full scale against iref at tt, operating points of the whole circuit (``make adjust``):
+
+.. image:: figures/full_scale_iref.png
+
+The spectrum, the INL and DNL (sample 3 of 12, INL 0.341 LSB and DNL 0.223 LSB) and the step and glitch were drawn by ``nansteer.plot`` from the sfdr, static, step and glitch run folders of the CI run of commit 1fcd893. The error budget's figure is from ``make budget`` on commit d2d1164, before the array was redrawn. The full scale against iref is from ``make adjust`` on commit 58630d5 (Full-scale adjust).
 
 Noise
 -----
@@ -818,4 +976,6 @@ Open items
 - The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.055 to 0.059 mV), while the substrate row it serves holds with twice its margin. Three attempts are recorded in Design failures.
 - The on switch sits within 12 mV of triode at fast at code 255, and 32 mV inside it at the fast and hot crossing at low supply. No row judges the switch, and the glitch and settling rows hold there.
 - The model has one set of timing figures for each cell size, so the skew between unary cells from their wiring is not in it.
+- The model has no power-down and is made at iref 62.75 µA only (Real-number model, What the model does not cover). Power-down and the rows at 0.5 mA come from the whole circuit.
+- The wake at 0.5 mA ends on the start-up's overshoot and its 160 ns tail, and reads 945 ns at fast against 1 µs; a weaker start-up pull that shortened it at the locked corners read 1020 ns in the fast and hot crossing at low supply and lengthened the start-up at 2 mA past 500 ns in the slow and hot crossing (Design failures, Wake at 0.5 mA and the start-up's pull). The start-up at 2 mA reads 478.7 ns in that crossing, against the project's 500 ns.
 - The plan's budget for the switching path is missed in two lines: the on switch with its drain at 0.50 V is 122 mV inside triode at fast, and the off-going switch gate rises in 321 ps at slow (at most 150 ps). own_spur_30mhz reads −64.04, −62.26 and −61.57 dBc at tt, slow and fast against the plan's −66 dBc, and stands on the pending list after three recorded attempts (Spur-free range against frequency, At the top of the band, and Error budget, Switching path at 29.7 MHz).

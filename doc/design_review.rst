@@ -147,17 +147,17 @@ Once every row of the specification stood, one reviewer read the plan for the sw
      - serious
      - Full-scale adjust at iref 15.7 µA (0.5 mA), tt. The start-up circuit releases only when the vbc branch pulls x harder than its pull-up (Mxp, W/L 0.42/8, about 1.6 µA), near 31 µA in that branch. With iref at zero it already holds outp at 0.21 V at tt, about half of full scale. At a quarter of the current it holds the bias, and full scale sits near 1 mA instead of 0.5 mA ± 2 %.
      - Mxn, the copy of the vbc branch that pulls x down, is a whole copy of Mnd (16/2 in place of 0.84/2), so x falls once the branch carries Mxp's current. Rows at iref 15.7 µA: full scale at tt from operating points, code error and settling at slow, SFDR at tt, source and cascode headroom, wake and start-up at every corner.
-     - full_scale_0p5ma @FS05@ mA at tt (operating points), code_error_0p5ma @CE05@ LSB and settling_0p5ma @ST05@ ns at slow, sfdr_0p5ma @SF05@ dBc at tt, startup_delay_0p5ma @SU05@ ns at tt / slow / fast. With iref at zero the start-up holds 0.023, 0.042 and 0.065 mA of full scale at slow, tt and fast, so it lets go at 0.7 to 2.0 µA (headroom bench by hand). The earlier release costs start-up time at 2 mA: startup_delay @SU2@ ns at slow (286.5 ns before), 479 ns at the crossing slow_hot_low.
+     - full_scale_0p5ma 0.5013 mA at tt (operating points), code_error_0p5ma 0.123 LSB and settling_0p5ma 2.715 ns at slow, sfdr_0p5ma 58.12 dBc at tt, startup_delay_0p5ma 678.7 / 642.2 / 678.1 ns at tt / slow / fast. With iref at zero the start-up holds 0.023, 0.042 and 0.065 mA of full scale at slow, tt and fast, so it lets go at 0.7 to 2.0 µA (headroom bench by hand). The earlier release costs start-up time at 2 mA: startup_delay 378.1 / 387.2 / 402.6 ns at tt / slow / fast (147.2 / 286.5 / 67.8 ns before), 478.7 ns at the crossing slow_hot_low.
    * - R17
      - serious
      - Power-down, every corner, iref off. With vbp and vbc parked at avdd the vbc branch carries nothing, so x rises and the start-up devices pull both lines toward vssb. If the parks win, about 0.45 mA flows from avdd to vssb against 10 µA of standby; if the start-up wins, the outputs sit near half scale instead of at agnd. Mxp's own 1.6 µA is a sixth of the standby budget.
      - pd disables the start-up: in pd_control, beside the bias, Mxh holds x at vssb and Mxd opens Mxp's path. pd reaches the parks and the start-up through two inverters on avdd, so on exit pdb rises and the parks let go one gate delay before pda falls and the start-up may act. The standby row counts the larger of what avdd, vddl and vddd deliver and what the grounds, vssb among them, return.
-     - standby_current @SB@ µA at tt / slow / fast, pd_excursion @EX@ mV. The planted start-up fault (Mxh and Mxd left on vssb) read 134.7 µA at tt and the faults check of the CI run caught it with the clock-gate and vlow-clamp faults.
+     - standby_current 1.261 / 1.220 / 1.870 µA at tt / slow / fast, pd_excursion −1.61 / −0.73 / −1.67 mV. The planted start-up fault (Mxh and Mxd left on vssb) read 134.7 µA at tt (by hand), and the faults check of the CI run caught it, the clock-gate fault and the vlow-clamp fault.
    * - R18
      - serious
      - Wake from pd at slow and in the slow crossings, and at 0.5 mA at every corner. vbp carries about 37 pF (12 pF of decap and about 23 pF of array gates) and settles as C/gm of the replica: τ of 80 to 120 ns at slow, so 0.5 LSB needs about 420 to 600 ns at 2 mA after the parks release, and near 1 µs at 0.5 mA, against the 500 ns first planned. R1 keeps the decap.
      - The wake row is 1 µs at 2 mA and at 0.5 mA, at every corner, from the parked bias (vbp and vbc at avdd), the state after any length of power-down, since the parks hold it. The decap stays. The powerdown deck starts from the operating point in power-down and steps at most 5 ns.
-     - wake_time @WK@ ns and wake_time_0p5ma @WH@ ns at tt / slow / fast, from the parked bias. Halving the step bound moved the 0.5 mA wake at fast by 1 ns. In the crossings: @WKX@.
+     - wake_time 480.1 / 490.9 / 504.2 ns and wake_time_0p5ma 868.9 / 764.4 / 945.4 ns at tt / slow / fast, from the parked bias. Halving the step bound moved the 0.5 mA wake at fast by 2 ns, on the deck before pd_control took the power-down devices. In the crossings: 2 mA 397.7 and 570.7 ns, 0.5 mA 811.6 and 763.7 ns in slow_cold_high and fast_hot_low (make crossings on commit 03e9492).
    * - R19
      - serious
      - The whole sign-off run took 69.9 to 101.6 CPU-minutes in three CI runs of the same design, and the stages ahead add decks at every corner. CPU time moves with the load on the machine, so it can't be budgeted.

@@ -813,3 +813,21 @@ Wake at 0.5 mA and the start-up's pull
 --------------------------------------
 
 From the parked bias the wake at 0.5 mA ends on an overshoot: the start-up pulls vbp about 45 mV below its final level at fast before x falls, and the replica brings it back with a time constant of about 160 ns (C/gm of 37 pF at 15.7 µA and 125 °C). The wake read 946 ns at fast. We tried a weaker pull (``signoff sim`` of copies by hand, ``/tmp/fwx_*``, not kept): Msu at W 1 µm in place of 2 µm, with Msc at 0.5 µm, read 505, 777 and 387 ns at fast, slow and tt, but 1020 ns at fast_hot_low, and the start-up at 2 mA took 507 ns at slow_hot_low against 500 ns. Msu at W 0.5 µm, or at L 4 µm, read 1043 to 1085 ns, and Mxn at twice the width 978 ns. The start-up kept Msu at 2 µm, whose wake holds at every locked corner and in the two crossings that run it.
+
+Runs that stopped at slow on the operating point or the first step
+------------------------------------------------------------------
+
+The first CI run of the power-down stage (commit 58630d5, ``.ci/run`` in a fresh clone beside the lock, empty HOME) ended SIGNOFF FAIL on runs that gave no value, all but one at slow: function, sfdr and two of the six substrate samples stopped at about 10 fs ("timestep too small"), and the cell runs of model and model_cells found their first operating point only through ngspice's transient fallback ("source stepping failed"), which the project counts as a failure. Copies of the cell deck (run by hand with the signoff run's compatibility setting, ``/tmp/opt*``, not kept) passed and failed with no pattern as Mxn went from 0.84 to 16 µm, and passed with a 1 TΩ shunt on every node (``rshunt=1e12``), which also cut that deck from about 44,000 to 8,700 iterations. With the shunt in every simulation (commit 03e9492) the second CI run failed only sfdr_0p5ma at tt, again at 21 fs.
+
+The first time step was the cause. avdd's source, held at vdd, had its corner at 1 ps, so each run started with steps near 10 fs, where the decaps' companion conductances (about 450 pF over 10 fs) dwarf everything else, and whether Newton converged there was a matter of rounding. A screen of the first 3 ns of all 52 transient decks of that CI run (``/tmp/screen.py``, by hand, not kept) failed 1 deck as it was, 1 to 5 with a 50 Ω clock source, with the sparse solver, with itl4 at 100 or with the shunt at 1e11, and none of 52 in four variants with the corner at 1 ns (shunt at 1e12, 3e12, 1e11 and none). The fixture's corner now sits at 1 ns (commit 1fcd893), and the shunt stays for the cell runs' operating points.
+
+Whole run over the power-down stage's iteration budget (stage2_iteration_budget, attempts 1 to 3)
+------------------------------------------------------------------------------------------------
+
+Power-down and full-scale adjust may add 10 % to the 2,385,756 iterations of the CI run of commit 383d559. The CI run of commit 1fcd893 took 3,106,311, 30.2 % more (README, Run time). The stage's own runs take about 270,000 of the growth: the runs at 0.5 mA of function at slow, step at slow, sfdr at tt and startup at three corners, the six powerdown runs and the three power-down faults. The rest, about 450,000, is growth of the decks that were there before (model 180,586, static 97,911, step and sfdr about 68,000 and 40,000 beyond their new runs, glitch 43,256), which came with the latch drivers' new lengths, pd_control, the shunt and the fixture's new corner together; no run here takes those apart.
+
+- Attempt 1. The powerdown deck first ran the clock through the whole microsecond of the standby mean, at the default abstol and chgtol, and took 30,731 iterations a run at tt. With 20 clock periods at the end of power-down, abstol 10 nA, chgtol 1 fC, Gear integration and a quiet substrate node it takes 3,450 to 3,800 at 2 mA (Wake figures that moved with the step bound).
+- Attempt 2. The wake runs at 0.5 mA leave the clock high (``pd_clock`` past the run's end), since the standby row is read at 2 mA: about 1,700 iterations a run against 3,500.
+- Attempt 3. The 1 TΩ shunt took the model's cell runs from 75,657 to 44,939 iterations in model_cells and a first operating point of the cell deck at slow from about 44,000 to 8,700. A zero-amplitude substrate source with a long period in every deck, in place of its 10 ns breakpoints, cut function at tt by 9 % and sfdr at tt by 6 % but moved sfdr by 0.37 dB at tt, and was not kept.
+
+The budget stays on the pending list with this figure. CI took 23.9 minutes of wall time on 8 cores, and its longest run, the model bench at slow, 372 CPU seconds (233,669 iterations), so the time limits hold.

@@ -105,6 +105,8 @@ Agreement with the transistors
 
 From the model bench on commit dba5ba4, with the cascodes beside the switches (the row's runs of ``make reference``, whose figures the CI run of commit 383d559 repeats), extracted array, mismatch seed 1, record in bin 19 on its deck of xtrtol 3:
 
+On the design with power-down and full-scale adjust, the CI run of commit 1fcd893 reads model_own_spur 0.083 dB at tt and model_sfdr 0.022, 0.102 and 0.112 dB at tt, slow and fast, on the same fixed mismatch sample as before (the power-down devices come last in the netlist so that the sample stays; Design failures, Mismatch sample moved by the power-down devices).
+
 .. list-table::
    :header-rows: 1
    :widths: 28 24 24 24

@@ -13,7 +13,7 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results import FIGURE, limit, rows, worst  # noqa: E402
+from results import limit, printed, rows, worst  # noqa: E402
 
 CASES = ["slow_cold_high", "fast_hot_low", "fast_passives_high", "slow_passives_low",
          "split_avdd_low", "split_avdd_high", "slow_hot_low"]
@@ -63,20 +63,14 @@ def results_table(config, folder):
 def cost_table(folder):
     sums = defaultdict(lambda: defaultdict(float))
     runs = defaultdict(int)
-    for run in sorted(Path(folder).glob("*/*/spec/*/*/")):
-        values = {}
-        for log in ("run.log", "post.log", "command.log"):
-            path = run / log
-            if path.exists():
-                for line in path.read_text(errors="replace").splitlines():
-                    match = FIGURE.match(line)
-                    if match:
-                        values[match.group(1).lower()] = float(match.group(2))
-        for name in ("cpu_seconds", "iterations", "time_points"):
-            if name not in values:
-                raise SystemExit(f"{run}: no {name}")
-            sums[run.parent.name][name] += values[name]
-        runs[run.parent.name] += 1
+    for case_bench in sorted(Path(folder).glob("*/*/")):
+        for bench, printed_runs in printed(case_bench).items():
+            for run, values in printed_runs.items():
+                for name in ("cpu_seconds", "iterations", "time_points"):
+                    if name not in values:
+                        raise SystemExit(f"{case_bench} {run}: no {name}")
+                    sums[bench][name] += values[name]
+                runs[bench] += 1
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 20 10 16 18 18", "",
              "   * - Bench", "     - Runs", "     - CPU seconds", "     - Iterations", "     - Time points"]
     total = defaultdict(float)

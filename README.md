@@ -38,52 +38,63 @@ The array is drawn by `layout/array.tcl`, a short Magic script on the kit's devi
 
 ## Results
 
-Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 383d559 on 2026-12-25 (`.ci/run` in a fresh clone beside the lock, with an empty HOME). The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. signoff compared the lock and found it equal. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.0 to 66.2 dBc over its 8 samples at tt (at least 56). The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 1fcd893 on 2026-12-26 (`.ci/run` in a fresh clone beside the lock, with an empty HOME). The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. signoff compared the lock and found it equal. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.3 to 69.2 dBc over its 8 samples at tt (at least 56). The rows from standby_current to cascode_headroom_0p5ma, and startup_delay_0p5ma, are those of power-down and full-scale adjust; the rows named _0p5ma run at iref 15.7 µA. The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
 | full_scale | 1.96 to 2.04 | mA | 2.003 |  |  | function |
-| code_error | ≤ 1 | LSB | 0.07313 | 0.08357 | 0.0744 | function |
+| code_error | ≤ 1 | LSB | 0.07388 | 0.08793 | 0.07424 | function |
 | inl | ≤ 1 | LSB | 0.3409 |  |  | static |
 | dnl | ≤ 0.5 | LSB | 0.223 |  |  | static |
-| settling | ≤ 4 | ns | 2.061 | 2.44 | 1.886 | step |
-| glitch | ≤ 10 | pV s | 0.5603 | 0.2262 | 0.9272 | glitch |
-| sfdr | ≥ 50 | dBc | 58.28 | 58.41 | 58.26 | sfdr |
-| substrate | ≤ 0.5 | mV | 0.2262 | 0.2966 | 0.1585 | substrate |
-| power | ≤ 12 | mW | 6.494 |  |  | power |
-| model_sfdr | ≤ 3 | dB | 0.0408 | 0.1421 | 0.2064 | model |
+| settling | ≤ 4 | ns | 2.24 | 2.712 | 2.022 | step |
+| glitch | ≤ 10 | pV s | 0.5362 | 0.2231 | 0.9138 | glitch |
+| sfdr | ≥ 50 | dBc | 57.74 | 58.03 | 58.11 | sfdr |
+| substrate | ≤ 0.5 | mV | 0.2184 | 0.2928 | 0.1507 | substrate |
+| power | ≤ 12 | mW | 6.547 |  |  | power |
+| model_sfdr | ≤ 3 | dB | 0.02227 | 0.1024 | 0.1119 | model |
 | logic_bench | ≤ 0 | count | 0 |  |  | logic |
 | logic_reset | ≤ 0 | count | 0 |  |  | logic |
 | flow_routing | ≤ 0 | count | 0 |  |  | flow |
-| flow_setup | ≥ 0 | ns | 0.372 |  |  | flow |
-| flow_hold | ≥ 0 | ns | 0.5275 |  |  | flow |
-| model_own_spur | ≤ 3 | dB | 0.009659 |  |  | model |
+| flow_setup | ≥ 0 | ns | 0.369 |  |  | flow |
+| flow_hold | ≥ 0 | ns | 0.5265 |  |  | flow |
+| model_own_spur | ≤ 3 | dB | 0.08321 |  |  | model |
 | model_inl | ≤ 1 | LSB | 0.09733 | 0.1053 | 0.09127 | model_cells |
 | model_dnl | ≤ 0.5 | LSB | 0.1381 | 0.1493 | 0.1299 | model_cells |
-| sfdr_30mhz | ≥ 50 | dBc | 57.16 | 57.13 | 57.01 | model |
-| own_spur_30mhz | ≤ -66 | dBc | -64.04 | -62.26 | -61.57 | model |
-| latch_hold | ≥ 100 | ps | 325.5 | 420 | 274.2 | glitch |
-| late_data_setup | ≥ 100 | ps | 614.8 | 424.9 | 682.4 | glitch |
-| late_data_glitch | ≤ 10 | pV s | 0.5587 | 0.2282 | 0.9264 | glitch |
-| vddl_droop | ≤ 10 | mV | 2.434 | 1.999 | 3.881 | step |
-| vlow_step_droop | ≤ 20 | mV | 4.078 | 3.454 | 4.536 | step |
-| vlow_power_droop | ≤ 20 | mV | 12.66 |  |  | power |
-| source_headroom | ≥ 50 | mV | 150.4 | 123.5 | 159.7 | headroom |
-| cascode_headroom | ≥ 50 | mV | 303.4 | 75.46 | 538.3 | headroom |
+| sfdr_30mhz | ≥ 50 | dBc | 57.07 | 56.86 | 57.08 | model |
+| own_spur_30mhz | ≤ -66 | dBc | -63.56 | -60.2 | -61.52 | model |
+| latch_hold | ≥ 100 | ps | 329 | 440.7 | 279.1 | glitch |
+| late_data_setup | ≥ 100 | ps | 568.4 | 377.5 | 654.3 | glitch |
+| late_data_glitch | ≤ 10 | pV s | 0.5363 | 0.2234 | 0.9111 | glitch |
+| vddl_droop | ≤ 10 | mV | 4.001 | 2.42 | 6.159 | step |
+| vlow_step_droop | ≤ 20 | mV | 4.009 | 3.374 | 4.518 | step |
+| vlow_power_droop | ≤ 20 | mV | 12.95 |  |  | power |
+| source_headroom | ≥ 50 | mV | 150.4 | 123.5 | 159.8 | headroom |
+| cascode_headroom | ≥ 50 | mV | 303.4 | 75.46 | 538.7 | headroom |
 | source_headroom_hot | ≥ 50 | mV |  | 74.66 |  | headroom |
 | cascode_headroom_hot | ≥ 50 | mV |  | 101.5 |  | headroom |
+| standby_current | ≤ 10 | uA | 1.261 | 1.22 | 1.87 | powerdown |
+| wake_time | ≤ 1000 | ns | 480.1 | 490.9 | 504.2 | powerdown |
+| wake_time_0p5ma | ≤ 1000 | ns | 868.9 | 764.4 | 945.4 | powerdown |
+| pd_excursion | ≥ -100 | mV | -1.612 | -0.7349 | -1.666 | powerdown |
+| full_scale_0p5ma | 0.49 to 0.51 | mA | 0.5013 |  |  | headroom |
+| code_error_0p5ma | ≤ 1 | LSB |  | 0.1235 |  | function |
+| settling_0p5ma | ≤ 4 | ns |  | 2.715 |  | step |
+| sfdr_0p5ma | ≥ 50 | dBc | 58.12 |  |  | sfdr |
+| source_headroom_0p5ma | ≥ 50 | mV | 248.1 | 209.4 | 271.2 | headroom |
+| cascode_headroom_0p5ma | ≥ 50 | mV | 641.9 | 381 | 932.8 | headroom |
 | startup_current | ≥ 1.9 | mA | 1.986 | 1.938 | 2.014 | startup |
-| startup_delay | ≤ 500 | ns | 147.2 | 286.5 | 67.76 | startup |
+| startup_delay | ≤ 500 | ns | 378.1 | 387.2 | 402.6 | startup |
+| startup_delay_0p5ma | ≤ 1000 | ns | 678.7 | 642.2 | 678.1 | startup |
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
-| array_glitch | ≤ 10 | pV s | 0.5576 | 0.2259 | 0.9272 | array_glitch |
+| array_glitch | ≤ 10 | pV s | 0.5289 | 0.2229 | 0.9132 | array_glitch |
 
 source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. Full scale reads 2.003 mA at tt, where it read 2.017 mA before the bias reference was made of the array's own quarter sources and cascode fingers. That reference had been one pfet_01v8 of W/L 64/2, and the kit's model gives a W = 32 µm source 0.68 % more current per µm, so the mirror ratio moved with the width effect (Design failures, Full scale set by the width of the bias reference). The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.056, 0.059 and 0.055 mV at tt, slow and fast in the run of commit 25a1a25), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
 
-own_spur_30mhz misses the plan's −66 dBc at every corner, with −64.04, −62.26 and −61.57 dBc at tt, slow and fast, against −60.44, −59.45 and −58.25 dBc before the array was redrawn, while sfdr_30mhz holds at 57.16, 57.13 and 57.01 dBc, near the 57.44 dBc ceiling of the record's own codes. The record at bin 19 runs on the sfdr deck with xtrtol 3 in place of 7, and lies within 0.65 dB of a reference at reltol 1e-3 with two step bounds at every corner (datasheet, At the top of the band). The switching path was redesigned in three recorded attempts (Design failures, Own spur at the top of the band), of which the third is built: one cascode a cell beside its switch pair. The row stays on `signoff/pending` with its best figures, and so does the stage's iteration budget (Run time).
+own_spur_30mhz misses the plan's −66 dBc at every corner, with −63.56, −60.20 and −61.52 dBc at tt, slow and fast in this run, against −64.04, −62.26 and −61.57 dBc in the CI run of commit 383d559 before power-down and full-scale adjust, while sfdr_30mhz holds at 57.07, 56.86 and 57.08 dBc, near the 57.44 dBc ceiling of the record's own codes. The record at bin 19 runs on the sfdr deck with xtrtol 3 in place of 7, and lay within 0.65 dB of a reference at reltol 1e-3 with two step bounds at every corner on commit dba5ba4 (datasheet, At the top of the band); that reference was not run again on this design. The switching path was redesigned in three recorded attempts (Design failures, Own spur at the top of the band), of which the third is built: one cascode a cell beside its switch pair. The row stays on `signoff/pending` with its best figures, and so do the iteration budgets of both stages (Run time).
 
-The spectrum below was drawn by `nansteer.plot` from the sfdr bench's run folder at tt of the CI run of commit a16df5e (extracted array, 58.28 dBc).
+The spectrum below was drawn by `nansteer.plot` from the sfdr bench's run folder at tt of the CI run of commit 1fcd893 (extracted array, 57.74 dBc).
 
 ![Spectrum of the 128-point full-scale record at tt](doc/figures/spectrum_tt.png)
 
@@ -151,33 +162,33 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog
 
 The cost of a run is counted in simulator iterations, since CPU time moves with the load on the machine and the same work has taken 69.9 to 101.6 CPU-minutes in three CI runs. Each deck ends with ngspice's `rusage totiter traniter tranpoints` and prints its CPU time from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time). Each command bench sums the iterations and time points over the block runs and the record that it started. The static, headroom and cell runs are operating points and have no time points.
 
-The table gives every bench of the converter's configuration in the CI run of commit 383d559 (2026-12-25, `.ci/run` in a fresh clone beside the lock, with an empty HOME), summed over corners and samples, beside the same bench in the CI run of commit 0d0dc3b, before the array was redrawn, and in the whole `signoff run` of commit 23ff4ef, before the cut, rounded to the nearest hundred. The CPU seconds are those of a run with four simulations side by side.
+The table gives every bench of the converter's configuration in the CI run of commit 1fcd893 (2026-12-26, `.ci/run` in a fresh clone beside the lock, with an empty HOME), summed over corners and samples, beside the same bench in the CI runs of commit 383d559, before power-down and full-scale adjust, and of commit 0d0dc3b, before the array was redrawn. The CPU seconds are those of the run of 1fcd893, with four simulations side by side and, for its first 13 minutes, two crossing runs beside them.
 
-| Bench | Runs | Iterations, 23ff4ef | Iterations, 0d0dc3b | Iterations, 383d559 | Time points | CPU s | Longest run, s |
+| Bench | Runs | Iterations, 0d0dc3b | Iterations, 383d559 | Iterations, 1fcd893 | Time points | CPU s | Longest run, s |
 |---|---|---|---|---|---|---|---|
-| function | 3 | 191,700 | 101,890 | 102,695 | 30,486 | 176 | 59 |
-| glitch | 6 | 139,600 | 143,898 | 144,754 | 51,354 | 259 | 48 |
-| headroom | 4 | 1,400 | 1,360 | 681 | 0 | 8 | 3 |
-| model | 3 | 356,900 | 271,669 | 490,282 | 144,079 | 739 | 270 |
-| model_cells | 3 | 98,800 | 41,898 | 75,657 | 7,737 | 94 | 59 |
-| model_mc | 8 | 173,100 | 81,891 | 131,013 | 20,632 | 174 | 23 |
-| power | 1 | 31,000 | 33,571 | 34,375 | 12,203 | 58 | 58 |
-| sfdr | 3 | 255,500 | 218,313 | 217,370 | 64,631 | 354 | 122 |
-| sfdr_30mhz | | 262,400 | | | | | |
-| startup | 3 | 26,400 | 26,403 | 26,581 | 12,498 | 52 | 18 |
-| static | 12 | 602,000 | 174,756 | 611,394 | 0 | 878 | 82 |
-| step | 3 | 114,700 | 110,884 | 112,478 | 38,594 | 197 | 73 |
-| substrate | 18 | 454,100 | 228,707 | 228,627 | 66,260 | 409 | 28 |
-| spec check of the converter | 67 | 2,707,400 | 1,435,240 | 2,175,907 | 448,474 | 3398 | |
-| its planted faults | 4 | 145,100 | 65,393 | 142,873 | | | |
-| array_glitch, in the array's configuration | 3 | 67,400 | 67,399 | 66,976 | | | |
-| whole run | | 2,919,900 | 1,568,032 | 2,385,756 | | | |
+| function | 4 | 101,890 | 102,695 | 164,013 | 48,401 | 281 | 78 |
+| glitch | 6 | 143,898 | 144,754 | 188,010 | 61,975 | 355 | 67 |
+| headroom | 7 | 1,360 | 681 | 2,940 | 0 | 20 | 4 |
+| model | 3 | 271,669 | 490,282 | 670,868 | 223,087 | 1099 | 372 |
+| model_cells | 3 | 41,898 | 75,657 | 44,939 | 7,737 | 61 | 23 |
+| model_mc | 8 | 81,891 | 131,013 | 148,838 | 20,632 | 195 | 27 |
+| power | 1 | 33,571 | 34,375 | 57,977 | 21,730 | 102 | 102 |
+| powerdown | 6 |  |  | 15,600 | 5,873 | 35 | 8 |
+| sfdr | 4 | 218,313 | 217,370 | 341,871 | 101,433 | 579 | 151 |
+| startup | 6 | 26,403 | 26,581 | 54,686 | 25,128 | 95 | 16 |
+| static | 12 | 174,756 | 611,394 | 709,305 | 0 | 972 | 89 |
+| step | 4 | 110,884 | 112,478 | 242,474 | 84,068 | 446 | 123 |
+| substrate | 18 | 228,707 | 228,627 | 253,080 | 71,692 | 445 | 31 |
+| spec check of the converter | | 1,435,240 | 2,175,907 | 2,894,601 | 671,756 | 4686 | |
+| its planted faults | | 65,393 | 142,873 | 128,418 | | | |
+| array_glitch, in the array's configuration | | 67,399 | 66,976 | 83,292 | | | |
+| whole run | | 1,568,032 | 2,385,756 | 3,106,311 | | | |
 
-The whole run took 52 % more iterations than that of commit 0d0dc3b, against the 20 % that the switching-path stage may add, and the figure stands on `signoff/pending`. The record at bin 19, now at xtrtol 3, adds about 180,000 iterations over the three corners of the model bench. The rest comes from the operating points of the redrawn array: every code of the static bench flips a latch and goes to gmin stepping, which takes about 196 iterations a code against 56 before, and the model's cell runs and the vlow replica fault (81,706 iterations at slow) grow the same way. Three attempts to cut it are recorded in Design failures (Whole run over the stage's iteration budget). The bias replica fault reruns function at tt (33,398 iterations), the vlow replica fault reruns model_cells at the three corners (109,475), and the decoder fault reruns the logic bench, which runs no simulator. The flow bench ran OpenROAD for 63 CPU seconds.
+The whole run took 3,106,311 iterations, 30.2 % more than commit 383d559, against the 10 % that the power-down and full-scale stage may add, and the figure stands on `signoff/pending` (stage2_iteration_budget). The stage's own runs account for about 270,000: the rows at 0.5 mA in function (41,347 at slow), step, sfdr and startup, the powerdown bench (15,600 for its six runs) and the three power-down faults (37,568). The rest is growth of the decks that were there before, which this change did not take apart: the model bench by 180,586, static by 97,911, step beyond its new run by about 68,000, glitch by 43,256, sfdr beyond its new run by about 40,000, power by 23,602 and substrate by 24,453, while the 1 TΩ shunt took model_cells from 75,657 to 44,939. The planted faults are the function run of the bias fault, the model_cells runs of the vlow replica fault, the logic bench of the decoder fault, which runs no simulator, and the powerdown runs at 2 mA of the three power-down faults. The flow bench ran OpenROAD for 72 CPU seconds.
 
-`.ci/run` took 18.7 minutes of wall time and 3893 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 185,661 iterations, used 270 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores.
+`.ci/run` took 23.9 minutes of wall time and 5291 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 233,669 iterations, used 372 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores.
 
-Outside CI, on commit dba5ba4 (2026-12-25): `make sweep` took 635 CPU seconds of simulation in 8.7 minutes, `make crossings` 1834 CPU seconds and 1,049,373 iterations in 46 runs and 17.5 minutes, `make reference` 241 to 258 CPU seconds for each model bench and 291 to 336 for each reference record, and the eight switching-path runs of the datasheet 218 to 249 CPU seconds each. `make budget` was not run again on this design. Its figures in the datasheet are from commit d2d1164.
+Outside CI, on commit 03e9492 (2026-12-26): the crossings' 77 runs took 4124.5 CPU seconds and 2,249,552 iterations, two at a time beside other simulations (doc/crossings.rst). On commit 58630d5, `make adjust`'s 36 static runs and 14 headroom runs took 22 minutes of wall time, two static runs at a time beside a CI run. Earlier, on commit dba5ba4 (2026-12-25): `make sweep` took 635 CPU seconds of simulation in 8.7 minutes, `make crossings` 1834 CPU seconds and 1,049,373 iterations in 46 runs and 17.5 minutes, `make reference` 241 to 258 CPU seconds for each model bench and 291 to 336 for each reference record, and the eight switching-path runs of the datasheet 218 to 249 CPU seconds each. `make budget` was not run again on this design. Its figures in the datasheet are from commit d2d1164.
 
 ## Files
 
