@@ -147,7 +147,7 @@ Once every row of the specification stood, one reviewer read the plan for the sw
      - serious
      - Full-scale adjust at iref 15.7 µA (0.5 mA), tt. The start-up circuit releases only when the vbc branch pulls x harder than its pull-up (Mxp, W/L 0.42/8, about 1.6 µA), near 31 µA in that branch. With iref at zero it already holds outp at 0.21 V at tt, about half of full scale. At a quarter of the current it holds the bias, and full scale sits near 1 mA instead of 0.5 mA ± 2 %.
      - Mxn, the copy of the vbc branch that pulls x down, is a whole copy of Mnd (16/2 in place of 0.84/2), so x falls once the branch carries Mxp's current. Rows at iref 15.7 µA: full scale at tt from operating points, code error and settling at slow, SFDR at tt, source and cascode headroom, wake and start-up at every corner.
-     - full_scale_0p5ma 0.5013 mA at tt (operating points), code_error_0p5ma 0.123 LSB and settling_0p5ma 2.715 ns at slow, sfdr_0p5ma 58.12 dBc at tt, startup_delay_0p5ma 678.7 / 642.2 / 678.1 ns at tt / slow / fast. With iref at zero the start-up holds 0.023, 0.042 and 0.065 mA of full scale at slow, tt and fast, so it lets go at 0.7 to 2.0 µA (headroom bench by hand). The earlier release costs start-up time at 2 mA: startup_delay 378.1 / 387.2 / 402.6 ns at tt / slow / fast (147.2 / 286.5 / 67.8 ns before), 478.7 ns at the crossing slow_hot_low.
+     - full_scale_0p5ma 0.5013 mA at tt (operating points), code_error_0p5ma 0.123 LSB and settling_0p5ma 2.715 ns at slow, sfdr_0p5ma 58.12 dBc at tt, startup_delay_0p5ma 678.7 / 642.2 / 678.1 ns at tt / slow / fast. With iref at zero the start-up holds 0.023, 0.042 and 0.065 mA of full scale at slow, tt and fast, so it lets go at 0.7 to 2.0 µA (headroom bench by hand). The earlier release costs start-up time at 2 mA: startup_delay 378.1 / 387.2 / 402.6 ns at tt / slow / fast (147.2 / 286.5 / 67.8 ns before), 478.7 ns at the crossing slow_hot_low, which a copy of that run's deck at half the reltol and half the step (by hand) read as 478.0 ns.
    * - R17
      - serious
      - Power-down, every corner, iref off. With vbp and vbc parked at avdd the vbc branch carries nothing, so x rises and the start-up devices pull both lines toward vssb. If the parks win, about 0.45 mA flows from avdd to vssb against 10 µA of standby; if the start-up wins, the outputs sit near half scale instead of at agnd. Mxp's own 1.6 µA is a sixth of the standby budget.

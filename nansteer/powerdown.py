@@ -6,6 +6,7 @@ rise again to the end of the record.
 
 import numpy as np
 
+from nansteer.transient import last_exit
 from nansteer.waveform import crossings, midpoint, window_mean
 
 STANDBY_WINDOW = 1e-6          # the standby current is the mean over the last microsecond of power-down
@@ -56,15 +57,9 @@ def wake_time(time, vdiff, final, fall, rise):
     points, samples = time[span], vdiff[span]
     if len(points) < 2:
         raise ValueError("no record between pd's fall and its rise")
-    outside = np.flatnonzero(np.abs(samples - final) > tolerance)
-    if len(outside) == 0 or outside[0] != 0:
-        raise ValueError("output already within 0.5 LSB of full scale when pd falls")
-    last = outside[-1]
-    if last == len(samples) - 1:
-        raise ValueError("output not within 0.5 LSB of full scale before pd rises")
-    bound = final + np.sign(samples[last] - final) * tolerance
-    fraction = (bound - samples[last]) / (samples[last + 1] - samples[last])
-    exit_time = points[last] + fraction * (points[last + 1] - points[last])
+    exit_time = last_exit(points, samples, final, tolerance,
+                          "output already within 0.5 LSB of full scale when pd falls",
+                          "output not within 0.5 LSB of full scale before pd rises")
     if exit_time > end - SETTLED_SPAN:
         raise ValueError(f"output settles only {(end - exit_time) * 1e9:.0f} ns before pd rises, "
                          f"under {SETTLED_SPAN * 1e9:.0f} ns")

@@ -53,18 +53,28 @@ def settling_time(time, values, edges, codes):
         closing = edge(edges, output_window(end)[1])
         points, samples = window_points(time, values, opening, closing)
 
-        outside = np.nonzero(np.abs(samples - final) > tolerance)[0]
-        if len(outside) == 0 or outside[0] != 0:
-            raise ValueError(f"output already within 0.5 LSB of code {codes[start]} at its clock edge")
-        last = outside[-1]
-        if last == len(samples) - 1:
-            raise ValueError(f"output never settles to 0.5 LSB of code {codes[start]} within its hold")
-
-        bound = final + np.sign(samples[last] - final) * tolerance
-        fraction = (bound - samples[last]) / (samples[last + 1] - samples[last])
-        exit_time = points[last] + fraction * (points[last + 1] - points[last])
+        exit_time = last_exit(points, samples, final, tolerance,
+                              f"output already within 0.5 LSB of code {codes[start]} at its clock edge",
+                              f"output never settles to 0.5 LSB of code {codes[start]} within its hold")
         times.append(exit_time - opening)
     return float(max(times))
+
+
+def last_exit(points, samples, final, tolerance, settled_at_start, never_settled):
+    """Interpolated time of the samples' last exit from final +- tolerance.
+
+    The samples must start outside the band and end inside it; otherwise the ValueError carries
+    the matching message.
+    """
+    outside = np.nonzero(np.abs(samples - final) > tolerance)[0]
+    if len(outside) == 0 or outside[0] != 0:
+        raise ValueError(settled_at_start)
+    last = outside[-1]
+    if last == len(samples) - 1:
+        raise ValueError(never_settled)
+    bound = final + np.sign(samples[last] - final) * tolerance
+    fraction = (bound - samples[last]) / (samples[last + 1] - samples[last])
+    return float(points[last] + fraction * (points[last + 1] - points[last]))
 
 
 # GLITCH

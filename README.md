@@ -20,7 +20,7 @@ The array holds 15 unary cells of 16 units and binary cells of 1, 2, 4 and 8 uni
 
 Power-down and full-scale adjust. pd (vddl logic, active high) goes to pd_control, a block beside the bias. In power-down it parks vbp and vbc at avdd, so every source and cascode is off and the outputs sit at agnd through the loads, holds the start-up's node x at vssb and opens its pull-up, holds the vlow follower's gate at vssl, so its 1.0 mA stops, and holds the clock buffer's input high, so the clock buffer stops with the latches open on the decoder's reset code; the decoder is held in reset by pd. The chip's reference turns iref off with pd. On exit the parks let go one gate delay before the start-up may act, and the bias settles as C/gm of its replica. Full scale follows iref from 0.5 to 2 mA (15.7 to 62.75 µA); the start-up lets go once the vbc branch carries 0.7 to 2.0 µA over corners, under 13 % of the lowest iref. The off pMOS that leak in power-down (latch drivers, clock buffer, pd_control) are at L 0.18, where a pfet_01v8 leaks 8 nA a µm at ff and 125 °C against 224 nA at L 0.15.
 
-The switch gates swing between vlow and vhigh, as the headroom bench reads them at code 255 on the extracted array (CI run of commit 383d559):
+The switch gates swing between vlow and vhigh, as the headroom bench reads them at code 255 on the extracted array (final CI run, of commit 8b0370a):
 
 | | tt | slow | fast |
 |---|---|---|---|
@@ -38,7 +38,7 @@ The array is drawn by `layout/array.tcl`, a short Magic script on the kit's devi
 
 ## Results
 
-Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 1fcd893 on 2026-12-26 (`.ci/run` in a fresh clone beside the lock, with an empty HOME). The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. signoff compared the lock and found it equal. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.3 to 69.2 dBc over its 8 samples at tt (at least 56). The rows from standby_current to cascode_headroom_0p5ma, and startup_delay_0p5ma, are those of power-down and full-scale adjust; the rows named _0p5ma run at iref 15.7 µA. The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 1fcd893 on 2026-12-26 (`.ci/run` in a fresh clone beside the lock, with an empty HOME); the final CI run, of commit 8b0370a, gave the same value for every row. The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. signoff compared the lock and found it equal. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.3 to 69.2 dBc over its 8 samples at tt (at least 56). The rows from standby_current to cascode_headroom_0p5ma, and startup_delay_0p5ma, are those of power-down and full-scale adjust; the rows named _0p5ma run at iref 15.7 µA. The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
@@ -162,31 +162,31 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog
 
 The cost of a run is counted in simulator iterations, since CPU time moves with the load on the machine and the same work has taken 69.9 to 101.6 CPU-minutes in three CI runs. Each deck ends with ngspice's `rusage totiter traniter tranpoints` and prints its CPU time from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time). Each command bench sums the iterations and time points over the block runs and the record that it started. The static, headroom and cell runs are operating points and have no time points.
 
-The table gives every bench of the converter's configuration in the CI run of commit 1fcd893 (2026-12-26, `.ci/run` in a fresh clone beside the lock, with an empty HOME), summed over corners and samples, beside the same bench in the CI runs of commit 383d559, before power-down and full-scale adjust, and of commit 0d0dc3b, before the array was redrawn. The CPU seconds are those of the run of 1fcd893, with four simulations side by side and, for its first 13 minutes, two crossing runs beside them.
+The table gives every bench of the converter's configuration in the final CI run, of commit 8b0370a (2026-12-26, `.ci/run` in a fresh clone beside the lock, with an empty HOME), summed over corners and samples; its iteration counts and time points equal those of the CI run of commit 1fcd893 bench by bench. They stand beside the same bench in the CI runs of commit 383d559, before power-down and full-scale adjust, and of commit 0d0dc3b, before the array was redrawn. The CPU seconds are those of the run of 8b0370a, with four simulations side by side and nothing else on the machine.
 
-| Bench | Runs | Iterations, 0d0dc3b | Iterations, 383d559 | Iterations, 1fcd893 | Time points | CPU s | Longest run, s |
+| Bench | Runs | Iterations, 0d0dc3b | Iterations, 383d559 | Iterations, 8b0370a | Time points | CPU seconds | Longest run, s |
 |---|---|---|---|---|---|---|---|
-| function | 4 | 101,890 | 102,695 | 164,013 | 48,401 | 281 | 78 |
-| glitch | 6 | 143,898 | 144,754 | 188,010 | 61,975 | 355 | 67 |
-| headroom | 7 | 1,360 | 681 | 2,940 | 0 | 20 | 4 |
-| model | 3 | 271,669 | 490,282 | 670,868 | 223,087 | 1099 | 372 |
-| model_cells | 3 | 41,898 | 75,657 | 44,939 | 7,737 | 61 | 23 |
-| model_mc | 8 | 81,891 | 131,013 | 148,838 | 20,632 | 195 | 27 |
-| power | 1 | 33,571 | 34,375 | 57,977 | 21,730 | 102 | 102 |
-| powerdown | 6 |  |  | 15,600 | 5,873 | 35 | 8 |
-| sfdr | 4 | 218,313 | 217,370 | 341,871 | 101,433 | 579 | 151 |
-| startup | 6 | 26,403 | 26,581 | 54,686 | 25,128 | 95 | 16 |
-| static | 12 | 174,756 | 611,394 | 709,305 | 0 | 972 | 89 |
-| step | 4 | 110,884 | 112,478 | 242,474 | 84,068 | 446 | 123 |
-| substrate | 18 | 228,707 | 228,627 | 253,080 | 71,692 | 445 | 31 |
-| spec check of the converter | | 1,435,240 | 2,175,907 | 2,894,601 | 671,756 | 4686 | |
+| function | 4 | 101,890 | 102,695 | 164,013 | 48,401 | 283 | 72 |
+| glitch | 6 | 143,898 | 144,754 | 188,010 | 61,975 | 317 | 59 |
+| headroom | 7 | 1,360 | 681 | 2,940 | 0 | 19 | 4 |
+| model | 3 | 271,669 | 490,282 | 670,868 | 223,087 | 1048 | 369 |
+| model_cells | 3 | 41,898 | 75,657 | 44,939 | 7,737 | 59 | 22 |
+| model_mc | 8 | 81,891 | 131,013 | 148,838 | 20,632 | 189 | 26 |
+| power | 1 | 33,571 | 34,375 | 57,977 | 21,730 | 91 | 91 |
+| powerdown | 6 |  |  | 15,600 | 5,873 | 35 | 9 |
+| sfdr | 4 | 218,313 | 217,370 | 341,871 | 101,433 | 576 | 158 |
+| startup | 6 | 26,403 | 26,581 | 54,686 | 25,128 | 104 | 20 |
+| static | 12 | 174,756 | 611,394 | 709,305 | 0 | 976 | 90 |
+| step | 4 | 110,884 | 112,478 | 242,474 | 84,068 | 394 | 109 |
+| substrate | 18 | 228,707 | 228,627 | 253,080 | 71,692 | 418 | 26 |
+| spec check of the converter |  | 1,435,240 | 2,175,907 | 2,894,601 | 671,756 | 4508 |  |
 | its planted faults | | 65,393 | 142,873 | 128,418 | | | |
 | array_glitch, in the array's configuration | | 67,399 | 66,976 | 83,292 | | | |
 | whole run | | 1,568,032 | 2,385,756 | 3,106,311 | | | |
 
-The whole run took 3,106,311 iterations, 30.2 % more than commit 383d559, against the 10 % that the power-down and full-scale stage may add, and the figure stands on `signoff/pending` (stage2_iteration_budget). The stage's own runs account for about 270,000: the rows at 0.5 mA in function (41,347 at slow), step, sfdr and startup, the powerdown bench (15,600 for its six runs) and the three power-down faults (37,568). The rest is growth of the decks that were there before, which this change did not take apart: the model bench by 180,586, static by 97,911, step beyond its new run by about 68,000, glitch by 43,256, sfdr beyond its new run by about 40,000, power by 23,602 and substrate by 24,453, while the 1 TΩ shunt took model_cells from 75,657 to 44,939. The planted faults are the function run of the bias fault, the model_cells runs of the vlow replica fault, the logic bench of the decoder fault, which runs no simulator, and the powerdown runs at 2 mA of the three power-down faults. The flow bench ran OpenROAD for 72 CPU seconds.
+The whole run took 3,106,311 iterations in both runs, 30.2 % more than commit 383d559, against the 10 % that the power-down and full-scale stage may add, and the figure stands on `signoff/pending` (stage2_iteration_budget). The stage's own runs account for about 270,000: the rows at 0.5 mA in function (41,347 at slow), step, sfdr and startup, the powerdown bench (15,600 for its six runs) and the three power-down faults (37,568). The rest is growth of the decks that were there before, which this change did not take apart: the model bench by 180,586, static by 97,911, step beyond its new run by about 68,000, glitch by 43,256, sfdr beyond its new run by about 40,000, power by 23,602 and substrate by 24,453, while the 1 TΩ shunt took model_cells from 75,657 to 44,939. The planted faults are the function run of the bias fault, the model_cells runs of the vlow replica fault, the logic bench of the decoder fault, which runs no simulator, and the powerdown runs at 2 mA of the three power-down faults. The flow bench ran OpenROAD for 74 CPU seconds.
 
-`.ci/run` took 23.9 minutes of wall time and 5291 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 233,669 iterations, used 372 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores.
+`.ci/run` on commit 8b0370a took 23.4 minutes of wall time and 5136 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 233,669 iterations, used 369 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores.
 
 Outside CI, on commit 03e9492 (2026-12-26): the crossings' 77 runs took 4124.5 CPU seconds and 2,249,552 iterations, two at a time beside other simulations (doc/crossings.rst). On commit 58630d5, `make adjust`'s 36 static runs and 14 headroom runs took 22 minutes of wall time, two static runs at a time beside a CI run. Earlier, on commit dba5ba4 (2026-12-25): `make sweep` took 635 CPU seconds of simulation in 8.7 minutes, `make crossings` 1834 CPU seconds and 1,049,373 iterations in 46 runs and 17.5 minutes, `make reference` 241 to 258 CPU seconds for each model bench and 291 to 336 for each reference record, and the eight switching-path runs of the datasheet 218 to 249 CPU seconds each. `make budget` was not run again on this design. Its figures in the datasheet are from commit d2d1164.
 
