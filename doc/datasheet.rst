@@ -28,7 +28,7 @@ Ports
    * - iref
      - input
      - 15.7 to 62.75 µA
-     - sunk by the chip's reference (8 I_LSB); sets the full scale from 0.5 to 2 mA; off in power-down
+     - sunk by the chip's reference (8 I_LSB), returned to agnd; sets the full scale from 0.5 to 2 mA; off in power-down. Capacitance from iref to vssb or vsub couples the substrate square onto vbp and fails the substrate row
    * - pd
      - input
      - vddl logic
@@ -98,7 +98,7 @@ Operating range
      - 2 mA
      - 2 mA
 
-The characteristics below hold over the three locked corners: tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, passives high) and fast (ff, 1.98 V, 125 °C, passives low). The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors) were run once outside CI and hold every row (``doc/crossings.rst``).
+The characteristics below hold over the three locked corners: tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, passives high) and fast (ff, 1.98 V, 125 °C, passives low). The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors) were run once outside CI and hold every row (``doc/crossings.rst``). The substrate row holds with iref sunk by a source returned to agnd (1 pF to agnd on the substrate bench).
 
 Characteristics
 ---------------

@@ -18,7 +18,7 @@ Findings of the first review
    * - R1
      - serious
      - Substrate square at code 255, slow. The output gain from Δ(avdd − vbp) is about 2.7 V/V, so 0.2 mV on vbp alone breaks the 0.5 mV row. A MIM decap over substrate couples vsub into vbp.
-     - Δ(avdd − vbp) budget of 0.05 mV pp. Bias decaps are pMOS gate capacitors in an avdd n-well (12 pF on vbp, 6 pF on vbc), and the bias lines carry a 60 fF wire estimate to avdd.
+     - Δ(avdd − vbp) budget of 0.05 mV pp. Bias decaps are pMOS gate capacitors in an avdd n-well (12 pF on vbp, 6 pF on vbc), and the bias lines carry a 60 fF wire estimate to avdd. The chip's reference must return iref to agnd, as the substrate bench's sink does, because capacitance from iref to vssb or vsub puts the square onto vbp.
      - substrate bench, Δ(avdd − vbp) pp: 0.054, 0.058 and 0.059 mV at tt, slow and fast, worst of six samples each, over the 0.05 mV budget and on the pending list. The extracted array couples vbp to vsub by 7.3 fF (0.043 to 0.047 mV with the schematic array). The substrate row holds at 0.22, 0.31 and 0.19 mV.
    * - R2
      - serious

@@ -128,7 +128,7 @@ The model bench compares the model with the whole circuit on the 128-point recor
 | Port | Direction | Range | Use |
 |---|---|---|---|
 | outp, outn | output | 0 to 0.50 V | differential output across the on-chip loads; code 255 puts all current on outp |
-| iref | input | 15.7 to 62.75 µA | sunk by the chip's reference, 8 I_LSB; sets the full scale from 0.5 to 2 mA; off in power-down |
+| iref | input | 15.7 to 62.75 µA | sunk by the chip's reference, 8 I_LSB, returned to agnd; sets the full scale from 0.5 to 2 mA; off in power-down. Capacitance from iref to vssb or vsub couples the substrate square onto vbp and fails the substrate row |
 | clk | input | vddl logic | 200 MHz sample clock; latches are transparent while it is high |
 | pd | input | vddl logic | power-down, active high: bias parked, start-up, vlow follower and clock buffer stopped, outputs at agnd |
 | clkd | output | vddl logic | decoder register clock, taken after the latch clock |
