@@ -148,7 +148,7 @@ The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, 
 
 - `make` builds the leaf netlists, the array's GDS, the decoder image and the stimuli into `build/`.
 - `make sim` runs the whole circuit at tt on a full-scale sine (the sfdr bench), prints its figures and writes the spectrum to `build/spectrum.png`.
-- `make check` runs the Python tests, prints the pending list and then the whole `signoff run` of every configuration in `signoff/`: `array.toml` (the drawn array alone, kind analog) and `nansteer.toml` (the whole converter). This is the command that CI runs.
+- `make check` runs the Python tests, prints the pending list and then the whole `signoff run` of every configuration in `signoff/`: `array.toml` (the drawn array alone, kind analog) and `nansteer.toml` (the whole converter). This is the command that CI runs. `core.limits.toml` is the locked limits file for the core's other drawn blocks. No other block is drawn yet, so no configuration includes it, and signoff only compares it with the lock.
 - `make blocks` and `make crossings` run the block testbenches and the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). `make figure` redraws the layout picture.
 - `make flow` runs the decoder's flow and its timing at both corners, outside `make all`. CI reaches it through the `flow` bench.
 - `make budget` and `make sweep` run the model's error budget over mismatch samples and its own spur and SFDR against tone frequency, with three transistor records at tt, outside CI (`doc/budget.rst`). `make curves` redraws the figures in `doc/figures/` from their run folders.
