@@ -458,6 +458,7 @@ Model bench past its time limit (ci_cpu_budget)
 
 ``.ci/run`` of commit 9edae76 in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at slow had not finished after 10 minutes of wall time, and took 27.8 minutes in all. The same work had taken 15.7 minutes in a clone of commit 94393c9, with the same iteration counts. In the failed run every deck took 13 to 57 % more CPU time for the same iterations (static 460 against 316 s, substrate 667 against 424 s, sfdr 656 against 474 s), and the model bench at fast 421 against 241 s. The machine's CPU time has moved by that much between runs before (README, Run time), and the kernel's count of stolen time stood at 1906 s after that run, while a load of four busy processes saw none a few minutes later. The model bench carried the record at bin 19 at reltol 2e-3, about 141,000 iterations at each corner, so it was the one run without the margin.
 The record now runs at the sfdr deck's 4e-3 (Tolerance of the record at the top of the band, above), about 86,000 iterations a corner with the block runs, and ``make check`` passes ``-j`` no larger than the core count, so that on a machine of 2 cores each run still keeps a core to itself.
+The model bench has since grown to about 220,000 iterations a corner, with the record at xtrtol 3 (Record at the top of the band settled), and took 369 s of CPU at slow in the CI run of commit 8b0370a. ``.ci/run`` of commit 78ca2cc in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at fast had not finished after 10 minutes. Every other bench took the same iterations as in the run of 8b0370a and 1.6 to 1.9 times its CPU time (function 549 against 283 s, substrate 803 against 418 s), with no stolen time counted, and the model bench at slow took 593 s. The model bench at tt run alone on the idle machine (``signoff sim``) also passed 10 minutes. This is not mended, and the cost stays open under stage2_iteration_budget.
 
 Record at the top of the band settled (own_spur_30mhz)
 ------------------------------------------------------
@@ -822,7 +823,7 @@ The first CI run of the power-down stage (commit 58630d5, ``.ci/run`` in a fresh
 The first time step was the cause. avdd's source, held at vdd, had its corner at 1 ps, so each run started with steps near 10 fs, where the decaps' companion conductances (about 450 pF over 10 fs) dwarf everything else, and whether Newton converged there was a matter of rounding. A screen of the first 3 ns of all 52 transient decks of that CI run (``/tmp/screen.py``, by hand, not kept) failed 1 deck as it was, 1 to 5 with a 50 Ω clock source, with the sparse solver, with itl4 at 100 or with the shunt at 1e11, and none of 52 in four variants with the corner at 1 ns (shunt at 1e12, 3e12, 1e11 and none). The fixture's corner now sits at 1 ns (commit 1fcd893), and the shunt stays for the cell runs' operating points.
 
 Whole run over the power-down stage's iteration budget (stage2_iteration_budget, attempts 1 to 3)
-------------------------------------------------------------------------------------------------
+-------------------------------------------------------------------------------------------------
 
 Power-down and full-scale adjust may add 10 % to the 2,385,756 iterations of the CI run of commit 383d559. The CI run of commit 1fcd893 took 3,106,311, 30.2 % more (README, Run time). The stage's own runs take about 270,000 of the growth: the runs at 0.5 mA of function at slow, step at slow, sfdr at tt and startup at three corners, the six powerdown runs and the three power-down faults. The rest, about 450,000, is growth of the decks that were there before (model 180,586, static 97,911, step and sfdr about 68,000 and 40,000 beyond their new runs, glitch 43,256), which came with the latch drivers' new lengths, pd_control, the shunt and the fixture's new corner together; no run here takes those apart.
 
