@@ -450,7 +450,7 @@ Attempt 3 (commit 0d0dc3b). The record at bin 19 went back to the sfdr deck's re
 Decoder without ports in a clone whose path holds a capital
 -----------------------------------------------------------
 
-``.ci/run`` in a clone made by ``mktemp -d`` (``/tmp/tmp.tphhpqiORt``) ended SIGNOFF FAIL, while the same commit's ``make check`` in ``/work/main`` had passed with the same figures as a clean clone in ``/work/ci``. The model bench's record read +16.9 dBc of own spur at tt and fast, and stopped at slow with the time step too small at 223 ns. Its log held "mismatched XSPICE/co-simulator input counts: 10/0". ngspice lowercases the deck, so the absolute path of the decoder image that the record deck takes from ``benches/frontend.sp`` named a file that does not exist, and d_cosim ran with no decoder after only a warning. A copy of the same deck at tt, run by hand, failed with the image under ``/tmp/tmp.abcTdef`` and ran with it under ``/tmp/tmp.abcdefghij``. signoff's own decks were not hit, because signoff copies the image into each run folder under a lower-case name.
+``.ci/run`` in a clone made by ``mktemp -d``, whose folder name held capitals, ended SIGNOFF FAIL, while the same commit's ``make check`` in ``/work/main`` had passed with the same figures as a clean clone in ``/work/ci``. The model bench's record read +16.9 dBc of own spur at tt and fast, and stopped at slow with the time step too small at 223 ns. Its log held "mismatched XSPICE/co-simulator input counts: 10/0". ngspice lowercases the deck, so the absolute path of the decoder image that the record deck takes from ``benches/frontend.sp`` named a file that does not exist, and d_cosim ran with no decoder after only a warning. A copy of the same deck at tt, run by hand, failed with the image under a folder whose name held a capital and ran with it under the same name in lower case. signoff's own decks were not hit, because signoff copies the image into each run folder under a lower-case name.
 The block runs and the block testbenches now do the same (``blockruns.local_cosim``), and the warning is a simulator failure (``nansteer/simlog.py``), so a decoder without ports stops the run.
 
 Model bench past its time limit (ci_cpu_budget)
@@ -458,12 +458,12 @@ Model bench past its time limit (ci_cpu_budget)
 
 ``.ci/run`` of commit 9edae76 in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at slow had not finished after 10 minutes of wall time, and took 27.8 minutes in all. The same work had taken 15.7 minutes in a clone of commit 94393c9, with the same iteration counts. In the failed run every deck took 13 to 57 % more CPU time for the same iterations (static 460 against 316 s, substrate 667 against 424 s, sfdr 656 against 474 s), and the model bench at fast 421 against 241 s. The machine's CPU time has moved by that much between runs before (README, Run time), and the kernel's count of stolen time stood at 1906 s after that run, while a load of four busy processes saw none a few minutes later. The model bench carried the record at bin 19 at reltol 2e-3, about 141,000 iterations at each corner, so it was the one run without the margin.
 The record now runs at the sfdr deck's 4e-3 (Tolerance of the record at the top of the band, above), about 86,000 iterations a corner with the block runs, and ``make check`` passes ``-j`` no larger than the core count, so that on a machine of 2 cores each run still keeps a core to itself.
-The model bench has since grown to about 220,000 iterations a corner, with the record at xtrtol 3 (Record at the top of the band settled), and took 369 s of CPU at slow in the CI run of commit 8b0370a. ``.ci/run`` of commit 78ca2cc in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at fast had not finished after 10 minutes. Every other bench took the same iterations as in the run of 8b0370a and 1.6 to 1.9 times its CPU time (function 549 against 283 s, substrate 803 against 418 s), with no stolen time counted, and the model bench at slow took 593 s. The model bench at tt run alone on the idle machine (``signoff sim``) also passed 10 minutes. This is not mended, and the cost stays open under stage2_iteration_budget.
+The model bench has since grown to about 220,000 iterations a corner, with the record at xtrtol 3 (Record at the top of the band settled), and took 369 s of CPU at slow in the CI run of commit 8b0370a. ``.ci/run`` of commit 78ca2cc in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at fast had not finished after 10 minutes. Every other bench took the same iterations as in the run of 8b0370a and 1.6 to 1.9 times its CPU time (function 549 against 283 s, substrate 803 against 418 s), with no stolen time counted, and the model bench at slow took 593 s. The model bench at tt run alone on the idle machine (``signoff sim``) also passed 10 minutes. ``.ci/run`` of commit 78ac204, the same design, took 1.9 to 2.3 times the CPU time of the run of 8b0370a for the same iterations and 46.1 minutes of wall time, and the model bench had not finished after 10 minutes at any corner (README, Run time). This is not mended, and the cost stays open under stage2_iteration_budget.
 
 Record at the top of the band settled (own_spur_30mhz)
 ------------------------------------------------------
 
-The design review (R21) found the own spur of the bin-19 record moving by up to 1.7 dB at slow between decks of equal tolerance. We ran the record again on the design of commit 410b118 (extracted array, the model benches' fixed mismatch sample), as copies of the model bench's record deck on the header and netlists of signoff's model runs and under their simulator set-up. The runs were made by hand, three side by side with other simulations on the machine, so their CPU times are loaded ones. Each run's folder is ``/tmp/record/exp/CORNER_NAME``, named in the tables. The reference is the record at reltol 1e-3 with the sfdr deck's xtrtol of 7, once with each step bound.
+The design review (R21) found the own spur of the bin-19 record moving by up to 1.7 dB at slow between decks of equal tolerance. We ran the record again on the design of commit 410b118 (extracted array, the model benches' fixed mismatch sample), as copies of the model bench's record deck on the header and netlists of signoff's model runs and under their simulator set-up. The runs were made by hand, three side by side with other simulations on the machine, so their CPU times are loaded ones. The tables name each run by its corner and its settings. The run folders were not kept. The reference is the record at reltol 1e-3 with the sfdr deck's xtrtol of 7, once with each step bound.
 
 .. list-table::
    :header-rows: 1
@@ -698,9 +698,9 @@ The record at bin 19 now runs at xtrtol 3, with the sfdr deck's reltol of 4e-3 a
 
 With xtrtol 3 the record lies within 0.14 dB of the reference at every corner, and halving reltol moves its own spur by 0.07 dB at tt and fast and 0.02 dB at slow. The deck as it stood also lay within 1 dB at each corner, but only by chance, since its twin with the 50 ps bound lay 2.15 dB away. xtrtol 4 is cheaper, but its two bounds lay 1.03 dB apart at slow, so xtrtol 3 is the cheapest of these decks that is settled. Its record takes 134,000 to 137,000 iterations a corner, about 59,000 more than before, so the whole run grows by about 178,000 iterations (11 %).
 
-``make reference`` runs the model bench at each corner through signoff, whose record is the row's, and the two reference records on that run's header, netlists and simulator set-up, three corners at a time, and prints the table (``nansteer/reference.py``). Run on the design of commit 410b118 with this change (2026-12-25, ``build/reference`` of that copy, kept as ``/tmp/record/make_reference_run``), it gave the same records as the runs above, iteration for iteration, with the reference bounds 0.05, 0.02 and 0.04 dB apart and the row's record 0.14 dB below, 0.04 dB above and 0.02 dB below the reference at tt, slow and fast. The model bench with its block runs took 146,902, 158,279 and 144,514 iterations at tt, slow and fast, in 287, 297 and 250 s of CPU with other simulations on the machine (load average 6 to 9 on 8 cores), and 225 to 235 s in an earlier run of the same three benches. At the rate of the CI run of commit 0d0dc3b (166 s for the 98,098 iterations of the model bench at slow) the bench at slow would take about 270 s.
+``make reference`` runs the model bench at each corner through signoff, whose record is the row's, and the two reference records on that run's header, netlists and simulator set-up, three corners at a time, and prints the table (``nansteer/reference.py``). Run on the design of commit 410b118 with this change (2026-12-25, ``build/reference`` of that copy, not kept), it gave the same records as the runs above, iteration for iteration, with the reference bounds 0.05, 0.02 and 0.04 dB apart and the row's record 0.14 dB below, 0.04 dB above and 0.02 dB below the reference at tt, slow and fast. The model bench with its block runs took 146,902, 158,279 and 144,514 iterations at tt, slow and fast, in 287, 297 and 250 s of CPU with other simulations on the machine (load average 6 to 9 on 8 cores), and 225 to 235 s in an earlier run of the same three benches. At the rate of the CI run of commit 0d0dc3b (166 s for the 98,098 iterations of the model bench at slow) the bench at slow would take about 270 s.
 
-We retook the baseline of the switching-path table and its three largest terms on this deck (``signoff sim switchpath/switchpath.toml``, the same copy of commit 410b118, folders ``/tmp/record/switchpath/MECHANISM_CORNER``). These records carry no mismatch, as the table's do. The counts are the record's own, and the CPU time is the whole bench's, headroom and spread runs included.
+We retook the baseline of the switching-path table and its three largest terms on this deck (``signoff sim switchpath/switchpath.toml``, the same copy of commit 410b118, run folders not kept). These records carry no mismatch, as the table's do. The counts are the record's own, and the CPU time is the whole bench's, headroom and spread runs included.
 
 .. list-table::
    :header-rows: 1
@@ -738,12 +738,12 @@ We retook the baseline of the switching-path table and its three largest terms o
 
 The baseline at slow reads 2.1 dB better than the −58.9 dBc of the table's run (commit c3cc3aa, reltol 4e-3 with a 50 ps bound, before the decoder's clk pin load was put on clkd), a difference of the size of the scatter found above. The switch triode and the s-node capacitance now improve the spur by about the same amount, 2.1 dB on the mean of the two corners, and the output capacitance by 0.9 dB. The second spur of these records lies at −73.7 to −78.1 dBc.
 
-``make reference`` on commit dba5ba4, with the array redrawn (2026-12-25, ``build/reference`` of a copy of that commit, kept as ``/tmp/record/new/build/reference``), gave references of −63.60 and −63.66 dBc at tt, −61.50 and −61.72 dBc at slow and −61.51 and −61.59 dBc at fast, at most 0.22 dB apart. The row's record read −64.04, −62.26 and −61.57 dBc, 0.40, 0.65 and 0.02 dB below the reference, so it still holds within 1 dB, but with less margin at slow, since the spur has come closer to the deck's own floor. The model bench took 162,519, 161,994 and 147,265 iterations at tt, slow and fast, in 248, 258 and 241 s of CPU.
+``make reference`` on commit dba5ba4, with the array redrawn (2026-12-25, ``build/reference`` of a copy of that commit, not kept), gave references of −63.60 and −63.66 dBc at tt, −61.50 and −61.72 dBc at slow and −61.51 and −61.59 dBc at fast, at most 0.22 dB apart. The row's record read −64.04, −62.26 and −61.57 dBc, 0.40, 0.65 and 0.02 dB below the reference, so it still holds within 1 dB, but with less margin at slow, since the spur has come closer to the deck's own floor. The model bench took 162,519, 161,994 and 147,265 iterations at tt, slow and fast, in 248, 258 and 241 s of CPU.
 
 Own spur at the top of the band (own_spur_30mhz, attempts 1 to 3)
 -------------------------------------------------------------------
 
-The plan's budget for the switching path (s node at most 20 fF a unary cell, on switch 100 mV out of triode with its drain at 0.50 V at every corner, off-going gate edge at most 150 ps at slow) was built in three attempts on the extracted array. Each figure below is the model bench's record at bin 19 on its fixed mismatch sample, run with ``signoff sim signoff/nansteer.toml model --corner CORNER``, on the row's deck (xtrtol 3, Record at the top of the band settled, above) unless named otherwise. The run folders were ``/tmp/me/model3_CORNER`` and ``/tmp/me/modelB_CORNER`` (not kept).
+The plan's budget for the switching path (s node at most 20 fF a unary cell, on switch 100 mV out of triode with its drain at 0.50 V at every corner, off-going gate edge at most 150 ps at slow) was built in three attempts on the extracted array. Each figure below is the model bench's record at bin 19 on its fixed mismatch sample, run with ``signoff sim signoff/nansteer.toml model --corner CORNER``, on the row's deck (xtrtol 3, Record at the top of the band settled, above) unless named otherwise. The run folders were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -769,7 +769,7 @@ The plan's budget for the switching path (s node at most 20 fF a unary cell, on 
      - −64.04 / −62.26 / −61.57
      - 2.62 dB with a curvature term in the model, 1.17 dB without it (the same run's parameters)
 
-Attempt 1 took the unary s nodes to 21.3 fF, and the headroom bench gave the on switch at least 129 mV out of triode at 0.50 V in every locked corner and the crossings that it ran, with the cascode at least 83 mV above Vdsat. The own spur did not move. It stayed the third harmonic, and copies of the reltol 1e-3 deck at tt that each took one mechanism out (run by hand in ``/tmp/me/e*``, not kept) all read within 0.4 dB of it: ideal supplies (−59.82 dBc), vlow and vhigh held by ideal sources (−59.62), the latch clock buffered by an ideal source (−59.83), vbp and vbc held at their operating point (−60.05), ideal 400 Ω loads (−58.87) and no 1 pF loads (−59.89). Only the drivers moved it: 24 µm pull-ups read −58.50 dBc and 4 µm ones −62.23 dBc, so faster gate edges made it worse. A fit of the error on products of the present level and the step explained 75 % of it with the step times the square of the level, which a delay that grows with the square of the voltage that the cell climbs would give. The block runs did show such a curve (about −96 and +73 ps/V² for a unary cell towards outp and outn at tt), but a model with it read 1.45 dB further from the transistors at tt, so the model keeps its straight slope.
+Attempt 1 took the unary s nodes to 21.3 fF, and the headroom bench gave the on switch at least 129 mV out of triode at 0.50 V in every locked corner and the crossings that it ran, with the cascode at least 83 mV above Vdsat. The own spur did not move. It stayed the third harmonic, and copies of the reltol 1e-3 deck at tt that each took one mechanism out (run by hand, not kept) all read within 0.4 dB of it: ideal supplies (−59.82 dBc), vlow and vhigh held by ideal sources (−59.62), the latch clock buffered by an ideal source (−59.83), vbp and vbc held at their operating point (−60.05), ideal 400 Ω loads (−58.87) and no 1 pF loads (−59.89). Only the drivers moved it: 24 µm pull-ups read −58.50 dBc and 4 µm ones −62.23 dBc, so faster gate edges made it worse. A fit of the error on products of the present level and the step explained 75 % of it with the step times the square of the level, which a delay that grows with the square of the voltage that the cell climbs would give. The block runs did show such a curve (about −96 and +73 ps/V² for a unary cell towards outp and outn at tt), but a model with it read 1.45 dB further from the transistors at tt, so the model keeps its straight slope.
 A design review of attempts 1 and 2 (Design review, R23 to R28) showed on the schematic array what the extracted runs had hidden. The 24 µm switch adds about 32 fF of its own capacitance to each s node, about what moving the cascodes took off, and it cost 1.5, 4.3 and 2.8 dB at tt, slow and fast. The tracking vlow gained 5 dB at fast but left the model 4 dB from the transistors at tt, where its row allows 3 dB. We therefore built attempt 3, which keeps only the cascodes beside the switches. The on switch then sits within 12 mV of triode at fast at code 255 (−122 mV at 0.50 V), and the off-going edge takes 327 ps at slow, so two lines of the plan's budget stay missed. own_spur_30mhz stays on the pending list with the best figure at each corner.
 The tracking vlow buffer met three failures of its own on the way, each fixed in attempt 1 and gone with it:
 
@@ -781,7 +781,7 @@ The tracking vlow buffer met three failures of its own on the way, each fixed in
 Whole run over the stage's iteration budget (stage1_iteration_budget, attempts 1 to 3)
 --------------------------------------------------------------------------------------
 
-The switching-path stage, its settled record included, may add 20 % to the 1,568,032 iterations of the CI run of commit 0d0dc3b. The CI run of commit eb64007 (``.ci/run`` in a fresh clone beside the lock, empty HOME) took 2,687,337 iterations in the spec check alone. The record at xtrtol 3 accounts for about 180,000 of the growth. The static bench went from 174,756 to 1,134,396 iterations, and the model's cell runs grew as well, because every operating point of the redrawn array takes longer to find. Each code of the static bench flips a latch and goes to gmin stepping, as before, but that now takes about 380 iterations a code against 56. On one static sample at tt (run by hand as copies of the CI run's deck, ``/tmp/me/sopt_*``, not kept) the new netlists took 85,058 iterations with the old bias and the old netlists 14,755 with the new bias, so the array and not the bias reference sets it. The schematic of the new array took 26,792.
+The switching-path stage, its settled record included, may add 20 % to the 1,568,032 iterations of the CI run of commit 0d0dc3b. The CI run of commit eb64007 (``.ci/run`` in a fresh clone beside the lock, empty HOME) took 2,687,337 iterations in the spec check alone. The record at xtrtol 3 accounts for about 180,000 of the growth. The static bench went from 174,756 to 1,134,396 iterations, and the model's cell runs grew as well, because every operating point of the redrawn array takes longer to find. Each code of the static bench flips a latch and goes to gmin stepping, as before, but that now takes about 380 iterations a code against 56. On one static sample at tt (run by hand as copies of the CI run's deck, not kept) the new netlists took 85,058 iterations with the old bias and the old netlists 14,755 with the new bias, so the array and not the bias reference sets it. The schematic of the new array took 26,792.
 
 - Attempt 1 (commit 383d559). The static bench and the model's cell runs leave the gmin factor at ngspice's default in place of 1000, with the same levels to the last printed digit and cell currents within 2 fA. One static sample took 50,167 iterations (factors of 3, 30 and 100 took 69,751, 76,244 and 75,265). In the CI run of commit 383d559 the static bench took 611,394 iterations, but the cell runs moved both ways (model_cells at slow 47,855 against 24,188, at tt 16,272 against 23,210).
 - Attempt 2. The extracted cascodes have their source and drain named in either order, finger by finger. Copies of the static deck with every finger turned the same way, and with the four fingers of each cell merged into one device, took 50,231 and 49,372 iterations.
@@ -792,35 +792,35 @@ The CI run of commit 383d559 took 2,385,756 iterations in all (spec check 2,175,
 Latch drivers leaking in power-down
 -----------------------------------
 
-The first power-down run at fast (ff, 125 °C, 1.98 V) read 22.8 µA of standby current against 10 µA, at tt 0.6 µA. 22.5 µA of it came from vddl. Operating points of single blocks at fast with pd high (run by hand from the run folder of ``signoff sim`` at fast, ``/tmp/pd3_fast_2``, not kept) put 0.93 µA in each latch driver, 0.68 µA of it in the pre-drivers and drivers on vhigh, and 2.07 µA in the clock buffer, while the vlow buffer's 256 µm follower, held off, took 6 nA. The cause is the pfet_01v8 at L 0.15: off with 1.98 V across it, it leaks 224 nA per µm at ff and 125 °C, against 8.2 nA at L 0.18, 1.2 nA at L 0.2 and 0.2 nA for an nfet_01v8 at L 0.15. In power-down each latch driver holds four pMOS off (one driver, one pre-driver, one latch device and, with d high, the data inverter's pull-up) and the clock buffer its first and third stages and the clkd tap.
+The first power-down run at fast (ff, 125 °C, 1.98 V) read 22.8 µA of standby current against 10 µA, at tt 0.6 µA. 22.5 µA of it came from vddl. Operating points of single blocks at fast with pd high (run by hand from the run folder of ``signoff sim`` at fast, not kept) put 0.93 µA in each latch driver, 0.68 µA of it in the pre-drivers and drivers on vhigh, and 2.07 µA in the clock buffer, while the vlow buffer's 256 µm follower, held off, took 6 nA. The cause is the pfet_01v8 at L 0.15: off with 1.98 V across it, it leaks 224 nA per µm at ff and 125 °C, against 8.2 nA at L 0.18, 1.2 nA at L 0.2 and 0.2 nA for an nfet_01v8 at L 0.15. In power-down each latch driver holds four pMOS off (one driver, one pre-driver, one latch device and, with d high, the data inverter's pull-up) and the clock buffer its first and third stages and the clkd tap.
 
 Every pMOS of the latch driver, and the clock buffer's M1, M5 and M9, went to L 0.18 at 1.2 times their widths, so W/L stays as it was, and the pMOS of pd_control that are off in power-down were drawn at L 0.18 from the start. The standby current then read 1.66 µA at fast, and the glitch bench at slow gave latch_hold 432 ps (420 before) and late_data_setup 405 ps (425 before), in runs with the clock gate then inside the clock buffer.
 
 Wake figures that moved with the step bound
 -------------------------------------------
 
-The powerdown deck's wake tail at 0.5 mA first rang by ±2 LSB from one 20 ns step to the next, and the wake read 1358 ns at tt where the waveform had settled near 700 ns. This was the trapezoidal rule's ringing on a large step, and the deck now integrates with Gear. With Gear the wake at fast and 0.5 mA still read 719, 841, 861, 889 and 890 ns with steps of at most 20, 10, 5, 2.5 and 2 ns, and 892 ns at 2 ns and reltol 1e-4 (copies of the deck run by hand, ``/tmp/pd5_fast``, not kept). The deck keeps the 5 ns bound, where halving it moves the figure by 28 ns against a margin of 139 ns to its row.
+The powerdown deck's wake tail at 0.5 mA first rang by ±2 LSB from one 20 ns step to the next, and the wake read 1358 ns at tt where the waveform had settled near 700 ns. This was the trapezoidal rule's ringing on a large step, and the deck now integrates with Gear. With Gear the wake at fast and 0.5 mA still read 719, 841, 861, 889 and 890 ns with steps of at most 20, 10, 5, 2.5 and 2 ns, and 892 ns at 2 ns and reltol 1e-4 (copies of the deck run by hand, not kept). The deck keeps the 5 ns bound, where halving it moves the figure by 28 ns against a margin of 139 ns to its row.
 
 The first deck also ran the clock through the whole microsecond over which standby is averaged. In power-down the array's nodes float on leakage, and at the default abstol and chgtol each clock edge took about 480 time points, 13,610 points for the first 0.2 µs. The clock now runs for the last 20 periods of power-down, with abstol 10 nA and chgtol 1 fC, and a run at 2 mA takes about 3,600 iterations. The clock-gate fault (pd_control's NOR left without pd) reads 17.3 µA at tt against the 10 µA of standby_current (``signoff sim`` of the patched tree, by hand).
 
 Mismatch sample moved by the power-down devices
 -----------------------------------------------
 
-With the power-down devices first drawn inside the bias, the vlow buffer and the clock buffer, model_own_spur read 4.13 dB at tt against its 3 dB (model bench by hand, ``/tmp/mdl_tt``, not kept): the transistors' own spur at bin 19 read −65.33 dBc and the model's −61.20 dBc. Four copies with the latch drivers' and clock buffer's pMOS back at L 0.15, one group at a time and all together, read 4.00 to 4.19 dB, so the new lengths were not the cause. The cell currents in the model's parameter file were: every cell differed from the CI run of commit a16df5e, by up to 1.3 %. ngspice draws the fixed mismatch sample (seed 1) device by device in netlist order, so the eight devices added to the bias ahead of the array, and the three in the vlow and clock buffers, gave every array device another draw, and the load's resistors too. The model's own spur against the transistors' is therefore a property of the sample as much as of the model, which the row, held to one sample, does not show.
+With the power-down devices first drawn inside the bias, the vlow buffer and the clock buffer, model_own_spur read 4.13 dB at tt against its 3 dB (model bench by hand, not kept): the transistors' own spur at bin 19 read −65.33 dBc and the model's −61.20 dBc. Four copies with the latch drivers' and clock buffer's pMOS back at L 0.15, one group at a time and all together, read 4.00 to 4.19 dB, so the new lengths were not the cause. The cell currents in the model's parameter file were: every cell differed from the CI run of commit a16df5e, by up to 1.3 %. ngspice draws the fixed mismatch sample (seed 1) device by device in netlist order, so the eight devices added to the bias ahead of the array, and the three in the vlow and clock buffers, gave every array device another draw, and the load's resistors too. The model's own spur against the transistors' is therefore a property of the sample as much as of the model, which the row, held to one sample, does not show.
 
 The power-down devices moved to their own block, pd_control, instanced last in the converter, with the clock gate ahead of the clock buffer in place of a NOR inside it. The cell currents then matched those of commit a16df5e to eight digits and the load to 1e-7, and model_own_spur read 0.24 dB at tt (transistors −63.88 dBc, model −63.64 dBc).
 
 Wake at 0.5 mA and the start-up's pull
 --------------------------------------
 
-From the parked bias the wake at 0.5 mA ends on an overshoot: the start-up pulls vbp about 45 mV below its final level at fast before x falls, and the replica brings it back with a time constant of about 160 ns (C/gm of 37 pF at 15.7 µA and 125 °C). The wake read 946 ns at fast. We tried a weaker pull (``signoff sim`` of copies by hand, ``/tmp/fwx_*``, not kept): Msu at W 1 µm in place of 2 µm, with Msc at 0.5 µm, read 505, 777 and 387 ns at fast, slow and tt, but 1020 ns at fast_hot_low, and the start-up at 2 mA took 507 ns at slow_hot_low against 500 ns. Msu at W 0.5 µm, or at L 4 µm, read 1043 to 1085 ns, and Mxn at twice the width 978 ns. The start-up kept Msu at 2 µm, whose wake holds at every locked corner and in the two crossings that run it.
+From the parked bias the wake at 0.5 mA ends on an overshoot: the start-up pulls vbp about 45 mV below its final level at fast before x falls, and the replica brings it back with a time constant of about 160 ns (C/gm of 37 pF at 15.7 µA and 125 °C). The wake read 946 ns at fast. We tried a weaker pull (``signoff sim`` of copies by hand, not kept): Msu at W 1 µm in place of 2 µm, with Msc at 0.5 µm, read 505, 777 and 387 ns at fast, slow and tt, but 1020 ns at fast_hot_low, and the start-up at 2 mA took 507 ns at slow_hot_low against 500 ns. Msu at W 0.5 µm, or at L 4 µm, read 1043 to 1085 ns, and Mxn at twice the width 978 ns. The start-up kept Msu at 2 µm, whose wake holds at every locked corner and in the two crossings that run it.
 
 Runs that stopped at slow on the operating point or the first step
 ------------------------------------------------------------------
 
-The first CI run of the power-down stage (commit 58630d5, ``.ci/run`` in a fresh clone beside the lock, empty HOME) ended SIGNOFF FAIL on runs that gave no value, all but one at slow: function, sfdr and two of the six substrate samples stopped at about 10 fs ("timestep too small"), and the cell runs of model and model_cells found their first operating point only through ngspice's transient fallback ("source stepping failed"), which the project counts as a failure. Copies of the cell deck (run by hand with the signoff run's compatibility setting, ``/tmp/opt*``, not kept) passed and failed with no pattern as Mxn went from 0.84 to 16 µm, and passed with a 1 TΩ shunt on every node (``rshunt=1e12``), which also cut that deck from about 44,000 to 8,700 iterations. With the shunt in every simulation (commit 03e9492) the second CI run failed only sfdr_0p5ma at tt, again at 21 fs.
+The first CI run of the power-down stage (commit 58630d5, ``.ci/run`` in a fresh clone beside the lock, empty HOME) ended SIGNOFF FAIL on runs that gave no value, all but one at slow: function, sfdr and two of the six substrate samples stopped at about 10 fs ("timestep too small"), and the cell runs of model and model_cells found their first operating point only through ngspice's transient fallback ("source stepping failed"), which the project counts as a failure. Copies of the cell deck (run by hand with the signoff run's compatibility setting, not kept) passed and failed with no pattern as Mxn went from 0.84 to 16 µm, and passed with a 1 TΩ shunt on every node (``rshunt=1e12``), which also cut that deck from about 44,000 to 8,700 iterations. With the shunt in every simulation (commit 03e9492) the second CI run failed only sfdr_0p5ma at tt, again at 21 fs.
 
-The first time step was the cause. avdd's source, held at vdd, had its corner at 1 ps, so each run started with steps near 10 fs, where the decaps' companion conductances (about 450 pF over 10 fs) dwarf everything else, and whether Newton converged there was a matter of rounding. A screen of the first 3 ns of all 52 transient decks of that CI run (``/tmp/screen.py``, by hand, not kept) failed 1 deck as it was, 1 to 5 with a 50 Ω clock source, with the sparse solver, with itl4 at 100 or with the shunt at 1e11, and none of 52 in four variants with the corner at 1 ns (shunt at 1e12, 3e12, 1e11 and none). The fixture's corner now sits at 1 ns (commit 1fcd893), and the shunt stays for the cell runs' operating points.
+The first time step was the cause. avdd's source, held at vdd, had its corner at 1 ps, so each run started with steps near 10 fs, where the decaps' companion conductances (about 450 pF over 10 fs) dwarf everything else, and whether Newton converged there was a matter of rounding. A screen of the first 3 ns of all 52 transient decks of that CI run (a script run by hand, not kept) failed 1 deck as it was, 1 to 5 with a 50 Ω clock source, with the sparse solver, with itl4 at 100 or with the shunt at 1e11, and none of 52 in four variants with the corner at 1 ns (shunt at 1e12, 3e12, 1e11 and none). The fixture's corner now sits at 1 ns (commit 1fcd893), and the shunt stays for the cell runs' operating points.
 
 Whole run over the power-down stage's iteration budget (stage2_iteration_budget, attempts 1 to 3)
 -------------------------------------------------------------------------------------------------

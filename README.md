@@ -47,10 +47,10 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 | inl | ≤ 1 | LSB | 0.3409 |  |  | static |
 | dnl | ≤ 0.5 | LSB | 0.223 |  |  | static |
 | settling | ≤ 4 | ns | 2.24 | 2.712 | 2.022 | step |
-| glitch | ≤ 10 | pV s | 0.5362 | 0.2231 | 0.9138 | glitch |
-| sfdr | ≥ 50 | dBc | 57.74 | 58.03 | 58.11 | sfdr |
-| substrate | ≤ 0.5 | mV | 0.2184 | 0.2928 | 0.1507 | substrate |
-| power | ≤ 12 | mW | 6.547 |  |  | power |
+| glitch | ≤ 10 | pV s | 0.5362 | 0.2231 | 0.9138 | glitch | 724 |
+| sfdr | ≥ 50 | dBc | 57.74 | 58.03 | 58.11 | sfdr | 1078 |
+| substrate | ≤ 0.5 | mV | 0.2184 | 0.2928 | 0.1507 | substrate | 781 |
+| power | ≤ 12 | mW | 6.547 |  |  | power | 222 |
 | model_sfdr | ≤ 3 | dB | 0.02227 | 0.1024 | 0.1119 | model |
 | logic_bench | ≤ 0 | count | 0 |  |  | logic |
 | logic_reset | ≤ 0 | count | 0 |  |  | logic |
@@ -156,7 +156,7 @@ The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, 
 - `make adjust` runs the static bench over its 12 mismatch samples at iref 15.7, 31.4 and 62.75 µA (0.5, 1 and 2 mA) and the headroom bench's operating points at seven values of iref, all at tt, and prints INL, DNL and full scale against iref and draws `doc/figures/full_scale_iref.png`, outside CI (datasheet, Full-scale adjust).
 - `make reference` runs the record at 29.7 MHz on the row's own deck and twice at reltol 1e-3, with a 100 ps and a 50 ps step bound, at tt, slow and fast, and prints the row's distance from that reference, outside CI (datasheet, At the top of the band).
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog 13 (`iverilog`, `vvp`, since version 12 cannot compile the model), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. The array's configuration ends SIGNOFF PASS and the converter's SIGNOFF OPEN, because own_spur_30mhz, a project row at the top of the band, misses and stands on `signoff/pending`, which signoff reads. The list also holds the project's own budget for Δ(avdd − vbp), which no signoff row judges.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog 13 (`iverilog`, `vvp`, since version 12 cannot compile the model), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. The array's configuration ends SIGNOFF PASS and, on a machine as fast as that of the run of 8b0370a (Run time), the converter's SIGNOFF OPEN, because own_spur_30mhz, a project row at the top of the band, misses and stands on `signoff/pending`, which signoff reads. The list also holds the project's own budget for Δ(avdd − vbp), which no signoff row judges.
 
 ## Run time
 
@@ -164,29 +164,29 @@ The cost of a run is counted in simulator iterations, since CPU time moves with 
 
 The table gives every bench of the converter's configuration in the final CI run, of commit 8b0370a (2026-12-26, `.ci/run` in a fresh clone beside the lock, with an empty HOME), summed over corners and samples; its iteration counts and time points equal those of the CI run of commit 1fcd893 bench by bench. They stand beside the same bench in the CI runs of commit 383d559, before power-down and full-scale adjust, and of commit 0d0dc3b, before the array was redrawn. The CPU seconds are those of the run of 8b0370a, with four simulations side by side and nothing else on the machine.
 
-| Bench | Runs | Iterations, 0d0dc3b | Iterations, 383d559 | Iterations, 8b0370a | Time points | CPU seconds | Longest run, s |
-|---|---|---|---|---|---|---|---|
-| function | 4 | 101,890 | 102,695 | 164,013 | 48,401 | 283 | 72 |
-| glitch | 6 | 143,898 | 144,754 | 188,010 | 61,975 | 317 | 59 |
-| headroom | 7 | 1,360 | 681 | 2,940 | 0 | 19 | 4 |
-| model | 3 | 271,669 | 490,282 | 670,868 | 223,087 | 1048 | 369 |
-| model_cells | 3 | 41,898 | 75,657 | 44,939 | 7,737 | 59 | 22 |
-| model_mc | 8 | 81,891 | 131,013 | 148,838 | 20,632 | 189 | 26 |
-| power | 1 | 33,571 | 34,375 | 57,977 | 21,730 | 91 | 91 |
-| powerdown | 6 |  |  | 15,600 | 5,873 | 35 | 9 |
-| sfdr | 4 | 218,313 | 217,370 | 341,871 | 101,433 | 576 | 158 |
-| startup | 6 | 26,403 | 26,581 | 54,686 | 25,128 | 104 | 20 |
-| static | 12 | 174,756 | 611,394 | 709,305 | 0 | 976 | 90 |
-| step | 4 | 110,884 | 112,478 | 242,474 | 84,068 | 394 | 109 |
-| substrate | 18 | 228,707 | 228,627 | 253,080 | 71,692 | 418 | 26 |
-| spec check of the converter |  | 1,435,240 | 2,175,907 | 2,894,601 | 671,756 | 4508 |  |
-| its planted faults | | 65,393 | 142,873 | 128,418 | | | |
-| array_glitch, in the array's configuration | | 67,399 | 66,976 | 83,292 | | | |
-| whole run | | 1,568,032 | 2,385,756 | 3,106,311 | | | |
+| Bench | Runs | Iterations, 0d0dc3b | Iterations, 383d559 | Iterations, 8b0370a | Time points | CPU seconds | Longest run, s | CPU seconds, 78ac204 |
+|---|---|---|---|---|---|---|---|---|
+| function | 4 | 101,890 | 102,695 | 164,013 | 48,401 | 283 | 72 | 653 |
+| glitch | 6 | 143,898 | 144,754 | 188,010 | 61,975 | 317 | 59 | 724 |
+| headroom | 7 | 1,360 | 681 | 2,940 | 0 | 19 | 4 | 33 |
+| model | 3 | 271,669 | 490,282 | 670,868 | 223,087 | 1048 | 369 | none (stopped at 10 minutes at every corner) |
+| model_cells | 3 | 41,898 | 75,657 | 44,939 | 7,737 | 59 | 22 | 105 |
+| model_mc | 8 | 81,891 | 131,013 | 148,838 | 20,632 | 189 | 26 | 346 |
+| power | 1 | 33,571 | 34,375 | 57,977 | 21,730 | 91 | 91 | 222 |
+| powerdown | 6 |  |  | 15,600 | 5,873 | 35 | 9 | 85 |
+| sfdr | 4 | 218,313 | 217,370 | 341,871 | 101,433 | 576 | 158 | 1078 |
+| startup | 6 | 26,403 | 26,581 | 54,686 | 25,128 | 104 | 20 | 249 |
+| static | 12 | 174,756 | 611,394 | 709,305 | 0 | 976 | 90 | 2130 |
+| step | 4 | 110,884 | 112,478 | 242,474 | 84,068 | 394 | 109 | 895 |
+| substrate | 18 | 228,707 | 228,627 | 253,080 | 71,692 | 418 | 26 | 781 |
+| spec check of the converter |  | 1,435,240 | 2,175,907 | 2,894,601 | 671,756 | 4508 |  | 7302 without the model |
+| its planted faults | | 65,393 | 142,873 | 128,418 | | | | |
+| array_glitch, in the array's configuration | | 67,399 | 66,976 | 83,292 | | | | |
+| whole run | | 1,568,032 | 2,385,756 | 3,106,311 | | | | |
 
 The whole run took 3,106,311 iterations in both runs, 30.2 % more than commit 383d559, against the 10 % that the power-down and full-scale stage may add, and the figure stands on `signoff/pending` (stage2_iteration_budget). The stage's own runs account for about 270,000: the rows at 0.5 mA in function (41,347 at slow), step, sfdr and startup, the powerdown bench (15,600 for its six runs) and the three power-down faults (37,568). The rest is growth of the decks that were there before, which this change did not take apart: the model bench by 180,586, static by 97,911, step beyond its new run by about 68,000, glitch by 43,256, sfdr beyond its new run by about 40,000, power by 23,602 and substrate by 24,453, while the 1 TΩ shunt took model_cells from 75,657 to 44,939. The planted faults are the function run of the bias fault, the model_cells runs of the vlow replica fault, the logic bench of the decoder fault, which runs no simulator, and the powerdown runs at 2 mA of the three power-down faults. The flow bench ran OpenROAD for 74 CPU seconds.
 
-`.ci/run` on commit 8b0370a took 23.4 minutes of wall time and 5136 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 233,669 iterations, used 369 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores.
+`.ci/run` on commit 8b0370a took 23.4 minutes of wall time and 5136 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 233,669 iterations, used 369 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores. `.ci/run` on commit 78ac204, the same design, took 46.1 minutes of wall time on a machine that used 1.9 to 2.3 times the CPU time for the same iterations (last column; every deck but the model bench took exactly the iterations of 8b0370a), and the converter's configuration ended SIGNOFF FAIL, because the model bench had not finished after 10 minutes at any corner. The limit of 10 minutes a run is therefore held only on a machine as fast as that of the run of 8b0370a, and the miss stands on `signoff/pending` (stage2_iteration_budget).
 
 Outside CI, on commit 03e9492 (2026-12-26): the crossings' 77 runs took 4124.5 CPU seconds and 2,249,552 iterations, two at a time beside other simulations (doc/crossings.rst). On commit 58630d5, `make adjust`'s 36 static runs and 14 headroom runs took 22 minutes of wall time, two static runs at a time beside a CI run. Earlier, on commit dba5ba4 (2026-12-25): `make sweep` took 635 CPU seconds of simulation in 8.7 minutes, `make crossings` 1834 CPU seconds and 1,049,373 iterations in 46 runs and 17.5 minutes, `make reference` 241 to 258 CPU seconds for each model bench and 291 to 336 for each reference record, and the eight switching-path runs of the datasheet 218 to 249 CPU seconds each. `make budget` was not run again on this design. Its figures in the datasheet are from commit d2d1164.
 
