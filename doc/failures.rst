@@ -458,7 +458,7 @@ Model bench past its time limit (ci_cpu_budget)
 
 ``.ci/run`` of commit 9edae76 in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at slow had not finished after 10 minutes of wall time, and took 27.8 minutes in all. The same work had taken 15.7 minutes in a clone of commit 94393c9, with the same iteration counts. In the failed run every deck took 13 to 57 % more CPU time for the same iterations (static 460 against 316 s, substrate 667 against 424 s, sfdr 656 against 474 s), and the model bench at fast 421 against 241 s. The machine's CPU time has moved by that much between runs before (README, Run time), and the kernel's count of stolen time stood at 1906 s after that run, while a load of four busy processes saw none a few minutes later. The model bench carried the record at bin 19 at reltol 2e-3, about 141,000 iterations at each corner, so it was the one run without the margin.
 The record now runs at the sfdr deck's 4e-3 (Tolerance of the record at the top of the band, above), about 86,000 iterations a corner with the block runs, and ``make check`` passes ``-j`` no larger than the core count, so that on a machine of 2 cores each run still keeps a core to itself.
-The model bench has since grown to about 220,000 iterations a corner, with the record at xtrtol 3 (Record at the top of the band settled), and took 369 s of CPU at slow in the CI run of commit 8b0370a. ``.ci/run`` of commit 78ca2cc in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at fast had not finished after 10 minutes. Every other bench took the same iterations as in the run of 8b0370a and 1.6 to 1.9 times its CPU time (function 549 against 283 s, substrate 803 against 418 s), with no stolen time counted, and the model bench at slow took 593 s. The model bench at tt run alone on the idle machine (``signoff sim``) also passed 10 minutes. ``.ci/run`` of commit 78ac204, the same design, took 1.9 to 2.3 times the CPU time of the run of 8b0370a for the same iterations and 46.1 minutes of wall time, and the model bench had not finished after 10 minutes at any corner (README, Run time). This is not mended, and the cost stays open under stage2_iteration_budget.
+The model bench has since grown to about 220,000 iterations a corner, with the record at xtrtol 3 (Record at the top of the band settled), and took 369 s of CPU at slow in the CI run of commit 8b0370a. ``.ci/run`` of commit 78ca2cc in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at fast had not finished after 10 minutes. Every other bench took the same iterations as in the run of 8b0370a and 1.6 to 1.9 times its CPU time (function 549 against 283 s, substrate 803 against 418 s), with no stolen time counted, and the model bench at slow took 593 s. The model bench at tt run alone on the idle machine (``signoff sim``) also passed 10 minutes. The CI run of commit 78ac204, the same design, missed the limit at every corner (README, Run time). This is not mended, and the cost stays open under stage2_iteration_budget.
 
 Record at the top of the band settled (own_spur_30mhz)
 ------------------------------------------------------
