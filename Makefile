@@ -93,7 +93,8 @@ test: setup
 
 # Four runs side by side at most, and no more than the machine has cores, so that every run keeps a
 # core to itself against signoff's limit of minutes a run, which counts wall time. With eight side by
-# side each run took about twice its CPU time on this machine's shared cores.
+# side each run took about twice its CPU time on this machine's shared cores. The model bench alone
+# runs three simulators at once while its block runs last, and two after them.
 JOBS := $(shell cores=$$(nproc); if [ $$cores -lt 4 ]; then echo $$cores; else echo 4; fi)
 
 check: setup all

@@ -458,7 +458,16 @@ Model bench past its time limit (ci_cpu_budget)
 
 ``.ci/run`` of commit 9edae76 in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at slow had not finished after 10 minutes of wall time, and took 27.8 minutes in all. The same work had taken 15.7 minutes in a clone of commit 94393c9, with the same iteration counts. In the failed run every deck took 13 to 57 % more CPU time for the same iterations (static 460 against 316 s, substrate 667 against 424 s, sfdr 656 against 474 s), and the model bench at fast 421 against 241 s. The machine's CPU time has moved by that much between runs before (README, Run time), and the kernel's count of stolen time stood at 1906 s after that run, while a load of four busy processes saw none a few minutes later. The model bench carried the record at bin 19 at reltol 2e-3, about 141,000 iterations at each corner, so it was the one run without the margin.
 The record now runs at the sfdr deck's 4e-3 (Tolerance of the record at the top of the band, above), about 86,000 iterations a corner with the block runs, and ``make check`` passes ``-j`` no larger than the core count, so that on a machine of 2 cores each run still keeps a core to itself.
-The model bench has since grown to about 220,000 iterations a corner, with the record at xtrtol 3 (Record at the top of the band settled), and took 369 s of CPU at slow in the CI run of commit 8b0370a. ``.ci/run`` of commit 78ca2cc in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at fast had not finished after 10 minutes. Every other bench took the same iterations as in the run of 8b0370a and 1.6 to 1.9 times its CPU time (function 549 against 283 s, substrate 803 against 418 s), with no stolen time counted, and the model bench at slow took 593 s. The model bench at tt run alone on the idle machine (``signoff sim``) also passed 10 minutes. The CI run of commit 78ac204, the same design, missed the limit at every corner (README, Run time). This is not mended, and the cost stays open under stage2_iteration_budget.
+The model bench has since grown to about 220,000 iterations a corner, with the record at xtrtol 3 (Record at the top of the band settled), and took 369 s of CPU at slow in the CI run of commit 8b0370a. ``.ci/run`` of commit 78ca2cc in a fresh clone ended SIGNOFF FAIL, because the model bench at tt and at fast had not finished after 10 minutes. Every other bench took the same iterations as in the run of 8b0370a and 1.6 to 1.9 times its CPU time (function 549 against 283 s, substrate 803 against 418 s), with no stolen time counted, and the model bench at slow took 593 s. The model bench at tt run alone on the idle machine (``signoff sim``) also passed 10 minutes. The CI run of commit 78ac204, the same design, missed the limit at every corner (README, Run time).
+
+On this machine the simulators slow one another down. A 60 ns cut of the record at tt took 45.5 s of CPU alone and 72.7 s beside one other copy, while a loop of Python arithmetic kept its speed with eight copies. Two thirds of the record's CPU time goes into loading the matrix, with 694 MOSFETs each on a model card of its own, so the cost is memory traffic. We tried two cheaper forms of the record on the decks that signoff wrote in the CI run of 78ac204, on the design of commit e0bf684, run by hand (run folders not kept):
+
+- Device bypass (``.options bypass=1``) took 37 % off the transient's CPU time on the 60 ns cut, for 3 % fewer iterations. On the whole record it read −60.03, −58.98 and −59.32 dBc of own spur at tt, slow and fast, and with reltol halved to 2e-3 it read −55.57 and −48.78 dBc at tt and slow, with SFDR at 48.49 dBc at slow. The halved run at fast was stopped. These runs went without signoff's simulator set-up, so they compare with one another and not with the row. Halving the tolerance moved the own spur by 10 dB, so bypass was dropped.
+- The record in two halves side by side. Each half is the row's deck with its own 8 codes of lead-in from its own operating point, then 64 codes of the record, then the whole deck's last 12 ns. Under signoff's set-up the whole record read −63.56, −60.20 and −61.52 dBc of own spur and 57.07, 56.86 and 57.08 dBc of SFDR at tt, slow and fast, the figures of the CI run of 1fcd893. The halves read −63.71, −59.90 and −61.46 dBc and 56.92, 56.74 and 57.05 dBc, so the own spur lies 0.15, 0.30 and 0.06 dB apart. The first half matched the whole record within 4.4 µV a sample. The second half lay 47 to 129 µV rms from it, and no further off in its first 8 samples than later. The difference is therefore the scatter of another sequence of time steps, not the join, and it is smaller than the 150 µV rms by which xtrtol 3 lay from the reference at slow (Record at the top of the band settled). The halves took 231,793, 217,848 and 220,011 iterations against 216,544, 203,656 and 205,729, 7 % more.
+
+On 60 ns cuts at tt, Gear integration took 22 % fewer iterations, and a 100 pF capacitor across the bench's logic supply 23 % fewer. Neither was taken further. The first changes the record's numerics and the second the bench of every row, so each would need the reference records again.
+
+The model bench now runs the two halves, beside its block runs (``modelbench.part_deck``). We ran ``signoff sim signoff/nansteer.toml model`` at the three corners at once, beside the sfdr bench at tt, with ten simulators at the start on 8 cores (2026-12-26). It took 438, 426 and 408 s of wall time at tt, slow and fast, against the 10 minutes of a run, and 248,920, 234,060 and 231,610 iterations. On a machine of 2 cores the halves would share the cores with the other runs, and that was not run.
 
 Record at the top of the band settled (own_spur_30mhz)
 ------------------------------------------------------

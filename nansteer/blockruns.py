@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,6 +27,7 @@ MODEL_SEED = 1                                         # the one mismatch sample
 AC_FREQUENCY = 100e6
 
 RUN_COUNTS = {name: 0 for name in simlog.COUNTS}    # summed over every deck that simulate ran
+_COUNTING = threading.Lock()                         # the model bench runs decks side by side
 
 # Codes of the cell run: all off, each binary cell alone, then the thermometer one cell at a time.
 CELL_CODES = [0, 1, 2, 4, 8] + [16 * count for count in range(1, 16)]
@@ -117,8 +119,9 @@ def simulate(directory, name, text, timeout=None):
     found = simlog.failure(output)
     if found:
         raise RuntimeError(f"{name}: simulator reported '{found}'")
-    for count, value in simlog.counts(output).items():
-        RUN_COUNTS[count] += value
+    with _COUNTING:
+        for count, value in simlog.counts(output).items():
+            RUN_COUNTS[count] += value
     return directory
 
 

@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ from nansteer import blockruns, rnm
 from nansteer.linearity import endpoint_linearity
 from nansteer.post import report, sfdr_record
 from nansteer.spectrum import record_figures
-from nansteer.stimulus import BAND_TOP_BIN, SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
+from nansteer.stimulus import BAND_TOP_BIN, BAND_TOP_PARTS, SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
 from nansteer.timing import FIRST_EDGE, LATENCY, PERIOD
 
 MODEL_IMAGE = Path("build/model.vvp")
@@ -43,8 +44,17 @@ class Corner:
         return blockruns.read_switch_run(folder / "switch.txt")
 
     def transistor_record(self, tone_bin=SFDR_BIN):
-        """The sfdr bench's record on the whole circuit, from its own deck, with the stimulus of the tone."""
-        return sfdr_record(self.run("sfdr", record_deck(self.root, tone_bin)))
+        """The sfdr bench's record on the whole circuit, from its own deck, with the stimulus of the tone.
+        At the top of the band the record runs in parts side by side, one simulator each."""
+        if tone_bin != BAND_TOP_BIN:
+            return sfdr_record(self.run("sfdr", record_deck(self.root, tone_bin)))
+
+        def run_part(part):
+            return self.run(f"sfdr_part{part}", part_deck(self.root, tone_bin, part))
+
+        with ThreadPoolExecutor(max_workers=BAND_TOP_PARTS) as pool:
+            folders = list(pool.map(run_part, range(BAND_TOP_PARTS)))
+        return band_top_record(folders)
 
 
 # The record at the top of the band runs at under half the sfdr deck's truncation-error tolerance. With
@@ -68,6 +78,36 @@ def record_deck(root, tone_bin):
         for pattern, replacement in BAND_TOP_SETTINGS:
             lines = blockruns.substitute_once(lines, pattern, replacement)
     return lines
+
+
+# The record at the top of the band runs in halves side by side, so that the bench keeps within its
+# minutes on a machine with cores to spare. Each half starts from its own operating point with the 8
+# codes before it as lead-in. Against the whole record the halves moved the own spur by 0.15, 0.30 and
+# 0.06 dB at tt, slow and fast, for 7 % more iterations (Design failures, Model bench past its time limit).
+
+def part_deck(root, tone_bin, part):
+    """The record deck at the top of the band for one part of the record: the part's stimulus, and a
+    transient shorter than the whole record's by the periods of the samples that the other parts hold."""
+    lines = record_deck(root, tone_bin)
+    stimulus = Path(root) / f"build/stimuli/sfdr_bin{tone_bin}_part{part}.dsrc"
+    if not stimulus.is_file():
+        raise ValueError(f"{stimulus}: no stimulus for part {part} of bin {tone_bin}; run make stimuli")
+    lines = blockruns.substitute_once(lines, rf"build/stimuli/sfdr_bin{tone_bin}\.dsrc",
+                                      f"build/stimuli/sfdr_bin{tone_bin}_part{part}.dsrc")
+    shorter = (SFDR_RECORD - SFDR_RECORD // BAND_TOP_PARTS) * PERIOD
+
+    def shortened(match):
+        stop = float(match.group(2)) * 1e-9 - shorter
+        return f"tran {match.group(1)} {stop * 1e9:.6g}n"
+
+    return blockruns.substitute_once(lines, r"^tran (\S+) ([0-9.]+)n$", shortened)
+
+
+def band_top_record(folders):
+    """The 128 period means at the top of the band, from its parts in order."""
+    if len(folders) != BAND_TOP_PARTS:
+        raise ValueError(f"{len(folders)} parts of the record at the top of the band, {BAND_TOP_PARTS} needed")
+    return np.concatenate([sfdr_record(Path(folder), SFDR_RECORD // BAND_TOP_PARTS) for folder in folders])
 
 
 def parameters(cells, switching):
@@ -97,12 +137,13 @@ def model_record(model, codes, lead_in, workdir, image=MODEL_IMAGE):
     return np.asarray(means[lead_in:])
 
 
-def compare(corner, model, tone_bin):
-    """SFDR and own spur of the 128-point record at one tone, from the model and from the transistors."""
+def compare(corner, model, tone_bin, record):
+    """SFDR and own spur of the 128-point record at one tone, from the model and from the transistors'
+    record."""
     codes = sine_codes(tone_bin, SFDR_RECORD, SFDR_LEAD_IN)
     modelled = record_figures(model_record(model, codes, SFDR_LEAD_IN, corner.directory / "model"),
                               codes, SFDR_LEAD_IN, tone_bin)
-    transistors = record_figures(corner.transistor_record(tone_bin), codes, SFDR_LEAD_IN, tone_bin)
+    transistors = record_figures(record, codes, SFDR_LEAD_IN, tone_bin)
     return {
         "sfdr_delta_db": abs(modelled["sfdr_dbc"] - transistors["sfdr_dbc"]),
         "own_spur_delta_db": abs(modelled["own_spur_dbc"] - transistors["own_spur_dbc"]),
@@ -117,8 +158,12 @@ def model_bench():
     """The whole circuit's record at the top of the band and the model's, at this corner, on the model's
     mismatch sample. The transistors' figures of that record are the converter's rows at 30 MHz."""
     corner = Corner(seed=blockruns.MODEL_SEED)
-    model = parameters(corner.cells(), corner.switching())
-    return compare(corner, model, BAND_TOP_BIN)
+    # The record's parts run beside the block runs, which the record does not need.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        record = pool.submit(corner.transistor_record, BAND_TOP_BIN)
+        model = parameters(corner.cells(), corner.switching())
+        transistors = record.result()
+    return compare(corner, model, BAND_TOP_BIN, transistors)
 
 
 def model_cells_bench():

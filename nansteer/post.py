@@ -69,10 +69,10 @@ def array_glitch(directory):
     return {"area_pvs": glitch_area(time, vdiff, edges, codes) * 1e12}
 
 
-def sfdr_record(directory):
-    """The 128 period means of the sfdr run, after its lead-in."""
+def sfdr_record(directory, count=SFDR_RECORD):
+    """The period means of the sfdr run after its lead-in: 128, or count for a part of the record."""
     time, vdiff, edges = _output(directory / "sfdr.txt")
-    record = range(SFDR_LEAD_IN, SFDR_LEAD_IN + SFDR_RECORD)
+    record = range(SFDR_LEAD_IN, SFDR_LEAD_IN + count)
     return np.array([output_mean(time, vdiff, edges, index) for index in record])
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from nansteer import blockruns, modelbench, simlog
 from nansteer.post import sfdr_record
 from nansteer.spectrum import record_figures, second_spur_dbc
-from nansteer.stimulus import BAND_TOP_BIN, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
+from nansteer.stimulus import BAND_TOP_BIN, BAND_TOP_PARTS, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
 
 CORNERS = ("tt", "slow", "fast")
 CONFIGURATION = "signoff/nansteer.toml"
@@ -19,6 +19,7 @@ AGREEMENT_DB = 0.3                # the two reference records must agree this cl
 POINT_FILE = "record.json"
 FIGURES = ("own_spur_dbc", "second_spur_dbc", "sfdr_dbc", "iterations", "time_points", "cpu_seconds")
 BENCH_FIGURES = ("bench_iterations", "bench_cpu_seconds")
+ROW_PARTS = tuple(f"sfdr_part{part}" for part in range(BAND_TOP_PARTS))   # the model bench's record, in order
 
 
 # DECKS
@@ -56,7 +57,7 @@ def row_run(corner, folder):
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     # signoff exits 1 when a row misses, which is a result, so the files decide whether the run stood
     bench = folder / "spec" / "model" / corner
-    if status > 1 or not (bench / "sfdr" / "sfdr.txt").is_file():
+    if status > 1 or not all((bench / part / "sfdr.txt").is_file() for part in ROW_PARTS):
         raise RuntimeError(f"model bench at {corner} failed (exit {status}), see {folder}.log")
     netlist = bench / "cells.spice"
     if "* array, extracted by Magic" not in netlist.read_text().splitlines()[:3]:
@@ -77,20 +78,24 @@ def reference_run(root, row, folder, bound):
 
 # FIGURES
 
-def figures(record):
-    """Own spur, second spur, SFDR and the simulator's counts of one record folder."""
-    record = Path(record)
-    samples = sfdr_record(record)
+def figures(record, parts=None):
+    """Own spur, second spur, SFDR and the simulator's counts of one record: a record folder, or the
+    folders of the model bench's parts in order, whose counts add up."""
+    folders = [Path(record)] if parts is None else [Path(record) / part for part in parts]
+    samples = sfdr_record(folders[0]) if parts is None else modelbench.band_top_record(folders)
     codes = sine_codes(BAND_TOP_BIN, SFDR_RECORD, SFDR_LEAD_IN)
     found = record_figures(samples, codes, SFDR_LEAD_IN, BAND_TOP_BIN)
     found["second_spur_dbc"] = second_spur_dbc(samples, codes[SFDR_LEAD_IN - 1:SFDR_LEAD_IN + SFDR_RECORD],
                                                BAND_TOP_BIN)
-    log = (record / "sfdr.log").read_text()
-    found.update(simlog.counts(log))
-    seconds = re.findall(r"^cpu_seconds = ([0-9.]+)\s*$", log, flags=re.M)
-    if len(seconds) != 1:
-        raise ValueError(f"{record}/sfdr.log holds 'cpu_seconds' {len(seconds)} times, once expected")
-    found["cpu_seconds"] = float(seconds[0])
+    found["cpu_seconds"] = 0.0
+    for folder in folders:
+        log = (folder / "sfdr.log").read_text()
+        for name, value in simlog.counts(log).items():
+            found[name] = found.get(name, 0) + value
+        seconds = re.findall(r"^cpu_seconds = ([0-9.]+)\s*$", log, flags=re.M)
+        if len(seconds) != 1:
+            raise ValueError(f"{folder}/sfdr.log holds 'cpu_seconds' {len(seconds)} times, once expected")
+        found["cpu_seconds"] += float(seconds[0])
     return found
 
 
@@ -106,8 +111,9 @@ def bench_cost(bench):
     return found
 
 
-def write_point(folder, corner, kind, record, extra=None):
-    point = {"corner": corner, "run": kind, "folder": str(record), "figures": {**figures(record), **(extra or {})}}
+def write_point(folder, corner, kind, record, extra=None, parts=None):
+    point = {"corner": corner, "run": kind, "folder": str(record),
+             "figures": {**figures(record, parts), **(extra or {})}}
     (Path(folder) / POINT_FILE).write_text(json.dumps(point, indent=1) + "\n")
 
 
@@ -116,7 +122,7 @@ def run_corner(root, corner, out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     row = row_run(corner, out / "row")
-    write_point(out / "row", corner, "row", row / "sfdr", bench_cost(row))
+    write_point(out / "row", corner, "row", row, bench_cost(row), parts=ROW_PARTS)
     for bound in BOUNDS:
         folder = reference_run(root, row, out / f"reference_{bound}", bound)
         write_point(folder, corner, f"reference_{bound}", folder)

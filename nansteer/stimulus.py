@@ -12,6 +12,7 @@ SFDR_RECORD = 128
 SFDR_BIN = 7
 BAND_TOP_BIN = 19         # 29.69 MHz, the top of the specification's band
 SWEEP_BINS = (13, BAND_TOP_BIN)     # 20.3 and 29.7 MHz, the sweep's other transistor records
+BAND_TOP_PARTS = 2        # the model bench runs the record at the top of the band in halves, side by side
 
 
 # CODE SEQUENCES
@@ -26,15 +27,25 @@ def function_codes():
     return codes
 
 
-def sine_codes(tone_bin, record, lead_in):
-    """A full-scale coherent sine, its lead-in first."""
-    n = np.arange(-lead_in, record)
+def sine_codes(tone_bin, record, lead_in, start=0, count=None):
+    """A full-scale coherent sine, its lead-in first: samples start to start + count of the record (all of
+    it by default), after the lead_in samples that come before them in the sine."""
+    count = record - start if count is None else count
+    n = np.arange(start - lead_in, start + count)
     sine = 127.5 + 127.5 * np.sin(2 * np.pi * tone_bin * n / record)
     return [int(code) for code in np.clip(np.rint(sine), 0, 255)]
 
 
 def sfdr_codes():
     return sine_codes(SFDR_BIN, SFDR_RECORD, SFDR_LEAD_IN)
+
+
+def part_codes(tone_bin, part, parts=BAND_TOP_PARTS):
+    """One of the equal parts of the sfdr record at this tone, each with a lead-in of its own."""
+    if SFDR_RECORD % parts or not 0 <= part < parts:
+        raise ValueError(f"part {part} of {parts}: the {SFDR_RECORD}-point record does not split so")
+    count = SFDR_RECORD // parts
+    return sine_codes(tone_bin, SFDR_RECORD, SFDR_LEAD_IN, start=part * count, count=count)
 
 
 def bench_codes():
@@ -45,6 +56,7 @@ def bench_codes():
         "sfdr": sfdr_codes(),
         "power": [0, 255] * 8,
         **{f"sfdr_bin{tone_bin}": sine_codes(tone_bin, SFDR_RECORD, SFDR_LEAD_IN) for tone_bin in SWEEP_BINS},
+        **{f"sfdr_bin{BAND_TOP_BIN}_part{part}": part_codes(BAND_TOP_BIN, part) for part in range(BAND_TOP_PARTS)},
     }
 
 

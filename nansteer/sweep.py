@@ -34,7 +34,7 @@ def bench(tone_bin):
         raise ValueError(f"bin {tone_bin}: stimuli exist for bins {' '.join(map(str, TRANSISTOR_BINS))}")
     corner = modelbench.Corner(seed=blockruns.MODEL_SEED)
     model = modelbench.parameters(corner.cells(), corner.switching())
-    figures = modelbench.compare(corner, model, tone_bin)
+    figures = modelbench.compare(corner, model, tone_bin, corner.transistor_record(tone_bin))
     point = {"tone_bin": tone_bin, "record": SFDR_RECORD, "frequency_mhz": megahertz(tone_bin, SFDR_RECORD), **figures}
     (corner.directory / POINT_FILE).write_text(json.dumps(point, indent=1) + "\n")
     return figures

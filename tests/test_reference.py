@@ -116,6 +116,18 @@ def test_figures_fail_on_a_log_without_its_counts(tmp_path, log):
         reference.figures(record_folder(tmp_path / "run", levels(), log=log))
 
 
+def test_figures_of_a_record_in_parts_add_their_counts(tmp_path):
+    values = levels()
+    whole = reference.figures(record_folder(tmp_path / "whole", values))
+    for part in range(2):   # each part holds its 64 samples after the 8 that lead it in
+        record_folder(tmp_path / "row" / f"sfdr_part{part}", values[64 * part:64 * part + 72],
+                      log=LOG.replace("212.5", f"{100 + part}.5"))
+    found = reference.figures(tmp_path / "row", reference.ROW_PARTS)
+    for name in ("own_spur_dbc", "second_spur_dbc", "sfdr_dbc"):
+        assert found[name] == pytest.approx(whole[name], abs=1e-9), name
+    assert (found["iterations"], found["time_points"], found["cpu_seconds"]) == (2 * 151234, 2 * 47000, 202.0)
+
+
 def test_figures_fail_without_a_record(tmp_path):
     folder = record_folder(tmp_path / "run", levels())
     (folder / "sfdr.txt").unlink()
@@ -218,13 +230,14 @@ def test_bench_cost_reads_the_model_bench_totals(tmp_path):
         reference.bench_cost(tmp_path)
 
 
-def fake_signoff(status, netlist=None):
+def fake_signoff(status, netlist=None, parts=reference.ROW_PARTS):
     def run(command, stdout, stderr):
         folder = Path(command[command.index("--out") + 1])
         if netlist is not None:
             bench = folder / "spec" / "model" / command[command.index("--corner") + 1]
-            (bench / "sfdr").mkdir(parents=True)
-            (bench / "sfdr" / "sfdr.txt").write_text("time vdiff clk\n")
+            for part in parts:
+                (bench / part).mkdir(parents=True)
+                (bench / part / "sfdr.txt").write_text("time vdiff clk\n")
             (bench / "cells.spice").write_text(netlist)
         return subprocess.CompletedProcess(command, status)
     return run
@@ -235,8 +248,14 @@ def test_row_run_accepts_a_missed_row_with_its_record(tmp_path, monkeypatch):
     assert reference.row_run("slow", tmp_path / "row") == tmp_path / "row" / "spec" / "model" / "slow"
 
 
-@pytest.mark.parametrize("status, netlist", [(1, None), (2, "* array, extracted by Magic\n"), (0, "* array\n")])
-def test_row_run_fails_without_a_record_or_on_the_schematic_array(tmp_path, monkeypatch, status, netlist):
-    monkeypatch.setattr(subprocess, "run", fake_signoff(status, netlist))
+@pytest.mark.parametrize("status, netlist, parts", [
+    (1, None, reference.ROW_PARTS),
+    (2, "* array, extracted by Magic\n", reference.ROW_PARTS),
+    (0, "* array\n", reference.ROW_PARTS),
+    (1, "* array, extracted by Magic\n", reference.ROW_PARTS[:1]),     # a part of the record is missing
+    (1, "* array, extracted by Magic\n", ("sfdr",)),                    # a whole record, not the bench's parts
+])
+def test_row_run_fails_without_a_record_or_on_the_schematic_array(tmp_path, monkeypatch, status, netlist, parts):
+    monkeypatch.setattr(subprocess, "run", fake_signoff(status, netlist, parts))
     with pytest.raises((RuntimeError, ValueError)):
         reference.row_run("tt", tmp_path / "row")

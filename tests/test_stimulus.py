@@ -10,7 +10,8 @@ from nansteer.stimulus import CARRIES, read_codes
 
 ROOT = Path(__file__).resolve().parents[1]
 QUIET = dict(os.environ, OPENBLAS_NUM_THREADS="1")
-COUNTS = {"function": 64, "step": 12, "glitch": 12, "sfdr": 136, "power": 16, "sfdr_bin13": 136, "sfdr_bin19": 136}
+COUNTS = {"function": 64, "step": 12, "glitch": 12, "sfdr": 136, "power": 16, "sfdr_bin13": 136, "sfdr_bin19": 136,
+          "sfdr_bin19_part0": 72, "sfdr_bin19_part1": 72}
 
 
 @pytest.fixture(scope="module")
@@ -100,3 +101,19 @@ def test_bad_codes_file_fails(tmp_path, text):
     (tmp_path / "bad.codes").write_text(text)
     with pytest.raises(ValueError):
         read_codes(tmp_path / "bad.codes")
+
+
+def test_band_top_parts_are_the_record_in_halves_with_their_own_lead_in(stimuli):
+    whole = read_codes(stimuli / "sfdr_bin19.codes")
+    first, second = (read_codes(stimuli / f"sfdr_bin19_part{part}.codes") for part in (0, 1))
+    assert first == whole[:72]
+    assert second[:8] == whole[64:72]          # the eight codes before sample 64 lead the second half in
+    assert first[8:] + second[8:] == whole[8:]
+    assert first != second
+
+
+@pytest.mark.parametrize("part, parts", [(2, 2), (-1, 2), (0, 3)])
+def test_record_parts_fail_outside_an_even_split(part, parts):
+    from nansteer.stimulus import part_codes
+    with pytest.raises(ValueError, match="does not split"):
+        part_codes(19, part, parts)

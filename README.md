@@ -47,10 +47,10 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 | inl | ≤ 1 | LSB | 0.3409 |  |  | static |
 | dnl | ≤ 0.5 | LSB | 0.223 |  |  | static |
 | settling | ≤ 4 | ns | 2.24 | 2.712 | 2.022 | step |
-| glitch | ≤ 10 | pV s | 0.5362 | 0.2231 | 0.9138 | glitch | 724 |
-| sfdr | ≥ 50 | dBc | 57.74 | 58.03 | 58.11 | sfdr | 1078 |
-| substrate | ≤ 0.5 | mV | 0.2184 | 0.2928 | 0.1507 | substrate | 781 |
-| power | ≤ 12 | mW | 6.547 |  |  | power | 222 |
+| glitch | ≤ 10 | pV s | 0.5362 | 0.2231 | 0.9138 | glitch |
+| sfdr | ≥ 50 | dBc | 57.74 | 58.03 | 58.11 | sfdr |
+| substrate | ≤ 0.5 | mV | 0.2184 | 0.2928 | 0.1507 | substrate |
+| power | ≤ 12 | mW | 6.547 |  |  | power |
 | model_sfdr | ≤ 3 | dB | 0.02227 | 0.1024 | 0.1119 | model |
 | logic_bench | ≤ 0 | count | 0 |  |  | logic |
 | logic_reset | ≤ 0 | count | 0 |  |  | logic |
