@@ -606,7 +606,7 @@ The rows sfdr_30mhz and own_spur_30mhz come from the 128-point record with a ful
 
 In dBc, whole circuit with the extracted array, from the row's runs of ``make reference`` on commit dba5ba4 and from ``make crossings`` on the same commit. The CI run of commit 383d559 gave the same figures at the locked corners. Since then the latch drivers' pMOS went to L 0.18 for power-down leakage: the CI run of commit 1fcd893 reads own spur −63.56, −60.20 and −61.52 dBc and SFDR 57.07, 56.86 and 57.08 dBc at tt, slow and fast, and ``make crossings`` on commit 03e9492 −64.08 and −59.59 dBc own spur in the two crossings (README, Results; Crossings of the corners). The reference runs were not repeated on this design. The own spur misses the plan's −66 dBc everywhere, by 2.0 dB at tt and 6.4 dB in the fast, hot crossing at low supply, and stays on the pending list after three recorded attempts (Design failures, Own spur at the top of the band). The SFDR stays at the ceiling of the record's codes (57.44 dBc), which the quantisation spur sets. Before the array was redrawn the same rows read −60.44, −59.45 and −58.25 dBc (CI run of commit 0d0dc3b).
 
-The record runs on the sfdr deck (reltol 4e-3, 100 ps step bound) with xtrtol 3 in place of the deck's 7, because at 7 the switching instants scattered by 6 to 9 ps rms and the own spur moved by up to 3 dB between decks of equal tolerance (Design failures, Record at the top of the band settled). The model bench runs it in two halves side by side, each from its own operating point after 8 codes of lead-in. On the design of commit e0bf684 the halves read an own spur 0.15, 0.30 and 0.06 dB away from the whole record at tt, slow and fast (Design failures, Model bench past its time limit). ``make reference`` holds the row's deck against a reference at reltol 1e-3 with two step bounds:
+The record runs on the sfdr deck (reltol 4e-3, 100 ps step bound) with xtrtol 3 in place of the deck's 7, because at 7 the switching instants scattered by 6 to 9 ps rms and the own spur moved by up to 3 dB between decks of equal tolerance (Design failures, Record at the top of the band settled). The model bench in CI runs the record in two halves side by side, each from its own operating point after 8 codes of lead-in, on the sfdr deck's own settings (xtrtol 7), which keeps it within its 10 minutes. There halving reltol moves the own spur by 1.41, 2.37 and 0.10 dB at tt, slow and fast, so the CI's figures at bin 19 carry that scatter, and the settled figures are those of the record at xtrtol 3 (Design failures, Model bench past its time limit). ``make reference`` holds the row's deck against a reference at reltol 1e-3 with two step bounds:
 
 .. list-table::
    :header-rows: 1

@@ -181,7 +181,7 @@ Once the rows at the top of the band stood, the record that judges them and the 
    * - R21
      - serious
      - The own spur of the bin-19 record at slow moved by up to 1.7 dB between decks of equal tolerance, as much as the terms of the switching path's table.
-     - The record at bin 19 runs at xtrtol 3, which takes the switching instants to 1.8 to 2.8 ps rms of a record at reltol 1e-3, against 6 to 9 ps at the sfdr deck's 7. ``make reference`` runs a reference at reltol 1e-3 with two step bounds and the row's deck at each corner. The table's baseline and largest terms were retaken on that deck.
+     - The record at bin 19 runs at xtrtol 3, which takes the switching instants to 1.8 to 2.8 ps rms of a record at reltol 1e-3, against 6 to 9 ps at the sfdr deck's 7. ``make reference`` runs a reference at reltol 1e-3 with two step bounds and the row's deck at each corner. The table's baseline and largest terms were retaken on that deck. The CI rows later went back to the sfdr deck's xtrtol 7, in halves, to keep the model bench within 10 minutes; the switching-path table keeps xtrtol 3.
      - ``make reference`` on commit dba5ba4: references −63.60 / −61.50 / −61.51 dBc at tt / slow / fast with the 100 ps bound, the two bounds 0.06 / 0.22 / 0.08 dB apart, and the row's deck 0.40 / 0.65 / 0.02 dB from them. Design failures, Record at the top of the band settled.
    * - R22
      - minor

@@ -467,7 +467,45 @@ On this machine the simulators slow one another down. A 60 ns cut of the record 
 
 On 60 ns cuts at tt, Gear integration took 22 % fewer iterations, and a 100 pF capacitor across the bench's logic supply 23 % fewer. Neither was taken further. The first changes the record's numerics and the second the bench of every row, so each would need the reference records again.
 
-The model bench now runs the two halves, beside its block runs (``modelbench.part_deck``). We ran ``signoff sim signoff/nansteer.toml model`` at the three corners at once, beside the sfdr bench at tt, with ten simulators at the start on 8 cores (2026-12-26). It took 438, 426 and 408 s of wall time at tt, slow and fast, against the 10 minutes of a run, and 248,920, 234,060 and 231,610 iterations. On a machine of 2 cores the halves would share the cores with the other runs, and that was not run.
+Commit aae5306 ran the two halves beside the block runs. We ran ``signoff sim signoff/nansteer.toml model`` at the three corners at once, beside the sfdr bench at tt, with ten simulators at the start on 8 cores (2026-12-26). It took 438, 426 and 408 s of wall time at tt, slow and fast, and 248,920, 234,060 and 231,610 iterations. In the CI run of aae5306 (``.ci/run`` in a fresh clone beside the lock, with an empty HOME) the same iterations took 595, 567 and 564 s of wall time and 1204, 1154 and 1128 s of CPU, about 4.8 ms an iteration. The converter ended SIGNOFF OPEN, but with 5 s to spare at tt. The three corners run at once, so the model bench keeps six simulators busy for most of its run. On this machine they then share the memory more than the cores, and cutting the record into more parts would add lead-in without making the work go faster. The record itself had to cost less.
+
+We ran the halves on other settings, under signoff's set-up, on the decks of that CI run. Halved means reltol 2e-3 in place of 4e-3. The settled record is the whole record at xtrtol 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, both halves
+     - Own spur, tt / slow / fast, dBc
+     - SFDR, tt / slow / fast, dBc
+     - Iterations, tt / slow / fast
+   * - xtrtol 3, whole (settled)
+     - −63.56 / −60.20 / −61.52
+     - 57.07 / 56.86 / 57.08
+     - 216,544 / 203,656 / 205,729
+   * - xtrtol 3
+     - −63.71 / −59.90 / −61.46
+     - 56.92 / 56.74 / 57.05
+     - 231,793 / 217,848 / 220,011
+   * - xtrtol 5
+     - −64.70 / −62.46 / −61.48
+     - 57.19 / 56.94 / 56.98
+     - 160,446 / 138,412 / 155,391
+   * - xtrtol 7 (the sfdr deck's own)
+     - −62.16 / −62.93 / −61.33
+     - 56.89 / 58.20 / 57.31
+     - 98,802 / 90,622 / 96,867
+   * - xtrtol 7, halved
+     - −63.57 / −60.56 / −61.43
+     - 57.09 / 57.11 / 57.23
+     - 213,219 / 210,550 / 203,390
+   * - Gear, xtrtol 7
+     - −62.94 / −65.36 / −60.49
+     - 56.99 / 54.79 / 57.06
+     - 99,962 / 97,333 / 96,507
+
+Gear with reltol halved read −61.39 dBc of own spur at slow, 4.0 dB from its own deck, so Gear was dropped. xtrtol 5 saved only 30 % of the iterations and lay as far from the settled record as xtrtol 7.
+
+The model bench now runs the halves on the sfdr deck's own settings (``modelbench.part_deck``), about 96,000 iterations a corner in place of 227,000. Halving reltol moves its own spur by 1.41, 2.37 and 0.10 dB at tt, slow and fast and its SFDR by 0.20, 1.09 and 0.08 dB. Each of these is less than the distance of each row that the record judges from its limit. sfdr_30mhz stands 6.9 dB above its 50 dBc. model_own_spur at tt reads 1.48 dB against its 3 dB, with the model at −63.64 dBc. own_spur_30mhz misses −66 dBc by 3.1 dB or more. The rows' figures at bin 19 carry that scatter. The settled record at xtrtol 3 still runs in the switching-path study (``modelbench.record_deck``), and ``make reference`` holds the row's deck against the reference at reltol 1e-3. On a machine of 2 cores the halves would share the cores with the other runs, and that was not run.
 
 Record at the top of the band settled (own_spur_30mhz)
 ------------------------------------------------------

@@ -57,16 +57,17 @@ class Corner:
         return band_top_record(folders)
 
 
-# The record at the top of the band runs at under half the sfdr deck's truncation-error tolerance. With
-# the deck's own xtrtol of 7 the latch clock and the switch gates crossed 6 to 9 ps rms away from a
-# record at reltol 1e-3, which left an error floor near -66 dBc under the own spur at slow (Design
-# failures, Record at the top of the band settled).
+# The settled record at the top of the band runs at under half the sfdr deck's truncation-error
+# tolerance. With the deck's own xtrtol of 7 the latch clock and the switch gates crossed 6 to 9 ps rms
+# away from a record at reltol 1e-3, which left an error floor near -66 dBc under the own spur at slow
+# (Design failures, Record at the top of the band settled). The design studies of the switching path run
+# it; the model bench in CI runs the sfdr deck's own settings (part_deck).
 BAND_TOP_SETTINGS = ((r"xtrtol=\S+", "xtrtol=3"),)
 
 
-def record_deck(root, tone_bin):
+def record_deck(root, tone_bin, settled=True):
     """The sfdr bench, with the stimulus of another tone in place of its own, and at the top of the band
-    with its own settings."""
+    with the settled record's settings unless settled is false."""
     lines = blockruns.flatten(blockruns.BENCHES / "sfdr.sp", root)
     if tone_bin == SFDR_BIN:
         return lines
@@ -74,21 +75,25 @@ def record_deck(root, tone_bin):
     if not stimulus.is_file():
         raise ValueError(f"{stimulus}: no stimulus for bin {tone_bin}; run make stimuli")
     lines = blockruns.substitute_once(lines, r"build/stimuli/sfdr\.dsrc", f"build/stimuli/sfdr_bin{tone_bin}.dsrc")
-    if tone_bin == BAND_TOP_BIN:
+    if tone_bin == BAND_TOP_BIN and settled:
         for pattern, replacement in BAND_TOP_SETTINGS:
             lines = blockruns.substitute_once(lines, pattern, replacement)
     return lines
 
 
-# The record at the top of the band runs in halves side by side, so that the bench keeps within its
-# minutes on a machine with cores to spare. Each half starts from its own operating point with the 8
-# codes before it as lead-in. Against the whole record the halves moved the own spur by 0.15, 0.30 and
-# 0.06 dB at tt, slow and fast, for 7 % more iterations (Design failures, Model bench past its time limit).
+# The model bench runs the record at the top of the band in halves side by side, on the sfdr deck's own
+# settings, so that it keeps within its 10 minutes while the three corners run at once. Each half starts
+# from its own operating point with the 8 codes before it as lead-in; on the settled record the halves
+# moved the own spur by 0.15, 0.30 and 0.06 dB at tt, slow and fast against the whole. The settled
+# record cost about 250,000 iterations a corner and took 595 s of the 600 at tt in CI. On the sfdr deck's
+# settings halving reltol moves the own spur by up to 2.4 dB at slow (Design failures, Model bench past
+# its time limit), less than the distance of each row that the record judges from its limit.
 
 def part_deck(root, tone_bin, part):
-    """The record deck at the top of the band for one part of the record: the part's stimulus, and a
-    transient shorter than the whole record's by the periods of the samples that the other parts hold."""
-    lines = record_deck(root, tone_bin)
+    """The record deck at the top of the band for one part of the record, on the sfdr deck's own settings:
+    the part's stimulus, and a transient shorter than the whole record's by the periods of the samples that
+    the other parts hold."""
+    lines = record_deck(root, tone_bin, settled=False)
     stimulus = Path(root) / f"build/stimuli/sfdr_bin{tone_bin}_part{part}.dsrc"
     if not stimulus.is_file():
         raise ValueError(f"{stimulus}: no stimulus for part {part} of bin {tone_bin}; run make stimuli")

@@ -28,7 +28,7 @@ def project(tmp_path_factory):
 # DECKS
 
 def test_part_deck_takes_the_part_stimulus_and_ends_earlier(project):
-    whole = modelbench.record_deck(project, 19)
+    whole = modelbench.record_deck(project, 19, settled=False)
     for part in (0, 1):
         deck = modelbench.part_deck(project, 19, part)
         changed = [(mine, theirs) for mine, theirs in zip(whole, deck) if mine != theirs]
@@ -36,7 +36,11 @@ def test_part_deck_takes_the_part_stimulus_and_ends_earlier(project):
         assert "sfdr_bin19.dsrc" in changed[0][0] and f"sfdr_bin19_part{part}.dsrc" in changed[0][1]
         # 8 lead-in and 64 record samples, with the whole deck's 12 ns after its last sample
         assert changed[1] == ("tran 100p 692n", "tran 100p 372n")
-    assert "xtrtol=3" in " ".join(deck)
+    # the sfdr deck's own options, not the settled record's
+    options = [line for line in deck if line.startswith(".options")]
+    assert options == [line for line in modelbench.record_deck(project, 7) if line.startswith(".options")]
+    assert "xtrtol=7" in options[0].split()
+    assert options != [line for line in modelbench.record_deck(project, 19) if line.startswith(".options")]
 
 
 def test_part_deck_fails_without_its_stimulus(project, tmp_path):

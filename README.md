@@ -117,7 +117,7 @@ The spectrum below was drawn by `nansteer.plot` from the sfdr bench's run folder
 
 `model/nansteer_model.sv` is a real-number SystemVerilog model of the converter, run in Icarus: the decoder's register, the 19 cells and the two loaded outputs, solved exactly from event to event (`doc/model.rst`). Its parameters come from block runs that each model bench makes at its corner on the extracted array: the cells' currents and output conductances from the whole circuit with its outputs held, and each cell size's delay, ramp and delay slope from a latch driver driving a copy of its source, cascode and switch pair with the extracted capacitance of its nodes. The benches are `model` (the model against the whole circuit's record at bin 19), `model_cells` (the model's INL and DNL) and `model_mc` (8 mismatch samples, 4096-point record at 19.97 MHz). `make budget` and `make sweep` run the error budget and the sweep of tone frequency that the datasheet quotes (`doc/budget.rst`).
 
-The model bench compares the model with the whole circuit on the 128-point record at bin 19 (29.69 MHz), where the switching path sets the spur. On the model's fixed mismatch sample (CI run of commit 383d559), the record's own spur from the model and from the transistors lie 0.01, 0.01 and 1.38 dB apart at tt, slow and fast (−64.03 against −64.04 dBc at tt), and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 0.04, 0.14 and 0.21 dB. Over the 8 mismatch samples of model_mc, the model's INL lies within 0.0005 LSB of the static bench's INL on the same seeds. Below bin 19 the model's own spur rises with the tone frequency as the transistors' does: at tt it read −67.8, −65.3 and −64.0 dBc at 10.9, 20.3 and 29.7 MHz against −69.3, −64.1 and −64.0 dBc from the whole circuit (`make sweep`, commit dba5ba4).
+The model bench compares the model with the whole circuit on the 128-point record at bin 19 (29.69 MHz), where the switching path sets the spur. It runs the whole circuit's record in two halves side by side on the sfdr deck's own settings, each from its own operating point after 8 codes of lead-in, beside its block runs (Design failures, Model bench past its time limit). On the model's fixed mismatch sample (CI run of commit 383d559), the record's own spur from the model and from the transistors lie 0.01, 0.01 and 1.38 dB apart at tt, slow and fast (−64.03 against −64.04 dBc at tt), and their SFDRs, both near the record's quantisation ceiling of 57.44 dBc, 0.04, 0.14 and 0.21 dB. Over the 8 mismatch samples of model_mc, the model's INL lies within 0.0005 LSB of the static bench's INL on the same seeds. Below bin 19 the model's own spur rises with the tone frequency as the transistors' does: at tt it read −67.8, −65.3 and −64.0 dBc at 10.9, 20.3 and 29.7 MHz against −69.3, −64.1 and −64.0 dBc from the whole circuit (`make sweep`, commit dba5ba4).
 
 ## Decoder flow
 
