@@ -476,7 +476,7 @@ Characteristics
      - extracted array alone
      - array_glitch
 
-From the CI run of commit 1fcd893 on 2026-12-26 (``.ci/run`` in a fresh clone beside the lock, with an empty HOME), written out by ``tools/results.py`` from its run folders and set here as a list, with each row's bench added. The array's configuration ended SIGNOFF PASS and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which stands on the pending list.
+From the CI run of commit 1fcd893 on 2026-12-26 (``.ci/run`` in a fresh clone beside the lock, with an empty HOME), written out by ``tools/results.py`` from its run folders and set here as a list, with each row's bench added. The array's configuration ended SIGNOFF PASS and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which stands on the pending list. In the final CI run, of commit 8448adb, every row read the same but the model bench's four, whose record now runs in halves on the sfdr deck's own settings: model_sfdr 0.119 to 1.236 dB, model_own_spur 1.487 dB, sfdr_30mhz 56.89 to 58.20 dBc and own_spur_30mhz −62.93 to −61.33 dBc (At the top of the band).
 
 Every figure is the minimum, typical and maximum over the three corners and, where the row draws mismatch, over its samples (12 for inl and dnl, 6 for substrate, 8 for model_sfdr_4096), with the typical figure at tt. "Transistors, extracted array" means the whole circuit in ngspice with the drawn array extracted by Magic (capacitance only) and every other block on its schematic. "Model" means the real-number model, whose parameters come from block runs on the extracted array at the same corner. model_own_spur, model_inl and model_dnl are the project's own rows, judged at tt, and at every corner for the last two. sfdr_30mhz and own_spur_30mhz are the project's rows at the top of the band, from the whole circuit's record at bin 19 that the model bench runs on its fixed mismatch sample (Spur-free range against frequency, At the top of the band).
 

@@ -38,7 +38,7 @@ The array is drawn by `layout/array.tcl`, a short Magic script on the kit's devi
 
 ## Results
 
-Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 1fcd893 on 2026-12-26 (`.ci/run` in a fresh clone beside the lock, with an empty HOME); the final CI run, of commit 8b0370a, gave the same value for every row. The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. signoff compared the lock and found it equal. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.3 to 69.2 dBc over its 8 samples at tt (at least 56). The rows from standby_current to cascode_headroom_0p5ma, and startup_delay_0p5ma, are those of power-down and full-scale adjust; the rows named _0p5ma run at iref 15.7 µA. The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
+Each figure is the worst at its corner, over the mismatch samples where the row has them (12 for inl and dnl, 6 for substrate), from the CI run of commit 8448adb on 2026-12-26 (`.ci/run` in a fresh clone beside the lock, with an empty HOME). Every row outside the model bench read as in the CI runs of commits 1fcd893 and 8b0370a. The model bench's four rows moved, because its record at bin 19 now runs in halves on the sfdr deck's own settings (Model). The array's configuration ended SIGNOFF PASS, and the converter's SIGNOFF OPEN, with own_spur_30mhz its only miss, which `signoff/pending` holds. signoff compared the lock and found it equal. Every analog figure of the converter comes from the whole circuit with the extracted array and every other block on its schematic, the model rows from the real-number model fed by block runs on the extracted array at the same corner, and the array's own row from the extracted array driven by the schematic blocks. No other block is drawn yet. The rows from full_scale to flow_hold are the specification's, and the rest are the project's own, from the design review's budgets, its reviews, the model and the crossings. sfdr_30mhz and own_spur_30mhz are the whole circuit's 128-point record with a full-scale sine in bin 19 (29.69 MHz), which the model bench runs on its fixed mismatch sample, the same record that model_sfdr and model_own_spur compare with the model. The stretch row model_sfdr_4096 read 59.3 to 69.2 dBc over its 8 samples at tt (at least 56). The rows from standby_current to cascode_headroom_0p5ma, and startup_delay_0p5ma, are those of power-down and full-scale adjust; the rows named _0p5ma run at iref 15.7 µA. The tables were written by `tools/results.py` from that run's folders, and `doc/datasheet.rst` gives every figure with its minimum, typical and maximum.
 
 | Row | Limit | Unit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
@@ -51,17 +51,17 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 | sfdr | ≥ 50 | dBc | 57.74 | 58.03 | 58.11 | sfdr |
 | substrate | ≤ 0.5 | mV | 0.2184 | 0.2928 | 0.1507 | substrate |
 | power | ≤ 12 | mW | 6.547 |  |  | power |
-| model_sfdr | ≤ 3 | dB | 0.02227 | 0.1024 | 0.1119 | model |
+| model_sfdr | ≤ 3 | dB | 0.2014 | 1.236 | 0.119 | model |
 | logic_bench | ≤ 0 | count | 0 |  |  | logic |
 | logic_reset | ≤ 0 | count | 0 |  |  | logic |
 | flow_routing | ≤ 0 | count | 0 |  |  | flow |
 | flow_setup | ≥ 0 | ns | 0.369 |  |  | flow |
 | flow_hold | ≥ 0 | ns | 0.5265 |  |  | flow |
-| model_own_spur | ≤ 3 | dB | 0.08321 |  |  | model |
+| model_own_spur | ≤ 3 | dB | 1.487 |  |  | model |
 | model_inl | ≤ 1 | LSB | 0.09733 | 0.1053 | 0.09127 | model_cells |
 | model_dnl | ≤ 0.5 | LSB | 0.1381 | 0.1493 | 0.1299 | model_cells |
-| sfdr_30mhz | ≥ 50 | dBc | 57.07 | 56.86 | 57.08 | model |
-| own_spur_30mhz | ≤ -66 | dBc | -63.56 | -60.2 | -61.52 | model |
+| sfdr_30mhz | ≥ 50 | dBc | 56.89 | 58.2 | 57.31 | model |
+| own_spur_30mhz | ≤ -66 | dBc | -62.16 | -62.93 | -61.33 | model |
 | latch_hold | ≥ 100 | ps | 329 | 440.7 | 279.1 | glitch |
 | late_data_setup | ≥ 100 | ps | 568.4 | 377.5 | 654.3 | glitch |
 | late_data_glitch | ≤ 10 | pV s | 0.5363 | 0.2234 | 0.9111 | glitch |
@@ -92,7 +92,7 @@ Each figure is the worst at its corner, over the mismatch samples where the row 
 
 source_headroom_hot and cascode_headroom_hot hold the slow corner at 125 °C, the worst case that the crossings found. Full scale reads 2.003 mA at tt, where it read 2.017 mA before the bias reference was made of the array's own quarter sources and cascode fingers. That reference had been one pfet_01v8 of W/L 64/2, and the kit's model gives a W = 32 µm source 0.68 % more current per µm, so the mirror ratio moved with the width effect (Design failures, Full scale set by the width of the bias reference). The design review's budget for Δ(avdd − vbp) under the substrate square, 0.05 mV, is missed on the extracted array (0.056, 0.059 and 0.055 mV at tt, slow and fast in the run of commit 25a1a25), while the substrate row holds. Three attempts are recorded in `doc/failures.rst`, and the budget stays on `signoff/pending` with its best figure.
 
-own_spur_30mhz misses the plan's −66 dBc at every corner, with −63.56, −60.20 and −61.52 dBc at tt, slow and fast in this run, against −64.04, −62.26 and −61.57 dBc in the CI run of commit 383d559 before power-down and full-scale adjust, while sfdr_30mhz holds at 57.07, 56.86 and 57.08 dBc, near the 57.44 dBc ceiling of the record's own codes. The record at bin 19 runs on the sfdr deck with xtrtol 3 in place of 7, and lay within 0.65 dB of a reference at reltol 1e-3 with two step bounds at every corner on commit dba5ba4 (datasheet, At the top of the band); that reference was not run again on this design. The switching path was redesigned in three recorded attempts (Design failures, Own spur at the top of the band), of which the third is built: one cascode a cell beside its switch pair. The row stays on `signoff/pending` with its best figures, and so do the iteration budgets of both stages (Run time).
+own_spur_30mhz misses the plan's −66 dBc at every corner. The settled record at xtrtol 3 reads −63.56, −60.20 and −61.52 dBc at tt, slow and fast (CI run of commit 1fcd893, and again by hand on the same design), against −64.04, −62.26 and −61.57 dBc in the CI run of commit 383d559 before power-down and full-scale adjust, and sfdr_30mhz 57.07, 56.86 and 57.08 dBc there, near the 57.44 dBc ceiling of the record's own codes. In this run the model bench's record, in halves on the sfdr deck's own settings, reads −62.16, −62.93 and −61.33 dBc of own spur and 56.89, 58.20 and 57.31 dBc of SFDR. Halving its reltol moved the own spur by up to 2.4 dB (at slow), which is less than the distance of each of the four rows from its limit (Design failures, Model bench past its time limit). The settled record lay within 0.65 dB of a reference at reltol 1e-3 with two step bounds at every corner on commit dba5ba4 (datasheet, At the top of the band); that reference was not run again on this design. The switching path was redesigned in three recorded attempts (Design failures, Own spur at the top of the band), of which the third is built: one cascode a cell beside its switch pair. The row stays on `signoff/pending` with its best figures, and so do the iteration budgets of both stages (Run time).
 
 The spectrum below was drawn by `nansteer.plot` from the sfdr bench's run folder at tt of the CI run of commit 1fcd893 (extracted array, 57.74 dBc).
 
@@ -156,37 +156,37 @@ The decoder `decoder` has `clk` (from clkd), `rst_n` (asynchronous, active low, 
 - `make adjust` runs the static bench over its 12 mismatch samples at iref 15.7, 31.4 and 62.75 µA (0.5, 1 and 2 mA) and the headroom bench's operating points at seven values of iref, all at tt, and prints INL, DNL and full scale against iref and draws `doc/figures/full_scale_iref.png`, outside CI (datasheet, Full-scale adjust).
 - `make reference` runs the record at 29.7 MHz on the row's own deck and twice at reltol 1e-3, with a 100 ps and a 50 ps step bound, at tt, slow and fast, and prints the row's distance from that reference, outside CI (datasheet, At the top of the band).
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog 13 (`iverilog`, `vvp`, since version 12 cannot compile the model), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. The array's configuration ends SIGNOFF PASS and, on a machine as fast as that of the run of 8b0370a (Run time), the converter's SIGNOFF OPEN, because own_spur_30mhz, a project row at the top of the band, misses and stands on `signoff/pending`, which signoff reads. The list also holds the project's own budget for Δ(avdd − vbp), which no signoff row judges.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog 13 (`iverilog`, `vvp`, since version 12 cannot compile the model), GNU make and patch, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, and `signoff`, the sign-off command of this machine, with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). `make figure` needs KLayout's Python module (`$PYTHON_EXE`). `signoff run` judges every row of the specification and of the project's configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. The array's configuration ends SIGNOFF PASS and the converter's SIGNOFF OPEN, because own_spur_30mhz, a project row at the top of the band, misses and stands on `signoff/pending`, which signoff reads. The list also holds the project's own budget for Δ(avdd − vbp), which no signoff row judges.
 
 ## Run time
 
 The cost of a run is counted in simulator iterations, since CPU time moves with the load on the machine and the same work has taken 69.9 to 101.6 CPU-minutes in three CI runs. Each deck ends with ngspice's `rusage totiter traniter tranpoints` and prints its CPU time from the kernel's account of its own process (`tools/cpu_seconds.sh`, since ngspice's own rusage reports elapsed time). Each command bench sums the iterations and time points over the block runs and the record that it started. The static, headroom and cell runs are operating points and have no time points.
 
-The table gives every bench of the converter's configuration in the final CI run, of commit 8b0370a (2026-12-26, `.ci/run` in a fresh clone beside the lock, with an empty HOME), summed over corners and samples; its iteration counts and time points equal those of the CI run of commit 1fcd893 bench by bench. They stand beside the same bench in the CI runs of commit 383d559, before power-down and full-scale adjust, and of commit 0d0dc3b, before the array was redrawn. The CPU seconds are those of the run of 8b0370a, with four simulations side by side and nothing else on the machine.
+The table gives every bench of the converter's configuration in the CI run of commit 8b0370a (2026-12-26, `.ci/run` in a fresh clone beside the lock, with an empty HOME), summed over corners and samples; its iteration counts and time points equal those of the CI run of commit 1fcd893 bench by bench. They stand beside the same bench in the CI runs of commit 383d559, before power-down and full-scale adjust, and of commit 0d0dc3b, before the array was redrawn. The CPU seconds are those of the run of 8b0370a, with four simulations side by side and nothing else on the machine. The last two columns are the final CI run, of commit 8448adb (2026-12-26, the same kind of run), in which the model bench runs its record at bin 19 in halves on the sfdr deck's own settings (Model).
 
-| Bench | Runs | Iterations, 0d0dc3b | Iterations, 383d559 | Iterations, 8b0370a | Time points | CPU seconds | Longest run, s | CPU seconds, 78ac204 |
-|---|---|---|---|---|---|---|---|---|
-| function | 4 | 101,890 | 102,695 | 164,013 | 48,401 | 283 | 72 | 653 |
-| glitch | 6 | 143,898 | 144,754 | 188,010 | 61,975 | 317 | 59 | 724 |
-| headroom | 7 | 1,360 | 681 | 2,940 | 0 | 19 | 4 | 33 |
-| model | 3 | 271,669 | 490,282 | 670,868 | 223,087 | 1048 | 369 | none (stopped at 10 minutes at every corner) |
-| model_cells | 3 | 41,898 | 75,657 | 44,939 | 7,737 | 59 | 22 | 105 |
-| model_mc | 8 | 81,891 | 131,013 | 148,838 | 20,632 | 189 | 26 | 346 |
-| power | 1 | 33,571 | 34,375 | 57,977 | 21,730 | 91 | 91 | 222 |
-| powerdown | 6 |  |  | 15,600 | 5,873 | 35 | 9 | 85 |
-| sfdr | 4 | 218,313 | 217,370 | 341,871 | 101,433 | 576 | 158 | 1078 |
-| startup | 6 | 26,403 | 26,581 | 54,686 | 25,128 | 104 | 20 | 249 |
-| static | 12 | 174,756 | 611,394 | 709,305 | 0 | 976 | 90 | 2130 |
-| step | 4 | 110,884 | 112,478 | 242,474 | 84,068 | 394 | 109 | 895 |
-| substrate | 18 | 228,707 | 228,627 | 253,080 | 71,692 | 418 | 26 | 781 |
-| spec check of the converter |  | 1,435,240 | 2,175,907 | 2,894,601 | 671,756 | 4508 |  | 7302 without the model |
-| its planted faults | | 65,393 | 142,873 | 128,418 | | | | |
-| array_glitch, in the array's configuration | | 67,399 | 66,976 | 83,292 | | | | |
-| whole run | | 1,568,032 | 2,385,756 | 3,106,311 | | | | |
+| Bench | Runs | Iterations, 0d0dc3b | Iterations, 383d559 | Iterations, 8b0370a | Time points | CPU seconds | Longest run, s | CPU seconds, 78ac204 | Iterations, 8448adb | CPU seconds, 8448adb |
+|---|---|---|---|---|---|---|---|---|---|---|
+| function | 4 | 101,890 | 102,695 | 164,013 | 48,401 | 283 | 72 | 653 | 164,013 | 966 |
+| glitch | 6 | 143,898 | 144,754 | 188,010 | 61,975 | 317 | 59 | 724 | 188,010 | 1078 |
+| headroom | 7 | 1,360 | 681 | 2,940 | 0 | 19 | 4 | 33 | 2,940 | 38 |
+| model | 3 | 271,669 | 490,282 | 670,868 | 223,087 | 1048 | 369 | none (stopped at 10 minutes at every corner) | 331,230 | 1938 |
+| model_cells | 3 | 41,898 | 75,657 | 44,939 | 7,737 | 59 | 22 | 105 | 44,939 | 121 |
+| model_mc | 8 | 81,891 | 131,013 | 148,838 | 20,632 | 189 | 26 | 346 | 148,838 | 391 |
+| power | 1 | 33,571 | 34,375 | 57,977 | 21,730 | 91 | 91 | 222 | 57,977 | 354 |
+| powerdown | 6 |  |  | 15,600 | 5,873 | 35 | 9 | 85 | 15,600 | 86 |
+| sfdr | 4 | 218,313 | 217,370 | 341,871 | 101,433 | 576 | 158 | 1078 | 341,871 | 1901 |
+| startup | 6 | 26,403 | 26,581 | 54,686 | 25,128 | 104 | 20 | 249 | 54,686 | 315 |
+| static | 12 | 174,756 | 611,394 | 709,305 | 0 | 976 | 90 | 2130 | 709,305 | 3627 |
+| step | 4 | 110,884 | 112,478 | 242,474 | 84,068 | 394 | 109 | 895 | 242,474 | 1394 |
+| substrate | 18 | 228,707 | 228,627 | 253,080 | 71,692 | 418 | 26 | 781 | 253,080 | 1270 |
+| spec check of the converter |  | 1,435,240 | 2,175,907 | 2,894,601 | 671,756 | 4508 |  | 7302 without the model | 2,554,963 | 13480 |
+| its planted faults | | 65,393 | 142,873 | 128,418 | | | | | 128,418 |  |
+| array_glitch, in the array's configuration | | 67,399 | 66,976 | 83,292 | | | | | 83,292 |  |
+| whole run | | 1,568,032 | 2,385,756 | 3,106,311 | | | | | 2,766,673 |  |
 
 The whole run took 3,106,311 iterations in both runs, 30.2 % more than commit 383d559, against the 10 % that the power-down and full-scale stage may add, and the figure stands on `signoff/pending` (stage2_iteration_budget). The stage's own runs account for about 270,000: the rows at 0.5 mA in function (41,347 at slow), step, sfdr and startup, the powerdown bench (15,600 for its six runs) and the three power-down faults (37,568). The rest is growth of the decks that were there before, which this change did not take apart: the model bench by 180,586, static by 97,911, step beyond its new run by about 68,000, glitch by 43,256, sfdr beyond its new run by about 40,000, power by 23,602 and substrate by 24,453, while the 1 TΩ shunt took model_cells from 75,657 to 44,939. The planted faults are the function run of the bias fault, the model_cells runs of the vlow replica fault, the logic bench of the decoder fault, which runs no simulator, and the powerdown runs at 2 mA of the three power-down faults. The flow bench ran OpenROAD for 74 CPU seconds.
 
-`.ci/run` on commit 8b0370a took 23.4 minutes of wall time and 5136 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 233,669 iterations, used 369 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores. `.ci/run` on commit 78ac204, the same design, took 46.1 minutes of wall time on a machine that used 1.9 to 2.3 times the CPU time for the same iterations (last column; every deck but the model bench took exactly the iterations of 8b0370a), and the converter's configuration ended SIGNOFF FAIL, because the model bench had not finished after 10 minutes at any corner. The limit of 10 minutes a run is therefore held only on a machine as fast as that of the run of 8b0370a, and the miss stands on `signoff/pending` (stage2_iteration_budget).
+`.ci/run` on commit 8b0370a took 23.4 minutes of wall time and 5136 CPU seconds (user and system time of the process tree, from `/usr/bin/time`), from the Python packages and the Python tests to the last verdict. The longest run, the model bench at slow with 233,669 iterations, used 369 s of CPU, within the limit of 10 minutes a run. `make check` passes signoff at most four runs at once, and no more than the machine has cores. On a slower machine the CI runs of commits 78ca2cc and 78ac204, the same design, ended SIGNOFF FAIL, because the model bench passed its 10 minutes, and the CI run of aae5306, with the settled record in halves, ended SIGNOFF OPEN with the model bench at 595 s of wall time at tt (Design failures, Model bench past its time limit). `.ci/run` on commit 8448adb took 64.1 minutes of wall time and 15,038 CPU seconds, on a machine that used 2.0 to 3.9 times the CPU time of the run of 8b0370a for the same iterations (function 966 against 283 s, static 3627 against 976 s). Every deck but the model bench took the iterations of 8b0370a. The model bench took 331,230 iterations against 670,868, and 317, 289 and 317 s of wall time at tt, slow and fast. The run with the most CPU time was the sfdr bench at fast, with 492 s. The whole run took 2,766,673 iterations, 16.0 % more than commit 383d559 against the 10 % of the stage, and 64.1 minutes against the 30 aimed at, and both stand on `signoff/pending` (stage2_iteration_budget).
 
 Outside CI, on commit 03e9492 (2026-12-26): the crossings' 77 runs took 4124.5 CPU seconds and 2,249,552 iterations, two at a time beside other simulations (doc/crossings.rst). On commit 58630d5, `make adjust`'s 36 static runs and 14 headroom runs took 22 minutes of wall time, two static runs at a time beside a CI run. Earlier, on commit dba5ba4 (2026-12-25): `make sweep` took 635 CPU seconds of simulation in 8.7 minutes, `make crossings` 1834 CPU seconds and 1,049,373 iterations in 46 runs and 17.5 minutes, `make reference` 241 to 258 CPU seconds for each model bench and 291 to 336 for each reference record, and the eight switching-path runs of the datasheet 218 to 249 CPU seconds each. `make budget` was not run again on this design. Its figures in the datasheet are from commit d2d1164.
 
