@@ -503,9 +503,9 @@ We ran the halves on other settings, under signoff's set-up, on the decks of tha
      - 56.99 / 54.79 / 57.06
      - 99,962 / 97,333 / 96,507
 
-Gear with reltol halved read −61.39 dBc of own spur at slow, 4.0 dB from its own deck, so Gear was dropped. xtrtol 5 saved only 30 % of the iterations and lay as far from the settled record as xtrtol 7.
+Gear with reltol halved read −61.39 dBc of own spur at slow, 4.0 dB from its own deck, so Gear was dropped. xtrtol 5 saved only 30 % of the iterations and lay about as far from the settled record as xtrtol 7; its halved runs were stopped.
 
-The model bench now runs the halves on the sfdr deck's own settings (``modelbench.part_deck``), about 96,000 iterations a corner in place of 227,000. Halving reltol moves its own spur by 1.41, 2.37 and 0.10 dB at tt, slow and fast and its SFDR by 0.20, 1.09 and 0.08 dB. Each of these is less than the distance of each row that the record judges from its limit. sfdr_30mhz stands 6.9 dB above its 50 dBc. model_own_spur at tt reads 1.49 dB against its 3 dB, with the model at −63.64 dBc. own_spur_30mhz misses −66 dBc by 3.1 dB or more. The rows' figures at bin 19 carry that scatter. The settled record at xtrtol 3 still runs in the switching-path study (``modelbench.record_deck``), and ``make reference`` holds the row's deck against the reference at reltol 1e-3; it was not run on this change. The CI run of commit 8448adb ended SIGNOFF OPEN, with the model bench at 317, 289 and 317 s of wall time at tt, slow and fast on a machine slower still (README, Run time). On a machine of 2 cores the halves would share the cores with the other runs, and that was not run.
+The model bench now runs the halves on the sfdr deck's own settings (``modelbench.part_deck``), about 96,000 iterations a corner in place of 227,000. Halving reltol moves its own spur by 1.41, 2.37 and 0.10 dB at tt, slow and fast and its SFDR by 0.20, 1.09 and 0.08 dB. Each of these is less than the distance of each row that the record judges from its limit. sfdr_30mhz stands 6.9 dB above its 50 dBc. model_sfdr reads 1.24 dB at most against its 3 dB. model_own_spur at tt reads 1.49 dB against its 3 dB, with the model at −63.64 dBc. own_spur_30mhz misses −66 dBc by 3.1 dB or more. The rows' figures at bin 19 carry that scatter. The settled record at xtrtol 3 still runs in the switching-path study (``modelbench.record_deck``), and ``make reference`` holds the row's deck against the reference at reltol 1e-3; it was not run on this change. The CI run of commit 8448adb ended SIGNOFF OPEN, with the model bench at 317, 289 and 317 s of wall time at tt, slow and fast on a machine slower still (README, Run time). On a machine of 2 cores the halves would share the cores with the other runs, and that was not run.
 
 Record at the top of the band settled (own_spur_30mhz)
 ------------------------------------------------------
