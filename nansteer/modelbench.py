@@ -9,12 +9,13 @@ from nansteer import blockruns, rnm
 from nansteer.linearity import endpoint_linearity
 from nansteer.post import report, sfdr_record
 from nansteer.spectrum import record_figures
-from nansteer.stimulus import BAND_TOP_BIN, BAND_TOP_PARTS, SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
+from nansteer.stimulus import BAND_TOP_BIN, BAND_TOP_PARTS, PART_RECORD, SFDR_BIN, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
 from nansteer.timing import FIRST_EDGE, LATENCY, PERIOD
 
 MODEL_IMAGE = Path("build/model.vvp")
 MC_RECORD = 4096
 MC_BIN = 409      # 19.97 MHz, prime, so every code of the sine is visited
+PART_FOLDERS = tuple(f"sfdr_part{part}" for part in range(BAND_TOP_PARTS))   # the record's parts, in order
 
 
 # BLOCK RUNS
@@ -50,7 +51,7 @@ class Corner:
             return sfdr_record(self.run("sfdr", record_deck(self.root, tone_bin)))
 
         def run_part(part):
-            return self.run(f"sfdr_part{part}", part_deck(self.root, tone_bin, part))
+            return self.run(PART_FOLDERS[part], part_deck(self.root, tone_bin, part))
 
         with ThreadPoolExecutor(max_workers=BAND_TOP_PARTS) as pool:
             folders = list(pool.map(run_part, range(BAND_TOP_PARTS)))
@@ -99,7 +100,7 @@ def part_deck(root, tone_bin, part):
         raise ValueError(f"{stimulus}: no stimulus for part {part} of bin {tone_bin}; run make stimuli")
     lines = blockruns.substitute_once(lines, rf"build/stimuli/sfdr_bin{tone_bin}\.dsrc",
                                       f"build/stimuli/sfdr_bin{tone_bin}_part{part}.dsrc")
-    shorter = (SFDR_RECORD - SFDR_RECORD // BAND_TOP_PARTS) * PERIOD
+    shorter = (SFDR_RECORD - PART_RECORD) * PERIOD
 
     def shortened(match):
         stop = float(match.group(2)) * 1e-9 - shorter
@@ -112,7 +113,7 @@ def band_top_record(folders):
     """The 128 period means at the top of the band, from its parts in order."""
     if len(folders) != BAND_TOP_PARTS:
         raise ValueError(f"{len(folders)} parts of the record at the top of the band, {BAND_TOP_PARTS} needed")
-    return np.concatenate([sfdr_record(Path(folder), SFDR_RECORD // BAND_TOP_PARTS) for folder in folders])
+    return np.concatenate([sfdr_record(Path(folder), PART_RECORD) for folder in folders])
 
 
 def parameters(cells, switching):

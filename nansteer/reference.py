@@ -9,7 +9,7 @@ from pathlib import Path
 from nansteer import blockruns, modelbench, simlog
 from nansteer.post import sfdr_record
 from nansteer.spectrum import record_figures, second_spur_dbc
-from nansteer.stimulus import BAND_TOP_BIN, BAND_TOP_PARTS, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
+from nansteer.stimulus import BAND_TOP_BIN, SFDR_LEAD_IN, SFDR_RECORD, sine_codes
 
 CORNERS = ("tt", "slow", "fast")
 CONFIGURATION = "signoff/nansteer.toml"
@@ -19,7 +19,7 @@ AGREEMENT_DB = 0.3                # the two reference records must agree this cl
 POINT_FILE = "record.json"
 FIGURES = ("own_spur_dbc", "second_spur_dbc", "sfdr_dbc", "iterations", "time_points", "cpu_seconds")
 BENCH_FIGURES = ("bench_iterations", "bench_cpu_seconds")
-ROW_PARTS = tuple(f"sfdr_part{part}" for part in range(BAND_TOP_PARTS))   # the model bench's record, in order
+ROW_PARTS = modelbench.PART_FOLDERS   # the model bench's record, in order
 
 
 # DECKS

@@ -13,6 +13,7 @@ SFDR_BIN = 7
 BAND_TOP_BIN = 19         # 29.69 MHz, the top of the specification's band
 SWEEP_BINS = (13, BAND_TOP_BIN)     # 20.3 and 29.7 MHz, the sweep's other transistor records
 BAND_TOP_PARTS = 2        # the model bench runs the record at the top of the band in halves, side by side
+PART_RECORD = SFDR_RECORD // BAND_TOP_PARTS    # samples of the record in each part
 
 
 # CODE SEQUENCES
